@@ -21,9 +21,11 @@ xmnh n1 holdb vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.54p ad=0.54p ps=3.88u pd=
 
 * Edge-triggered stage with D tied high: q rises on the clock edge, falls on reset.
 * x and qb are dynamic between events, so qb has a weak keeper for slow or missing edges.
+* Reset must also work with the clock low (a stage set long before the other input arrives).
 .subckt pfd_stage clk rst q qb vdd vss
-xmpc x clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; weak, the reset device must win
-xmnr x rst vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; overpowers the precharge pmos 4:1
+xmpr xp rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.17p ps=2.68u pd=1.34u  ; cuts the precharge during reset, so reset never fights it
+xmpc x clk xp vdd sg13_lv_pmos w=1u l=0.13u as=0.17p ad=0.34p ps=1.34u pd=2.68u  ; precharge has the whole half period
+xmnr x rst vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmpx qb x vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast reset edge of qb
 xmnc qb clk n1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.26p ad=0.51p ps=1.98u pd=3.68u  ; fast set edge, stack of two
 xmnx n1 x vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.26p ps=3.68u pd=1.98u

@@ -60,52 +60,45 @@ double spur_dbc(double kvco, double vm, double f) {
     return 20 * std::log10(beta / 2);
 }
 
-LockFigures measure_lock(const Table& table, const LockSettings& s) {
-    const auto& t = table.col("time");
-    const auto& ref = table.col("v(ref)");
-    const auto& fb = table.col("v(fb)");
-    const auto& vcp = table.col("v(vcp)");
-    const auto& vc1 = table.col("v(vc1)");
-    const auto& ring = table.col("v(ring)");
-    const auto& idd = table.col("i(vdd)");
-    const auto& iddh = table.col("i(vddh)");
+namespace {
 
-    auto ref_edges = crossings(t, ref, s.vdd / 2, Edge::rise);
-    auto fb_edges = crossings(t, fb, s.vdd / 2, Edge::rise);
-    auto ring_edges = crossings(t, ring, 0.0, Edge::rise);
-    auto pairs = pair_edges(ref_edges, fb_edges, s.ref_period);
-
-    const int n = s.window_cycles;
-    if (static_cast<int>(pairs.size()) < n + 2) throw std::runtime_error("too few paired edges: the loop is not locked");
-    // the window must be the last reference cycles, every one of them paired
-    double window_start = ref_edges[ref_edges.size() - n];
-    if (pairs[pairs.size() - n].ref != window_start)
+// the last reference edges, every one paired with a feedback edge
+std::vector<EdgePair> locked_window(const std::vector<EdgePair>& pairs, const std::vector<double>& ref_edges,
+                                    int cycles) {
+    if (static_cast<int>(pairs.size()) < cycles) throw std::runtime_error("too few paired edges: the loop is not locked");
+    if (ref_edges.empty() || pairs.back().ref != ref_edges.back() ||
+        pairs[pairs.size() - cycles].ref != ref_edges[ref_edges.size() - cycles])
         throw std::runtime_error("a reference edge in the locked window has no feedback edge near it");
+    return std::vector<EdgePair>(pairs.end() - cycles, pairs.end());
+}
 
-    LockFigures out{};
-    double lo = 1, hi = -1, sum = 0;
-    for (size_t k = pairs.size() - n; k < pairs.size(); ++k) {
-        lo = std::min(lo, pairs[k].offset);
-        hi = std::max(hi, pairs[k].offset);
-        sum += pairs[k].offset;
+}  // namespace
+
+PhaseFigures measure_phase(const Table& table, const LockSettings& s) {
+    const auto& t = table.col("time");
+    const auto& vcp = table.col("vcp");
+    const auto& vc1 = table.col("vc1");
+    auto ref_edges = crossings(t, table.col("ref"), s.vdd / 2, Edge::rise);
+    auto fb_edges = crossings(t, table.col("fb"), s.vdd / 2, Edge::rise);
+    auto pairs = pair_edges(ref_edges, fb_edges, s.ref_period);
+    auto window = locked_window(pairs, ref_edges, s.window_cycles);
+
+    PhaseFigures out{};
+    double lo = window.front().offset, hi = lo, sum = 0;
+    for (const auto& p : window) {
+        lo = std::min(lo, p.offset);
+        hi = std::max(hi, p.offset);
+        sum += p.offset;
     }
-    double mean = sum / n;
+    double mean = sum / window.size();
     out.drift_ps = (hi - lo) * 1e12;
     out.mean_offset_ps = mean * 1e12;
     out.static_phase_error_ps = std::fabs(mean) * 1e12;
 
-    // divided periods inside the window
-    std::vector<double> window_fb;
-    for (double e : fb_edges)
-        if (e >= window_start - s.ref_period / 2) window_fb.push_back(e);
-    auto counts = cycles_per_period(ring_edges, window_fb);
-    if (static_cast<int>(counts.size()) < n - 1) throw std::runtime_error("too few divided periods in the window");
-    for (int c : counts) out.count_errors += (c != s.divide);
-    out.counted_periods = static_cast<int>(counts.size());
-
     // net filter charge of each reference cycle against the phase error
+    double settled = std::isnan(s.settled_offset) ? mean : s.settled_offset;
     for (size_t k = 0; k + 1 < pairs.size(); ++k) {
-        double error = pairs[k].offset - mean;
+        double error = pairs[k].offset - settled;
         if (std::fabs(error) < s.sign_deadband) continue;
         double from = pairs[k].ref - s.ref_period / 4;
         double to = pairs[k + 1].ref - s.ref_period / 4;
@@ -117,13 +110,31 @@ LockFigures measure_lock(const Table& table, const LockSettings& s) {
     }
 
     double f = 1 / s.ref_period;
-    double vm = tone_amplitude(t, vcp, f, window_start, n - 1);
+    double vm = tone_amplitude(t, vcp, f, window.front().ref, s.window_cycles - 1);
     out.ripple_mv = vm * 1e3;
     out.ref_spur_dbc = spur_dbc(s.kvco, vm, f);
+    return out;
+}
 
-    double window_end = window_start + (n - 1) * s.ref_period;
-    out.power_mw = -1e3 * (s.vdd * average(t, idd, window_start, window_end) +
-                           s.vddh * average(t, iddh, window_start, window_end));
+HoldFigures measure_hold(const Table& table, const LockSettings& s) {
+    const auto& t = table.col("time");
+    auto ref_edges = crossings(t, table.col("ref"), s.vdd / 2, Edge::rise);
+    auto fb_edges = crossings(t, table.col("fb"), s.vdd / 2, Edge::rise);
+    auto ring_edges = crossings(t, table.col("ring"), 0.0, Edge::rise);
+    auto window = locked_window(pair_edges(ref_edges, fb_edges, s.ref_period), ref_edges, s.window_cycles);
+
+    HoldFigures out{};
+    std::vector<double> window_fb;
+    for (double e : fb_edges)
+        if (e >= window.front().ref - s.ref_period / 2) window_fb.push_back(e);
+    auto counts = cycles_per_period(ring_edges, window_fb);
+    if (static_cast<int>(counts.size()) < s.window_cycles - 1) throw std::runtime_error("too few divided periods in the window");
+    for (int c : counts) out.count_errors += (c != s.divide);
+    out.counted_periods = static_cast<int>(counts.size());
+
+    double from = window.front().ref, to = window.back().ref;
+    out.power_mw = -1e3 * (s.vdd * average(t, table.col("idd"), from, to) +
+                           s.vddh * average(t, table.col("iddh"), from, to));
     return out;
 }
 
@@ -136,32 +147,48 @@ double number(const std::string& text) {
     return value;
 }
 
-// measure lock FILE KVCO [VDD VDDH]
-int lock_command(const std::vector<std::string>& args) {
-    if (args.size() < 2) throw std::runtime_error("usage: measure lock FILE KVCO_HZ_PER_V [VDD VDDH]");
+// measure settle FILE KVCO VDD: the settling run
+int settle_command(const std::vector<std::string>& args) {
+    if (args.size() != 3) throw std::runtime_error("usage: measure settle FILE KVCO_HZ_PER_V VDD");
     LockSettings settings;
     settings.kvco = number(args[1]);
-    if (args.size() >= 4) {
-        settings.vdd = number(args[2]);
-        settings.vddh = number(args[3]);
-    }
+    settings.vdd = number(args[2]);
     if (!(settings.kvco > 0)) throw std::runtime_error("the oscillator gain must be positive");
-    auto f = measure_lock(read_table(args[0]), settings);
+    auto f = measure_phase(read_table(args[0]), settings);
     print_figure("drift_ps", f.drift_ps);
     print_figure("static_phase_error_ps", f.static_phase_error_ps);
-    print_figure("mean_offset_ps", f.mean_offset_ps);
-    print_figure("count_errors", f.count_errors);
-    print_figure("counted_periods", f.counted_periods);
-    print_figure("sign_errors", f.sign_errors);
-    print_figure("judged_cycles", f.judged_cycles);
+    print_figure("settle_offset_ps", f.mean_offset_ps);
+    print_figure("settle_sign_errors", f.sign_errors);
+    print_figure("settle_judged_cycles", f.judged_cycles);
     print_figure("ripple_mv", f.ripple_mv);
     print_figure("ref_spur_dbc", f.ref_spur_dbc);
-    print_figure("power_mw", f.power_mw);
+    return 0;
+}
+
+// measure hold FILE SETTLED_OFFSET VDD VDDH: ten reference cycles on transistors
+int hold_command(const std::vector<std::string>& args) {
+    if (args.size() != 4) throw std::runtime_error("usage: measure hold FILE SETTLED_OFFSET_S VDD VDDH");
+    LockSettings settings;
+    settings.kvco = 1;  // the spur is not taken from this run
+    settings.settled_offset = number(args[1]);
+    settings.vdd = number(args[2]);
+    settings.vddh = number(args[3]);
+    Table table = read_table(args[0]);
+    auto phase = measure_phase(table, settings);
+    auto hold = measure_hold(table, settings);
+    print_figure("count_errors", hold.count_errors);
+    print_figure("counted_periods", hold.counted_periods);
+    print_figure("sign_errors", phase.sign_errors);
+    print_figure("judged_cycles", phase.judged_cycles);
+    print_figure("hold_drift_ps", phase.drift_ps);
+    print_figure("hold_offset_ps", phase.mean_offset_ps);
+    print_figure("power_mw", hold.power_mw);
     return 0;
 }
 
 }  // namespace
 
-GRAIN_COMMAND("lock", lock_command);
+GRAIN_COMMAND("settle", settle_command);
+GRAIN_COMMAND("hold", hold_command);
 
 }  // namespace grain

@@ -30,7 +30,7 @@ struct Synthetic {
 
 Table make_table(const Synthetic& s) {
     Table table;
-    table.names = {"time", "v(ref)", "v(fb)", "v(vcp)", "v(vc1)", "v(ring)", "i(vdd)", "i(vddh)"};
+    table.names = {"time", "ref", "fb", "vcp", "vc1", "ring", "idd", "iddh"};
     table.columns.resize(table.names.size());
     double ring_phase = 0;
     size_t fb_index = 0;
@@ -113,19 +113,21 @@ TEST(tone_amplitude_and_spur) {
 }
 
 TEST(locked_run_figures) {
-    auto f = measure_lock(make_table(locked(3e-12)), settings());
+    Table table = make_table(locked(3e-12));
+    auto f = measure_phase(table, settings());
     CHECK_NEAR(f.drift_ps, 2.0, 0.05);
     CHECK_NEAR(f.mean_offset_ps, 3.0, 0.05);
     CHECK_NEAR(f.static_phase_error_ps, 3.0, 0.05);
-    CHECK(f.count_errors == 0);
-    CHECK(f.counted_periods >= 9);
-    CHECK_NEAR(f.power_mw, 22.0, 1e-6);
     CHECK_NEAR(f.ripple_mv, 1.0, 0.02);
     CHECK_NEAR(f.ref_spur_dbc, -43.876, 0.2);
+    auto h = measure_hold(table, settings());
+    CHECK(h.count_errors == 0);
+    CHECK(h.counted_periods >= 9);
+    CHECK_NEAR(h.power_mw, 22.0, 1e-6);
 }
 
 TEST(static_phase_error_is_the_magnitude) {
-    auto f = measure_lock(make_table(locked(-7e-12)), settings());
+    auto f = measure_phase(make_table(locked(-7e-12)), settings());
     CHECK_NEAR(f.mean_offset_ps, -7.0, 0.05);
     CHECK_NEAR(f.static_phase_error_ps, 7.0, 0.05);
 }
@@ -134,27 +136,36 @@ TEST(wrong_count_in_the_window) {
     auto s = locked(0);
     for (auto& e : s.fb) e = std::round(e / 312.5e-12) * 312.5e-12 + 100e-12;
     s.fixed_ring = true;
-    CHECK(measure_lock(make_table(s), settings()).count_errors == 0);
+    CHECK(measure_hold(make_table(s), settings()).count_errors == 0);
     s.fb[11] += 312.5e-12;  // period 10 holds 33 cycles, period 11 holds 31
-    CHECK(measure_lock(make_table(s), settings()).count_errors == 2);
+    CHECK(measure_hold(make_table(s), settings()).count_errors == 2);
+}
+
+TEST(settled_offset_sets_the_sign_reference) {
+    auto s = locked(20e-12);  // ahead by 20 ps, with charge for a 3 ps settled offset
+    LockSettings at_settled = settings();
+    at_settled.settled_offset = 3e-12;
+    CHECK(measure_phase(make_table(s), at_settled).judged_cycles >= 10);
+    CHECK(measure_phase(make_table(s), settings()).judged_cycles == 0);
 }
 
 TEST(sign_errors_follow_the_charge) {
     auto s = locked(0);
     for (int k = 0; k < 4; ++k) s.fb[k] += (4 - k) * 40e-12;  // a decaying step, reference ahead
-    auto clean = measure_lock(make_table(s), settings());
+    auto clean = measure_phase(make_table(s), settings());
     CHECK(clean.judged_cycles >= 3);
     CHECK(clean.sign_errors == 0);
     s.charge_sign_flip_at = 1;
-    auto flipped = measure_lock(make_table(s), settings());
+    auto flipped = measure_phase(make_table(s), settings());
     CHECK(flipped.sign_errors == 1);
 }
 
 TEST(unlocked_or_broken_input_fails) {
     auto s = locked(0);
     s.fb.resize(3);
-    CHECK_THROWS(measure_lock(make_table(s), settings()));
+    CHECK_THROWS(measure_phase(make_table(s), settings()));
+    CHECK_THROWS(measure_hold(make_table(s), settings()));
     Table table = make_table(locked(0));
-    table.names[2] = "v(other)";
-    CHECK_THROWS(measure_lock(table, settings()));
+    table.names[2] = "other";
+    CHECK_THROWS(measure_phase(table, settings()));
 }

@@ -1,0 +1,29 @@
+// Band and control voltage that put the ring on the target frequency, from its measured curve.
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace grain {
+
+struct CurvePoint {
+    double vcp;
+    double frequency;
+};
+
+struct Preset {
+    double vcp;
+    double kvco;       // slope of the curve at vcp, Hz/V
+    double curvature;  // half the second derivative, Hz/V^2
+};
+
+// the band whose frequency at the mid-range control voltage lies nearest the target (by ratio)
+int nearest_band(const std::vector<std::pair<int, double>>& band_frequencies, double target);
+
+// on the parabola through the bracketing points and the nearer neighbour; throws when the band misses it
+Preset preset_on_curve(std::vector<CurvePoint> curve, double target);
+
+// first rising edge of a column after a time, at half the supply
+double first_edge(const std::string& path, const std::string& column, double after, double level);
+
+}  // namespace grain
