@@ -10,7 +10,7 @@ TEST_OBJ := $(TEST_SRC:%.cpp=$(BUILD)/obj/%.o)
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all measure unit check signoff lock clean
+.PHONY: all measure unit check signoff lock lock-full plots clean
 
 all: measure
 
@@ -37,6 +37,17 @@ signoff: measure
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# main job: the loop at N = 32 at the typical corner
+lock: measure
+	signoff sim signoff/grainlock.toml lock --corner tt
+
+# the 2.5 us run on transistors alone, about two hours at tt; outside CI, results recorded
+lock-full: measure
+	LOCK_FORM=full signoff sim signoff/grainlock.toml lock --corner tt --out build/signoff/lock_full
+
+plots:
+	tools/plots.sh
 
 check: unit signoff
 	@echo "== signoff/pending"; cat signoff/pending

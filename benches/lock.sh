@@ -35,7 +35,7 @@ common() {
 .include $root/circuits/pll_core.sp
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
-* divider supply rises after the operating point
+* counter supply rises after the operating point
 vdd_div vdd_div 0 pwl(0 0 0.3n {vdd})
 DECK
 }
@@ -74,7 +74,7 @@ DECK
 }
 
 core_instance() {
-    echo "xpll ref b0 b1 b2 p0 p1 p2 p3 s0 s1 preset chop int_en rst dac_en dac_side cmp_clk clk_p clk_n fb cmp_out vdd vdd_div vddh 0 pll_core"
+    echo "xpll ref b0 b1 b2 p0 p1 p2 p3 s0 s1 preset chop int_en rst dac_en dac_side cmp_clk clk_p clk_n fb cmp_out vdd vddh vdd_div 0 pll_core"
 }
 
 # BAND CURVE
@@ -140,6 +140,60 @@ echo "preset_band = $band"
 echo "preset_vcp_v = $vcp_lock"
 echo "kvco_ghz_per_v = $(awk -v k="$kvco" 'BEGIN { print k / 1e9 }')"
 
+# WHOLE CORE DECK
+lock_deck() {
+    local name=$1 ref_source=$2 stop_time=$3 vcp_start=$4
+    {
+        echo "lock run at N = 32"
+        common
+        controls "$band" 0
+        cat <<DECK
+$ref_source
+rref refs ref 200
+$(core_instance)
+* start-up kick: a step into the clock load reaches the ring through the buffer's
+* base-collector capacitance
+vkick kick 0 pwl(0 0 20p 0 60p {vdd})
+ckick kick clk_p 50f
+.ic v(xpll.vcp)=$vcp_start v(xpll.xlf.z)=$vcp_start
+.ic v(xpll.xpfd.qbup)={vdd} v(xpll.xpfd.qbdn)={vdd}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+option method=trap
+save v(ref) v(fb) v(xpll.vcp) v(xpll.xlf.z) v(xpll.ring_p) v(xpll.ring_n) i(vdd) i(vdd_div) i(vddh)
+tran 6p $stop_time 0 6p
+let vcp = v(xpll.vcp)
+let vc1 = v(xpll.xlf.z)
+let ring = v(xpll.ring_p) - v(xpll.ring_n)
+let idd = i(vdd) + i(vdd_div)
+let iddh = i(vddh)
+wrdata $name.dat ref fb vcp vc1 ring idd iddh
+.endc
+.end
+DECK
+    } > "$name.sp"
+}
+
+# FULL RUN
+# With LOCK_FORM=full (make lock-full, outside CI) the whole core runs the 2.5 us from the
+# preset on transistors instead. At about 2.6 s of CPU for each simulated ns it passes the
+# 30 minutes a corner that allow a single run.
+if [ "${LOCK_FORM:-two-run}" = full ]; then
+    lock_deck full_first "vref refs 0 0" 15n "$vcp_lock"
+    run_spice full_first.sp
+    first_edge=$("$measure" first-edge full_first.dat 1.5e-9)
+    ref_delay=$(awk -v t="$first_edge" 'BEGIN { printf "%.5e", t - 250e-12 }')
+    lock_deck full "vref refs 0 pulse(0 {vdd} $ref_delay 30p 30p 4.97n 10n)" "$stop" "$vcp_lock"
+    run_spice full.sp
+    "$measure" settle full.dat "$kvco" "$SIGNOFF_VDD" |
+        sed 's/^settle_sign_errors/sign_errors/; s/^settle_judged_cycles/judged_cycles/'
+    "$measure" hold full.dat nan "$SIGNOFF_VDD" "$SIGNOFF_VDDH" | grep -v '^sign_errors\|^judged_cycles'
+    echo "lock_cpu_minutes = $(awk -v s="$start" -v e="$(date +%s)" 'BEGIN { printf "%.1f", (e - s) / 60 }')"
+    exit 0
+fi
+
 # SETTLING RUN
 # PFD, pump, filter, preset switch and the monitor's load on transistors. The oscillator with its
 # V-to-I and the divider are one phase integrator fitted to the curve above around vcp_lock;
@@ -201,46 +255,24 @@ settled_ps=$(awk '$1 == "settle_offset_ps" { print $3 }' settle.txt)
 [ -n "$settled_ps" ] || { echo "lock: the settling run gave no offset" >&2; exit 1; }
 
 # TEN CYCLES ON TRANSISTORS
-# The whole core from vcp_lock with the reference 20 ps further ahead than the settled offset,
-# so the first cycles show the correction. A first pass with the reference held low finds the
-# first divided edge.
-lock_deck() {
-    local name=$1 ref_source=$2 stop_time=$3
-    {
-        echo "lock run at N = 32"
-        common
-        controls "$band" 0
-        cat <<DECK
-$ref_source
-rref refs ref 200
-$(core_instance)
-.ic v(xpll.vcp)=$vcp_lock v(xpll.xlf.z)=$vcp_lock
-.ic v(xpll.xpfd.qbup)={vdd} v(xpll.xpfd.qbdn)={vdd}
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-option method=trap
-save v(ref) v(fb) v(xpll.vcp) v(xpll.xlf.z) v(xpll.ring_p) v(xpll.ring_n) i(vdd) i(vdd_div) i(vddh)
-tran 6p $stop_time 0 6p
-let vcp = v(xpll.vcp)
-let vc1 = v(xpll.xlf.z)
-let ring = v(xpll.ring_p) - v(xpll.ring_n)
-let idd = i(vdd) + i(vdd_div)
-let iddh = i(vddh)
-wrdata $name.dat ref fb vcp vc1 ring idd iddh
-.endc
-.end
-DECK
-    } > "$name.sp"
-}
+# The whole core with the reference 20 ps further ahead than the settled offset, so the first
+# cycles show the correction. Pre-runs with the reference held low give the ring's frequency
+# before the first divided edge, which moves vcp onto 3.2 GHz once, and then the first divided
+# edge itself.
+lock_deck trial "vref refs 0 0" 15n "$vcp_lock"
+run_spice trial.sp
+trial_edge=$("$measure" first-edge trial.dat 1.5e-9)
+trial_frequency=$("$measure" window-frequency trial.dat ring 1.5e-9 "$trial_edge")
+vcp_hold=$(awk -v v="$vcp_lock" -v f="$trial_frequency" -v t="$target" -v k="$kvco" 'BEGIN { printf "%.6f", v - (f - t) / k }')
+echo "preset_error_mhz = $(awk -v f="$trial_frequency" -v t="$target" 'BEGIN { print (f - t) / 1e6 }')"
+echo "hold_vcp_v = $vcp_hold"
 
-lock_deck first "vref refs 0 0" 20n
+lock_deck first "vref refs 0 0" 15n "$vcp_hold"
 run_spice first.sp
 first_edge=$("$measure" first-edge first.dat 1.5e-9)
 ref_delay=$(awk -v t="$first_edge" -v s="$settled_ps" 'BEGIN { printf "%.5e", t - (s + 20) * 1e-12 }')
 hold_stop=$(awk -v d="$ref_delay" 'BEGIN { printf "%.4e", d + 10.5e-9 * 10 }')
-lock_deck hold "vref refs 0 pulse(0 {vdd} $ref_delay 30p 30p 4.97n 10n)" "$hold_stop"
+lock_deck hold "vref refs 0 pulse(0 {vdd} $ref_delay 30p 30p 4.97n 10n)" "$hold_stop" "$vcp_hold"
 run_spice hold.sp
 "$measure" hold hold.dat "$(awk -v s="$settled_ps" 'BEGIN { print s * 1e-12 }')" "$SIGNOFF_VDD" "$SIGNOFF_VDDH"
 

@@ -1,5 +1,5 @@
 .subckt pll_core ref b0 b1 b2 p0 p1 p2 p3 s0 s1 preset chop int_en rst dac_en dac_side cmp_clk
-+ clk_p clk_n fb cmp_out vdd vdd_div vddh vss
++ clk_p clk_n fb cmp_out vdd vddh vdd_div vss
 
 * PHASE DETECTOR AND PUMP
 xpfd ref fb preset up upb dn dnb vdd vss pfd
@@ -13,7 +13,7 @@ xvco ictl b0 b1 b2 ring_p ring_n vdd vddh vss ring_vco
 xbuf ring_p ring_n clk_p clk_n vddh vss cml_buffer
 
 * FEEDBACK DIVIDER
-* The counters have their own 1.2 V pin: they start counting only once it rises, so the
+* The counters have their own 1.2 V pin. They start counting only once it rises, so the
 * divided clock starts from a known state after the ring is running.
 xdiv ring_p ring_n p0 p1 p2 p3 s0 s1 fb vdd_div vddh vss divider_chain
 

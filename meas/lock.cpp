@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <stdexcept>
 
@@ -147,6 +148,19 @@ double number(const std::string& text) {
     return value;
 }
 
+// reference time and offset of every paired edge, for the lock transient plot
+void write_offsets(const Table& table, const LockSettings& s, const std::string& path) {
+    const auto& t = table.col("time");
+    auto pairs = pair_edges(crossings(t, table.col("ref"), s.vdd / 2, Edge::rise),
+                            crossings(t, table.col("fb"), s.vdd / 2, Edge::rise), s.ref_period);
+    std::FILE* out = std::fopen(path.c_str(), "w");
+    if (!out) throw std::runtime_error("cannot write " + path);
+    std::fprintf(out, "time_us offset_ps vcp_v\n");
+    for (const auto& p : pairs)
+        std::fprintf(out, "%.6f %.3f %.6f\n", p.ref * 1e6, p.offset * 1e12, interpolate(t, table.col("vcp"), p.ref));
+    std::fclose(out);
+}
+
 // measure settle FILE KVCO VDD: the settling run
 int settle_command(const std::vector<std::string>& args) {
     if (args.size() != 3) throw std::runtime_error("usage: measure settle FILE KVCO_HZ_PER_V VDD");
@@ -154,7 +168,9 @@ int settle_command(const std::vector<std::string>& args) {
     settings.kvco = number(args[1]);
     settings.vdd = number(args[2]);
     if (!(settings.kvco > 0)) throw std::runtime_error("the oscillator gain must be positive");
-    auto f = measure_phase(read_table(args[0]), settings);
+    Table table = read_table(args[0]);
+    auto f = measure_phase(table, settings);
+    write_offsets(table, settings, run_dir() + "/settle_offsets.txt");
     print_figure("drift_ps", f.drift_ps);
     print_figure("static_phase_error_ps", f.static_phase_error_ps);
     print_figure("settle_offset_ps", f.mean_offset_ps);

@@ -68,6 +68,14 @@ double first_edge(const std::string& path, const std::string& column, double aft
     throw std::runtime_error("no rising edge of " + column + " after the given time in " + path);
 }
 
+double window_frequency(const Table& table, const std::string& column, double from, double to) {
+    std::vector<double> inside;
+    for (double t : crossings(table.col("time"), table.col(column), 0.0, Edge::rise))
+        if (t >= from && t <= to) inside.push_back(t);
+    if (inside.size() < 4) throw std::runtime_error("fewer than four cycles inside the window");
+    return (inside.size() - 1) / (inside.back() - inside.front());
+}
+
 namespace {
 
 double number(const std::string& text) {
@@ -113,8 +121,16 @@ int first_edge_command(const std::vector<std::string>& args) {
     return 0;
 }
 
+// measure window-frequency FILE COLUMN FROM TO
+int window_frequency_command(const std::vector<std::string>& args) {
+    if (args.size() != 4) throw std::runtime_error("usage: measure window-frequency FILE COLUMN FROM TO");
+    std::printf("%.8g\n", window_frequency(read_table(args[0]), args[1], number(args[2]), number(args[3])));
+    return 0;
+}
+
 }  // namespace
 
+GRAIN_COMMAND("window-frequency", window_frequency_command);
 GRAIN_COMMAND("lock-band", band_command);
 GRAIN_COMMAND("lock-preset", preset_command);
 GRAIN_COMMAND("first-edge", first_edge_command);

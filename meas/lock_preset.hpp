@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include "wave.hpp"
+
 namespace grain {
 
 struct CurvePoint {
@@ -22,6 +24,9 @@ int nearest_band(const std::vector<std::pair<int, double>>& band_frequencies, do
 
 // on the parabola through the bracketing points and the nearer neighbour; throws when the band misses it
 Preset preset_on_curve(std::vector<CurvePoint> curve, double target);
+
+// frequency from the rising zero crossings of a column inside [from, to]
+double window_frequency(const Table& table, const std::string& column, double from, double to);
 
 // first rising edge of a column after a time, at half the supply
 double first_edge(const std::string& path, const std::string& column, double after, double level);

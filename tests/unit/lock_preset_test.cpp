@@ -42,3 +42,19 @@ TEST(first_edge_after_a_time) {
     CHECK_THROWS(first_edge("tests/cases/lock_first_edge.dat", "fb", 9e-9, 0.6));
     CHECK_THROWS(first_edge("tests/cases/no_such_file.dat", "fb", 0, 0.6));
 }
+
+TEST(window_frequency_counts_only_inside) {
+    Table table;
+    table.names = {"time", "ring"};
+    table.columns.resize(2);
+    for (double t = 0; t < 10e-9; t += 2e-12) {
+        double f = t < 5e-9 ? 3.0e9 : 3.3e9;  // the frequency steps at 5 ns
+        double phase = t < 5e-9 ? f * t : 3.0e9 * 5e-9 + f * (t - 5e-9);
+        table.columns[0].push_back(t);
+        table.columns[1].push_back(std::sin(2 * M_PI * phase + 0.1));
+    }
+    CHECK_NEAR(window_frequency(table, "ring", 0.5e-9, 4.9e-9), 3.0e9, 3e6);
+    CHECK_NEAR(window_frequency(table, "ring", 5.1e-9, 9.9e-9), 3.3e9, 3e6);
+    CHECK_THROWS(window_frequency(table, "ring", 1e-9, 1.5e-9));
+    CHECK_THROWS(window_frequency(table, "other", 0.5e-9, 4.9e-9));
+}

@@ -1,0 +1,50 @@
+#!/usr/bin/env bash
+# Plots for the README and datasheet from the run folders of a signoff run (default: the last
+# full run). Generated files go to doc/plots/.
+set -euo pipefail
+runs=${1:-build/signoff/grainlock/spec}
+out=doc/plots
+mkdir -p "$out"
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+
+# TUNING CURVES
+# measure vco prints f_b<band>_v<mV> = GHz into the vco bench's log
+for corner in tt slow fast; do
+    log=$(ls "$runs"/vco/$corner/*.log 2>/dev/null | head -1 || true)
+    [ -n "$log" ] || continue
+    grep -ho 'f_b[0-7]_v[0-9]* *= *[0-9.e+-]*' "$runs"/vco/$corner/*.log |
+        sed 's/f_b\([0-7]\)_v\([0-9]*\) *= */\1 \2 /' | sort -k1,1n -k2,2n > "$work/vco_$corner.txt"
+done
+[ -s "$work/vco_tt.txt" ] || { echo "plots: no vco band table in $runs/vco/tt" >&2; exit 1; }
+gnuplot <<GP
+set terminal png size 720,480 font ",10"
+set output "$out/tuning_curves.png"
+set title "Band curves, schematic, vco bench"
+set xlabel "vcp (V)"
+set ylabel "frequency (GHz)"
+set grid
+set key outside right
+set object 1 rect from 0.3,2.4 to 0.9,3.2 fc rgb "#eeeeee" behind
+plot for [b=0:7] "$work/vco_tt.txt" using (\$2/1000):(\$1==b ? \$3 : 1/0) with linespoints lt b+1 title sprintf("band %d tt", b), \
+     for [b=0:7] "$work/vco_slow.txt" using (\$2/1000):(\$1==b ? \$3 : 1/0) with lines lt b+1 dt 2 notitle, \
+     for [b=0:7] "$work/vco_fast.txt" using (\$2/1000):(\$1==b ? \$3 : 1/0) with lines lt b+1 dt 3 notitle
+GP
+
+# LOCK TRANSIENT
+offsets="$runs/lock/tt/settle_offsets.txt"
+[ -s "$offsets" ] || { echo "plots: no $offsets" >&2; exit 1; }
+gnuplot <<GP
+set terminal png size 720,480 font ",10"
+set output "$out/lock_transient.png"
+set title "Settling run at tt, N = 32, from a 250 ps lead"
+set xlabel "time (us)"
+set ylabel "t(fb) - t(ref) (ps)"
+set y2label "vcp (V)"
+set ytics nomirror
+set y2tics
+set grid
+plot "$offsets" using 1:2 every ::1 with linespoints pt 7 ps 0.4 title "PFD edge offset", \
+     "$offsets" using 1:3 every ::1 axes x1y2 with lines title "vcp at each reference edge"
+GP
+echo "plots: $out/tuning_curves.png $out/lock_transient.png"
