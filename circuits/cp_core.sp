@@ -1,0 +1,82 @@
+.subckt cp_core up upb dn dnb vcp pg ng pfix nfix r1 r2 vdump vdd vss
+
+* UP SOURCE
+xmuc pcs pg vdd vdd sg13_lv_pmos w=144u l=2.1u ng=12 as=31p ad=27.4p ps=169u pd=144u  ; copied part, 30 uA; 300 um2 for a 0.5% pair sigma
+xmuf pcs pfix vdd vdd sg13_lv_pmos w=48u l=2.1u ng=4 as=12.7p ad=9.12p ps=73.4u pd=48u  ; fixed part, 10 uA whatever the loops do
+
+* UP SWITCH
+* Switches are transmission gates: at 1.14 V neither device alone conducts over vcp 0.3 to 0.9 V.
+xsun vcp up pcs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about 90 mV drop at 40 uA mid-range; the replicas carry the same drop
+xsup vcp upb pcs vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; pmos half, twice the nmos width for equal drive
+xdun vcp upb vcp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half-width dummy
+xdup vcp up vcp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half-width dummy
+
+* UP CHARGE REMOVAL
+* The pmos halves of the two removal gates are off the switch size on purpose. Each off
+* state then leaves its switch node a few mV from its on-state level, so the node's charge
+* share cancels the edge charge of a locked cycle: within 0.15 fC over vcp 0.3 to 0.9 V at tt,
+* against -0.3 to -1.05 fC with the removal gates equal to the switches.
+xrun vdump upb pcs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; steers the source into vdump while off, same drop as the switch
+xrup vdump up pcs vdd sg13_lv_pmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u  ; 7/8 of xsup, holds pcs slightly above its on level
+
+* DN SOURCE
+xmdc ncs ng vss vss sg13_lv_nmos w=30u l=12u ng=4 as=7.95p ad=5.7p ps=46.4u pd=30u  ; copied part, 30 uA; 360 um2, narrow for a gate line the op-amp can reach
+xmdf ncs nfix vss vss sg13_lv_nmos w=10u l=12u as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; fixed part, 10 uA whatever the loops do
+
+* DN SWITCH
+xsdn vcp dn ncs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as the up switch
+xsdp vcp dnb ncs vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xsup
+xddn vcp dnb vcp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half-width dummy
+xddp vcp dn vcp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half-width dummy
+
+* DN CHARGE REMOVAL
+xrdn vdump dnb ncs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; steers the sink out of vdump while off
+xrdp vdump dn ncs vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; 5/4 of xsdp, holds ncs slightly above its on level
+
+* FIRST LOOP: UP REPLICA INTO THE BIAS SINK
+xmac a1 pg vdd vdd sg13_lv_pmos w=144u l=2.1u ng=12 as=31p ad=27.4p ps=169u pd=144u  ; copy of the up source
+xmaf a1 pfix vdd vdd sg13_lv_pmos w=48u l=2.1u ng=4 as=12.7p ad=9.12p ps=73.4u pd=48u  ; copy of the up fixed part
+xsan r1 vdd a1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; switch copy, always on
+xsap r1 vss a1 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xsup
+
+* SECOND LOOP: UP REPLICA INTO DN REPLICA
+xmbc b1 pg vdd vdd sg13_lv_pmos w=144u l=2.1u ng=12 as=31p ad=27.4p ps=169u pd=144u  ; copy of the up source, matched to it
+xmbf b1 pfix vdd vdd sg13_lv_pmos w=48u l=2.1u ng=4 as=12.7p ad=9.12p ps=73.4u pd=48u  ; copy of the up fixed part
+xsbn r2 vdd b1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; switch copies, always on
+xsbp r2 vss b1 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xsup
+xscn r2 vdd b2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; copy of the dn switch
+xscp r2 vss b2 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xsup
+xmnc b2 ng vss vss sg13_lv_nmos w=30u l=12u ng=4 as=7.95p ad=5.7p ps=46.4u pd=30u  ; copy of the dn source, matched to it
+xmnf b2 nfix vss vss sg13_lv_nmos w=10u l=12u as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; copy of the dn fixed part
+
+* LOOP COMPENSATION
+* The gate lines carry about 8 pF of source gates, which puts the second pole near the
+* unity-gain frequency; the series resistor turns the Miller zero into a left-half-plane
+* zero close to that pole.
+xcc1 r1 zc1 cap_cmim w=51.6u l=51.6u  ; 4 pF Miller, unity gain near 3 MHz
+xrz1 zc1 pg vss rppd w=1u l=38u  ; about 10k nulling resistor
+xcc2 r2 zc2 cap_cmim w=51.6u l=51.6u  ; 4 pF Miller
+xrz2 zc2 ng vss rppd w=1u l=38u  ; about 10k nulling resistor
+
+* DUMP NODE
+xcd vdump vss cap_cmim w=36.5u l=36.5u  ; 2 pF, holds vdump while a lone pulse unbalances it
+
+* WIRE LOADS
+cw1 pcs vss 20f
+cw2 ncs vss 20f
+cw3 a1 vss 20f
+cw4 b1 vss 20f
+cw5 b2 vss 20f
+cw6 r1 vss 10f
+cw7 r2 vss 10f
+cw8 pg vss 40f
+cw9 ng vss 40f
+cw16 zc1 vss 10f
+cw17 zc2 vss 10f
+cw10 vdump vss 20f
+cw11 vcp vss 20f
+cw12 up vss 10f
+cw13 upb vss 10f
+cw14 dn vss 10f
+cw15 dnb vss 10f
+.ends cp_core

@@ -1,0 +1,188 @@
+#include "pump.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include "command.hpp"
+#include "wave.hpp"
+
+namespace grain {
+
+namespace {
+
+const double window_lead = 1e-9;  // a cycle opens this long before its edge
+const double off_start = 2e-9;    // the off window, after the edge
+const double off_end = 9e-9;
+
+double charge(const std::vector<double>& t, const std::vector<double>& i, double from, double to) {
+    return average(t, i, from, to) * (to - from);
+}
+
+// widths of the gate pulses that start inside [from, to)
+std::vector<double> widths(const std::vector<double>& t, const std::vector<double>& gate,
+                           double level, double from, double to) {
+    auto rises = crossings(t, gate, level, Edge::rise);
+    auto falls = crossings(t, gate, level, Edge::fall);
+    std::vector<double> found;
+    for (double rise : rises) {
+        if (rise < from || rise >= to) continue;
+        auto fall = std::upper_bound(falls.begin(), falls.end(), rise);
+        if (fall == falls.end() || *fall >= to) throw std::runtime_error("gate pulse without its fall");
+        found.push_back(*fall - rise);
+    }
+    return found;
+}
+
+double interpolate_at(const Table& sweep, const std::string& column, double x) {
+    return interpolate(sweep.col("v-sweep"), sweep.col(column), x);
+}
+
+}  // namespace
+
+double worst_mismatch_pct(const std::vector<double>& up, const std::vector<double>& dn,
+                          const std::vector<double>& net) {
+    if (up.empty() || up.size() != dn.size() || up.size() != net.size())
+        throw std::runtime_error("sweeps of different lengths");
+    double worst = 0;
+    for (size_t k = 0; k < up.size(); ++k) {
+        double mean = 0.5 * (up[k] + dn[k]);
+        // a dead or reversed source is no match at all, so refuse it rather than divide
+        if (!(up[k] > 0 && dn[k] > 0)) throw std::runtime_error("pump current not positive in the sweep");
+        worst = std::max(worst, std::fabs(net[k]) / mean);
+    }
+    return 100 * worst;
+}
+
+PulseFigures pulse_figures(const std::vector<double>& t, const std::vector<double>& i,
+                           const std::vector<double>& up, const std::vector<double>& dn,
+                           double level, const PulseTrain& train, double i_up, double i_dn) {
+    if (train.cycles < 2) throw std::runtime_error("too few cycles");
+    double net_sum = 0;
+    int paired = 0;
+    double switch_worst = 0;
+    int lone = 0;
+    double reverse_worst = 0;
+
+    for (int k = 0; k < train.cycles; ++k) {
+        double edge = train.first_edge + k * train.period;
+        double from = edge - window_lead;
+        double to = from + train.period;
+        auto up_widths = widths(t, up, level, from, to);
+        auto dn_widths = widths(t, dn, level, from, to);
+        if (up_widths.size() > 1 || dn_widths.size() > 1) throw std::runtime_error("two pulses in one cycle");
+        double q = charge(t, i, from, to);
+
+        // pairs
+        if (!up_widths.empty() && !dn_widths.empty()) {
+            if (k == 0) continue;  // the first pair still carries the start-up step
+            net_sum += q;
+            ++paired;
+            reverse_worst = std::max(reverse_worst, std::fabs(average(t, i, edge + off_start, edge + off_end)));
+            continue;
+        }
+
+        // lone pulses, half the excess to each edge
+        double excess = 0;
+        if (!up_widths.empty()) excess = q - i_up * up_widths[0];
+        else if (!dn_widths.empty()) excess = -q - i_dn * dn_widths[0];
+        else continue;
+        switch_worst = std::max(switch_worst, std::fabs(excess) / 2);
+        ++lone;
+    }
+
+    if (paired == 0 || lone == 0) throw std::runtime_error("pulse train lacks pairs or lone pulses");
+    return {net_sum / paired, switch_worst, reverse_worst};
+}
+
+double last_pulse_current(const std::vector<double>& t, const std::vector<double>& i,
+                          const std::vector<double>& gate, double level, double settle) {
+    auto rises = crossings(t, gate, level, Edge::rise);
+    auto falls = crossings(t, gate, level, Edge::fall);
+    if (rises.empty()) throw std::runtime_error("no gate pulse");
+    double rise = rises.back();
+    auto fall = std::upper_bound(falls.begin(), falls.end(), rise);
+    if (fall == falls.end()) throw std::runtime_error("last gate pulse has no fall");
+    if (*fall - rise <= settle) throw std::runtime_error("gate pulse shorter than the settling time");
+    return average(t, i, rise + settle, *fall);
+}
+
+double tail_peak_to_peak(const std::vector<double>& t, const std::vector<double>& v, double window) {
+    if (t.empty() || t.size() != v.size()) throw std::runtime_error("waveform without samples");
+    if (!(window > 0) || t.back() - t.front() < window) throw std::runtime_error("record shorter than the window");
+    double from = t.back() - window;
+    double low = interpolate(t, v, from), high = low;
+    for (size_t k = 0; k < t.size(); ++k) {
+        if (t[k] <= from) continue;
+        low = std::min(low, v[k]);
+        high = std::max(high, v[k]);
+    }
+    return high - low;
+}
+
+Figures pump_figures(const std::string& dir) {
+    Figures figures;
+    Table up = read_table(dir + "/dc_up.dat");
+    Table dn = read_table(dir + "/dc_dn.dat");
+    Table both = read_table(dir + "/dc_both.dat");
+    Table pulses = read_table(dir + "/pulses.dat");
+    Table rails = read_table(dir + "/rails.dat");
+    Table closed = read_table(dir + "/closed.dat");
+
+    // DC MATCH
+    const std::string current = "i(vcp_dc)";
+    if (up.col("v-sweep") != dn.col("v-sweep") || up.col("v-sweep") != both.col("v-sweep"))
+        throw std::runtime_error("DC sweeps cover different vcp points");
+    std::vector<double> i_dn(dn.col(current).size());
+    for (size_t k = 0; k < i_dn.size(); ++k) i_dn[k] = -dn.col(current)[k];
+    const auto& i_up = up.col(current);
+    figures.emplace_back("mismatch_pct", worst_mismatch_pct(i_up, i_dn, both.col(current)));
+    auto [low, high] = std::minmax_element(i_up.begin(), i_up.end());
+    figures.emplace_back("icp_min_ua", 1e6 * *low);
+    figures.emplace_back("icp_max_ua", 1e6 * *high);
+
+    // LOCKED PULSES
+    const auto& t = pulses.col("time");
+    double level = 0.5 * *std::max_element(pulses.col("v(up_lo)").begin(), pulses.col("v(up_lo)").end());
+    PulseTrain train{2e-9, 10e-9, 10};
+    struct Side { const char* name; double vcp; };
+    double net_worst = 0, switch_worst = 0, reverse_worst = 0;
+    for (Side side : {Side{"lo", 0.3}, Side{"hi", 0.9}}) {
+        std::string s = side.name;
+        double i_up_dc = interpolate_at(up, current, side.vcp);
+        double i_dn_dc = -interpolate_at(dn, current, side.vcp);
+        PulseFigures f = pulse_figures(t, pulses.col("i(vm_" + s + ")"), pulses.col("v(up_" + s + ")"),
+                                       pulses.col("v(dn_" + s + ")"), level, train, i_up_dc, i_dn_dc);
+        figures.emplace_back("net_charge_" + s + "_fc", 1e15 * f.net_charge);
+        if (std::fabs(f.net_charge) >= std::fabs(net_worst)) net_worst = f.net_charge;
+        switch_worst = std::max(switch_worst, f.switch_charge);
+        reverse_worst = std::max(reverse_worst, f.reverse_current);
+    }
+    figures.emplace_back("net_charge_fc", 1e15 * net_worst);
+    figures.emplace_back("switch_charge_fc", 1e15 * switch_worst);
+    figures.emplace_back("reverse_current_ua", 1e6 * reverse_worst);
+
+    // RAILS
+    const auto& tr = rails.col("time");
+    const double settle = 1e-9;
+    double up_plus = last_pulse_current(tr, rails.col("i(vm_up_p)"), rails.col("v(up_up)"), level, settle);
+    double up_minus = last_pulse_current(tr, rails.col("i(vm_up_n)"), rails.col("v(up_up)"), level, settle);
+    double dn_plus = -last_pulse_current(tr, rails.col("i(vm_dn_p)"), rails.col("v(dn_dp)"), level, settle);
+    double dn_minus = -last_pulse_current(tr, rails.col("i(vm_dn_n)"), rails.col("v(dn_dp)"), level, settle);
+    figures.emplace_back("up_at_rail_ua", 1e6 * std::min(up_plus, up_minus));
+    figures.emplace_back("dn_at_rail_ua", 1e6 * std::min(dn_plus, dn_minus));
+
+    // CLOSED LOOP
+    const double tail = 100e-9;
+    const auto& tc = closed.col("time");
+    figures.emplace_back("vcp_ripple_mv", 1e3 * tail_peak_to_peak(tc, closed.col("v(vcp_cl)"), tail));
+    figures.emplace_back("replica_swing_mv", 1e3 * tail_peak_to_peak(tc, closed.col("v(xpump_cl.r1)"), tail));
+    return figures;
+}
+
+GRAIN_COMMAND("pump", [](const std::vector<std::string>& args) {
+    for (const auto& [name, value] : pump_figures(args.empty() ? run_dir() : args[0])) print_figure(name, value);
+    return 0;
+});
+
+}  // namespace grain

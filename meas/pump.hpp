@@ -1,0 +1,45 @@
+// Charge-pump figures: UP/DN match over vcp, pulse charge, and current at the rails.
+#pragma once
+
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace grain {
+
+// worst |net| over the mean of up and dn, in percent; up and dn are magnitudes
+double worst_mismatch_pct(const std::vector<double>& up, const std::vector<double>& dn,
+                          const std::vector<double>& net);
+
+struct PulseTrain {
+    double first_edge;  // s, rising edge of the first pulse
+    double period;      // s
+    int cycles;
+};
+
+struct PulseFigures {
+    double net_charge;      // C per cycle, mean over the paired cycles after the first
+    double switch_charge;   // C per edge, worst over the lone pulses
+    double reverse_current; // A, worst mean current in the off windows of those pairs
+};
+
+// i is the current into vcp; up and dn are the switch gate signals, judged at level.
+// Each cycle runs from 1 ns before its edge; cycles with both pulses give the net
+// charge, lone pulses give the charge beyond i_up or i_dn times the gate width.
+PulseFigures pulse_figures(const std::vector<double>& t, const std::vector<double>& i,
+                           const std::vector<double>& up, const std::vector<double>& dn,
+                           double level, const PulseTrain& train, double i_up, double i_dn);
+
+// mean of i over the last gate pulse, from settle after its rising edge to its fall
+double last_pulse_current(const std::vector<double>& t, const std::vector<double>& i,
+                          const std::vector<double>& gate, double level, double settle);
+
+// max minus min of v over the last `window` seconds of the record
+double tail_peak_to_peak(const std::vector<double>& t, const std::vector<double>& v, double window);
+
+using Figures = std::vector<std::pair<std::string, double>>;
+
+// every figure of the pump bench, from the wrdata files in dir
+Figures pump_figures(const std::string& dir);
+
+}  // namespace grain

@@ -1,0 +1,145 @@
+#include <cmath>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "../../meas/pump.hpp"
+#include "check.hpp"
+
+using namespace grain;
+
+namespace {
+
+std::map<std::string, double> figures_of(const std::string& dir) {
+    std::map<std::string, double> found;
+    for (const auto& [name, value] : pump_figures(dir)) found[name] = value;
+    return found;
+}
+
+// gate pulses of 1 V at the given rises, each with its width, on a 1 ps grid
+void gate_train(std::vector<double>& t, std::vector<double>& gate, std::vector<double>& current,
+                const std::vector<double>& rises, double width, const std::vector<double>& amplitudes) {
+    for (int k = 0; k <= 40000; ++k) {
+        double x = k * 1e-12;
+        double g = 0, i = 0;
+        for (size_t p = 0; p < rises.size(); ++p)
+            if (x >= rises[p] && x < rises[p] + width) { g = 1; i = amplitudes[p]; }
+        t.push_back(x);
+        gate.push_back(g);
+        current.push_back(i);
+    }
+}
+
+}  // namespace
+
+// DC MATCH
+
+TEST(mismatch_is_worst_net_over_mean) {
+    std::vector<double> up{40.0e-6, 40.2e-6, 40.4e-6};
+    std::vector<double> dn{40.1e-6, 40.0e-6, 40.0e-6};
+    std::vector<double> net{-0.1e-6, 0.2e-6, 0.4e-6};
+    CHECK_NEAR(worst_mismatch_pct(up, dn, net), 0.4 / 40.2 * 100, 1e-6);
+}
+
+TEST(mismatch_worst_found_in_either_order_and_either_sign) {
+    std::vector<double> up{40.4e-6, 40.2e-6, 40.0e-6};
+    std::vector<double> dn{40.0e-6, 40.0e-6, 40.1e-6};
+    std::vector<double> net{-0.4e-6, 0.2e-6, -0.1e-6};
+    CHECK_NEAR(worst_mismatch_pct(up, dn, net), 0.4 / 40.2 * 100, 1e-6);
+    std::vector<double> small_first{0.05e-6, 0.0, -0.3e-6};
+    CHECK_NEAR(worst_mismatch_pct(up, dn, small_first), 0.3 / 40.05 * 100, 1e-6);
+}
+
+TEST(mismatch_refuses_dead_source_and_ragged_sweeps) {
+    std::vector<double> up{40e-6, 0.0};
+    std::vector<double> dn{40e-6, 40e-6};
+    std::vector<double> net{0.0, -40e-6};
+    CHECK_THROWS(worst_mismatch_pct(up, dn, net));
+    std::vector<double> short_net{0.0};
+    CHECK_THROWS(worst_mismatch_pct(dn, dn, short_net));
+}
+
+// RAIL CURRENT
+
+TEST(rail_current_takes_the_last_pulse) {
+    std::vector<double> t, gate, current;
+    gate_train(t, gate, current, {2e-9, 12e-9, 22e-9}, 3e-9, {30e-6, 30e-6, 12e-6});
+    CHECK_NEAR(last_pulse_current(t, current, gate, 0.5, 1e-9), 12e-6, 1e-8);
+}
+
+TEST(rail_current_refuses_a_pulse_shorter_than_the_settling) {
+    std::vector<double> t, gate, current;
+    gate_train(t, gate, current, {2e-9}, 0.5e-9, {12e-6});
+    CHECK_THROWS(last_pulse_current(t, current, gate, 0.5, 1e-9));
+    std::vector<double> flat(t.size(), 0.0);
+    CHECK_THROWS(last_pulse_current(t, current, flat, 0.5, 1e-9));
+}
+
+// PULSES
+
+TEST(pulse_train_without_lone_pulses_is_refused) {
+    std::vector<double> t, up, current;
+    gate_train(t, up, current, {2e-9, 12e-9, 22e-9}, 150e-12, {40e-6, 40e-6, 40e-6});
+    PulseTrain train{2e-9, 10e-9, 3};
+    CHECK_THROWS(pulse_figures(t, current, up, up, 0.5, train, 40e-6, 40e-6));
+}
+
+// CLOSED LOOP
+
+TEST(tail_swing_ignores_what_came_before_the_window) {
+    std::vector<double> t, v;
+    for (int k = 0; k <= 400; ++k) {
+        t.push_back(k * 1e-9);
+        v.push_back(k < 300 ? 0.6 + 0.05 * std::sin(k * 0.3) : 0.6);
+    }
+    v[350] = 0.6015;
+    v[380] = 0.5995;
+    CHECK_NEAR(tail_peak_to_peak(t, v, 100e-9), 2e-3, 1e-12);
+}
+
+TEST(tail_swing_same_in_either_order) {
+    std::vector<double> t{0, 1e-9, 2e-9, 3e-9, 4e-9};
+    std::vector<double> high_first{0.5, 0.7, 0.62, 0.58, 0.6};
+    std::vector<double> low_first{0.5, 0.58, 0.62, 0.7, 0.6};
+    CHECK_NEAR(tail_peak_to_peak(t, high_first, 3e-9), 0.12, 1e-12);
+    CHECK_NEAR(tail_peak_to_peak(t, low_first, 3e-9), 0.12, 1e-12);
+}
+
+TEST(tail_swing_refuses_a_short_record) {
+    std::vector<double> t{0, 1e-9, 2e-9};
+    std::vector<double> v{0.6, 0.61, 0.6};
+    CHECK_THROWS(tail_peak_to_peak(t, v, 5e-9));
+    std::vector<double> none;
+    CHECK_THROWS(tail_peak_to_peak(none, none, 1e-9));
+}
+
+// WHOLE BENCH FROM FILES
+// tests/cases/pump_good holds piecewise-linear waveforms whose figures were worked out by hand:
+// paired cycles carry +0.385 fC (vcp 0.3 V) and -0.84 fC (0.9 V) after a first cycle of +5 fC,
+// lone pulses carry 1.0, 0.6, 0.2 and 1.6 fC beyond their DC current times the gate width, and
+// a -4 nA and a +6 nA step of 4.99 ns sit in the off windows of paired cycles 2 and 3.
+// Its closed-loop record swings 20 mV (vcp) and 600 mV (r1) until 250 ns, then carries
+// triangles of 0.4 mV and 3 mV over the last 100 ns.
+
+TEST(bench_figures_from_known_waveforms) {
+    auto f = figures_of("tests/cases/pump_good");
+    CHECK_NEAR(f.at("mismatch_pct"), 0.4 / 40.2 * 100, 1e-6);
+    CHECK_NEAR(f.at("icp_min_ua"), 40.0, 1e-9);
+    CHECK_NEAR(f.at("icp_max_ua"), 40.4, 1e-9);
+    CHECK_NEAR(f.at("net_charge_lo_fc"), 0.385 - 4e-9 * 4.99e-9 / 3 * 1e15, 1e-4);
+    CHECK_NEAR(f.at("net_charge_hi_fc"), -0.84 + 6e-9 * 4.99e-9 / 3 * 1e15, 1e-4);
+    CHECK_NEAR(f.at("net_charge_fc"), -0.84 + 6e-9 * 4.99e-9 / 3 * 1e15, 1e-4);
+    CHECK_NEAR(f.at("switch_charge_fc"), 0.8, 1e-4);
+    CHECK_NEAR(f.at("reverse_current_ua"), 6e-3 * 4.99 / 7, 1e-7);
+    CHECK_NEAR(f.at("up_at_rail_ua"), 12 * 0.998125, 1e-4);
+    CHECK_NEAR(f.at("dn_at_rail_ua"), 9 * 0.998125, 1e-4);
+    CHECK_NEAR(f.at("vcp_ripple_mv"), 0.4, 1e-6);
+    CHECK_NEAR(f.at("replica_swing_mv"), 3.0, 1e-6);
+}
+
+TEST(bench_refuses_missing_and_garbled_files) {
+    CHECK_THROWS(pump_figures("tests/cases/pump_missing"));
+    CHECK_THROWS(pump_figures("tests/cases/pump_garbled"));
+    CHECK_THROWS(pump_figures("tests/cases/no_such_folder"));
+    CHECK_THROWS(pump_figures("tests/cases/pump_no_closed"));
+}
