@@ -40,6 +40,18 @@ vdd_div vdd_div 0 pwl(0 0 0.3n {vdd})
 DECK
 }
 
+# monitor idle: its controls held low through a source impedance
+monitor_idle() {
+    cat <<DECK
+rchop chop 0 1k
+rint int_en 0 1k
+rrst rst 0 1k
+rdac dac_en 0 1k
+rside dac_side 0 1k
+rcmp cmp_clk 0 1k
+DECK
+}
+
 # static controls through a source impedance
 controls() {
     local band=$1 preset=$2
@@ -61,12 +73,7 @@ rs0 s0 0 1k
 rs1 s1 0 1k
 vpreset presets 0 {vdd*$preset}
 rpreset presets preset 1k
-rchop chop 0 1k
-rint int_en 0 1k
-rrst rst 0 1k
-rdac dac_en 0 1k
-rside dac_side 0 1k
-rcmp cmp_clk 0 1k
+$(monitor_idle)
 * on-chip clock load
 cclkp clk_p 0 200f
 cclkn clk_n 0 200f
@@ -217,12 +224,7 @@ xcp up upb dn dnb vcp vdd 0 charge_pump
 xlf vcp 0 loop_filter
 xpre preset vcp vdd 0 vcp_preset
 xmon up dn chop int_en rst dac_en dac_side cmp_clk cmp_out vdd 0 spe_monitor
-rchop chop 0 1k
-rint int_en 0 1k
-rrst rst 0 1k
-rdac dac_en 0 1k
-rside dac_side 0 1k
-rcmp cmp_clk 0 1k
+$(monitor_idle)
 cwvcp vcp 0 20f
 
 * oscillator and divider: excess phase in divided cycles

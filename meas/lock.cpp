@@ -141,13 +141,6 @@ HoldFigures measure_hold(const Table& table, const LockSettings& s) {
 
 namespace {
 
-double number(const std::string& text) {
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (end == text.c_str() || *end) throw std::runtime_error("not a number: " + text);
-    return value;
-}
-
 // reference time and offset of every paired edge, for the lock transient plot
 void write_offsets(const Table& table, const LockSettings& s, const std::string& path) {
     const auto& t = table.col("time");
@@ -165,8 +158,8 @@ void write_offsets(const Table& table, const LockSettings& s, const std::string&
 int settle_command(const std::vector<std::string>& args) {
     if (args.size() != 3) throw std::runtime_error("usage: measure settle FILE KVCO_HZ_PER_V VDD");
     LockSettings settings;
-    settings.kvco = number(args[1]);
-    settings.vdd = number(args[2]);
+    settings.kvco = parse_number(args[1]);
+    settings.vdd = parse_number(args[2]);
     if (!(settings.kvco > 0)) throw std::runtime_error("the oscillator gain must be positive");
     Table table = read_table(args[0]);
     auto f = measure_phase(table, settings);
@@ -186,9 +179,9 @@ int hold_command(const std::vector<std::string>& args) {
     if (args.size() != 4) throw std::runtime_error("usage: measure hold FILE SETTLED_OFFSET_S VDD VDDH");
     LockSettings settings;
     settings.kvco = 1;  // the spur is not taken from this run
-    settings.settled_offset = number(args[1]);
-    settings.vdd = number(args[2]);
-    settings.vddh = number(args[3]);
+    settings.settled_offset = parse_number(args[1]);
+    settings.vdd = parse_number(args[2]);
+    settings.vddh = parse_number(args[3]);
     Table table = read_table(args[0]);
     auto phase = measure_phase(table, settings);
     auto hold = measure_hold(table, settings);

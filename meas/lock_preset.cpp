@@ -78,13 +78,6 @@ double window_frequency(const Table& table, const std::string& column, double fr
 
 namespace {
 
-double number(const std::string& text) {
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (end == text.c_str() || *end) throw std::runtime_error("not a number: " + text);
-    return value;
-}
-
 // frequency of one curve point, written by the curve deck as NAME_b<band>_v<mV>.dat
 double point_frequency(const std::string& prefix, int band, int millivolts) {
     Table table = read_table(run_dir() + "/" + prefix + "_b" + std::to_string(band) + "_v" +
@@ -97,17 +90,17 @@ int band_command(const std::vector<std::string>& args) {
     if (args.size() != 2) throw std::runtime_error("usage: measure lock-band PREFIX TARGET_HZ");
     std::vector<std::pair<int, double>> bands;
     for (int band = 0; band < 8; ++band) bands.push_back({band, point_frequency(args[0], band, 600)});
-    std::printf("%d\n", nearest_band(bands, number(args[1])));
+    std::printf("%d\n", nearest_band(bands, parse_number(args[1])));
     return 0;
 }
 
 // measure lock-preset PREFIX BAND TARGET: 300 to 900 mV in 100 mV steps
 int preset_command(const std::vector<std::string>& args) {
     if (args.size() != 3) throw std::runtime_error("usage: measure lock-preset PREFIX BAND TARGET_HZ");
-    int band = static_cast<int>(number(args[1]));
+    int band = static_cast<int>(parse_number(args[1]));
     std::vector<CurvePoint> curve;
     for (int mv = 300; mv <= 900; mv += 100) curve.push_back({mv / 1000.0, point_frequency(args[0], band, mv)});
-    Preset preset = preset_on_curve(curve, number(args[2]));
+    Preset preset = preset_on_curve(curve, parse_number(args[2]));
     std::printf("%.6f %.6g %.6g\n", preset.vcp, preset.kvco, preset.curvature);
     return 0;
 }
@@ -116,15 +109,15 @@ int preset_command(const std::vector<std::string>& args) {
 int first_edge_command(const std::vector<std::string>& args) {
     if (args.size() != 2 && args.size() != 4) throw std::runtime_error("usage: measure first-edge FILE AFTER [COLUMN LEVEL]");
     std::string column = args.size() == 4 ? args[2] : "fb";
-    double level = args.size() == 4 ? number(args[3]) : 0.6;
-    std::printf("%.6e\n", first_edge(args[0], column, number(args[1]), level));
+    double level = args.size() == 4 ? parse_number(args[3]) : 0.6;
+    std::printf("%.6e\n", first_edge(args[0], column, parse_number(args[1]), level));
     return 0;
 }
 
 // measure window-frequency FILE COLUMN FROM TO
 int window_frequency_command(const std::vector<std::string>& args) {
     if (args.size() != 4) throw std::runtime_error("usage: measure window-frequency FILE COLUMN FROM TO");
-    std::printf("%.8g\n", window_frequency(read_table(args[0]), args[1], number(args[2]), number(args[3])));
+    std::printf("%.8g\n", window_frequency(read_table(args[0]), args[1], parse_number(args[2]), parse_number(args[3])));
     return 0;
 }
 

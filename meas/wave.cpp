@@ -117,4 +117,11 @@ void print_figure(const std::string& name, double value) {
     std::printf("%s = %.6g\n", name.c_str(), value);
 }
 
+double parse_number(const std::string& text) {
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str() || *end) throw std::runtime_error("not a number: " + text);
+    return value;
+}
+
 }  // namespace grain

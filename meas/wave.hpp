@@ -37,4 +37,7 @@ std::string run_dir();
 
 void print_figure(const std::string& name, double value);
 
+// a whole argument as a number, or an error naming it
+double parse_number(const std::string& text);
+
 }  // namespace grain
