@@ -129,8 +129,9 @@ the pending list together with the logic itself.
      - serious
      - ``vcp_preset`` block (gated rppd divider and a transmission gate) in ``pll_core``;
        ``preset`` also holds the PFD in reset, so the pump is off during the search.
-     - ``pfd`` bench (``up_max_held``, ``dn_max_held`` with hold asserted); held voltage and
-       release on transistors not benched yet (pending)
+     - ``preset`` bench on transistors: pump held off, vcp held 15 mV below vdd/2 and reached
+       from 0.3 V in 2.2 us at tt (run by ``signoff sim``; no row reads it, so the CI run
+       skips it)
    * - 19
      - A band picked at -40 C can run out of tuning at 125 C; nothing limits drift within a
        band.
@@ -144,7 +145,8 @@ the pending list together with the logic itself.
      - serious
      - Minimum UP current near vss and DN current near vdd that does not depend on the copy
        loops.
-     - ``pump`` bench rail-recovery cases with op-amp offset of each sign
+     - ``pump`` bench rail cases with +-10 mV op-amp offsets: ``up_at_rail_ua`` 16.8 and
+       ``dn_at_rail_ua`` 37.0 at tt in CI (printed, not gated by a row yet)
    * - 21
      - The within-5 rule for end bands can reject N = 25 at the fast corner, where band 0
        and band 1 both reach 2.5 GHz.

@@ -10,25 +10,26 @@ trap 'rm -rf "$work"' EXIT
 
 # TUNING CURVES
 # measure vco prints f_b<band>_v<mV> = GHz into the vco bench's log
+# a corner without a table (no run, or no operating point) is left out of the plot
+curves=""
 for corner in tt slow fast; do
-    log=$(ls "$runs"/vco/$corner/*.log 2>/dev/null | head -1 || true)
-    [ -n "$log" ] || continue
-    grep -ho 'f_b[0-7]_v[0-9]* *= *[0-9.e+-]*' "$runs"/vco/$corner/*.log |
+    { grep -ho 'f_b[0-7]_v[0-9]* *= *[0-9.e+-]*' "$runs"/vco/$corner/*.log 2>/dev/null || true; } |
         sed 's/f_b\([0-7]\)_v\([0-9]*\) *= */\1 \2 /' | sort -k1,1n -k2,2n > "$work/vco_$corner.txt"
+    case $corner in tt) style="linespoints pt 7 ps 0.5" ;; slow) style="lines dt 2" ;; fast) style="lines dt 3" ;; esac
+    [ -s "$work/vco_$corner.txt" ] &&
+        curves="$curves${curves:+, }for [b=0:7] \"$work/vco_$corner.txt\" using (\$2/1000):(\$1==b ? \$3 : 1/0) with $style lt b+1 title (b==0 ? \"$corner\" : \"\")"
 done
 [ -s "$work/vco_tt.txt" ] || { echo "plots: no vco band table in $runs/vco/tt" >&2; exit 1; }
 gnuplot <<GP
 set terminal png size 720,480 font ",10"
 set output "$out/tuning_curves.png"
-set title "Band curves, schematic, vco bench"
+set title "Bands 0 to 7, schematic, vco bench (shaded: 2.4 to 3.2 GHz)"
 set xlabel "vcp (V)"
 set ylabel "frequency (GHz)"
 set grid
 set key outside right
 set object 1 rect from 0.3,2.4 to 0.9,3.2 fc rgb "#eeeeee" behind
-plot for [b=0:7] "$work/vco_tt.txt" using (\$2/1000):(\$1==b ? \$3 : 1/0) with linespoints lt b+1 title sprintf("band %d tt", b), \
-     for [b=0:7] "$work/vco_slow.txt" using (\$2/1000):(\$1==b ? \$3 : 1/0) with lines lt b+1 dt 2 notitle, \
-     for [b=0:7] "$work/vco_fast.txt" using (\$2/1000):(\$1==b ? \$3 : 1/0) with lines lt b+1 dt 3 notitle
+plot $curves
 GP
 
 # LOCK TRANSIENT

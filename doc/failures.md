@@ -69,6 +69,11 @@ schematic simulation at the corner named.
   copies are transmission gates.
 - **DN doubled with UP on alone.** Dumping the off source into the second loop's replica node
   made that loop balance both sources. The dump node has its own buffer.
+- **12 MHz limit cycle in the closed loop.** With vcp on the filter alone, r1 swung from 0.28
+  to 1.1 V after 80 ns and the loop wobbled by +-15 ps. The cause was the bias reference in
+  cp_bias, not the copy loops: its follower returns the current of the sink gates' 0.8 pF
+  through the PMOS mirror, so the reference loop had gain past -180 degrees. 2 pF from the
+  mirror node to vss makes it the dominant pole (75 degrees at tt).
 - **Rail latch (review case 20).** A quarter of each source is a fixed mirror from cp_bias, so
   UP near vss and DN near vdd never fall below about 10 uA.
 
