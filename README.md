@@ -53,7 +53,7 @@ make lock     # build the measurement tools and run the loop at N = 32 at the ty
 make check    # unit tests, then signoff run on every configuration, then the open items
 ```
 
-The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make and `signoff`; `.ci/run` installs what is missing from Debian's packages and runs `make check`. `make lock-full` runs the 2.5 us loop on transistors alone (about two hours of CPU at tt, outside CI), and `make plots` remakes the plots in `doc/plots/` from the last full run with gnuplot.
+The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make and `signoff`; `.ci/run` installs what is missing from Debian's packages and runs `make check`. `make lock-full` runs the 2.5 us loop on transistors alone (about two hours of CPU at tt, outside CI; not run yet), and `make plots` remakes the plots in `doc/plots/` from the last full run with gnuplot.
 
 ## Loop runs
 
