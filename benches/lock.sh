@@ -8,22 +8,12 @@ set -euo pipefail
 root=$(pwd)
 measure="$root/build/bin/measure"
 [ -x "$measure" ] || { echo "lock: $measure is missing; run make measure" >&2; exit 1; }
+source "$root/benches/spice.sh"
 cd "$SIGNOFF_DIR"
 
 target=3.2e9
 lead=250p
 stop=2.5u
-
-# ngspice in batch; any error, failed measure or step failure voids the bench
-run_spice() {
-    local deck=$1
-    ngspice -b "$deck" > "${deck%.sp}.log" 2>&1 || { echo "lock: ngspice failed on $deck" >&2; tail -20 "${deck%.sp}.log" >&2; exit 1; }
-    if grep -Eiq '^\s*(error|fatal)|timestep too small|failed!|simulation\(s\) aborted|interrupted' "${deck%.sp}.log"; then
-        echo "lock: $deck reported an error" >&2
-        grep -Ei '^\s*(error|fatal)|timestep too small|failed!|aborted|interrupted' "${deck%.sp}.log" | head -5 >&2
-        exit 1
-    fi
-}
 
 common() {
     cat <<DECK

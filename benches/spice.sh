@@ -1,0 +1,47 @@
+# Shell functions for the command benches: batch ngspice runs that fail loudly, and the
+# operating point taken from 27 C. Source it from a bench that runs in $SIGNOFF_DIR.
+
+# run_spice DECK: ngspice in batch; any error, failed measure or step failure voids the bench
+run_spice() {
+    local deck=$1 log=${1%.sp}.log
+    ngspice -b "$deck" > "$log" 2>&1 || { echo "ngspice failed on $deck" >&2; tail -20 "$log" >&2; exit 1; }
+    if grep -Eiq '^\s*(error|fatal)|timestep too small|failed!|simulation\(s\) aborted|interrupted' "$log"; then
+        echo "$deck reported an error" >&2
+        grep -Ei '^\s*(error|fatal)|timestep too small|failed!|aborted|interrupted' "$log" | head -5 >&2
+        exit 1
+    fi
+}
+
+# OPERATING POINT FROM 27 C
+# The oscillator path has no DC operating point in ngspice at -40 C (npn13G2 returns NaN in its
+# temperature limiter, with or without self-heating), nor the band-curve deck at some bands at
+# 125 C. The same circuit solved at 27 C, with the corner's process and supplies, gives node
+# voltages that lead Newton to the corner's own operating point when read back as .nodeset lines.
+
+# start_at_27c NAME: NAME.cir holds a circuit without header, cells or analysis; writes NAME.ns,
+# the .nodeset lines for a deck that includes the same circuit at the corner
+start_at_27c() {
+    local name=$1
+    [ -f "$name.cir" ] || { echo "start_at_27c: $name.cir is missing" >&2; exit 1; }
+    grep -q '^\.temp ' "$SIGNOFF_HEADER" || { echo "start_at_27c: no .temp line in $SIGNOFF_HEADER" >&2; exit 1; }
+    sed 's/^\.temp .*/.temp 27/' "$SIGNOFF_HEADER" > header_27c.spice
+    cat > "${name}_27c.sp" <<DECK
+$name at 27 C
+.include header_27c.spice
+.include $SIGNOFF_NETLIST
+.include $name.cir
+.control
+set num_threads=1
+op
+wrnodev ${name}_27c.ic
+.endc
+.end
+DECK
+    run_spice "${name}_27c.sp"
+    grep -q '^\.ic ' "${name}_27c.ic" 2>/dev/null || { echo "start_at_27c: no node voltages from ${name}_27c.sp" >&2; exit 1; }
+    if grep '^\.ic ' "${name}_27c.ic" | grep -Eiq 'nan|inf'; then
+        echo "start_at_27c: ${name}_27c.sp gave a node voltage that is not a number" >&2
+        exit 1
+    fi
+    sed -n 's/^\.ic /.nodeset /p' "${name}_27c.ic" > "$name.ns"
+}
