@@ -5,6 +5,8 @@ The plan was reviewed before design work by working concrete cases through it. E
 finding below was shown with a failing case; the table keeps the case, its severity, what
 the design does about it and the test or run that covers it. Findings 17 to 21 come from a
 second reading of the plan and the specification; they were not simulated when raised.
+Findings 22 to 26 come from a reading of the plan as built on the schematic, and 27 from the
+whole loop run on transistors at tt.
 
 Logic findings name the logic testbench (``tb/logic``), which is not built yet and stands on
 the pending list together with the logic itself.
@@ -154,3 +156,63 @@ the pending list together with the logic itself.
      - Apply the within-5 limit only on the outer side of an end band (band 0 above 64,
        band 7 below 64).
      - ``tb/logic`` at N = 25 with the fast corner's band curves (not built)
+   * - 22
+     - At slow with N = 32, band 7 runs about 2.94 GHz at the 0.555 V preset and counts 58
+       or 59 in 64 cycles, so the within-5 end-band rule sets the fault although band 7
+       locks 3.2 GHz near vcp = 0.74 V. A search that counts before the preset settles
+       (0.5 us time constant) reads lower still.
+     - serious
+     - Judge an end band against the tuning its own curve has beyond the preset (about 13%
+       for band 7 at slow, down to about 55 counts), and start counting only once the
+       preset has settled.
+     - ``tb/logic`` with the slow band curves at N = 32, and a case that starts the count
+       before the preset has settled (not built)
+   * - 23
+     - A count difference held within +-1 over 512 cycles passes a 0.1% frequency error
+       (0.51 counts), so lock is declared near 5 us and lost only near 20 us, and the
+       time-out path never runs.
+     - serious
+     - Lock also needs a monitor reading off both end codes; at 0.1% the phase moves 10 ps
+       a cycle and drives the monitor to an end code.
+     - ``tb/logic`` case with a 0.1% offset that must never read locked (not built)
+   * - 24
+     - Case 19 checked with the tt, slow and fast curves changes process and supply along
+       with temperature, so the band chosen at fast always misses under the slow curves and
+       the case passes through the new-search branch whatever the real drift.
+     - serious
+     - Judge the drift on curves of one process at both temperature ends (tt at -40 and
+       125 C from the ``vco`` bench), starting from the worst search result, with vcp held
+       inside 0.3 to 0.9 V and no new search.
+     - ``tb/logic`` temperature-drift case on tt curves at -40 and 125 C (not built)
+   * - 25
+     - The 250 ps step moves vcp by about 6 mV, while the settling run's curve and the whole
+       core differ by 15.9 MHz, or 11 mV of vcp. Compared on absolute vcp the step error
+       passes 100%; normalised to vcp nothing can fail; a sample at a reference edge lands
+       on the 0.24 V Icp x R step.
+     - serious
+     - ``step_error_pct`` compares each run's deviation from its own settled vcp, sampled
+       at mid-period, as the largest difference over the first 1.5 us over the transistor
+       run's peak deviation; the model uses the oscillator fitted in the settling run.
+     - ``lock`` bench, ``model_agreement`` at every corner (model not built)
+   * - 26
+     - CI took 45 minutes with lock at tt alone; measuring the blocks in both the model and
+       the lock bench, curves of every band at 10 to 19 CPU minutes a corner, and a model
+       fault rerun at three corners put CI near 70 minutes before the drawn pump.
+     - minor
+     - The lock bench runs the model only at its own band and N on the curves it measures;
+       only the model bench sweeps every band, on few points a band; configurations run
+       side by side.
+     - CI minutes in the README
+   * - 27
+     - Seen in the 2.5 us run of the whole ``pll_core`` on transistors at tt, not by
+       reading: the loop locks, but fb leaves the counter with a 164 ps 10-90% edge against
+       the reference's 24 ps, and the PFD's input stages turn it into delay, so the static
+       phase error at the PFD pins is -62.3 ps (-93 ps at a 0.3 V threshold, -21 ps at
+       0.9 V). The settling run's fb is a fast ideal edge and reads -15.5 ps.
+     - serious
+     - A sized output stage on the counter and alike reference and fb paths into the PFD,
+       so both inputs see edges of about the same rate at every corner; the settling run's
+       stand-in divider reproduces the edge measured on transistors at that corner.
+     - ``lock`` bench ``static_phase_error`` with the measured fb edge; the project row on
+       fb's edge at every corner; the full-transistor run at tt, which must agree with the
+       settling run within 5 ps
