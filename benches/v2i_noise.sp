@@ -3,6 +3,7 @@ v2i noise bench: output current noise of the V-to-I into the ring's tail mirror,
 * SOURCES
 vdd vdd 0 {vdd}
 vvcp vcp 0 dc 0.6 ac 1
+* band 4
 rb0 b0 0 1k
 rb1 b1 0 1k
 rb2 vdd b2 1k
