@@ -87,8 +87,3 @@ schematic simulation at the corner named.
   above one pulse's 3 fC. The monitor bench sets ``chgtol=1e-16``.
 - **Swap ahead of the steering switches.** Pass-gate swaps slowed the edges to 80 ps and the
   integration collapsed, so the first design swaps the sources only.
-
-## Behavioural loop
-
-- **Loop ran to the rail.** The behavioural PFD read its feedback input from a node with no
-  driver. Fixed by wiring the bridge to ``fb``; the loop then locks at vcp = 0.6 V.
