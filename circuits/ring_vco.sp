@@ -1,131 +1,131 @@
 .subckt ring_vco ictl b0 b1 b2 ring_p ring_n vdd vddh vss
 
 * INPUT MIRROR
-xmd ictl ictl sd vss sg13_lv_nmos w=44u l=1u ng=11 as=13.2p ad=13.2p ps=50.6u pd=50.6u   $ 11 units of 4u/1u, about 23 uA each at vcp 0.6
-xrd sd vss vss rppd w=11u l=20u   $ 11 units, 0.12 V of degeneration keeps ictl near 0.56 V
-cictl ictl vss 40f   $ gate line to four tail groups
+xmd ictl ictl sd vss sg13_lv_nmos w=44u l=1u ng=11 as=13.2p ad=13.2p ps=50.6u pd=50.6u   ; 11 units of 4u/1u, about 23 uA each at vcp 0.6
+xrd sd vss vss rppd w=11u l=20u   ; 11 units, 0.12 V of degeneration keeps ictl near 0.56 V
+cictl ictl vss 40f   ; gate line to four tail groups
 
 * BAND BITS
 * The bank is switched at its gates, so no switch sits in the tail current path and the
 * off legs keep their cascode node; every gate line stays below vdd.
-xi0p b0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ static inverter
-xi0n b0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   $ static inverter
-xt0n ictl b0 g0 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=3.2u pd=3.2u   $ pass gate, gate line has no DC load
-xt0p ictl b0n g0 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   $ pass gate, helps near 0.6 V
-xz0 g0 b0n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ holds an off leg at zero
-xi1p b1n b1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ static inverter
-xi1n b1n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   $ static inverter
-xt1n ictl b1 g1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=3.2u pd=3.2u   $ pass gate
-xt1p ictl b1n g1 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   $ pass gate
-xz1 g1 b1n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ holds an off leg at zero
-xi2p b2n b2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ static inverter
-xi2n b2n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   $ static inverter
-xt2n ictl b2 g2 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=3.2u pd=3.2u   $ pass gate
-xt2p ictl b2n g2 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   $ pass gate
-xz2 g2 b2n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ holds an off leg at zero
-cg0 g0 vss 40f   $ gate line route
-cg1 g1 vss 40f   $ gate line route
-cg2 g2 vss 40f   $ gate line route
+xi0p b0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; static inverter
+xi0n b0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; static inverter
+xt0n ictl b0 g0 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pass gate, gate line has no DC load
+xt0p ictl b0n g0 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate, helps near 0.6 V
+xz0 g0 b0n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; holds an off leg at zero
+xi1p b1n b1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; static inverter
+xi1n b1n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; static inverter
+xt1n ictl b1 g1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pass gate
+xt1p ictl b1n g1 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate
+xz1 g1 b1n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; holds an off leg at zero
+xi2p b2n b2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; static inverter
+xi2n b2n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; static inverter
+xt2n ictl b2 g2 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pass gate
+xt2p ictl b2n g2 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate
+xz2 g2 b2n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; holds an off leg at zero
+cg0 g0 vss 40f   ; gate line route
+cg1 g1 vss 40f   ; gate line route
+cg2 g2 vss 40f   ; gate line route
 
 * CASCODE BIAS
-xrc vddh vcas vss rppd w=0.5u l=67u   $ about 29 uA, near one unit's current
-xmc1 vcas vcas mc2 vss sg13_hv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   $ cascode current density at band 4
-xmc2 mc2 mc2 mc3 vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   $ one tail unit, puts the tail drains near ictl
-xrc3 mc3 vss vss rppd w=1u l=20u   $ one unit of degeneration
-ccas vcas vss 40f   $ route to four cascodes
+xrc vddh vcas vss rppd w=0.5u l=67u   ; about 29 uA, near one unit's current
+xmc1 vcas vcas mc2 vss sg13_hv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; cascode current density at band 4
+xmc2 mc2 mc2 mc3 vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; one tail unit, puts the tail drains near ictl
+xrc3 mc3 vss vss rppd w=1u l=20u   ; one unit of degeneration
+ccas vcas vss 40f   ; route to four cascodes
 
 * SWING REFERENCE
-xrt1 vddh vbr vss rppd w=1u l=23u   $ 0.12 of vddh, replica base below the rail
-xrt2 vbr vref vss rppd w=1u l=23u   $ 0.24 of vddh in all, sets the 0.6 V full-current drop
-xrb vref vss vss rppd w=1u l=146u   $ divider bottom, 50 uA
-xcr vref vddh cap_cmim w=50u l=50u   $ 3.7 pF, filters divider noise out of the swing
+xrt1 vddh vbr vss rppd w=1u l=23u   ; 0.12 of vddh, replica base below the rail
+xrt2 vbr vref vss rppd w=1u l=23u   ; 0.24 of vddh in all, sets the 0.6 V full-current drop
+xrb vref vss vss rppd w=1u l=146u   ; divider bottom, 50 uA
+xcr vref vddh cap_cmim w=50u l=50u   ; 3.7 pF, filters divider noise out of the swing
 
 * REPLICA-BIAS AMPLIFIER
-xrbias vddh nb vss rppd w=0.5u l=158u   $ about 20 uA into the amplifier bias
-xnb nb nb vss vss sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=4.6u pd=4.6u   $ bias diode
-xnt at nb vss vss sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=4.6u pd=4.6u   $ 20 uA tail
-xna ad1 rep at vss sg13_hv_nmos w=8u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u   $ input, replica side
-xnb2 ad2 vref at vss sg13_hv_nmos w=8u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u   $ input, reference side
-xp1 ad1 ad1 vddh vddh sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   $ load diode
-xp2 ad2 ad2 vddh vddh sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   $ load diode
-xp3 vgp ad1 vddh vddh sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   $ pushes the output up
-xp4 an1 ad2 vddh vddh sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   $ feeds the lower mirror
-xn1 an1 an1 vss vss sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=3.2u pd=3.2u   $ lower mirror diode
-xn2 vgp an1 vss vss sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=3.2u pd=3.2u   $ pulls the output down
-xcc vgp vddh cap_cmim w=30u l=30u   $ 1.35 pF dominant pole of the replica loop
-cvgp vgp vss 40f   $ load gate route
+xrbias vddh nb vss rppd w=0.5u l=158u   ; about 20 uA into the amplifier bias
+xnb nb nb vss vss sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; bias diode
+xnt at nb vss vss sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; 20 uA tail
+xna ad1 rep at vss sg13_hv_nmos w=8u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; input, replica side
+xnb2 ad2 vref at vss sg13_hv_nmos w=8u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; input, reference side
+xp1 ad1 ad1 vddh vddh sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; load diode
+xp2 ad2 ad2 vddh vddh sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; load diode
+xp3 vgp ad1 vddh vddh sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; pushes the output up
+xp4 an1 ad2 vddh vddh sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; feeds the lower mirror
+xn1 an1 an1 vss vss sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; lower mirror diode
+xn2 vgp an1 vss vss sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pulls the output down
+xcc vgp vddh cap_cmim w=30u l=30u   ; 1.35 pF dominant pole of the replica loop
+cvgp vgp vss 40f   ; load gate route
 
 * REPLICA STAGE
 * The replica base sits 0.3 V below vddh so that the replica device, which carries the
 * whole drop, does not saturate.
-xqr rep vbr er vss npn13G2 Nx=1   $ half the ring device at a quarter of its current
-xplr rep vgp vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.4p ad=2.4p ps=8.6u pd=8.6u   $ quarter of a ring load
-xcr1 er vcas tr vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6p ad=6p ps=21.2u pd=21.2u   $ quarter of a ring cascode
-xtr0 tr ictl sr0 vss sg13_lv_nmos w=16u l=1u ng=8 as=4.8p ad=4.8p ps=20.8u pd=20.8u   $ base, 8 half units
-xrr0 sr0 vss vss rppd w=4u l=20u   $ 8 half units
-xtr1 tr g0 sr1 vss sg13_lv_nmos w=6u l=1u ng=3 as=1.8p ad=1.8p ps=7.8u pd=7.8u   $ band bit 0, 3 half units
-xrr1 sr1 vss vss rppd w=1.5u l=20u   $ 3 half units
-xtr2 tr g1 sr2 vss sg13_lv_nmos w=12u l=1u ng=6 as=3.6p ad=3.6p ps=15.6u pd=15.6u   $ band bit 1, 6 half units
-xrr2 sr2 vss vss rppd w=3u l=20u   $ 6 half units
-xtr3 tr g2 sr3 vss sg13_lv_nmos w=24u l=1u ng=12 as=7.2p ad=7.2p ps=31.2u pd=31.2u   $ band bit 2, 12 half units
-xrr3 sr3 vss vss rppd w=6u l=20u   $ 12 half units
+xqr rep vbr er vss npn13G2 Nx=1   ; half the ring device at a quarter of its current
+xplr rep vgp vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.4p ad=2.4p ps=8.6u pd=8.6u   ; quarter of a ring load
+xcr1 er vcas tr vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6p ad=6p ps=21.2u pd=21.2u   ; quarter of a ring cascode
+xtr0 tr ictl sr0 vss sg13_lv_nmos w=16u l=1u ng=8 as=4.8p ad=4.8p ps=20.8u pd=20.8u   ; base, 8 half units
+xrr0 sr0 vss vss rppd w=4u l=20u   ; 8 half units
+xtr1 tr g0 sr1 vss sg13_lv_nmos w=6u l=1u ng=3 as=1.8p ad=1.8p ps=7.8u pd=7.8u   ; band bit 0, 3 half units
+xrr1 sr1 vss vss rppd w=1.5u l=20u   ; 3 half units
+xtr2 tr g1 sr2 vss sg13_lv_nmos w=12u l=1u ng=6 as=3.6p ad=3.6p ps=15.6u pd=15.6u   ; band bit 1, 6 half units
+xrr2 sr2 vss vss rppd w=3u l=20u   ; 6 half units
+xtr3 tr g2 sr3 vss sg13_lv_nmos w=24u l=1u ng=12 as=7.2p ad=7.2p ps=31.2u pd=31.2u   ; band bit 2, 12 half units
+xrr3 sr3 vss vss rppd w=6u l=20u   ; 12 half units
 
 * STAGE 1
 * Inputs are crossed here and only here, the one inversion of the ring.
-xq1a s1n ring_n e1 vss npn13G2 Nx=2   $ Nx=2 keeps 1.6 mA below the knee current
-xq1b s1p ring_p e1 vss npn13G2 Nx=2   $ Nx=2 keeps 1.6 mA below the knee current
-xl1p s1p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   $ 0.4 to 2 kohm over the bands and vcp
-xl1n s1n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   $ 0.4 to 2 kohm over the bands and vcp
-xc1p s1p vddh cap_cmim w=10u l=10u   $ delay capacitance, sets f against the tail current
-xc1n s1n vddh cap_cmim w=10u l=10u   $ delay capacitance, sets f against the tail current
-cw1p s1p vss 10f   $ ring node route
-cw1n s1n vss 10f   $ ring node route
-xk1 e1 vcas t1 vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=84.8u pd=84.8u   $ keeps lv tails below 1 V
-xt1a t1 ictl u1a vss sg13_lv_nmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=73.6u pd=73.6u   $ base, 16 units
-xr1a u1a vss vss rppd w=16u l=20u   $ 16 units
-xt1b t1 g0 u1b vss sg13_lv_nmos w=24u l=1u ng=6 as=7.2p ad=7.2p ps=27.6u pd=27.6u   $ band bit 0, 6 units
-xr1b u1b vss vss rppd w=6u l=20u   $ 6 units
-xt1c t1 g1 u1c vss sg13_lv_nmos w=48u l=1u ng=12 as=14.4p ad=14.4p ps=55.2u pd=55.2u   $ band bit 1, 12 units
-xr1c u1c vss vss rppd w=12u l=20u   $ 12 units
-xt1d t1 g2 u1d vss sg13_lv_nmos w=96u l=1u ng=24 as=28.8p ad=28.8p ps=110.4u pd=110.4u   $ band bit 2, 24 units
-xr1d u1d vss vss rppd w=24u l=20u   $ 24 units
+xq1a s1n ring_n e1 vss npn13G2 Nx=2   ; Nx=2 keeps 1.6 mA below the knee current
+xq1b s1p ring_p e1 vss npn13G2 Nx=2   ; Nx=2 keeps 1.6 mA below the knee current
+xl1p s1p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; 0.4 to 2 kohm over the bands and vcp
+xl1n s1n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; 0.4 to 2 kohm over the bands and vcp
+xc1p s1p vddh cap_cmim w=10u l=10u   ; delay capacitance, sets f against the tail current
+xc1n s1n vddh cap_cmim w=10u l=10u   ; delay capacitance, sets f against the tail current
+cw1p s1p vss 10f   ; ring node route
+cw1n s1n vss 10f   ; ring node route
+xk1 e1 vcas t1 vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=84.8u pd=84.8u   ; keeps lv tails below 1 V
+xt1a t1 ictl u1a vss sg13_lv_nmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=73.6u pd=73.6u   ; base, 16 units
+xr1a u1a vss vss rppd w=16u l=20u   ; 16 units
+xt1b t1 g0 u1b vss sg13_lv_nmos w=24u l=1u ng=6 as=7.2p ad=7.2p ps=27.6u pd=27.6u   ; band bit 0, 6 units
+xr1b u1b vss vss rppd w=6u l=20u   ; 6 units
+xt1c t1 g1 u1c vss sg13_lv_nmos w=48u l=1u ng=12 as=14.4p ad=14.4p ps=55.2u pd=55.2u   ; band bit 1, 12 units
+xr1c u1c vss vss rppd w=12u l=20u   ; 12 units
+xt1d t1 g2 u1d vss sg13_lv_nmos w=96u l=1u ng=24 as=28.8p ad=28.8p ps=110.4u pd=110.4u   ; band bit 2, 24 units
+xr1d u1d vss vss rppd w=24u l=20u   ; 24 units
 
 * STAGE 2
-xq2a s2n s1p e2 vss npn13G2 Nx=2   $ as stage 1
-xq2b s2p s1n e2 vss npn13G2 Nx=2   $ as stage 1
-xl2p s2p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   $ as stage 1
-xl2n s2n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   $ as stage 1
-xc2p s2p vddh cap_cmim w=10u l=10u   $ as stage 1
-xc2n s2n vddh cap_cmim w=10u l=10u   $ as stage 1
-cw2p s2p vss 10f   $ ring node route
-cw2n s2n vss 10f   $ ring node route
-xk2 e2 vcas t2 vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=84.8u pd=84.8u   $ as stage 1
-xt2a t2 ictl u2a vss sg13_lv_nmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=73.6u pd=73.6u   $ base, 16 units
-xr2a u2a vss vss rppd w=16u l=20u   $ 16 units
-xt2b t2 g0 u2b vss sg13_lv_nmos w=24u l=1u ng=6 as=7.2p ad=7.2p ps=27.6u pd=27.6u   $ band bit 0, 6 units
-xr2b u2b vss vss rppd w=6u l=20u   $ 6 units
-xt2c t2 g1 u2c vss sg13_lv_nmos w=48u l=1u ng=12 as=14.4p ad=14.4p ps=55.2u pd=55.2u   $ band bit 1, 12 units
-xr2c u2c vss vss rppd w=12u l=20u   $ 12 units
-xt2d t2 g2 u2d vss sg13_lv_nmos w=96u l=1u ng=24 as=28.8p ad=28.8p ps=110.4u pd=110.4u   $ band bit 2, 24 units
-xr2d u2d vss vss rppd w=24u l=20u   $ 24 units
+xq2a s2n s1p e2 vss npn13G2 Nx=2   ; as stage 1
+xq2b s2p s1n e2 vss npn13G2 Nx=2   ; as stage 1
+xl2p s2p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
+xl2n s2n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
+xc2p s2p vddh cap_cmim w=10u l=10u   ; as stage 1
+xc2n s2n vddh cap_cmim w=10u l=10u   ; as stage 1
+cw2p s2p vss 10f   ; ring node route
+cw2n s2n vss 10f   ; ring node route
+xk2 e2 vcas t2 vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=84.8u pd=84.8u   ; as stage 1
+xt2a t2 ictl u2a vss sg13_lv_nmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=73.6u pd=73.6u   ; base, 16 units
+xr2a u2a vss vss rppd w=16u l=20u   ; 16 units
+xt2b t2 g0 u2b vss sg13_lv_nmos w=24u l=1u ng=6 as=7.2p ad=7.2p ps=27.6u pd=27.6u   ; band bit 0, 6 units
+xr2b u2b vss vss rppd w=6u l=20u   ; 6 units
+xt2c t2 g1 u2c vss sg13_lv_nmos w=48u l=1u ng=12 as=14.4p ad=14.4p ps=55.2u pd=55.2u   ; band bit 1, 12 units
+xr2c u2c vss vss rppd w=12u l=20u   ; 12 units
+xt2d t2 g2 u2d vss sg13_lv_nmos w=96u l=1u ng=24 as=28.8p ad=28.8p ps=110.4u pd=110.4u   ; band bit 2, 24 units
+xr2d u2d vss vss rppd w=24u l=20u   ; 24 units
 
 * STAGE 3
-xq3a ring_n s2p e3 vss npn13G2 Nx=2   $ as stage 1
-xq3b ring_p s2n e3 vss npn13G2 Nx=2   $ as stage 1
-xl3p ring_p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   $ as stage 1
-xl3n ring_n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   $ as stage 1
-xc3p ring_p vddh cap_cmim w=10u l=10u   $ as stage 1
-xc3n ring_n vddh cap_cmim w=10u l=10u   $ as stage 1
-cw3p ring_p vss 10f   $ ring node route
-cw3n ring_n vss 10f   $ ring node route
-xk3 e3 vcas t3 vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=84.8u pd=84.8u   $ as stage 1
-xt3a t3 ictl u3a vss sg13_lv_nmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=73.6u pd=73.6u   $ base, 16 units
-xr3a u3a vss vss rppd w=16u l=20u   $ 16 units
-xt3b t3 g0 u3b vss sg13_lv_nmos w=24u l=1u ng=6 as=7.2p ad=7.2p ps=27.6u pd=27.6u   $ band bit 0, 6 units
-xr3b u3b vss vss rppd w=6u l=20u   $ 6 units
-xt3c t3 g1 u3c vss sg13_lv_nmos w=48u l=1u ng=12 as=14.4p ad=14.4p ps=55.2u pd=55.2u   $ band bit 1, 12 units
-xr3c u3c vss vss rppd w=12u l=20u   $ 12 units
-xt3d t3 g2 u3d vss sg13_lv_nmos w=96u l=1u ng=24 as=28.8p ad=28.8p ps=110.4u pd=110.4u   $ band bit 2, 24 units
-xr3d u3d vss vss rppd w=24u l=20u   $ 24 units
+xq3a ring_n s2p e3 vss npn13G2 Nx=2   ; as stage 1
+xq3b ring_p s2n e3 vss npn13G2 Nx=2   ; as stage 1
+xl3p ring_p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
+xl3n ring_n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
+xc3p ring_p vddh cap_cmim w=10u l=10u   ; as stage 1
+xc3n ring_n vddh cap_cmim w=10u l=10u   ; as stage 1
+cw3p ring_p vss 10f   ; ring node route
+cw3n ring_n vss 10f   ; ring node route
+xk3 e3 vcas t3 vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=84.8u pd=84.8u   ; as stage 1
+xt3a t3 ictl u3a vss sg13_lv_nmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=73.6u pd=73.6u   ; base, 16 units
+xr3a u3a vss vss rppd w=16u l=20u   ; 16 units
+xt3b t3 g0 u3b vss sg13_lv_nmos w=24u l=1u ng=6 as=7.2p ad=7.2p ps=27.6u pd=27.6u   ; band bit 0, 6 units
+xr3b u3b vss vss rppd w=6u l=20u   ; 6 units
+xt3c t3 g1 u3c vss sg13_lv_nmos w=48u l=1u ng=12 as=14.4p ad=14.4p ps=55.2u pd=55.2u   ; band bit 1, 12 units
+xr3c u3c vss vss rppd w=12u l=20u   ; 12 units
+xt3d t3 g2 u3d vss sg13_lv_nmos w=96u l=1u ng=24 as=28.8p ad=28.8p ps=110.4u pd=110.4u   ; band bit 2, 24 units
+xr3d u3d vss vss rppd w=24u l=20u   ; 24 units
 
 .ends ring_vco
