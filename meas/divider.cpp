@@ -60,6 +60,12 @@ DividerCase measure_divider_case(const Table& table, const std::string& label, i
     for (int count : counts)
         if (count != ratio) ++result.errors;
 
+    // input frequency between the first and last input edges of the checked periods
+    auto first = std::upper_bound(input_rises.begin(), input_rises.end(), fb_rises[skip]);
+    auto last = std::upper_bound(input_rises.begin(), input_rises.end(), fb_rises[skip + counts.size()]) - 1;
+    if (last - first < 2) throw std::runtime_error(label + ": too few input edges");
+    result.input_frequency = (last - first) / (*last - *first);
+
     // MODULUS PATH
     auto pre = difference(table.col("v(xdiv.pre_p)"), table.col("v(xdiv.pre_n)"));
     auto mc = difference(table.col("v(xdiv.mc_p)"), table.col("v(xdiv.mc_n)"));
@@ -102,6 +108,7 @@ int divider_command(const std::vector<std::string>& args) {
                                                entry.ratio, min_periods, settle);
             print_figure("count_errors_" + result.label, result.errors);
             print_figure("periods_" + result.label, result.periods);
+            print_figure("input_ghz_" + result.label, result.input_frequency / 1e9);
             errors += result.errors;
             deassert = std::max(deassert, result.mod_path_deassert);
             assert_ = std::max(assert_, result.mod_path_assert);

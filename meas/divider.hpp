@@ -13,6 +13,7 @@ struct DividerCase {
     int ratio = 0;        // N
     int periods = 0;      // fb periods checked
     int errors = 0;       // periods whose count differs from N
+    double input_frequency = 0;    // input cycles over the checked periods, Hz
     double mod_path_deassert = 0;  // worst pre edge to mc falling, s; 0 when mc never falls
     double mod_path_assert = 0;    // worst pre edge to mc rising, s; 0 when mc never rises
 };

@@ -10,6 +10,30 @@ namespace {
 
 const double pi = 3.14159265358979;
 
+// fb high for high_cycles[k % size] input cycles in period k
+Table uneven_duty(double f, int ratio, int periods, const std::vector<int>& high_cycles) {
+    double dt = 1 / f / 40;
+    double first = 0.25 / f;
+    double stop = first + (periods + 1) * ratio / f;
+    Table table;
+    table.names = {"time", "v(in_p)", "v(in_n)", "v(fb)", "v(xdiv.pre_p)", "v(xdiv.pre_n)",
+                   "v(xdiv.mc_p)", "v(xdiv.mc_n)"};
+    table.columns.resize(table.names.size());
+    for (double t = 0; t < stop; t += dt) {
+        double in = 0.2 * std::sin(2 * pi * f * t + 0.1);
+        double since = t - first;
+        bool high = false;
+        if (since >= 0) {
+            int k = static_cast<int>(since * f / ratio);
+            double into = since - k * ratio / f;
+            high = into < high_cycles[k % high_cycles.size()] / f;
+        }
+        std::vector<double> row{t, 2.3 + in, 2.3 - in, high ? 1.2 : 0.0, 2.5, 2.2, 1.7, 1.4};
+        for (size_t k = 0; k < row.size(); ++k) table.columns[k].push_back(row[k]);
+    }
+    return table;
+}
+
 // differential sine at f with fb rising a quarter cycle after the input edge that
 // closes each period; period lengths in input cycles are given in turn
 Table counted_signal(double f, const std::vector<int>& lengths) {
@@ -42,6 +66,7 @@ TEST(divider_counts_a_known_ratio) {
     auto result = measure_divider_case(table, "n31", 31, 6, 3e-9);
     CHECK(result.periods == 7);
     CHECK(result.errors == 0);
+    CHECK_NEAR(result.input_frequency, 3.1e9, 3.1e6);
 }
 
 TEST(divider_flags_every_period_of_a_wrong_ratio) {
@@ -74,6 +99,14 @@ TEST(divider_counts_from_the_first_edge_after_the_settle) {
     auto& fb = table.columns[3];
     for (size_t k = 0; k < fb.size() && table.columns[0][k] < 1e-9; ++k) fb[k] = 0;
     auto result = measure_divider_case(table, "n24", 24, 6, 3e-9);
+    CHECK(result.periods == 7);
+    CHECK(result.errors == 0);
+}
+
+TEST(divider_counts_from_rising_fb_edges) {
+    // falling edges alternate 31 + 7 and 31 - 7 cycles apart; only the rising ones are regular
+    auto table = uneven_duty(3.1e9, 31, 8, {4, 11});
+    auto result = measure_divider_case(table, "n31", 31, 6, 3e-9);
     CHECK(result.periods == 7);
     CHECK(result.errors == 0);
 }

@@ -62,6 +62,13 @@ TEST(vco_frequency_of_a_square) {
     CHECK_NEAR(oscillation_frequency(t, v, 2.2e-9), 1.7e9, 1.7e6);
 }
 
+TEST(vco_frequency_holds_for_either_polarity) {
+    std::vector<double> t, v;
+    chirp(t, v, 2.7e9, true);
+    for (auto& value : v) value = -value;
+    CHECK_NEAR(oscillation_frequency(t, v, 2.2e-9), 2.7e9, 2.7e6);
+}
+
 TEST(vco_frequency_ignores_the_start) {
     std::vector<double> t, v;
     chirp(t, v, 4.5e9, false);
