@@ -35,6 +35,13 @@ schematic simulation at the corner named.
   across the off collector. The pair now takes the ring directly with a 0.39 V load swing.
 - **V-to-I input range.** No single input pair covers vcp 0.3 to 0.9 V at vdd = 1.14 V. The
   amplifier uses complementary pairs into a folded cascode.
+- **No operating point at -40 C.** At the fast corner (ff, 1.26 V, -40 C) gmin and source
+  stepping fail for the V-to-I, ring, buffer and prescaler together, and npn13G2 returns NaN in
+  its temperature limiter, also with self-heating off. The same circuit at 27 C converges. The
+  vco bench now solves each band at 27 C with the corner's process and supplies and reads the
+  node voltages back as .nodeset lines. One band's nodesets serve every vcp of that band, but
+  band 4's nodesets do not lead band 0 to its operating point, so every band gets its own
+  pre-run.
 - **Ring start in benches.** ``.ic`` on inner ring nodes broke the operating point after
   ``alterparam``, and without a kick the ring sat at its metastable point for 8 ns. Benches
   start it with a 1 V step through 5 fF into a ring node, or through 50 fF into the clock load
@@ -50,12 +57,23 @@ schematic simulation at the corner named.
   flip-flops on a delayed clock: 260 and 330 ps at tt, 335 and 424 ps at slow.
 - **Timestep failures in npn13G2.** Steps above 8 ps end some cases with a NaN inside the HBT
   model. The divider bench holds 8 ps in the CML cases and 6 ps with the ring.
-- **Open: no operating point for ring and prescaler together at the fast corner.** The ring
-  alone and the prescaler alone converge; together the kit's npn13G2 model reports a NaN in
-  its temperature limiter, and gmin stepping, source stepping, the transient operating point
-  (``optran``), nodesets and a larger gmin all fail. Raising the divider's 2.5 V supply after
-  the operating point is no way out, because an unpowered prescaler clamps the ring through
-  its base-collector junctions. The fast corner's ring cases and lock run stay open.
+- **No operating point for ring and chain together.** The ring alone and the prescaler
+  alone converge; together the kit's npn13G2 model reports a NaN in its temperature limiter,
+  and gmin stepping, source stepping, the transient operating point (``optran``) and a larger
+  gmin all fail at the fast corner. Raising the divider's 2.5 V supply after the operating
+  point is no way out, because an unpowered prescaler clamps the ring through its
+  base-collector junctions. Node voltages solved at 27 C, as in the vco bench, were not enough
+  either: with the whole chain and the PFD load the 27 C solution itself failed at the fast
+  and typical processes, and whether it converged changed with unrelated details (removing
+  the PFD, vcp at 0.6 V, N = 24 or 31). We take the cause to be the chain's vdd, which is low
+  at the operating point, so the cml2cmos followers and the counter nodes carry no current and
+  are fixed only by leakage. The ring cases now add ``rshunt=1e9`` (1 GOhm from every node to
+  ground) and start from their 27 C solution. That converged for N = 24 and 31 at all three
+  processes, both at 27 C and at the corner itself, while a 1e10 shunt still failed at 27 C
+  with the slow process and a 1e12 shunt with the typical one.
+- **Divider bench past its time-out on a loaded machine.** All eleven cases ran in one
+  ngspice process under the default 30 minutes. Each case is now its own run, so a case that
+  fails is named and the others still give figures, and the bench has its own time-out.
 
 ## Charge pump
 
