@@ -73,7 +73,8 @@ schematic simulation at the corner named.
   with the slow process and a 1e12 shunt with the typical one.
 - **Divider bench past its time-out on a loaded machine.** All eleven cases ran in one
   ngspice process under the default 30 minutes. Each case is now its own run, so a case that
-  fails is named and the others still give figures, and the bench has its own time-out.
+  fails is named and the others still give figures. The bench took 13 to 17 minutes at each
+  corner on a machine shared with other runs and now has a time-out of 45 minutes.
 
 ## Charge pump
 
