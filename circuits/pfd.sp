@@ -1,76 +1,102 @@
 * GATES
-.subckt pfd_inv a y vdd vss
-xmp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u  ; 2x nmos for equal edges
-xmn y a vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+* Outer diffusions are 0.34 um long and the shared nodes of a stack 0.17 um.
+.subckt pfd_inv a y vdd vss wn=1u wp=2u
+xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
+xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
 .ends pfd_inv
 
-.subckt pfd_drive a y vdd vss
-xmp y a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives pump switches and monitor steering
-xmn y a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends pfd_drive
-
-* rst = not((qb_up or qb_dn) and holdb), one stage so the reset loop stays short
-.subckt pfd_reset qbup qbdn holdb rst vdd vss
-xmpu rst qbup p1 vdd sg13_lv_pmos w=1.8u l=0.13u as=0.31p ad=0.61p ps=2.48u pd=4.28u  ; series pair sets the reset edge and so the pulse width
-xmpd p1 qbdn vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.31p ps=4.28u pd=2.48u
-xmph rst holdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u  ; hold path is static, any speed
-xmnu rst qbup n1 vss sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u
-xmnd rst qbdn n1 vss sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u
-xmnh n1 holdb vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.54p ad=0.54p ps=3.88u pd=3.88u
+* rstn = not(a b + hold)
+.subckt pfd_reset a b hold rstn vdd vss
+xmpa rstn a p1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.085p ad=0.17p ps=0.84u pd=1.68u  ; release, not timed
+xmpb rstn b p1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.085p ad=0.17p ps=0.84u pd=1.68u
+xmph p1 hold vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.17p ps=2.68u pd=1.34u
+xmna rstn a n1 vss sg13_lv_nmos w=2u l=0.13u as=0.34p ad=0.68p ps=2.34u pd=4.68u
+xmnb n1 b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.34p ps=4.68u pd=2.34u
+xmnh rstn hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
+cwp1 p1 vss 1f
 .ends pfd_reset
 
-* Edge-triggered stage with D tied high: q rises on the clock edge, falls on reset.
-* x and qb are dynamic between events, so qb has a weak keeper for slow or missing edges.
-* Reset must also work with the clock low (a stage set long before the other input arrives).
-.subckt pfd_stage clk rst q qb vdd vss
-xmpr xp rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.17p ps=2.68u pd=1.34u  ; cuts the precharge during reset, so reset never fights it
-xmpc x clk xp vdd sg13_lv_pmos w=1u l=0.13u as=0.17p ad=0.34p ps=1.34u pd=2.68u  ; precharge has the whole half period
-xmnr x rst vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmpx qb x vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast reset edge of qb
-xmnc qb clk n1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.26p ad=0.51p ps=1.98u pd=3.68u  ; fast set edge, stack of two
-xmnx n1 x vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.26p ps=3.68u pd=1.98u
-xout qb q vdd vss pfd_drive
-xkp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.8u as=0.05p ad=0.05p ps=0.98u pd=0.98u  ; keeper, too weak to slow the set edge
-xkn qb q vss vss sg13_lv_nmos w=0.15u l=0.8u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-cwx x vss 1f
-cwqb qb vss 1f
-.ends pfd_stage
+* NAND FLIP-FLOP
+* qb falls on the falling edge of inb and rises once rstb has fallen. edge holds the event
+* until qb has fallen, and arm stays low after a reset until inb returns high, so an input
+* still low at the end of a reset is not taken for a second edge.
+* rstn cuts the pull-downs of qb and armb at once, and the pull-ups follow on rstb, which
+* lags rstn through the reset resistor. qb is already low when rstn falls, so it holds
+* there for that time instead of fighting the slow rstb edge.
+.subckt pfd_flop inb rstn rstb edge arm qb vdd vss
+* edge = nand(inb, qb)
+xepi edge inb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xepq edge qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; only holds edge while qb is low
+xeni edge inb e1 vss sg13_lv_nmos w=2u l=0.13u as=0.34p ad=0.68p ps=2.34u pd=4.68u
+xenq e1 qb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.17p ps=2.68u pd=1.34u  ; edge falls only when the flip-flop rearms
+* arm = nand(edge, armb)
+xape arm edge vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xapa arm armb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xane arm edge a1 vss sg13_lv_nmos w=1u l=0.13u as=0.17p ad=0.34p ps=1.34u pd=2.68u
+xana a1 armb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.17p ps=2.68u pd=1.34u
+* armb = nand(rstb, arm), with its pull-down cut by rstn
+xbpr armb rstb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbpa armb arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbnr armb rstn b1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.085p ad=0.17p ps=0.84u pd=1.68u
+xbna b1 arm vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.085p ps=1.68u pd=0.84u
+* qb = nand(edge, arm, rstb), with its pull-down cut by rstn
+xqpr qb rstb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; its rise on the slow rstb edge ends the pulse
+xqpa qb arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqpe qb edge vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqne qb edge q1 vss sg13_lv_nmos w=3u l=0.13u as=0.51p ad=1.02p ps=3.34u pd=6.68u  ; set edge, later input on top
+xqna q1 arm q2 vss sg13_lv_nmos w=3u l=0.13u as=0.51p ad=0.51p ps=3.34u pd=3.34u
+xqnr q2 rstn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.34p ps=4.68u pd=2.34u
+cwedge edge vss 2f
+cwarm arm vss 2f
+cwarmb armb vss 1f
+cwqb qb vss 2f
+.ends pfd_flop
 
-* True and complement outputs, the complement through a pass gate so both edges line up
-.subckt pfd_outputs q out outb vdd vss
-x1 q a vdd vss pfd_inv
-x2 a out vdd vss pfd_drive
-xtn q vdd b vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pass gate matches one inverter delay
-xtp q vss b vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-x3 b outb vdd vss pfd_drive
-cwa a vss 1f
-cwb b vss 1f
+* OUTPUTS
+* The complement path has an always-on pass gate where the true path has an inverter, so
+* out and outb switch together.
+.subckt pfd_outputs qb out outb vdd vss
+xbuf qb set vdd vss pfd_inv wn=1.5u wp=3u
+xinv set sb vdd vss pfd_inv wn=2u wp=4u
+xtn set vdd t vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pass gate in place of one inverter delay
+xtp set vss t vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xout sb out vdd vss pfd_inv wn=4u wp=8u  ; pump switches, dummies and monitor steering
+xoutb t outb vdd vss pfd_inv wn=4u wp=8u
+cwset set vss 1f
+cwt t vss 1f
+cwsb sb vss 1f
 .ends pfd_outputs
 
 * PHASE-FREQUENCY DETECTOR
-* hold forces reset, so the pump stays off while the preset drives vcp
 .subckt pfd ref fb hold up upb dn dnb vdd vss
-xbr1 ref refi vdd vss pfd_inv
-xbr2 refi refc vdd vss pfd_inv
-xbf1 fb fbi vdd vss pfd_inv
-xbf2 fbi fbc vdd vss pfd_inv
 
-xup refc rst qup qbup vdd vss pfd_stage
-xdn fbc rst qdn qbdn vdd vss pfd_stage
+* inputs, one inverter each
+xinref ref refb vdd vss pfd_inv wn=1.5u wp=3u
+xinfb fb fbb vdd vss pfd_inv wn=1.5u wp=3u
 
-* reset when both are up, or while held
-xh hold holdb vdd vss pfd_inv
-xrst qbup qbdn holdb rst vdd vss pfd_reset
+xup refb rstn rstb edgeup armup qbup vdd vss pfd_flop
+xdn fbb rstn rstb edgedn armdn qbdn vdd vss pfd_flop
 
-xoup qup up upb vdd vss pfd_outputs
-xodn qdn dn dnb vdd vss pfd_outputs
+* RESET
+* Reset starts only once both qb have crossed, so a late input still gives a full pulse.
+* Most of the pulse is the rhigh delay into the qb pull-ups, which moves less over the
+* corners than a gate because rhigh falls with temperature. hold forces reset, so the
+* pump stays off while the preset drives vcp.
+xsup qbup setup vdd vss pfd_inv wn=1u wp=2u
+xsdn qbdn setdn vdd vss pfd_inv wn=1u wp=2u
+xrst setup setdn hold rstn vdd vss pfd_reset
+xrdel rstn rstb vss rhigh w=0.6u l=0.96u  ; about 2.5 kOhm, with the gate load of rstb it sets the pulse
 
-* routes
-cwr refc vss 3f
-cwf fbc vss 3f
-cwq1 qup vss 2f
-cwq2 qdn vss 2f
-cwrst rst vss 4f
+xoup qbup up upb vdd vss pfd_outputs
+xodn qbdn dn dnb vdd vss pfd_outputs
+
+* ROUTES
+cwrefb refb vss 2f
+cwfbb fbb vss 2f
+cwsetup setup vss 1f
+cwsetdn setdn vss 1f
+cwrstn rstn vss 1f
+cwrstb rstb vss 3f
 cwup up vss 10f
 cwupb upb vss 10f
 cwdn dn vss 10f
