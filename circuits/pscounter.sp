@@ -223,8 +223,22 @@ cfr3y fr3y vss 1f   $ 5 um route
 cfr3q r3 vss 3f   $ 15 um route to the gates
 
 * OUTPUTS
-xofn fb c2b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ drives the PFD input gate and its route
-xofp fb c2b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ drives the PFD input gate and its route
+* fb drives about 40 fF of route and the PFD input. A taper of five inverters gives it an
+* edge close to the reference's, because the PFD input stage turns a slow edge into delay.
+xof1n fbtap1 c2b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; same load on c2b as one gate
+xof1p fbtap1 c2b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xof2n fbtap2 fbtap1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fan-out of two per stage
+xof2p fbtap2 fbtap1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xof3n fbtap3 fbtap2 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xof3p fbtap3 fbtap2 vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xof4n fbtap4 fbtap3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=9.36u pd=0.68u  ; drain on the inner strip
+xof4p fbtap4 fbtap3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=17.36u pd=0.68u
+xofn fb fbtap4 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=10.04u pd=1.36u  ; drain on the two inner strips
+xofp fb fbtap4 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.16p ad=5.44p ps=18.04u pd=1.36u
+cfbtap1 fbtap1 vss 1f  ; 5 um route
+cfbtap2 fbtap2 vss 1f  ; 5 um route
+cfbtap3 fbtap3 vss 1f  ; 5 um route
+cfbtap4 fbtap4 vss 2f  ; 10 um route
 cmc mc vss 6f   $ 30 um route
 cfb fb vss 10f   $ 50 um route
 cpre_clk pre_clk vss 4f   $ 20 um route
