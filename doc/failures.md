@@ -9,8 +9,9 @@ schematic simulation at the corner named.
   with a NAND reset and a long-channel delay chain. Each gate takes 45 to 70 ps at these
   sizes, and the reset loop held six of them. Fixed by a dynamic stage per input (precharged
   node, clocked pull-down, weak keeper) and a single OAI gate that forms reset from both
-  complement outputs and the hold input. The pulse is now 152 ps at tt, 205 ps at slow and
-  114 ps at fast.
+  complement outputs and the hold input. That pulse was 156 ps at tt, 217 ps at slow and
+  115 ps at fast (``pfd`` bench), with 4 to 8 ps of UP/DN skew. The specification asks for
+  NAND gates, so the PFD was drawn again (below).
 - **Complement output did not switch.** A 0.6/1.2 um pass gate into the large output inverter
   left ``upb`` short of mid-rail for a 130 ps pulse. Fixed by a stronger stage output inverter
   and a 1/2 um pass gate.
@@ -20,6 +21,34 @@ schematic simulation at the corner named.
   benches start the PFD in that reset state. The same run showed that reset was ratioed
   against the precharge device while the clock is low, so a stage set long before the other
   input could stay set; a series PMOS driven by reset now cuts the precharge.
+- **Gate-only reset loop could not hold 120 to 200 ps.** Redrawn as two NAND flip-flops and a
+  NAND reset, a reset loop of gates alone grew 1.6 to 1.7 times from fast to slow (a loaded
+  inverter 1.9 times), while the window allows 1.67. An rhigh resistor in the reset path now
+  carries much of the pulse, because its delay into a gate load moves about 1.15 times over
+  the corners. rhigh falls with temperature, and gate capacitance does not follow the
+  cap_cmim corner. The pulse is 161 ps at tt, 192 ps at slow and 131 ps at fast, with at
+  most 0.9 ps of UP/DN skew (``pfd`` bench, schematic).
+- **Late input lost part of its pulse.** With the classic reset, a NAND of both flip-flops'
+  internal nodes, reset started while the later flip-flop was still setting. Its pulse was
+  cut short, and 20 ps offsets read as 41 to 66 ps at tt. Reset now starts only when both
+  outputs have crossed, through an inverter on each into the NAND.
+- **Reset fought the flip-flop's pull-down.** The slow edge after the resistor drove both
+  halves of the output NAND, so the output rose only once the reset node was near 0.3 V, 80
+  to 120 ps late and dependent on the previous state. The pull-downs of the output and of
+  the arm latch are now cut by the reset before the resistor, and only the pull-ups wait
+  for the delayed edge. The output is already low when its pull-down opens, so it holds.
+- **Complement pulse 60 ps short (tt).** The pass gate took the output node's slow reset
+  ramp, while the inverter beside it switched at its own threshold. The flip-flop output is
+  buffered once before the split into pass gate and inverter.
+- **Skew of 2.4 to 3 ps at slow.** DN carries 1.5 um more pump gate than UP, and 1u/2u output
+  drivers behind a slow chain made the extra load visible. The drivers are 4u/8u with
+  1.5u/3u and 2u/4u stages ahead of them.
+- **Bench counted edges from the start.** A first pulse lost to the initial state moved every
+  later ``rise=2`` measure by one cycle. The bench now measures in fixed time windows.
+- **Open: PFD gain near zero offset.** 20 ps offsets read as 38 to 52 ps of UP/DN width
+  difference over the corners, because the output stages shorten a short pulse more than a
+  long one. The dynamic PFD before it read 27 to 38 ps at tt. The loop model should take
+  the PFD gain from ``ref_lead_ps`` and ``fb_lead_ps`` of the ``pfd`` bench.
 
 ## Oscillator
 
@@ -56,6 +85,14 @@ schematic simulation at the corner named.
   (``optran``), nodesets and a larger gmin all fail. Raising the divider's 2.5 V supply after
   the operating point is no way out, because an unpowered prescaler clamps the ring through
   its base-collector junctions. The fast corner's ring cases and lock run stay open.
+
+- **fb edge of 164 ps into the PFD.** One 1u/2u inverter drove the 40 fF of route, and the
+  whole ``pll_core`` at tt locked with -62.3 ps of static phase error, because the PFD input
+  stage turns a slow edge into delay. The ``fb_edge`` bench showed a 193 ps rise and -35 ps
+  from the input stages with the new PFD at tt. A taper of three inverters (1u, 4u and 12u
+  NMOS) gave 41 ps at tt and 56 ps at slow, still -8 ps there. Five inverters with a fan-out
+  of two give 33, 44 and 24 ps at tt, slow and fast against the reference's 24 ps, and the
+  input stages then add -1.2, -4.6 and +1.2 ps (``fb_edge`` bench, schematic).
 
 ## Charge pump
 
