@@ -42,9 +42,10 @@ signoff: measure
 lock: measure
 	signoff sim signoff/grainlock.toml lock --corner tt
 
-# the 2.5 us run on transistors alone, about two hours at tt; outside CI, results recorded
+# the 2.5 us run on transistors alone, one corner (CORNER=tt, slow or fast); outside CI
+CORNER ?= tt
 lock-full: measure
-	LOCK_FORM=full signoff sim signoff/grainlock.toml lock --corner tt --out build/signoff/lock_full
+	signoff sim signoff/grainlock.toml lock_full --corner $(CORNER) --out build/signoff/lock_full_$(CORNER)
 
 plots:
 	tools/plots.sh

@@ -18,10 +18,13 @@ run_spice() {
 # 125 C. The same circuit solved at 27 C, with the corner's process and supplies, gives node
 # voltages that lead Newton to the corner's own operating point when read back as .nodeset lines.
 
-# start_at_27c NAME: NAME.cir holds a circuit without header, cells or analysis; writes NAME.ns,
-# the .nodeset lines for a deck that includes the same circuit at the corner
+# start_at_27c NAME [ic]: NAME.cir holds a circuit without header, cells or analysis; writes
+# NAME.ns, the .nodeset lines for a deck that includes the same circuit at the corner. With ic
+# the point solved is a transient's first, so that the .ic lines in NAME.cir hold in it; the
+# whole core needs that at slow and fast, where its plain operating point fails even at 27 C.
 start_at_27c() {
-    local name=$1
+    local name=$1 analysis=op
+    if [ "${2:-}" = ic ]; then analysis="tran 1p 2p"; fi
     [ -f "$name.cir" ] || { echo "start_at_27c: $name.cir is missing" >&2; exit 1; }
     grep -q '^\.temp ' "$SIGNOFF_HEADER" || { echo "start_at_27c: no .temp line in $SIGNOFF_HEADER" >&2; exit 1; }
     sed 's/^\.temp .*/.temp 27/' "$SIGNOFF_HEADER" > header_27c.spice
@@ -32,7 +35,7 @@ $name at 27 C
 .include $name.cir
 .control
 set num_threads=1
-op
+$analysis
 wrnodev ${name}_27c.ic
 .endc
 .end

@@ -139,6 +139,120 @@ HoldFigures measure_hold(const Table& table, const LockSettings& s) {
     return out;
 }
 
+DividerStart divider_start(const Table& table, const LockSettings& s, double counters_up) {
+    const auto& t = table.col("time");
+    auto fb_edges = crossings(t, table.col("fb"), s.vdd / 2, Edge::rise);
+    if (!fb_edges.empty() && fb_edges.front() < counters_up)
+        throw std::runtime_error("fb crossed vdd/2 before the counters were up");
+    auto counts = cycles_per_period(crossings(t, table.col("ring"), 0.0, Edge::rise), fb_edges);
+    for (size_t k = 0; k < counts.size(); ++k)
+        if (counts[k] == s.divide) return {fb_edges[k], static_cast<int>(k)};
+    throw std::runtime_error("no divided period of N ring cycles in the run");
+}
+
+EdgeRates edge_rates(const Table& table, const std::string& column, double swing, double after) {
+    if (!(swing > 0)) throw std::runtime_error("the swing must be positive");
+    auto edges = transitions(table.col("time"), table.col(column), 0.1 * swing, 0.9 * swing, after);
+    if (edges.rise.empty() || edges.fall.empty())
+        throw std::runtime_error("no complete rising and falling edge of " + column + " after the given time");
+    auto mean = [](const std::vector<double>& x) {
+        double sum = 0;
+        for (double v : x) sum += v;
+        return sum / x.size();
+    };
+    return {mean(edges.rise), mean(edges.fall)};
+}
+
+double edge_error_pct(const EdgeRates& measured, const EdgeRates& standin) {
+    if (!(measured.rise > 0 && measured.fall > 0 && standin.rise > 0 && standin.fall > 0))
+        throw std::runtime_error("edge durations must be positive");
+    double rise = std::fabs(standin.rise - measured.rise) / measured.rise;
+    double fall = std::fabs(standin.fall - measured.fall) / measured.fall;
+    return 100 * std::max(rise, fall);
+}
+
+namespace {
+
+// one edge around its half-swing crossing at t0, within [lo, hi], until it is within 0.5% of a rail
+void sample_edge(const std::vector<double>& t, const std::vector<double>& v, double swing, double t0,
+                 double lo, double hi, double step, bool rising, std::vector<double>& times,
+                 std::vector<double>& levels) {
+    auto share = [&](double x) { return interpolate(t, v, x) / swing; };
+    auto settled_low = [&](double x) { return rising ? share(x) < 0.005 : share(x) > 0.995; };
+    auto settled_high = [&](double x) { return rising ? share(x) > 0.995 : share(x) < 0.005; };
+    double start = t0, end = t0;
+    while (start - step > lo && !settled_low(start)) start -= step;
+    while (end + step < hi && !settled_high(end)) end += step;
+    if (!settled_low(start) || !settled_high(end)) throw std::runtime_error("an edge does not settle within half a clock phase");
+    for (double x = start; x <= end + step / 2; x += step) {
+        times.push_back(x - t0);
+        levels.push_back(std::min(1.0, std::max(0.0, share(x))));
+    }
+    levels.front() = rising ? 0 : 1;
+    levels.back() = rising ? 1 : 0;
+}
+
+}  // namespace
+
+EdgeShape edge_shape(const Table& table, const std::string& column, double swing, double after, double step) {
+    if (!(swing > 0 && step > 0)) throw std::runtime_error("swing and step must be positive");
+    const auto& t = table.col("time");
+    const auto& v = table.col(column);
+    auto rises = crossings(t, v, swing / 2, Edge::rise);
+    auto falls = crossings(t, v, swing / 2, Edge::fall);
+    auto rise = std::upper_bound(rises.begin(), rises.end(), after);
+    if (rise == rises.end()) throw std::runtime_error("no rising edge of " + column + " after the given time");
+    auto fall = std::upper_bound(falls.begin(), falls.end(), *rise);
+    auto next = rise + 1;
+    if (fall == falls.end() || next == rises.end() || *next < *fall)
+        throw std::runtime_error("no whole period of " + column + " after the given time");
+    double before = after;  // the fall ahead of this rise, where known
+    auto previous = std::lower_bound(falls.begin(), falls.end(), *rise);
+    if (previous != falls.begin()) before = std::max(after, *(previous - 1));
+
+    EdgeShape shape;
+    shape.high_time = *fall - *rise;
+    sample_edge(t, v, swing, *rise, (before + *rise) / 2, (*rise + *fall) / 2, step, true, shape.rise_time, shape.rise_level);
+    sample_edge(t, v, swing, *fall, (*rise + *fall) / 2, (*fall + *next) / 2, step, false, shape.fall_time, shape.fall_level);
+    return shape;
+}
+
+PhaseTable standin_phase_table(const EdgeShape& shape, double frequency, double rise_scale, double fall_scale) {
+    if (!(frequency > 0 && rise_scale > 0 && fall_scale > 0)) throw std::runtime_error("frequency and scales must be positive");
+    if (shape.rise_time.empty() || shape.fall_time.empty()) throw std::runtime_error("the edge shape is empty");
+    double duty = shape.high_time * frequency;
+    PhaseTable table;
+    table.offset = (1 - duty) / 2;
+    auto add = [&](double phase, double level) {
+        if (!(phase > 0 && phase < 1) || (!table.phase.empty() && !(phase > table.phase.back())))
+            throw std::runtime_error("the stand-in's edges overlap or leave the period");
+        table.phase.push_back(phase);
+        table.level.push_back(level);
+    };
+    table.phase.push_back(0);
+    table.level.push_back(0);
+    for (size_t k = 0; k < shape.rise_time.size(); ++k)
+        add(table.offset + shape.rise_time[k] * rise_scale * frequency, shape.rise_level[k]);
+    for (size_t k = 0; k < shape.fall_time.size(); ++k)
+        add(table.offset + duty + shape.fall_time[k] * fall_scale * frequency, shape.fall_level[k]);
+    table.phase.push_back(1);
+    table.level.push_back(0);
+    return table;
+}
+
+std::vector<MidPeriodSample> mid_period_vcp(const Table& table, const LockSettings& s) {
+    const auto& t = table.col("time");
+    const auto& vcp = table.col("vcp");
+    std::vector<MidPeriodSample> out;
+    for (double edge : crossings(t, table.col("ref"), s.vdd / 2, Edge::rise)) {
+        double at = edge + s.ref_period / 2;
+        if (at > t.back()) break;
+        out.push_back({at, interpolate(t, vcp, at)});
+    }
+    if (out.empty()) throw std::runtime_error("no reference cycle ends inside the run");
+    return out;
+}
+
 namespace {
 
 // reference time and offset of every paired edge, for the lock transient plot
@@ -195,8 +309,77 @@ int hold_command(const std::vector<std::string>& args) {
     return 0;
 }
 
+// measure divider-start FILE VDD COUNTERS_UP: edge and the fb edges ahead of it
+int divider_start_command(const std::vector<std::string>& args) {
+    if (args.size() != 3) throw std::runtime_error("usage: measure divider-start FILE VDD COUNTERS_UP_S");
+    LockSettings settings;
+    settings.vdd = parse_number(args[1]);
+    auto start = divider_start(read_table(args[0]), settings, parse_number(args[2]));
+    std::printf("%.6e %d\n", start.edge, start.edges_before);
+    return 0;
+}
+
+// measure edges FILE COLUMN SWING AFTER: mean 10-90% rise and fall, s
+int edges_command(const std::vector<std::string>& args) {
+    if (args.size() != 4) throw std::runtime_error("usage: measure edges FILE COLUMN SWING AFTER");
+    auto rates = edge_rates(read_table(args[0]), args[1], parse_number(args[2]), parse_number(args[3]));
+    std::printf("%.6e %.6e\n", rates.rise, rates.fall);
+    return 0;
+}
+
+// measure edge-match RISE FALL STANDIN_RISE STANDIN_FALL: transistor fb against the stand-in
+int edge_match_command(const std::vector<std::string>& args) {
+    if (args.size() != 4) throw std::runtime_error("usage: measure edge-match RISE FALL STANDIN_RISE STANDIN_FALL");
+    EdgeRates measured{parse_number(args[0]), parse_number(args[1])};
+    EdgeRates standin{parse_number(args[2]), parse_number(args[3])};
+    double error = edge_error_pct(measured, standin);
+    print_figure("fb_rise_ps", measured.rise * 1e12);
+    print_figure("fb_fall_ps", measured.fall * 1e12);
+    print_figure("standin_rise_ps", standin.rise * 1e12);
+    print_figure("standin_fall_ps", standin.fall * 1e12);
+    print_figure("fb_edge_error_pct", error);
+    return 0;
+}
+
+// measure standin-shape FILE SWING AFTER FREQUENCY RISE_SCALE FALL_SCALE OUT: prints the phase
+// offset of the rising edge and writes the pwl pairs, as continuation lines, to OUT
+int standin_shape_command(const std::vector<std::string>& args) {
+    if (args.size() != 7)
+        throw std::runtime_error("usage: measure standin-shape FILE SWING AFTER FREQUENCY RISE_SCALE FALL_SCALE OUT");
+    auto shape = edge_shape(read_table(args[0]), "fb", parse_number(args[1]), parse_number(args[2]), 4e-12);
+    auto table = standin_phase_table(shape, parse_number(args[3]), parse_number(args[4]), parse_number(args[5]));
+    std::FILE* out = std::fopen(args[6].c_str(), "w");
+    if (!out) throw std::runtime_error("cannot write " + args[6]);
+    for (size_t k = 0; k < table.phase.size(); ++k)
+        std::fprintf(out, "+ %.8f, %.5f%s\n", table.phase[k], table.level[k], k + 1 < table.phase.size() ? "," : "");
+    if (std::fclose(out) != 0) throw std::runtime_error("cannot write " + args[6]);
+    std::printf("%.8f\n", table.offset);
+    return 0;
+}
+
+// measure mid-period FILE VDD OUT: vcp once a reference cycle, for the model comparison
+int mid_period_command(const std::vector<std::string>& args) {
+    if (args.size() != 3) throw std::runtime_error("usage: measure mid-period FILE VDD OUT");
+    LockSettings settings;
+    settings.vdd = parse_number(args[1]);
+    auto samples = mid_period_vcp(read_table(args[0]), settings);
+    std::FILE* out = std::fopen(args[2].c_str(), "w");
+    if (!out) throw std::runtime_error("cannot write " + args[2]);
+    std::fprintf(out, "cycle time_us vcp_v\n");
+    for (size_t k = 0; k < samples.size(); ++k)
+        std::fprintf(out, "%zu %.6f %.6f\n", k, samples[k].time * 1e6, samples[k].vcp);
+    if (std::fclose(out) != 0) throw std::runtime_error("cannot write " + args[2]);
+    print_figure("mid_period_samples", samples.size());
+    return 0;
+}
+
 }  // namespace
 
+GRAIN_COMMAND("divider-start", divider_start_command);
+GRAIN_COMMAND("edges", edges_command);
+GRAIN_COMMAND("edge-match", edge_match_command);
+GRAIN_COMMAND("standin-shape", standin_shape_command);
+GRAIN_COMMAND("mid-period", mid_period_command);
 GRAIN_COMMAND("settle", settle_command);
 GRAIN_COMMAND("hold", hold_command);
 

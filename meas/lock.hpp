@@ -43,6 +43,21 @@ struct HoldFigures {
     double power_mw;
 };
 
+struct EdgeRates {
+    double rise;  // mean 10-90% duration, s
+    double fall;  // mean 90-10% duration, s
+};
+
+struct DividerStart {
+    double edge;       // first fb edge that starts a period of exactly N ring cycles
+    int edges_before;  // fb edges ahead of it, after the counters woke
+};
+
+struct MidPeriodSample {
+    double time;
+    double vcp;
+};
+
 // each reference edge with the feedback edge nearest to it, within half a period
 std::vector<EdgePair> pair_edges(const std::vector<double>& ref, const std::vector<double>& fb,
                                  double period);
@@ -63,5 +78,38 @@ PhaseFigures measure_phase(const Table& table, const LockSettings& settings);
 
 // columns: time ref fb ring idd iddh (supply currents as ngspice gives them, negative out of a source)
 HoldFigures measure_hold(const Table& table, const LockSettings& settings);
+
+// where the divided clock settles after the counters wake at counters_up; throws when fb crossed
+// vdd/2 before that, or no period of N cycles starts in the run; columns: time fb ring
+DividerStart divider_start(const Table& table, const LockSettings& settings, double counters_up);
+
+// mean edge durations of a 0 to swing column after a time; throws without a rise and a fall
+EdgeRates edge_rates(const Table& table, const std::string& column, double swing, double after);
+
+// larger of the rise and fall differences, in percent of the measured edge
+double edge_error_pct(const EdgeRates& measured, const EdgeRates& standin);
+
+// One rising and one falling edge of a clock, resampled: time from the half-swing crossing and
+// level as a share of the swing, from 0 to 1 (or 1 to 0) exactly at the ends
+struct EdgeShape {
+    std::vector<double> rise_time, rise_level;
+    std::vector<double> fall_time, fall_level;
+    double high_time;  // from the rising to the falling half-swing crossing, s
+};
+
+// the first complete rise after a time and the fall after it, sampled every step
+EdgeShape edge_shape(const Table& table, const std::string& column, double swing, double after, double step);
+
+// Levels of the stand-in clock against its phase in [0, 1): the rising half-swing crossing at
+// 'offset', the falling one a high time later, each edge's times stretched by its own scale.
+// Throws when the edges would overlap or leave the period.
+struct PhaseTable {
+    double offset;
+    std::vector<double> phase, level;
+};
+PhaseTable standin_phase_table(const EdgeShape& shape, double frequency, double rise_scale, double fall_scale);
+
+// vcp half a reference period after every rising reference edge at vdd/2; columns: time ref vcp
+std::vector<MidPeriodSample> mid_period_vcp(const Table& table, const LockSettings& settings);
 
 }  // namespace grain

@@ -27,6 +27,17 @@ int nearest_band(const std::vector<std::pair<int, double>>& band_frequencies, do
     return best;
 }
 
+int band_search(const std::vector<double>& frequencies, double target) {
+    if (frequencies.empty() || frequencies.size() > 8) throw std::runtime_error("band search needs 1 to 8 bands");
+    for (size_t band = 1; band < frequencies.size(); ++band)
+        if (!(frequencies[band] > frequencies[band - 1]))
+            throw std::runtime_error("band " + std::to_string(band) + " does not run above the band below it");
+    if (frequencies.back() <= target && frequencies.size() < 8) return -1;
+    std::vector<std::pair<int, double>> bands;
+    for (size_t band = 0; band < frequencies.size(); ++band) bands.push_back({static_cast<int>(band), frequencies[band]});
+    return nearest_band(bands, target);
+}
+
 Preset preset_on_curve(std::vector<CurvePoint> curve, double target) {
     if (curve.size() < 3) throw std::runtime_error("a curve needs three points or more");
     std::sort(curve.begin(), curve.end(), [](const CurvePoint& a, const CurvePoint& b) { return a.vcp < b.vcp; });
@@ -85,12 +96,16 @@ double point_frequency(const std::string& prefix, int band, int millivolts) {
     return oscillation_frequency(table.col("time"), table.col("ring"), 4e-9);
 }
 
-// measure lock-band PREFIX TARGET: bands 0..7 at 600 mV
+// measure lock-band PREFIX TARGET LAST: bands 0 to LAST at 600 mV; prints the band, or 'next'
 int band_command(const std::vector<std::string>& args) {
-    if (args.size() != 2) throw std::runtime_error("usage: measure lock-band PREFIX TARGET_HZ");
-    std::vector<std::pair<int, double>> bands;
-    for (int band = 0; band < 8; ++band) bands.push_back({band, point_frequency(args[0], band, 600)});
-    std::printf("%d\n", nearest_band(bands, parse_number(args[1])));
+    if (args.size() != 3) throw std::runtime_error("usage: measure lock-band PREFIX TARGET_HZ LAST_BAND");
+    int last = static_cast<int>(parse_number(args[2]));
+    if (last < 0 || last > 7) throw std::runtime_error("bands run from 0 to 7");
+    std::vector<double> frequencies;
+    for (int band = 0; band <= last; ++band) frequencies.push_back(point_frequency(args[0], band, 600));
+    int band = band_search(frequencies, parse_number(args[1]));
+    if (band < 0) std::printf("next\n");
+    else std::printf("%d\n", band);
     return 0;
 }
 

@@ -22,6 +22,11 @@ struct Preset {
 // the band whose frequency at the mid-range control voltage lies nearest the target (by ratio)
 int nearest_band(const std::vector<std::pair<int, double>>& band_frequencies, double target);
 
+// bands 0, 1, ... measured so far at the mid-range control voltage, in order: the nearest band
+// once the last one lies above the target or is band 7, otherwise -1 (measure the next band);
+// throws when the frequency does not rise with the band
+int band_search(const std::vector<double>& frequencies, double target);
+
 // on the parabola through the bracketing points and the nearer neighbour; throws when the band misses it
 Preset preset_on_curve(std::vector<CurvePoint> curve, double target);
 

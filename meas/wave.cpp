@@ -69,6 +69,32 @@ std::vector<double> crossings(const std::vector<double>& t, const std::vector<do
     return times;
 }
 
+Transitions transitions(const std::vector<double>& t, const std::vector<double>& v, double low,
+                        double high, double after) {
+    if (t.size() != v.size()) throw std::runtime_error("time and value lengths differ");
+    if (!(high > low)) throw std::runtime_error("transition levels out of order");
+    Transitions out;
+    enum class Side { none, low, high } side = Side::none;
+    double left_low = NAN, left_high = NAN;  // last upward crossing of low, downward of high
+    auto cross = [&](size_t i, double level) {
+        return t[i - 1] + (t[i] - t[i - 1]) * (level - v[i - 1]) / (v[i] - v[i - 1]);
+    };
+    for (size_t i = 0; i < t.size(); ++i) {
+        if (i > 0) {
+            if (v[i - 1] < low && v[i] >= low) left_low = cross(i, low);
+            if (v[i - 1] > high && v[i] <= high) left_high = cross(i, high);
+        }
+        if (v[i] < low) {
+            if (side == Side::high && left_high > after) out.fall.push_back(cross(i, low) - left_high);
+            side = Side::low;
+        } else if (v[i] > high) {
+            if (side == Side::low && left_low > after) out.rise.push_back(cross(i, high) - left_low);
+            side = Side::high;
+        }
+    }
+    return out;
+}
+
 double interpolate(const std::vector<double>& t, const std::vector<double>& v, double x) {
     if (t.empty() || t.size() != v.size()) throw std::runtime_error("bad waveform");
     if (x <= t.front()) return v.front();

@@ -24,6 +24,15 @@ enum class Edge { rise, fall };
 std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v,
                               double level, Edge edge);
 
+// 10-90% rise and 90-10% fall durations of every complete edge that starts after a time; an
+// edge is complete when the signal goes from below low to above high (or back) without turning
+struct Transitions {
+    std::vector<double> rise;
+    std::vector<double> fall;
+};
+Transitions transitions(const std::vector<double>& t, const std::vector<double>& v, double low,
+                        double high, double after);
+
 // value of v at time x, linear between samples
 double interpolate(const std::vector<double>& t, const std::vector<double>& v, double x);
 

@@ -58,3 +58,18 @@ TEST(window_frequency_counts_only_inside) {
     CHECK_THROWS(window_frequency(table, "ring", 1e-9, 1.5e-9));
     CHECK_THROWS(window_frequency(table, "other", 0.5e-9, 4.9e-9));
 }
+
+TEST(band_search_stops_above_the_target) {
+    CHECK(band_search({2.0e9}, 3.2e9) == -1);
+    CHECK(band_search({2.0e9, 2.6e9, 3.0e9}, 3.2e9) == -1);
+    CHECK(band_search({2.0e9, 2.6e9, 3.0e9, 3.3e9}, 3.2e9) == 3);
+    CHECK(band_search({2.0e9, 2.6e9, 2.9e9, 3.7e9}, 3.2e9) == 2);  // 9.4% below beats 15.6% above
+    CHECK(band_search({3.5e9}, 3.2e9) == 0);
+    CHECK(band_search({1, 2, 3, 4, 5, 6, 7, 3.0e9}, 3.2e9) == 7);   // band 7 below the target
+}
+
+TEST(band_search_refuses_bands_out_of_order) {
+    CHECK_THROWS(band_search({2.0e9, 2.6e9, 2.5e9}, 3.2e9));
+    CHECK_THROWS(band_search({}, 3.2e9));
+    CHECK_THROWS(band_search({1, 2, 3, 4, 5, 6, 7, 8, 9}, 3.2e9));
+}

@@ -169,3 +169,172 @@ TEST(unlocked_or_broken_input_fails) {
     table.names[2] = "other";
     CHECK_THROWS(measure_phase(table, settings()));
 }
+
+namespace {
+
+// trapezoid clock of 0 to 1.2 V: rising ramp over rise_ramp, falling over fall_ramp
+Table trapezoid(double rise_ramp, double fall_ramp) {
+    Table table;
+    table.names = {"time", "fb"};
+    table.columns.resize(2);
+    for (double t = 0; t <= 30e-9; t += 1e-12) {
+        double phase = std::fmod(t, 10e-9);
+        double v = 0;
+        if (phase < 2e-9) v = 0;
+        else if (phase < 2e-9 + rise_ramp) v = 1.2 * (phase - 2e-9) / rise_ramp;
+        else if (phase < 7e-9) v = 1.2;
+        else if (phase < 7e-9 + fall_ramp) v = 1.2 * (1 - (phase - 7e-9) / fall_ramp);
+        table.columns[0].push_back(t);
+        table.columns[1].push_back(v);
+    }
+    return table;
+}
+
+}  // namespace
+
+TEST(edge_rates_of_unequal_ramps) {
+    // 10-90% of a linear ramp is 0.8 of it
+    auto slow_rise = edge_rates(trapezoid(200e-12, 50e-12), "fb", 1.2, 1e-9);
+    CHECK_NEAR(slow_rise.rise, 160e-12, 0.5e-12);
+    CHECK_NEAR(slow_rise.fall, 40e-12, 0.5e-12);
+    auto slow_fall = edge_rates(trapezoid(50e-12, 200e-12), "fb", 1.2, 1e-9);
+    CHECK_NEAR(slow_fall.rise, 40e-12, 0.5e-12);
+    CHECK_NEAR(slow_fall.fall, 160e-12, 0.5e-12);
+}
+
+TEST(edge_rates_skip_edges_before_the_start_time) {
+    Table table = trapezoid(200e-12, 50e-12);
+    auto& v = table.columns[1];
+    for (size_t i = 2000; i < 2400; ++i) v[i] = 1.2 * (i - 2000) / 400.0;  // first rise twice as slow
+    CHECK_NEAR(edge_rates(table, "fb", 1.2, 3e-9).rise, 160e-12, 0.5e-12);
+    CHECK(edge_rates(table, "fb", 1.2, 1e-9).rise > 170e-12);
+}
+
+TEST(a_turning_edge_is_not_complete) {
+    Table table = trapezoid(200e-12, 50e-12);
+    auto& t = table.columns[0];
+    auto& v = table.columns[1];
+    for (size_t i = 0; i < t.size(); ++i)
+        if (t[i] > 10.5e-9 && t[i] < 10.7e-9) v[i] = 0.6;  // a runt that turns at mid-rail
+    auto rates = edge_rates(table, "fb", 1.2, 1e-9);
+    CHECK_NEAR(rates.rise, 160e-12, 0.5e-12);
+    CHECK(transitions(t, v, 0.12, 1.08, 1e-9).rise.size() == 3);
+}
+
+TEST(edge_rates_need_both_edges) {
+    Table flat = trapezoid(200e-12, 50e-12);
+    for (auto& v : flat.columns[1]) v = 0.3;
+    CHECK_THROWS(edge_rates(flat, "fb", 1.2, 0));
+    CHECK_THROWS(edge_rates(trapezoid(200e-12, 50e-12), "fb", 1.2, 28e-9));
+    CHECK_THROWS(edge_rates(trapezoid(200e-12, 50e-12), "ref", 1.2, 0));
+    CHECK_THROWS(edge_rates(trapezoid(200e-12, 50e-12), "fb", 0, 0));
+}
+
+TEST(edge_error_takes_the_worse_side) {
+    CHECK_NEAR(edge_error_pct({160e-12, 40e-12}, {168e-12, 40e-12}), 5.0, 1e-9);
+    CHECK_NEAR(edge_error_pct({160e-12, 40e-12}, {160e-12, 36e-12}), 10.0, 1e-9);
+    CHECK_NEAR(edge_error_pct({160e-12, 40e-12}, {176e-12, 38e-12}), 10.0, 1e-9);
+    CHECK_NEAR(edge_error_pct({160e-12, 40e-12}, {168e-12, 36e-12}), 10.0, 1e-9);
+    CHECK_NEAR(edge_error_pct({40e-12, 160e-12}, {36e-12, 168e-12}), 10.0, 1e-9);
+    // a stand-in with rise and fall swapped
+    CHECK_NEAR(edge_error_pct({160e-12, 40e-12}, {40e-12, 160e-12}), 300.0, 1e-9);
+    CHECK_THROWS(edge_error_pct({0, 40e-12}, {160e-12, 40e-12}));
+}
+
+TEST(edge_shape_keeps_unequal_edges) {
+    // linear ramps: the half-swing crossing sits half way up each ramp
+    auto shape = edge_shape(trapezoid(200e-12, 50e-12), "fb", 1.2, 1e-9, 4e-12);
+    CHECK_NEAR(shape.high_time, 5e-9 - 100e-12 + 25e-12, 1e-12);
+    CHECK_NEAR(shape.rise_time.front(), -100e-12, 4e-12);
+    CHECK_NEAR(shape.rise_time.back(), 100e-12, 4e-12);
+    CHECK_NEAR(shape.fall_time.front(), -25e-12, 4e-12);
+    CHECK_NEAR(shape.fall_time.back(), 25e-12, 4e-12);
+    CHECK(shape.rise_level.front() == 0 && shape.rise_level.back() == 1);
+    CHECK(shape.fall_level.front() == 1 && shape.fall_level.back() == 0);
+    auto swapped = edge_shape(trapezoid(50e-12, 200e-12), "fb", 1.2, 1e-9, 4e-12);
+    CHECK_NEAR(swapped.rise_time.back(), 25e-12, 4e-12);
+    CHECK_NEAR(swapped.fall_time.back(), 100e-12, 4e-12);
+}
+
+TEST(edge_shape_needs_a_whole_period) {
+    CHECK_THROWS(edge_shape(trapezoid(200e-12, 50e-12), "fb", 1.2, 23e-9, 4e-12));
+    CHECK_THROWS(edge_shape(trapezoid(200e-12, 50e-12), "vcp", 1.2, 1e-9, 4e-12));
+    Table runt = trapezoid(200e-12, 50e-12);
+    for (auto& v : runt.columns[1]) v = std::min(v, 0.9);  // never within 0.5% of the top rail
+    CHECK_THROWS(edge_shape(runt, "fb", 1.2, 1e-9, 4e-12));
+}
+
+TEST(standin_phase_table_reproduces_the_edges) {
+    auto shape = edge_shape(trapezoid(200e-12, 50e-12), "fb", 1.2, 1e-9, 4e-12);
+    auto table = standin_phase_table(shape, 100e6, 1.0, 1.0);
+    double duty = shape.high_time * 100e6;
+    CHECK_NEAR(table.offset, (1 - duty) / 2, 1e-12);
+    CHECK(table.phase.front() == 0 && table.phase.back() == 1);
+    // sample the stand-in over two periods and measure it as the benches do
+    Table standin;
+    standin.names = {"time", "fb"};
+    standin.columns.resize(2);
+    for (double t = 0; t <= 20e-9; t += 1e-12) {
+        double x = 100e6 * t + table.offset;
+        standin.columns[0].push_back(t);
+        standin.columns[1].push_back(1.2 * interpolate(table.phase, table.level, x - std::floor(x)));
+    }
+    auto rates = edge_rates(standin, "fb", 1.2, 1e-9);
+    CHECK_NEAR(rates.rise, 160e-12, 1e-12);
+    CHECK_NEAR(rates.fall, 40e-12, 1e-12);
+    CHECK_NEAR(standin.columns[0][0] + crossings(standin.columns[0], standin.columns[1], 0.6, Edge::rise)[0], 10e-9, 1e-12);
+    // a stretch by 2 doubles only the edge it is given to
+    auto stretched = standin_phase_table(shape, 100e6, 2.0, 1.0);
+    CHECK_NEAR(stretched.phase[1], table.offset - 2 * 100e-12 * 100e6, 4e-12 * 2e8);
+    CHECK_THROWS(standin_phase_table(shape, 100e6, 0, 1.0));
+    CHECK_THROWS(standin_phase_table(shape, 100e6, 1.0, 120.0));  // a fall wider than the low phase
+}
+
+TEST(mid_period_samples_follow_the_reference) {
+    auto s = locked(0);
+    Table table = make_table(s);
+    auto samples = mid_period_vcp(table, settings());
+    CHECK(samples.size() == 14);
+    CHECK_NEAR(samples[0].time, 5e-9 + 10e-12 + 5e-9, 1e-12);  // 10 ps to cross vdd/2 on a 20 ps ramp
+    CHECK_NEAR(samples[3].time - samples[2].time, 10e-9, 1e-12);
+    // the synthetic vcp at mid-period: ripple sin is zero there, so vc1 alone
+    CHECK_NEAR(samples[5].vcp, interpolate(table.col("time"), table.col("vc1"), samples[5].time) +
+                                   1e-3 * std::sin(2 * pi * 100e6 * samples[5].time), 1e-9);
+    table.names[1] = "other";
+    CHECK_THROWS(mid_period_vcp(table, settings()));
+}
+
+namespace {
+
+// fb edges with the ring running at 3.2 GHz, the first period after waking one cycle long
+Table waking(double first_period_cycles) {
+    Synthetic s;
+    s.fixed_ring = true;
+    double edge = 4e-9;
+    for (int k = 0; k < 4; ++k) {
+        s.fb.push_back(edge);
+        edge += (k == 0 ? first_period_cycles : 32) * 312.5e-12;
+    }
+    s.ref = s.fb;
+    return make_table(s);
+}
+
+}  // namespace
+
+TEST(divider_start_skips_a_long_first_period) {
+    auto regular = divider_start(waking(32), settings(), 3e-9);
+    CHECK_NEAR(regular.edge, 4e-9 + 10e-12, 1e-12);
+    CHECK(regular.edges_before == 0);
+    auto slow_wake = divider_start(waking(33), settings(), 3e-9);
+    CHECK_NEAR(slow_wake.edge, 4e-9 + 33 * 312.5e-12 + 10e-12, 1e-12);
+    CHECK(slow_wake.edges_before == 1);
+    auto short_wake = divider_start(waking(14), settings(), 3e-9);
+    CHECK(short_wake.edges_before == 1);
+}
+
+TEST(divider_start_refuses_an_early_or_missing_divider) {
+    CHECK_THROWS(divider_start(waking(32), settings(), 5e-9));  // fb crossed before the counters were up
+    LockSettings n31 = settings();
+    n31.divide = 31;
+    CHECK_THROWS(divider_start(waking(32), n31, 3e-9));
+}

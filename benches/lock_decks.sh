@@ -1,0 +1,222 @@
+# Deck writers and the band curve shared by the lock and lock_full benches. Source it after
+# benches/spice.sh from a bench that runs in $SIGNOFF_DIR with $root set to the project.
+
+target=3.2e9
+counters_up=3e-9  # end of the counter supply ramp, s
+
+# The counter supply rises after the operating point, over 3 ns. With a 0.3 ns rise fb glitched
+# to 0.69 V at slow while the counters woke, which set DN in the PFD long before the first
+# reference edge. supplies off leaves the counters unpowered.
+supplies() {
+    local counters="pwl(0 0 $counters_up {vdd})"
+    if [ "${1:-}" = off ]; then counters=0; fi
+    cat <<DECK
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+vdd_div vdd_div 0 $counters
+DECK
+}
+
+# monitor idle: its controls held low through a source impedance
+monitor_idle() {
+    cat <<DECK
+rchop chop 0 1k
+rint int_en 0 1k
+rrst rst 0 1k
+rdac dac_en 0 1k
+rside dac_side 0 1k
+rcmp cmp_clk 0 1k
+DECK
+}
+
+# band and N = 32 (P = 8, S = 0) through a source impedance
+band_and_ratio() {
+    local band=$1
+    local b0=$(( band & 1 )) b1=$(( (band >> 1) & 1 )) b2=$(( (band >> 2) & 1 ))
+    cat <<DECK
+vb0 b0s 0 {vdd*$b0}
+vb1 b1s 0 {vdd*$b1}
+vb2 b2s 0 {vdd*$b2}
+rb0 b0s b0 1k
+rb1 b1s b1 1k
+rb2 b2s b2 1k
+vp3 p3s 0 {vdd}
+rp3 p3s p3 1k
+rp0 p0 0 1k
+rp1 p1 0 1k
+rp2 p2 0 1k
+rs0 s0 0 1k
+rs1 s1 0 1k
+DECK
+}
+
+run_control() {
+    cat <<DECK
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+option method=trap
+DECK
+}
+
+# BAND CURVE
+# The oscillator path with the loads it has in the core: buffer, divider at N = 32, routes.
+# Each band is its own deck with nodesets from its own 27 C operating point, because nodesets
+# taken at one band do not lead Newton to another band's operating point at slow and fast.
+curve_circuit() {
+    local band=$1
+    cat <<DECK
+.include $root/circuits/divider_chain.sp
+.param vcp_mv=600
+$(supplies)
+$(band_and_ratio "$band")
+vforce vcp_force 0 {vcp_mv/1000}
+rforce vcp_force vcp 1k
+xv2i vcp ictl vdd 0 v2i
+xvco ictl b0 b1 b2 ring_p ring_n vdd vddh 0 ring_vco
+xbuf ring_p ring_n clk_p clk_n vddh 0 cml_buffer
+xdiv ring_p ring_n p0 p1 p2 p3 s0 s1 fb vdd_div vddh 0 divider_chain
+cclkp clk_p 0 200f
+cclkn clk_n 0 200f
+cwictl ictl 0 20f
+cwfb fb 0 30f
+* start-up kick of about 20 mV on one ring node
+vkick kick 0 pwl(0 0 20p 0 60p 1)
+ckick kick ring_p 5f
+DECK
+}
+
+# curve_band PREFIX BAND "MV ..." writes PREFIX_b<band>_v<mV>.dat, one ring waveform a point
+curve_band() {
+    local prefix=$1 band=$2 volts=$3 name="${1}_b${2}"
+    curve_circuit "$band" > "$name.cir"
+    start_at_27c "$name"
+    {
+        echo "lock band curve, band $band"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        echo ".include $name.cir"
+        echo ".include $name.ns"
+        echo ".control"
+        run_control
+        echo "save v(ring_p) v(ring_n)"
+        for mv in $volts; do
+            cat <<DECK
+alterparam vcp_mv = $mv
+reset
+tran 6p 12n 0 6p
+let ring = v(ring_p) - v(ring_n)
+wrdata ${prefix}_b${band}_v${mv}.dat ring
+DECK
+        done
+        echo ".endc"
+        echo ".end"
+    } > "$name.sp"
+    run_spice "$name.sp"
+}
+
+# band_curve: sets band, vcp_lock, kvco and curvature for the target at this corner
+# Bands are measured upward from band 0 and the search stops at the first band above the target,
+# because the nearest band by ratio cannot lie beyond it. Bands 6 and 7 at fast have no
+# operating point in ngspice even at 27 C, and the loop never needs them there.
+band_curve() {
+    local last=0
+    while :; do
+        curve_band coarse "$last" 600
+        band=$("$measure" lock-band coarse "$target" "$last")
+        [ "$band" = next ] || break
+        last=$(( last + 1 ))
+    done
+    curve_band fine "$band" "300 400 500 600 700 800 900"
+    local preset
+    preset=$("$measure" lock-preset fine "$band" "$target")
+    read -r vcp_lock kvco curvature <<< "$preset"
+    echo "preset_band = $band"
+    echo "preset_vcp_v = $vcp_lock"
+    echo "kvco_ghz_per_v = $(awk -v k="$kvco" 'BEGIN { print k / 1e9 }')"
+}
+
+# WHOLE CORE
+core_circuit() {
+    local ref_source=$1 counters=${2:-on}
+    cat <<DECK
+.include $root/circuits/charge_pump.sp
+.include $root/circuits/divider_chain.sp
+.include $root/circuits/spe_monitor.sp
+.include $root/circuits/pll_core.sp
+$(supplies "$counters")
+$(band_and_ratio "$band")
+vpreset presets 0 0
+rpreset presets preset 1k
+$(monitor_idle)
+$ref_source
+rref refs ref 200
+xpll ref b0 b1 b2 p0 p1 p2 p3 s0 s1 preset chop int_en rst dac_en dac_side cmp_clk clk_p clk_n fb cmp_out vdd vddh vdd_div 0 pll_core
+* on-chip clock load
+cclkp clk_p 0 200f
+cclkn clk_n 0 200f
+* start-up kick: a step into the clock load reaches the ring through the buffer's
+* base-collector capacitance
+vkick kick 0 pwl(0 0 20p 0 60p {vdd})
+ckick kick clk_p 50f
+DECK
+}
+
+# core_start: core.ns, nodesets for every whole-core deck of this run; the reference is low at
+# the operating point in each of them
+core_start() {
+    {
+        core_circuit "vref refs 0 0"
+        core_initial "$vcp_lock"
+    } > core.cir
+    start_at_27c core ic
+}
+
+core_initial() {
+    cat <<DECK
+.ic v(xpll.vcp)=$1 v(xpll.xlf.z)=$1
+* PFD in its reset state, as the sequencer leaves it after the preset
+.ic v(xpll.xpfd.qbup)={vdd} v(xpll.xpfd.qbdn)={vdd}
+DECK
+}
+
+# core_deck NAME REF_SOURCE STOP VCP_START [off]; off leaves the counters unpowered
+core_deck() {
+    local name=$1 ref_source=$2 stop_time=$3 vcp_start=$4 counters=${5:-on}
+    core_circuit "$ref_source" "$counters" > "$name.cir"
+    cat > "$name.sp" <<DECK
+lock run at N = 32
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $name.cir
+.include core.ns
+$(core_initial "$vcp_start")
+.control
+$(run_control)
+save v(ref) v(fb) v(xpll.vcp) v(xpll.xlf.z) v(xpll.ring_p) v(xpll.ring_n) i(vdd) i(vdd_div) i(vddh)
+tran 6p $stop_time 0 6p
+let vcp = v(xpll.vcp)
+let vc1 = v(xpll.xlf.z)
+let ring = v(xpll.ring_p) - v(xpll.ring_n)
+let idd = i(vdd) + i(vdd_div)
+let iddh = i(vddh)
+wrdata $name.dat ref fb vcp vc1 ring idd iddh
+.endc
+.end
+DECK
+}
+
+# take_cpu_seconds: CPU seconds of every process this shell has waited for, into $cpu_seconds.
+# Call it directly, never inside $( ), because a subshell counts none of them.
+take_cpu_seconds() {
+    times > cpu_times.txt
+    cpu_seconds=$(awk 'NR == 2 {
+        total = 0
+        for (i = 1; i <= 2; ++i) { split($i, part, "m"); total += part[1] * 60 + part[2] }
+        printf "%.1f", total }' cpu_times.txt)
+}
+
+print_cpu_minutes() {
+    take_cpu_seconds
+    awk -v name="$1" -v s="$cpu_seconds" 'BEGIN { printf "%s = %.1f\n", name, s / 60 }'
+}
