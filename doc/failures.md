@@ -88,7 +88,42 @@ schematic simulation at the corner named.
 - **Swap ahead of the steering switches.** Pass-gate swaps slowed the edges to 80 ps and the
   integration collapsed, so the first design swaps the sources only.
 
-## Behavioural loop
+## Loop
 
 - **Loop ran to the rail.** The behavioural PFD read its feedback input from a node with no
   driver. Fixed by wiring the bridge to ``fb``; the loop then locks at vcp = 0.6 V.
+- **Lock bench stopped in its band curve at slow and fast.** ngspice found no operating point
+  for the ring with the whole divider chain at some bands (npn13G2 NaN in its temperature
+  limiter). Each band is now its own deck with nodesets from that band's operating point at
+  27 C. Bands 6 and 7 at fast have no operating point even at 27 C, so the coarse search climbs
+  from band 0 and stops at the first band above 3.2 GHz (band 1 at fast, band 7 at slow).
+- **Whole core without an operating point at slow and fast, also at 27 C.** With vcp free the
+  27 C solve failed too. The nodesets now come from the first point of a transient at 27 C,
+  where the ``.ic`` lines hold vcp and the PFD's reset state.
+- **Stray DN before the first reference edge (slow).** The counter supply rose in 0.3 ns and fb
+  glitched to 0.69 V while the counters woke, so DN was set at 1.4 ns and held until the
+  reference started, pulling vcp down by 24 mV. A 3 ns rise keeps the glitch at 0.11 V (slow)
+  and 0.25 V (fast). The bench now fails if fb crosses vdd/2 before the supply is up.
+- **First divided period after waking is 33 cycles at slow.** Aligning the reference to that
+  edge put a 292 ps step into the second cycle. The reference is aligned to the first period of
+  exactly 32 cycles, and each divided edge ahead of it gets a reference edge of its own.
+- **Ten cycles started off frequency.** The vcp correction came from the ring's frequency
+  between 1.5 ns and the first divided edge, about eight ring cycles with DN pulling vcp, and
+  the offset ran 140 ps over the ten cycles at fast. The pre-run now keeps the counters
+  unpowered and counts the ring for 12 ns, and the drift over the ten cycles is 23 ps at fast.
+- **Reference lead 16 ps short.** The hold run placed the reference source's pulse start, not
+  its vdd/2 crossing at the PFD pin, 20 ps ahead of the settled offset. The lag is now measured
+  in the settling run and taken off.
+- **Stand-in fb far faster than the counter's.** The settling run drove fb with a 17 ps edge
+  while the counter's fb rises in 164 ps at tt, and the PFD's input stages turn a slow edge into
+  delay, so the settling run read -15.5 ps against -62.3 ps for the whole core on transistors.
+  A tanh edge fitted to the measured 10-90% times read -48.4 ps, because the real edge is
+  asymmetric (38 ps from 80% to 90% against 17 ps from 10% to 20%). The stand-in now replays the
+  measured rise and fall at the fb pin on the divided phase, to within 1.5 ps at every level
+  from 10% to 90%, and reads -54.7 ps at tt.
+- **Open: static phase error from fb's edge.** With the replayed edges the settling run reads
+  54.7 ps at tt, 74.4 ps at slow and 30.0 ps at fast, against 25 ps. The counter's output stage
+  drives fb with 164, 229 and 115 ps edges (10-90%) while the reference has 24 ps, and the PFD's
+  input inverters turn the slow edge into delay. With 36 ps stand-in edges the same run read
+  17.2 ps at slow and 9.5 ps at fast. The filter and the preset switch leak 0.2 nA from vcp at
+  slow, worth 0.05 ps, so the fix lies in the counter's output stage.
