@@ -1,5 +1,4 @@
-# Deck writers and the band curve shared by the lock and lock_full benches. Source it after
-# benches/spice.sh from a bench that runs in $SIGNOFF_DIR with $root set to the project.
+# Source after benches/spice.sh, from a bench in $SIGNOFF_DIR with $root and $measure set.
 
 target=3.2e9
 counters_up=3e-9  # end of the counter supply ramp, s
