@@ -50,7 +50,7 @@ xb2nb b2m second vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.2p ad=0.82p ps=1.4u pd
 
 * PULSE STRETCH
 * The merge nand has a strong pull-up and a weak pull-down, so every pulse ends a fixed
-* 60 to 120 ps late. The steering node then settles before the pulse's end, where the
+* 50 to 80 ps late. The steering node then settles before the pulse's end, where the
 * width difference sits, and the charge grows by the source current per ps of width.
 xa3pa pulse_a pick_a1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; fast start
 xa3pb pulse_a pick_a2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
