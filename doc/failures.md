@@ -87,6 +87,50 @@ schematic simulation at the corner named.
   above one pulse's 3 fC. The monitor bench sets ``chgtol=1e-16``.
 - **Swap ahead of the steering switches.** Pass-gate swaps slowed the edges to 80 ps and the
   integration collapsed, so the first design swaps the sources only.
+- **Offset and gain of the unchopped drive (third attempt on monitor_plus, monitor_minus and
+  monitor_range).** With only the sources swapped, the pin inverters and steering switches
+  stayed with one pin, and the error at +-20 ps reached 11.7 ps at tt and 16.6 ps at slow. A width sweep
+  of the old integrator on the schematic (scratch deck, nominal models, 32 pulses, read against
+  the DAC step) also gave a gain of 1.11 at tt, 1.31 at slow and 1.07 at fast. The cause of the
+  gain was not the pin edges but the steering node: each switch edge kicks the node between the
+  source and its two switches, it settles with a time constant of about 50 to 100 ps, and a 150 ps pulse
+  ends before it has settled, so the last picoseconds of width carry more than the source current.
+  The integrator was redrawn:
+  - Static-select nand gates route UP into path a and DN into path b for the first 128 cycles and
+    the reverse for the last 128. Each path has its own source, drive and switches, and the
+    capacitor select swaps with the pins, so everything behind the four pin gates changes sign at
+    cycle 128. int_en is folded into the two selects.
+  - The merge nand of each path has a weak pull-down, so every pulse ends 50 to 80 ps late (slow
+    the longest). The steering node settles before the edge that carries the width difference.
+  - The capacitors grew from 2 to 3 pF for the stretched common mode, and the reset devices
+    doubled to keep a 5 ns time constant.
+
+  `monitor` bench, 5 samples at each corner, schematic:
+
+  | Corner | monitor_plus | monitor_minus | monitor_range | vint_max_v |
+  |---|---|---|---|---|
+  | tt | 1.97 to 2.91 ps | 1.97 to 2.91 ps | 31.7 to 36.6 ps | 0.39 V |
+  | slow | 1.97 to 6.86 ps | 1.97 to 6.86 ps | 36.6 ps | 0.31 V |
+  | fast | 1.97 to 2.91 ps | 1.97 to 2.91 ps | 31.7 to 36.6 ps | 0.53 V |
+
+  All three rows are met. The margin is thinnest at slow, where two samples sit one code from the
+  limit. The slow corner still reads about 10% high, and most of that is in the stimulus: the
+  copies of the PFD's output inverters turn the 20 ps step into 21.6 ps at the pins. The deck of
+  slow sample 1 rerun with a 200 ps overlap on both pins (the PFD's reset pulse at slow) read
+  +-20 ps as codes 4 and -4 and +-40 ps as 7 and -8. vint peaked at 0.37 V there, so eight more
+  DAC steps (about 55 mV) still leave it far from the 0.75 V headroom limit.
+- **Stretch by a delayed copy.** ORing the pulse with a copy two inverters late left a gap at slow,
+  where the copy rose after the pulse had ended, and the steering switch opened twice. The weak
+  pull-down in the merge gate has no such case.
+- **Pins muxed by pass gates.** A transmission-gate mux at the pins has no threshold of its own,
+  but its channel and the node behind it loaded the pins until they no longer reached the rail in
+  a 150 ps pulse at slow, and the gain rose to 1.5. The pins drive small nand gates instead, 4.8
+  um of gate on each pin in two gates.
+- **Offset from a slow pin gate.** The pin gates are the one part the chop does not cancel. With a
+  0.6 um pull-up into a 2.5 um load their output rose slowly at the end of each pulse, and one of
+  five mismatch seeds read 6.5 ps off at tt (scratch deck, 32 pulses). Equal 1.2 um pull-up and
+  pull-down brought that seed to 3.7 ps, and with the pin gates' mismatch switched off six seeds
+  stayed within 1.3 ps. The `monitor` bench above carries the remaining spread.
 
 ## Behavioural loop
 
