@@ -1,6 +1,9 @@
-pump bench: UP/DN match over vcp, switching charge, and current at the rails
+pump bench: UP/DN match over vcp, charge per locked cycle, and current at the rails
 
 .include $ROOT/circuits/charge_pump.sp
+
+* The default chgtol of 10 fC is far above the fraction of a femtocoulomb measured here.
+.option chgtol=1e-16
 
 * PFD output driver, the pump's real source impedance
 .subckt drive a y vdd vss
@@ -60,21 +63,33 @@ vpdb pdb 0 pwl(0 0 2n 0 2.03n {vdd} 2.15n {vdd} 2.18n 0 12n 0 12.03n {vdd} 12.15
 + 22n 0 22.03n {vdd} 22.15n {vdd} 22.18n 0 32n 0 32.03n {vdd} 32.15n {vdd} 32.18n 0 72n 0 72.03n {vdd}
 + 72.15n {vdd} 72.18n 0 82n 0 82.03n {vdd} 82.15n {vdd} 82.18n 0 92n 0 92.03n {vdd} 92.15n {vdd} 92.18n 0)
 
-* LOCKED PULSES INTO THE LOOP FILTER, VCP 0.3 V
-xdrv_lo pu pub pd pdb up_lo upb_lo dn_lo dnb_lo vdrv 0 drivers
-xpump_lo up_lo upb_lo dn_lo dnb_lo out_lo vdd 0 charge_pump
-vm_lo out_lo vcp_lo 0
-xlf_lo vcp_lo 0 loop_filter
-vset_lo set_lo 0 0.3
-rset_lo set_lo vcp_lo 1meg
+* LOCKED PULSES INTO THE LOOP FILTER, VCP 0.3, 0.6 AND 0.9 V
+xdrv_300 pu pub pd pdb up_300 upb_300 dn_300 dnb_300 vdrv 0 drivers
+xpump_300 up_300 upb_300 dn_300 dnb_300 out_300 vdd 0 charge_pump
+vm_300 out_300 vcp_300 0
+xlf_300 vcp_300 0 loop_filter
+vset_300 set_300 0 0.3
+rset_300 set_300 vcp_300 1meg
 
-* LOCKED PULSES INTO THE LOOP FILTER, VCP 0.9 V
-xdrv_hi pu pub pd pdb up_hi upb_hi dn_hi dnb_hi vdrv 0 drivers
-xpump_hi up_hi upb_hi dn_hi dnb_hi out_hi vdd 0 charge_pump
-vm_hi out_hi vcp_hi 0
-xlf_hi vcp_hi 0 loop_filter
-vset_hi set_hi 0 0.9
-rset_hi set_hi vcp_hi 1meg
+xdrv_600 pu pub pd pdb up_600 upb_600 dn_600 dnb_600 vdrv 0 drivers
+xpump_600 up_600 upb_600 dn_600 dnb_600 out_600 vdd 0 charge_pump
+vm_600 out_600 vcp_600 0
+xlf_600 vcp_600 0 loop_filter
+vset_600 set_600 0 0.6
+rset_600 set_600 vcp_600 1meg
+
+xdrv_900 pu pub pd pdb up_900 upb_900 dn_900 dnb_900 vdrv 0 drivers
+xpump_900 up_900 upb_900 dn_900 dnb_900 out_900 vdd 0 charge_pump
+vm_900 out_900 vcp_900 0
+xlf_900 vcp_900 0 loop_filter
+vset_900 set_900 0 0.9
+rset_900 set_900 vcp_900 1meg
+
+* STEP CONTROL
+* The corners of this unconnected source are breakpoints; the control section places them
+* where the locked pulses need short steps.
+vstep step 0 pwl(0 0 1n 0)
+rstep step 0 1k
 
 * RAIL PULSES: 3 ns wide, as a PFD far from lock makes them
 vru ru 0 pwl(0 {vdd} 2n {vdd} 2.03n 0 5n 0 5.03n {vdd} 12n {vdd} 12.03n 0 15n 0 15.03n {vdd}
@@ -112,14 +127,15 @@ xlf_dn_n vcp_dn_n 0 loop_filter
 rset_dn_n set_high vcp_dn_n 1meg
 vset_high set_high 0 {vdd-0.05}
 
-* CLOSED LOOP: LOCKED PAIRS, VCP ON THE FILTER ALONE
-* Nothing but the pump drives vcp_cl; .ic starts it and the filter at 0.6 V.
+* CLOSED LOOP: LOCKED PAIRS, VCP ON THE FILTER
+* Without the 1 MOhm path vcp_cl has no DC operating point, and at ss and -40 C gmin and
+* source stepping then fail on it. Over 300 ns the path is negligible against the filter.
 vpl pl 0 pulse({vdd} 0 2n 30p 30p 120p 10n)
 vplb plb 0 pulse(0 {vdd} 2n 30p 30p 120p 10n)
 xdrv_cl pl plb pl plb up_cl upb_cl dn_cl dnb_cl vdrv 0 drivers
 xpump_cl up_cl upb_cl dn_cl dnb_cl vcp_cl vdd 0 charge_pump
 xlf_cl vcp_cl 0 loop_filter
-.ic v(vcp_cl)=0.6 v(xlf_cl.z)=0.6
+rset_cl set_600 vcp_cl 1meg
 
 .control
 set num_threads=1
@@ -151,12 +167,27 @@ alter vsupb dc=$high
 dc vcp_dc 0.3 0.9 0.05
 wrdata dc_both.dat i(vcp_dc)
 
+* 5 ps steps from 20 ps before each locked pulse to 270 ps after its end
+let fine = 5p
+set corners = ( 0 0 )
+let cycle = 0
+while cycle < 10
+  let point = 0
+  while point < 95
+    let at = 1.98n + cycle * 10n + point * fine
+    let level = point % 2
+    set corners = ( $corners $&at $&level )
+    let point = point + 1
+  end
+  let cycle = cycle + 1
+end
+alter @vstep[pwl] = [ $corners ]
 tran 50p 102n
-wrdata pulses.dat i(vm_lo) i(vm_hi) v(up_lo) v(dn_lo) v(up_hi) v(dn_hi)
+wrdata pulses.dat i(vm_300) i(vm_600) i(vm_900) v(up_300) v(dn_300) v(up_600) v(dn_600) v(up_900) v(dn_900)
 wrdata rails.dat i(vm_up_p) i(vm_up_n) i(vm_dn_p) i(vm_dn_n) v(up_up) v(dn_dp) v(vcp_up_p) v(vcp_dn_p)
 
-* 300 ns of locked pairs on the closed-loop pump, ripple and replica swing over the last 100 ns;
-* a coarser step hint, since the pulse edges get their breakpoints and fC accuracy is not needed here
+* 300 ns of locked pairs on the closed-loop pump, ripple and replica swing over the last 100 ns
+alter @vstep[pwl] = [ 0 0 1n 0 ]
 tran 400p 302n
 wrdata closed.dat v(vcp_cl) v(xpump_cl.r1)
 .endc

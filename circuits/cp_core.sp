@@ -13,9 +13,8 @@ xdup vcp up vcp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 
 * UP CHARGE REMOVAL
 * The pmos halves of the two removal gates are off the switch size on purpose. Each off
-* state then leaves its switch node a few mV from its on-state level, so the node's charge
-* share cancels the edge charge of a locked cycle: within 0.15 fC over vcp 0.3 to 0.9 V at tt,
-* against -0.3 to -1.05 fC with the removal gates equal to the switches.
+* state then leaves its switch node a few mV from its on-state level, and the node's charge
+* share cancels most of the edge charge of a locked cycle.
 xrun vdump upb pcs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; steers the source into vdump while off, same drop as the switch
 xrup vdump up pcs vdd sg13_lv_pmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u  ; 7/8 of xsup, holds pcs slightly above its on level
 
@@ -31,7 +30,7 @@ xddp vcp dn vcp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 
 * DN CHARGE REMOVAL
 xrdn vdump dnb ncs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; steers the sink out of vdump while off
-xrdp vdump dn ncs vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; 5/4 of xsdp, holds ncs slightly above its on level
+xrdp vdump dn ncs vdd sg13_lv_pmos w=4.75u l=0.13u as=1.615p ad=1.615p ps=10.18u pd=10.18u  ; 19/16 of xsdp, holds ncs slightly above its on level
 
 * FIRST LOOP: UP REPLICA INTO THE BIAS SINK
 xmac a1 pg vdd vdd sg13_lv_pmos w=144u l=2.1u ng=12 as=31p ad=27.4p ps=169u pd=144u  ; copy of the up source

@@ -143,22 +143,22 @@ Figures pump_figures(const std::string& dir) {
 
     // LOCKED PULSES
     const auto& t = pulses.col("time");
-    double level = 0.5 * *std::max_element(pulses.col("v(up_lo)").begin(), pulses.col("v(up_lo)").end());
+    const auto& up_gate = pulses.col("v(up_300)");
+    double level = 0.5 * *std::max_element(up_gate.begin(), up_gate.end());
     PulseTrain train{2e-9, 10e-9, 10};
-    struct Side { const char* name; double vcp; };
-    double net_worst = 0, switch_worst = 0, reverse_worst = 0;
-    for (Side side : {Side{"lo", 0.3}, Side{"hi", 0.9}}) {
-        std::string s = side.name;
-        double i_up_dc = interpolate_at(up, current, side.vcp);
-        double i_dn_dc = -interpolate_at(dn, current, side.vcp);
-        PulseFigures f = pulse_figures(t, pulses.col("i(vm_" + s + ")"), pulses.col("v(up_" + s + ")"),
-                                       pulses.col("v(dn_" + s + ")"), level, train, i_up_dc, i_dn_dc);
-        figures.emplace_back("net_charge_" + s + "_fc", 1e15 * f.net_charge);
-        if (std::fabs(f.net_charge) >= std::fabs(net_worst)) net_worst = f.net_charge;
+    double charge_max = 0, switch_worst = 0, reverse_worst = 0;
+    for (std::string name : {"300", "600", "900"}) {
+        double vcp = 1e-3 * std::stod(name);
+        double i_up_dc = interpolate_at(up, current, vcp);
+        double i_dn_dc = -interpolate_at(dn, current, vcp);
+        PulseFigures f = pulse_figures(t, pulses.col("i(vm_" + name + ")"), pulses.col("v(up_" + name + ")"),
+                                       pulses.col("v(dn_" + name + ")"), level, train, i_up_dc, i_dn_dc);
+        figures.emplace_back("charge_" + name + "_fc", 1e15 * f.net_charge);
+        charge_max = std::max(charge_max, std::fabs(f.net_charge));
         switch_worst = std::max(switch_worst, f.switch_charge);
         reverse_worst = std::max(reverse_worst, f.reverse_current);
     }
-    figures.emplace_back("net_charge_fc", 1e15 * net_worst);
+    figures.emplace_back("charge_max_fc", 1e15 * charge_max);
     figures.emplace_back("switch_charge_fc", 1e15 * switch_worst);
     figures.emplace_back("reverse_current_ua", 1e6 * reverse_worst);
 

@@ -84,6 +84,24 @@ TEST(pulse_train_without_lone_pulses_is_refused) {
     CHECK_THROWS(pulse_figures(t, current, up, up, 0.5, train, 40e-6, 40e-6));
 }
 
+TEST(pair_charge_is_the_mean_of_the_paired_cycles_after_the_first) {
+    // three pairs, then one lone UP pulse of 40 uA; each pair carries its own extra charge
+    // as a 1 uA, 100 ps step at 500 ps after its edge
+    std::vector<double> t, gate, current;
+    gate_train(t, gate, current, {2e-9, 10e-9, 18e-9, 26e-9}, 150e-12, {0.0, 0.0, 0.0, 40e-6});
+    for (size_t k = 0; k < t.size(); ++k) {
+        if (t[k] >= 2.5e-9 && t[k] < 2.6e-9) current[k] = 5e-6;
+        if (t[k] >= 10.5e-9 && t[k] < 10.6e-9) current[k] = -1e-6;
+        if (t[k] >= 18.5e-9 && t[k] < 18.6e-9) current[k] = -3e-6;
+    }
+    std::vector<double> dn(gate);
+    for (size_t k = 0; k < t.size(); ++k)
+        if (t[k] >= 25e-9) dn[k] = 0;
+    PulseTrain train{2e-9, 8e-9, 4};
+    PulseFigures f = pulse_figures(t, current, gate, dn, 0.5, train, 40e-6, 40e-6);
+    CHECK_NEAR(1e15 * f.net_charge, -0.2, 2e-3);
+}
+
 // CLOSED LOOP
 
 TEST(tail_swing_ignores_what_came_before_the_window) {
@@ -114,10 +132,11 @@ TEST(tail_swing_refuses_a_short_record) {
 }
 
 // WHOLE BENCH FROM FILES
-// tests/cases/pump_good holds piecewise-linear waveforms whose figures were worked out by hand:
-// paired cycles carry +0.385 fC (vcp 0.3 V) and -0.84 fC (0.9 V) after a first cycle of +5 fC,
-// lone pulses carry 1.0, 0.6, 0.2 and 1.6 fC beyond their DC current times the gate width, and
-// a -4 nA and a +6 nA step of 4.99 ns sit in the off windows of paired cycles 2 and 3.
+// tests/cases/pump_good holds piecewise-linear waveforms whose figures were worked out by hand.
+// After a first cycle of +5 fC, the paired cycles carry +0.385 fC at vcp 0.3 V, -1.23 fC at 0.6 V
+// and -0.84 fC at 0.9 V, so the largest magnitude sits between the other two. Lone pulses carry
+// 1.0, 0.6, 0.6, 0.6, 0.2 and 1.6 fC beyond their DC current times the gate width, and a -4 nA
+// and a +6 nA step of 4.99 ns sit in the off windows of paired cycles 2 and 3 (0.3 and 0.9 V).
 // Its closed-loop record swings 20 mV (vcp) and 600 mV (r1) until 250 ns, then carries
 // triangles of 0.4 mV and 3 mV over the last 100 ns.
 
@@ -126,9 +145,10 @@ TEST(bench_figures_from_known_waveforms) {
     CHECK_NEAR(f.at("mismatch_pct"), 0.4 / 40.2 * 100, 1e-6);
     CHECK_NEAR(f.at("icp_min_ua"), 40.0, 1e-9);
     CHECK_NEAR(f.at("icp_max_ua"), 40.4, 1e-9);
-    CHECK_NEAR(f.at("net_charge_lo_fc"), 0.385 - 4e-9 * 4.99e-9 / 3 * 1e15, 1e-4);
-    CHECK_NEAR(f.at("net_charge_hi_fc"), -0.84 + 6e-9 * 4.99e-9 / 3 * 1e15, 1e-4);
-    CHECK_NEAR(f.at("net_charge_fc"), -0.84 + 6e-9 * 4.99e-9 / 3 * 1e15, 1e-4);
+    CHECK_NEAR(f.at("charge_300_fc"), 0.385 - 4e-9 * 4.99e-9 / 3 * 1e15, 1e-4);
+    CHECK_NEAR(f.at("charge_600_fc"), -1.23, 1e-4);
+    CHECK_NEAR(f.at("charge_900_fc"), -0.84 + 6e-9 * 4.99e-9 / 3 * 1e15, 1e-4);
+    CHECK_NEAR(f.at("charge_max_fc"), 1.23, 1e-4);
     CHECK_NEAR(f.at("switch_charge_fc"), 0.8, 1e-4);
     CHECK_NEAR(f.at("reverse_current_ua"), 6e-3 * 4.99 / 7, 1e-7);
     CHECK_NEAR(f.at("up_at_rail_ua"), 12 * 0.998125, 1e-4);
