@@ -1,4 +1,20 @@
+.subckt cp_gate_buffer a y vdd vss
+xm1p mid a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small, a light load on the PFD and monitor nets
+xm1n mid a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm2p y mid vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; full-swing edges into the switch, dummy and removal gates
+xm2n y mid vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cw1 mid vss 2f
+.ends cp_gate_buffer
+
 .subckt cp_core up upb dn dnb vcp pg ng pfix nfix r1 r2 vdump vdd vss
+
+* GATE BUFFERS
+* The switches take their gates from local buffers, not from the PFD nets. Those nets also
+* carry the monitor, and on them a locked pulse stops short of the rails, unequally for UP and DN.
+xbup up gup vdd vss cp_gate_buffer
+xbupb upb gupb vdd vss cp_gate_buffer
+xbdn dn gdn vdd vss cp_gate_buffer
+xbdnb dnb gdnb vdd vss cp_gate_buffer
 
 * UP SOURCE
 xmuc pcs pg vdd vdd sg13_lv_pmos w=144u l=2.1u ng=12 as=31p ad=27.4p ps=169u pd=144u  ; copied part, 30 uA; 300 um2 for a 0.5% pair sigma
@@ -6,31 +22,31 @@ xmuf pcs pfix vdd vdd sg13_lv_pmos w=48u l=2.1u ng=4 as=12.7p ad=9.12p ps=73.4u 
 
 * UP SWITCH
 * Switches are transmission gates: at 1.14 V neither device alone conducts over vcp 0.3 to 0.9 V.
-xsun vcp up pcs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about 90 mV drop at 40 uA mid-range; the replicas carry the same drop
-xsup vcp upb pcs vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; pmos half, twice the nmos width for equal drive
-xdun vcp upb vcp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half-width dummy
-xdup vcp up vcp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half-width dummy
+xsun vcp gup pcs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about 90 mV drop at 40 uA mid-range; the replicas carry the same drop
+xsup vcp gupb pcs vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; pmos half, twice the nmos width for equal drive
+xdun vcp gupb vcp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half-width dummy
+xdup vcp gup vcp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half-width dummy
 
 * UP CHARGE REMOVAL
 * The pmos halves of the two removal gates are off the switch size on purpose. Each off
 * state then leaves its switch node a few mV from its on-state level, and the node's charge
 * share cancels most of the edge charge of a locked cycle.
-xrun vdump upb pcs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; steers the source into vdump while off, same drop as the switch
-xrup vdump up pcs vdd sg13_lv_pmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u  ; 7/8 of xsup, holds pcs slightly above its on level
+xrun vdump gupb pcs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; steers the source into vdump while off, same drop as the switch
+xrup vdump gup pcs vdd sg13_lv_pmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u  ; 7/8 of xsup, holds pcs slightly above its on level
 
 * DN SOURCE
 xmdc ncs ng vss vss sg13_lv_nmos w=30u l=12u ng=4 as=7.95p ad=5.7p ps=46.4u pd=30u  ; copied part, 30 uA; 360 um2, narrow for a gate line the op-amp can reach
 xmdf ncs nfix vss vss sg13_lv_nmos w=10u l=12u as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; fixed part, 10 uA whatever the loops do
 
 * DN SWITCH
-xsdn vcp dn ncs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as the up switch
-xsdp vcp dnb ncs vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xsup
-xddn vcp dnb vcp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half-width dummy
-xddp vcp dn vcp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half-width dummy
+xsdn vcp gdn ncs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as the up switch
+xsdp vcp gdnb ncs vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xsup
+xddn vcp gdnb vcp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half-width dummy
+xddp vcp gdn vcp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half-width dummy
 
 * DN CHARGE REMOVAL
-xrdn vdump dnb ncs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; steers the sink out of vdump while off
-xrdp vdump dn ncs vdd sg13_lv_pmos w=4.75u l=0.13u as=1.615p ad=1.615p ps=10.18u pd=10.18u  ; 19/16 of xsdp, holds ncs slightly above its on level
+xrdn vdump gdnb ncs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; steers the sink out of vdump while off
+xrdp vdump gdn ncs vdd sg13_lv_pmos w=4.75u l=0.13u as=1.615p ad=1.615p ps=10.18u pd=10.18u  ; 19/16 of xsdp, holds ncs slightly above its on level
 
 * FIRST LOOP: UP REPLICA INTO THE BIAS SINK
 xmac a1 pg vdd vdd sg13_lv_pmos w=144u l=2.1u ng=12 as=31p ad=27.4p ps=169u pd=144u  ; copy of the up source
@@ -78,4 +94,8 @@ cw12 up vss 10f
 cw13 upb vss 10f
 cw14 dn vss 10f
 cw15 dnb vss 10f
+cw18 gup vss 10f
+cw19 gupb vss 10f
+cw20 gdn vss 10f
+cw21 gdnb vss 10f
 .ends cp_core

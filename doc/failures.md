@@ -76,6 +76,24 @@ schematic simulation at the corner named.
   mirror node to vss makes it the dominant pole (75 degrees at tt).
 - **Rail latch (review case 20).** A quarter of each source is a fixed mirror from cp_bias, so
   UP near vss and DN near vdd never fall below about 10 uA.
+- **Net charge per cycle set by the step control.** The pump bench ran with ngspice's default
+  ``chgtol`` of 10 fC and a 50 ps step hint, far coarser than the fraction of a femtocoulomb it
+  reports. The bench now sets ``chgtol=1e-16`` and forces 5 ps steps from 20 ps before each
+  locked pulse to 270 ps after its end, with breakpoints placed by the control section.
+- **Operating point only by the transient fallback.** The closed-loop case left ``vcp_cl`` on
+  the filter with no DC path, so only the leakage of the off switches set it. At ss, 1.14 V and
+  -40 C gmin and source stepping failed and the fallback ran for over 15 minutes. The loop that
+  held Newton back was the dump buffer around that floating node: with an ideal follower in its
+  place the floating pump converged by gmin stepping in under a second, while opening the copy
+  loops did not help. None of the loops has a second resting state: the reference, the dump
+  buffer and both copy loops, each broken and swept, cross over exactly once at tt, slow, fast
+  and both crossings. Fixed in the bench by 1 MOhm from ``vcp_cl`` to 0.6 V.
+- **Runt switch gates from the PFD nets.** The monitor loads ``up`` and ``dn``, and a locked
+  pulse there reached only 1.04 and 1.02 V at tt (1.17 and 1.15 V without the monitor). The two
+  switches then saw unequal drive, and PFD, pump and monitor together gave +1.06 fC per cycle at
+  zero phase error against -0.18 fC without the monitor. Fixed by a two-inverter buffer in
+  cp_core for each of ``up``, ``upb``, ``dn`` and ``dnb``: +0.24 fC with the monitor and +0.22 fC
+  without.
 
 ## Monitor
 
