@@ -79,7 +79,10 @@ schematic simulation at the corner named.
 - **Net charge per cycle set by the step control.** The pump bench ran with ngspice's default
   ``chgtol`` of 10 fC and a 50 ps step hint, far coarser than the fraction of a femtocoulomb it
   reports. The bench now sets ``chgtol=1e-16`` and forces 5 ps steps from 20 ps before each
-  locked pulse to 270 ps after its end, with breakpoints placed by the control section.
+  locked pulse to 270 ps after its end, with breakpoints placed by the control section. A run
+  at half the step (2.5 ps there, 25 ps elsewhere) moved ``charge_300_fc``, ``charge_600_fc``
+  and ``charge_900_fc`` from -0.181, +0.247 and +0.166 fC to -0.181, +0.246 and +0.153 fC
+  (pump bench, tt, nominal).
 - **Operating point only by the transient fallback.** The closed-loop case left ``vcp_cl`` on
   the filter with no DC path, so only the leakage of the off switches set it. At ss, 1.14 V and
   -40 C gmin and source stepping failed and the fallback ran for over 15 minutes. The loop that
@@ -87,13 +90,17 @@ schematic simulation at the corner named.
   place the floating pump converged by gmin stepping in under a second, while opening the copy
   loops did not help. None of the loops has a second resting state: the reference, the dump
   buffer and both copy loops, each broken and swept, cross over exactly once at tt, slow, fast
-  and both crossings. Fixed in the bench by 1 MOhm from ``vcp_cl`` to 0.6 V.
+  and both crossings. Fixed in the bench by 1 MOhm from ``vcp_cl`` to 0.6 V. Open: at that
+  crossing the first point of one DC sweep still needs the fallback, which then converges and
+  leaves the bench at 6.5 minutes. The four rail cases cause it, with their copy loops saturated
+  by vcp 50 mV from a rail; without them every solve converges by gmin stepping.
 - **Runt switch gates from the PFD nets.** The monitor loads ``up`` and ``dn``, and a locked
   pulse there reached only 1.04 and 1.02 V at tt (1.17 and 1.15 V without the monitor). The two
   switches then saw unequal drive, and PFD, pump and monitor together gave +1.06 fC per cycle at
   zero phase error against -0.18 fC without the monitor. Fixed by a two-inverter buffer in
   cp_core for each of ``up``, ``upb``, ``dn`` and ``dnb``: +0.24 fC with the monitor and +0.22 fC
-  without.
+  without. The small buffer devices add to the spread with mismatch: in 10 samples at tt the
+  sigma of ``charge_300_fc`` rose from 0.23 to 0.56 fC.
 
 ## Monitor
 
