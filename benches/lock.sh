@@ -28,13 +28,13 @@ vcp_hold=$(awk -v v="$vcp_lock" -v f="$trial_frequency" -v t="$target" -v k="$kv
 echo "preset_error_mhz = $(awk -v f="$trial_frequency" -v t="$target" 'BEGIN { print (f - t) / 1e6 }')"
 echo "hold_vcp_v = $vcp_hold"
 
-# The divided clock after the counters wake, reference held low: its first period of 32 cycles
-# and its edges at the PFD's fb pin. The first period after waking holds 33 cycles at slow.
+# The divided clock resumed from the wake run, reference held low: its first period of 32 cycles
+# and its edges at the PFD's fb pin.
 core_deck first "vref refs 0 0" 35n "$vcp_hold"
 run_spice first.sp
-divider=$("$measure" divider-start first.dat "$SIGNOFF_VDD" "$counters_up")
+divider=$("$measure" divider-start first.dat "$SIGNOFF_VDD" "$resume_settle")
 read -r first_edge early_edges <<< "$divider"
-fb_edges=$("$measure" edges first.dat fb "$SIGNOFF_VDD" "$counters_up")
+fb_edges=$("$measure" edges first.dat fb "$SIGNOFF_VDD" "$resume_settle")
 read -r fb_rise fb_fall <<< "$fb_edges"
 
 # SETTLING RUN
@@ -50,7 +50,7 @@ fdiv=$(awk -v t="$target" 'BEGIN { print t / 32 }')
 
 settle_deck() {
     local name=$1 stop_time=$2 rise_scale=$3 fall_scale=$4 offset
-    offset=$("$measure" standin-shape first.dat "$SIGNOFF_VDD" "$counters_up" "$fdiv" "$rise_scale" "$fall_scale" "${name}_edges.txt")
+    offset=$("$measure" standin-shape first.dat "$SIGNOFF_VDD" "$resume_settle" "$fdiv" "$rise_scale" "$fall_scale" "${name}_edges.txt")
     cat > "$name.sp" <<DECK
 lock settling run
 .include $SIGNOFF_HEADER

@@ -2,13 +2,15 @@
 
 target=3.2e9
 counters_up=3e-9  # end of the counter supply ramp, s
+wake_stop=8e-9    # end of the wake run, s
+resume_settle=1e-9  # edges and periods of a resumed deck are taken after this, s
 
-# The counter supply rises after the operating point, over 3 ns. With a 0.3 ns rise fb glitched
-# to 0.69 V at slow while the counters woke, which set DN in the PFD long before the first
-# reference edge. supplies off leaves the counters unpowered.
+# The counter supply rises after the operating point, over 3 ns. supplies off leaves the
+# counters unpowered, supplies resumed holds them at vdd.
 supplies() {
     local counters="pwl(0 0 $counters_up {vdd})"
     if [ "${1:-}" = off ]; then counters=0; fi
+    if [ "${1:-}" = resumed ]; then counters="{vdd}"; fi
     cat <<DECK
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -136,8 +138,16 @@ band_curve() {
 }
 
 # WHOLE CORE
+# core_circuit REF_SOURCE [on|off|wake|resumed]: wake holds the preset, so the PFD stays in
+# reset while the counters wake; resumed decks start from the wake run's last state, with the
+# ring already running and no kick.
 core_circuit() {
-    local ref_source=$1 counters=${2:-on}
+    local ref_source=$1 form=${2:-on} preset=0 kick="pwl(0 0 20p 0 60p {vdd})" counters=on
+    case $form in
+        off) counters=off ;;
+        wake) preset="{vdd}" ;;
+        resumed) counters=resumed; kick=0 ;;
+    esac
     cat <<DECK
 .include $root/circuits/charge_pump.sp
 .include $root/circuits/divider_chain.sp
@@ -145,7 +155,7 @@ core_circuit() {
 .include $root/circuits/pll_core.sp
 $(supplies "$counters")
 $(band_and_ratio "$band")
-vpreset presets 0 0
+vpreset presets 0 $preset
 rpreset presets preset 1k
 $(monitor_idle)
 $ref_source
@@ -156,19 +166,48 @@ cclkp clk_p 0 200f
 cclkn clk_n 0 200f
 * start-up kick: a step into the clock load reaches the ring through the buffer's
 * base-collector capacitance
-vkick kick 0 pwl(0 0 20p 0 60p {vdd})
+vkick kick 0 $kick
 ckick kick clk_p 50f
 DECK
 }
 
-# core_start: core.ns, nodesets for every whole-core deck of this run; the reference is low at
-# the operating point in each of them
+# core_start: core.ns, nodesets for the decks that start from an operating point, and resume.ic,
+# the state at the end of the wake run for every deck with the counters running. The reference
+# is low at the operating point in each of them.
+# The counters wake with a glitch on fb (up to 0.75 V at tt with the tapered output stage), which
+# would set DN long before the first reference edge. In the product the preset holds the PFD in
+# reset through start-up, so the wake run holds it too, and the later decks resume from its end
+# with vcp and the filter set again, since the preset pulls vcp towards vdd/2 meanwhile.
 core_start() {
     {
         core_circuit "vref refs 0 0"
         core_initial "$vcp_lock"
     } > core.cir
     start_at_27c core ic
+
+    core_circuit "vref refs 0 0" wake > wake.cir
+    cat > wake.sp <<DECK
+lock wake run
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include wake.cir
+.include core.ns
+$(core_initial "$vcp_lock")
+.control
+$(run_control)
+save v(fb)
+tran 6p $wake_stop 0 6p
+wrnodev wake_end.ic
+.endc
+.end
+DECK
+    run_spice wake.sp
+    grep -q '^\.ic v(xpll.vcp) ' wake_end.ic || { echo "lock: the wake run wrote no state" >&2; exit 1; }
+    if grep '^\.ic ' wake_end.ic | grep -Eiq 'nan|inf'; then
+        echo "lock: the wake run's state holds a value that is not a number" >&2
+        exit 1
+    fi
+    grep '^\.ic ' wake_end.ic | grep -v 'v(xpll.vcp) \|v(xpll.xlf.z) ' > resume.ic
 }
 
 core_initial() {
@@ -179,17 +218,25 @@ core_initial() {
 DECK
 }
 
-# core_deck NAME REF_SOURCE STOP VCP_START [off]; off leaves the counters unpowered
+# core_deck NAME REF_SOURCE STOP VCP_START [off]; off leaves the counters unpowered and starts
+# from an operating point, otherwise the deck resumes from the wake run's state
 core_deck() {
-    local name=$1 ref_source=$2 stop_time=$3 vcp_start=$4 counters=${5:-on}
-    core_circuit "$ref_source" "$counters" > "$name.cir"
+    local name=$1 ref_source=$2 stop_time=$3 vcp_start=$4 start
+    if [ "${5:-}" = off ]; then
+        core_circuit "$ref_source" off > "$name.cir"
+        start=".include core.ns
+$(core_initial "$vcp_start")"
+    else
+        core_circuit "$ref_source" resumed > "$name.cir"
+        start=".include resume.ic
+.ic v(xpll.vcp)=$vcp_start v(xpll.xlf.z)=$vcp_start"
+    fi
     cat > "$name.sp" <<DECK
 lock run at N = 32
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $name.cir
-.include core.ns
-$(core_initial "$vcp_start")
+$start
 .control
 $(run_control)
 save v(ref) v(fb) v(xpll.vcp) v(xpll.xlf.z) v(xpll.ring_p) v(xpll.ring_n) i(vdd) i(vdd_div) i(vddh)

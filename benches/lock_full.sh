@@ -17,11 +17,11 @@ stop=${LOCK_FULL_STOP:-2.5u}
 band_curve
 core_start
 
-# First regular divided edge with the reference held low. Each divided edge ahead of it, after
-# the counters wake, gets a reference edge of its own.
+# First regular divided edge after the preset, with the reference held low. Each divided edge
+# ahead of it gets a reference edge of its own.
 core_deck full_first "vref refs 0 0" 35n "$vcp_lock"
 run_spice full_first.sp
-divider=$("$measure" divider-start full_first.dat "$SIGNOFF_VDD" "$counters_up")
+divider=$("$measure" divider-start full_first.dat "$SIGNOFF_VDD" "$resume_settle")
 read -r first_edge early_edges <<< "$divider"
 # The 250 ps lead is taken at vdd/2, half way up the reference's 30 ps edge.
 ref_delay=$(awk -v t="$first_edge" -v m="$early_edges" 'BEGIN { printf "%.5e", t - 250e-12 - 15e-12 - m * 10e-9 }')
@@ -40,7 +40,7 @@ awk -v a="$before" -v b="$cpu_seconds" -v n="$simulated_ns" 'BEGIN {
 "$measure" settle full.dat "$kvco" "$SIGNOFF_VDD" |
     sed 's/^settle_sign_errors/sign_errors/; s/^settle_judged_cycles/judged_cycles/'
 "$measure" hold full.dat nan "$SIGNOFF_VDD" "$SIGNOFF_VDDH" | grep -v '^sign_errors\|^judged_cycles'
-edges=$("$measure" edges full.dat fb "$SIGNOFF_VDD" "$counters_up")
+edges=$("$measure" edges full.dat fb "$SIGNOFF_VDD" "$resume_settle")
 read -r fb_rise fb_fall <<< "$edges"
 awk -v r="$fb_rise" -v f="$fb_fall" 'BEGIN { printf "fb_rise_ps = %.1f\nfb_fall_ps = %.1f\n", r * 1e12, f * 1e12 }'
 awk -v m="$early_edges" 'NR == m + 2 { printf "initial_lead_ps = %.1f\n", $2; found = 1 } END { exit !found }' settle_offsets.txt
