@@ -10,9 +10,25 @@ TEST_OBJ := $(TEST_SRC:%.cpp=$(BUILD)/obj/%.o)
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all measure unit check signoff lock lock-full plots clean
+# one target a bench, each at one corner: make pump CORNER=slow, SAMPLES=5 for mismatch
+BENCHES  := pfd preset vco v2i_noise divider fb_edge pump monitor
+CORNER   ?= tt
+SAMPLES  ?= 0
+
+.PHONY: all help measure unit check signoff lock lock-full plots clean $(BENCHES)
 
 all: measure
+
+help:
+	@echo "make measure       build the measurement tools"
+	@echo "make unit          unit tests of the measurement code"
+	@echo "make check         unit tests, signoff run on every configuration, then the open items"
+	@echo "make lock          the loop at N = 32 in the two-run form at CORNER (default tt)"
+	@echo "make lock-full     the 2.5 us loop on transistors alone at CORNER, about two CPU hours"
+	@echo "make BENCH         one bench at CORNER with SAMPLES mismatch samples; BENCH is one of"
+	@echo "                   $(BENCHES)"
+	@echo "make plots         the plots in doc/plots from the last full signoff run"
+	@echo "make clean         remove build/"
 
 measure: $(BUILD)/bin/measure
 
@@ -38,12 +54,14 @@ signoff: measure
 	  signoff run $$config || exit 1; \
 	done
 
-# main job: the loop at N = 32 at the typical corner
-lock: measure
-	signoff sim signoff/grainlock.toml lock --corner tt
+$(BENCHES): measure
+	signoff sim signoff/grainlock.toml $@ --corner $(CORNER) --samples $(SAMPLES) -j 1
 
-# the 2.5 us run on transistors alone, one corner (CORNER=tt, slow or fast); outside CI
-CORNER ?= tt
+# main job: the loop at N = 32, two-run form
+lock: measure
+	signoff sim signoff/grainlock.toml lock --corner $(CORNER)
+
+# the 2.5 us run on transistors alone; outside CI
 lock-full: measure
 	signoff sim signoff/grainlock.toml lock_full --corner $(CORNER) --out build/signoff/lock_full_$(CORNER)
 
