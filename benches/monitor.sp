@@ -6,20 +6,26 @@ vmon vdd_mon 0 {vdd}
 
 * UP AND DN
 * Both pulses start on the reference edge; a width difference moves one falling edge.
-* The ideal sources drive copies of the pfd's output inverters, which set the real edges.
-* The copies carry no mismatch (mm_ok=0): their skew belongs to the pfd and would move
-* the width difference that the monitor is asked to read.
+* The ideal sources drive copies of the pfd's last two output stages, which set the real
+* edges. The copies carry no mismatch (mm_ok=0): their skew belongs to the pfd and would
+* move the width difference that the monitor is asked to read.
 .param tstart=40n wup=170p wdn=150p
-vups ups 0 pulse({vdd} 0 {tstart-15p} 20p 20p {wup-20p} 10n)
-vdns dns 0 pulse({vdd} 0 {tstart-15p} 20p 20p {wdn-20p} 10n)
+vups ups 0 pulse(0 {vdd} {tstart-15p} 20p 20p {wup-20p} 10n)
+vdns dns 0 pulse(0 {vdd} {tstart-15p} 20p 20p {wdn-20p} 10n)
 rups ups upg 300
 rdns dns dng 300
-xupp up upg vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok=0
-xupn up upg 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok=0
-xdnp dn dng vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok=0
-xdnn dn dng 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok=0
-cwup up 0 5f
-cwdn dn 0 5f
+xupdp upd upg vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok=0
+xupdn upd upg 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok=0
+xupp up upd vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u mm_ok=0
+xupn up upd 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok=0
+xdndp dnd dng vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok=0
+xdndn dnd dng 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok=0
+xdnp dn dnd vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u mm_ok=0
+xdnn dn dnd 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok=0
+cwupd upd 0 1f
+cwdnd dnd 0 1f
+cwup up 0 10f
+cwdn dn 0 10f
 
 * SEQUENCE
 * reset for 3 cycles, 256 pulses from 40 ns, swap before pulse 128, then trials at
