@@ -171,13 +171,14 @@ ckick kick clk_p 50f
 DECK
 }
 
-# core_start: core.ns, nodesets for the decks that start from an operating point, and resume.ic,
-# the state at the end of the wake run for every deck with the counters running. The reference
-# is low at the operating point in each of them.
+# core_start: core.ns, nodesets for every whole-core deck, and resume.ic, the divider's and the
+# ring's state at the end of the wake run for every deck with the counters running. The
+# reference is low at the operating point in each of them.
 # The counters wake with a glitch on fb (up to 0.75 V at tt with the tapered output stage), which
 # would set DN long before the first reference edge. In the product the preset holds the PFD in
-# reset through start-up, so the wake run holds it too, and the later decks resume from its end
-# with vcp and the filter set again, since the preset pulls vcp towards vdd/2 meanwhile.
+# reset through start-up, so the wake run holds it too. The preset also pulls vcp towards vdd/2,
+# so a resumed deck keeps only the divider chain, fb and the ring's stage nodes of that state and
+# solves the rest, the V-to-I and the ring's bias among them, at its own vcp.
 core_start() {
     {
         core_circuit "vref refs 0 0"
@@ -207,7 +208,8 @@ DECK
         echo "lock: the wake run's state holds a value that is not a number" >&2
         exit 1
     fi
-    grep '^\.ic ' wake_end.ic | grep -v 'v(xpll.vcp) \|v(xpll.xlf.z) ' > resume.ic
+    grep -E '^\.ic v\((fb|xpll\.ring_[pn]|xpll\.xvco\.s[12][pn]|xpll\.xdiv\..*)\) ' wake_end.ic > resume.ic
+    [ "$(grep -c 'xpll.xdiv' resume.ic)" -gt 100 ] || { echo "lock: the wake run's divider state is missing" >&2; exit 1; }
 }
 
 core_initial() {
@@ -228,8 +230,9 @@ core_deck() {
 $(core_initial "$vcp_start")"
     else
         core_circuit "$ref_source" resumed > "$name.cir"
-        start=".include resume.ic
-.ic v(xpll.vcp)=$vcp_start v(xpll.xlf.z)=$vcp_start"
+        start=".include core.ns
+.include resume.ic
+$(core_initial "$vcp_start")"
     fi
     cat > "$name.sp" <<DECK
 lock run at N = 32
