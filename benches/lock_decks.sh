@@ -177,8 +177,9 @@ DECK
 # The counters wake with a glitch on fb (up to 0.75 V at tt with the tapered output stage), which
 # would set DN long before the first reference edge. In the product the preset holds the PFD in
 # reset through start-up, so the wake run holds it too. The preset also pulls vcp towards vdd/2,
-# so a resumed deck keeps only the divider chain, fb and the ring's stage nodes of that state and
-# solves the rest, the V-to-I and the ring's bias among them, at its own vcp.
+# so a resumed deck keeps only the PFD, the divider chain and the ring's stage nodes of that
+# state and solves the rest, the V-to-I and the ring's bias among them, at its own vcp. The PFD
+# then leaves reset as it does when the preset is released, also with fb high.
 core_start() {
     {
         core_circuit "vref refs 0 0"
@@ -208,7 +209,7 @@ DECK
         echo "lock: the wake run's state holds a value that is not a number" >&2
         exit 1
     fi
-    grep -E '^\.ic v\((fb|xpll\.ring_[pn]|xpll\.xvco\.s[12][pn]|xpll\.xdiv\..*)\) ' wake_end.ic > resume.ic
+    grep -E '^\.ic v\((fb|xpll\.(up|upb|dn|dnb)|xpll\.xpfd\..*|xpll\.ring_[pn]|xpll\.xvco\.s[12][pn]|xpll\.xdiv\..*)\) ' wake_end.ic > resume.ic
     [ "$(grep -c 'xpll.xdiv' resume.ic)" -gt 100 ] || { echo "lock: the wake run's divider state is missing" >&2; exit 1; }
 }
 
