@@ -83,6 +83,8 @@ cwfb fb 0 30f
 .ic v(xpfd.qbup)={vdd} v(xpfd.qbdn)={vdd}
 .control
 $(run_control)
+* the default charge tolerance of 10 fC is larger than one pump pulse
+option chgtol=1e-16
 save v(ref) v(fb) v(vcp) v(xlf.z)
 tran 10p $stop_time 0 20p
 let vc1 = v(xlf.z)
@@ -92,13 +94,31 @@ wrdata $name.dat ref fb vcp vc1
 DECK
 }
 
-# One correction of the edge times from a short run, for the 200 ohm source into the fb pin
-settle_deck standin 25n 1 1
-run_spice standin.sp
-standin_edges=$("$measure" edges standin.dat fb "$SIGNOFF_VDD" 1e-9)
-read -r standin_rise standin_fall <<< "$standin_edges"
-rise_scale=$(awk -v m="$standin_rise" -v w="$fb_rise" 'BEGIN { printf "%.6g", w / m }')
-fall_scale=$(awk -v m="$standin_fall" -v w="$fb_fall" 'BEGIN { printf "%.6g", w / m }')
+# STAND-IN EDGE
+# The 200 ohm source and the fb pin's load add their own RC time to the replayed edge, so the
+# source edge is scaled from short runs until the edge at the pin matches the transistors'.
+trial_edges() {
+    settle_deck "standin$1" 25n "$2" "$3"
+    run_spice "standin$1.sp"
+    "$measure" edges "standin$1.dat" fb "$SIGNOFF_VDD" 1e-9 > "standin$1.txt"
+    read -r trial_rise trial_fall < "standin$1.txt"
+}
+edges_match() {
+    "$measure" edge-match "$fb_rise" "$fb_fall" "$1" "$2" |
+        awk '$1 == "fb_edge_error_pct" { found = 1; close_enough = ($3 < 2) } END { exit !(found && close_enough) }'
+}
+trial_edges 1 1 1
+previous_rise=1 previous_fall=1 rise1=$trial_rise fall1=$trial_fall
+rise_scale=$(awk -v m="$rise1" -v w="$fb_rise" 'BEGIN { printf "%.6g", w / m }')
+fall_scale=$(awk -v m="$fall1" -v w="$fb_fall" 'BEGIN { printf "%.6g", w / m }')
+for trial in 2 3 4; do
+    trial_edges "$trial" "$rise_scale" "$fall_scale"
+    if edges_match "$trial_rise" "$trial_fall"; then break; fi
+    next_rise=$("$measure" edge-scale "$previous_rise" "$rise1" "$rise_scale" "$trial_rise" "$fb_rise")
+    next_fall=$("$measure" edge-scale "$previous_fall" "$fall1" "$fall_scale" "$trial_fall" "$fb_fall")
+    previous_rise=$rise_scale previous_fall=$fall_scale rise1=$trial_rise fall1=$trial_fall
+    rise_scale=$next_rise fall_scale=$next_fall
+done
 
 settle_deck settle "$stop" "$rise_scale" "$fall_scale"
 run_spice settle.sp

@@ -61,6 +61,16 @@ double spur_dbc(double kvco, double vm, double f) {
     return 20 * std::log10(beta / 2);
 }
 
+double next_edge_scale(double s1, double m1, double s2, double m2, double target) {
+    if (!(s1 > 0 && s2 > 0 && m1 > 0 && m2 > 0 && target > 0)) throw std::runtime_error("edge scales and times must be positive");
+    if (std::fabs(s1 - s2) < 1e-9 * s1) throw std::runtime_error("two trials at the same scale");
+    double source2 = (m1 * m1 - m2 * m2) / (s1 * s1 - s2 * s2);
+    if (!(source2 > 0)) throw std::runtime_error("the stand-in's edge at the pin does not grow with its source edge");
+    double pin2 = m1 * m1 - s1 * s1 * source2;
+    if (target * target <= pin2) throw std::runtime_error("the stand-in's pin is slower than the edge it must replay");
+    return std::sqrt((target * target - pin2) / source2);
+}
+
 namespace {
 
 // the last reference edges, every one paired with a feedback edge
@@ -327,6 +337,15 @@ int edges_command(const std::vector<std::string>& args) {
     return 0;
 }
 
+// measure edge-scale S1 M1 S2 M2 TARGET: the stand-in's next source-edge scale
+int edge_scale_command(const std::vector<std::string>& args) {
+    if (args.size() != 5) throw std::runtime_error("usage: measure edge-scale S1 M1 S2 M2 TARGET");
+    std::vector<double> x;
+    for (const auto& a : args) x.push_back(parse_number(a));
+    std::printf("%.6g\n", next_edge_scale(x[0], x[1], x[2], x[3], x[4]));
+    return 0;
+}
+
 // measure edge-match RISE FALL STANDIN_RISE STANDIN_FALL: transistor fb against the stand-in
 int edge_match_command(const std::vector<std::string>& args) {
     if (args.size() != 4) throw std::runtime_error("usage: measure edge-match RISE FALL STANDIN_RISE STANDIN_FALL");
@@ -378,6 +397,7 @@ int mid_period_command(const std::vector<std::string>& args) {
 GRAIN_COMMAND("divider-start", divider_start_command);
 GRAIN_COMMAND("edges", edges_command);
 GRAIN_COMMAND("edge-match", edge_match_command);
+GRAIN_COMMAND("edge-scale", edge_scale_command);
 GRAIN_COMMAND("standin-shape", standin_shape_command);
 GRAIN_COMMAND("mid-period", mid_period_command);
 GRAIN_COMMAND("settle", settle_command);

@@ -89,6 +89,11 @@ EdgeRates edge_rates(const Table& table, const std::string& column, double swing
 // larger of the rise and fall differences, in percent of the measured edge
 double edge_error_pct(const EdgeRates& measured, const EdgeRates& standin);
 
+// Scale of the stand-in's source edge for the next trial. The edge at the pin is taken as the
+// source edge and the pin's own RC time added in quadrature, m^2 = (s e)^2 + r^2, fitted to the
+// last two trials (scale s, edge m at the pin).
+double next_edge_scale(double scale1, double edge1, double scale2, double edge2, double target);
+
 // One rising and one falling edge of a clock, resampled: time from the half-swing crossing and
 // level as a share of the swing, from 0 to 1 (or 1 to 0) exactly at the ends
 struct EdgeShape {

@@ -338,3 +338,18 @@ TEST(divider_start_refuses_an_early_or_missing_divider) {
     n31.divide = 31;
     CHECK_THROWS(divider_start(waking(32), n31, 3e-9));
 }
+
+TEST(next_edge_scale_solves_the_quadrature_sum) {
+    // source edge 40 ps at scale 1, pin RC time 20 ps: the pin reads sqrt((40 s)^2 + 20^2)
+    auto pin = [](double s) { return std::sqrt(std::pow(40e-12 * s, 2) + std::pow(20e-12, 2)); };
+    double scale = next_edge_scale(1.0, pin(1.0), 0.7, pin(0.7), 25e-12);
+    CHECK_NEAR(pin(scale), 25e-12, 1e-15);
+    CHECK_NEAR(scale, 0.375, 1e-6);
+    // the trials in either order
+    CHECK_NEAR(next_edge_scale(0.7, pin(0.7), 1.0, pin(1.0), 25e-12), 0.375, 1e-6);
+    // a target at or below the pin's own time cannot be met
+    CHECK_THROWS(next_edge_scale(1.0, pin(1.0), 0.7, pin(0.7), 19e-12));
+    CHECK_THROWS(next_edge_scale(1.0, pin(1.0), 1.0, pin(1.0), 25e-12));
+    CHECK_THROWS(next_edge_scale(1.0, 30e-12, 0.7, 35e-12, 25e-12));
+    CHECK_THROWS(next_edge_scale(-1.0, pin(1.0), 0.7, pin(0.7), 25e-12));
+}
