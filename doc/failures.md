@@ -225,8 +225,23 @@ schematic simulation at the corner named.
   where the ``.ic`` lines hold vcp and the PFD's reset state.
 - **Stray DN before the first reference edge (slow).** The counter supply rose in 0.3 ns and fb
   glitched to 0.69 V while the counters woke, so DN was set at 1.4 ns and held until the
-  reference started, pulling vcp down by 24 mV. A 3 ns rise keeps the glitch at 0.11 V (slow)
-  and 0.25 V (fast). The bench now fails if fb crosses vdd/2 before the supply is up.
+  reference started, pulling vcp down by 24 mV. A 3 ns rise kept the glitch at 0.11 V (slow)
+  and 0.25 V (fast) with the first counter output stage.
+- **Wake glitch back with the tapered fb stage.** The five-inverter taper amplifies the
+  counters' undefined state while their supply rises. With a 3 ns rise fb crossed vdd/2 at
+  every corner (0.75 V at tt) before the counters settled, also with the ring held still
+  until the supply was up, and a 10 ns rise still took it to 0.57 V at slow. In the product the preset holds the PFD in reset through start-up,
+  so the bench now does the same: an 8 ns wake run holds the preset while the counters wake,
+  and every deck with the counters running resumes from its end. A resumed deck keeps the
+  PFD's, the divider chain's and the ring's stage nodes from that state and solves the rest
+  at its own vcp, because the preset pulls vcp towards vdd/2 meanwhile (34 mV at slow in
+  8 ns).
+- **Resumed deck set DN at the start (fast).** With only the divider and the ring taken from
+  the wake run, the operating point left the PFD's flip-flop armed while fb was high, DN was
+  set at 0.3 ns and vcp fell 55 mV before the first reference edge; the ten cycles then
+  drifted by 172 ps with one sign error. The PFD's own state is now taken from the wake run
+  too, so it leaves reset as it does when the preset is released: 22.6 ps of drift and no
+  sign error at fast.
 - **First divided period after waking is 33 cycles at slow.** Aligning the reference to that
   edge put a 292 ps step into the second cycle. The reference is aligned to the first period of
   exactly 32 cycles, and each divided edge ahead of it gets a reference edge of its own.
@@ -244,9 +259,13 @@ schematic simulation at the corner named.
   asymmetric (38 ps from 80% to 90% against 17 ps from 10% to 20%). The stand-in now replays the
   measured rise and fall at the fb pin on the divided phase, to within 1.5 ps at every level
   from 10% to 90%, and reads -54.7 ps at tt.
-- **Open: static phase error from fb's edge.** With the replayed edges the settling run reads
-  54.7 ps at tt, 74.4 ps at slow and 30.0 ps at fast, against 25 ps. The counter's output stage
-  drives fb with 164, 229 and 115 ps edges (10-90%) while the reference has 24 ps, and the PFD's
-  input inverters turn the slow edge into delay. With 36 ps stand-in edges the same run read
-  17.2 ps at slow and 9.5 ps at fast. The filter and the preset switch leak 0.2 nA from vcp at
-  slow, worth 0.05 ps, so the fix lies in the counter's output stage.
+- **Static phase error from fb's edge.** With the replayed edges the settling run read
+  54.7 ps at tt, 74.4 ps at slow and 30.0 ps at fast, against 25 ps, while the counter's output
+  stage drove fb with 164, 229 and 115 ps edges (10-90%). The filter and the preset switch
+  leak 0.2 nA from vcp at slow, worth 0.05 ps, so the fix lay in the counter's output stage.
+  With the tapered stage (26, 36 and 20 ps edges) the settling run reads 3.4, 9.5 and 6.0 ps.
+- **Stand-in edge 30 to 60% slower than fb.** The 200 ohm source and the fb pin's 40 fF add
+  about 20 ps of RC time, which a single linear correction of the replayed edge could not
+  take out once the counter's edge fell to 20 to 36 ps. The source edge is now scaled from
+  short trials by a quadrature fit of source edge and pin time, and the settling run sets
+  ``chgtol=1e-16`` as the pump bench does.
