@@ -12,7 +12,7 @@ source "$root/benches/spice.sh"
 source "$root/benches/lock_decks.sh"
 cd "$SIGNOFF_DIR"
 
-stop=2.5u
+stop=2.5e-6
 
 band_curve
 core_start
@@ -48,6 +48,24 @@ first_ref=2e-9
 excess_start=$(awk -v t="$target" -v r="$first_ref" 'BEGIN { printf "%.6f", -(t / 32) * (r + 15e-12 + 250e-12) }')
 fdiv=$(awk -v t="$target" 'BEGIN { print t / 32 }')
 
+# Steps of 4 ps from 100 ps before to 350 ps after each reference edge, rising and falling, where
+# the divided edges and the pump pulses fall: corners of an unconnected source are breakpoints.
+# The stand-in's 20 to 40 ps edges are a function of the phase, which sets no breakpoint of its
+# own, and 20 ps steps replayed them up to 30% off from one cycle to the next.
+edge_steps() {
+    awk -v first="$first_ref" -v stop="$1" 'BEGIN {
+        printf "vstep step 0 pwl(0 0"
+        level = 0
+        for (edge = first; edge < stop; edge += 5e-9)
+            for (t = edge - 100e-12; t <= edge + 350e-12 + 1e-15; t += 4e-12) {
+                level = 1 - level
+                printf "\n+ %.5e %d", t, level
+            }
+        printf ")\n"
+    }'
+    echo "rstep step 0 1k"
+}
+
 settle_deck() {
     local name=$1 stop_time=$2 rise_scale=$3 fall_scale=$4 offset
     offset=$("$measure" standin-shape first.dat "$SIGNOFF_VDD" "$resume_settle" "$fdiv" "$rise_scale" "$fall_scale" "${name}_edges.txt")
@@ -78,6 +96,7 @@ bfb fbs 0 v = {vdd} * pwl(v(excess) + {fdiv}*time + {offset} - floor(v(excess) +
 $(cat "${name}_edges.txt"))
 rfb fbs fb 200
 cwfb fb 0 30f
+$(edge_steps "$stop_time")
 .ic v(vcp)=$vcp_lock v(xlf.z)=$vcp_lock v(excess)=$excess_start
 * PFD in its reset state, as the sequencer leaves it after the preset
 .ic v(xpfd.qbup)={vdd} v(xpfd.qbdn)={vdd}
@@ -98,7 +117,7 @@ DECK
 # The 200 ohm source and the fb pin's load add their own RC time to the replayed edge, so the
 # source edge is scaled from short runs until the edge at the pin matches the transistors'.
 trial_edges() {
-    settle_deck "standin$1" 25n "$2" "$3"
+    settle_deck "standin$1" 25e-9 "$2" "$3"
     run_spice "standin$1.sp"
     "$measure" edges "standin$1.dat" fb "$SIGNOFF_VDD" 1e-9 > "standin$1.txt"
     read -r trial_rise trial_fall < "standin$1.txt"
