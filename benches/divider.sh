@@ -1,12 +1,8 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
-root=$(pwd)
-measure="$root/build/bin/measure"
-[ -x "$measure" ] || { echo "divider: $measure is missing; run make measure" >&2; exit 1; }
-source "$root/benches/spice.sh"
-cd "$SIGNOFF_DIR"
+source benches/spice.sh
+bench_setup divider
 
 # COMMON CIRCUIT
 # The chain's vdd rises after the operating point, so the counter starts from zero and the
@@ -139,10 +135,7 @@ done
 
 status=0
 "$measure" divider || status=1
-# CPU time of the simulations, from the shell's own children
-times > times.txt
-cpu_minutes=$(awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.1f", (u[1] * 60 + u[2] + s[1] * 60 + s[2]) / 60 }' times.txt)
-echo "divider_cpu_minutes = $cpu_minutes"
+print_cpu_minutes divider_cpu_minutes
 if [ ${#failed[@]} -gt 0 ]; then
     echo "divider: no figure from ${failed[*]}" >&2
     exit 1

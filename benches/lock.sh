@@ -4,13 +4,10 @@
 # cycles of the whole core on transistors, started in lock.
 set -euo pipefail
 
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_VDDH:?}"
-root=$(pwd)
-measure="$root/build/bin/measure"
-[ -x "$measure" ] || { echo "lock: $measure is missing; run make measure" >&2; exit 1; }
-source "$root/benches/spice.sh"
-source "$root/benches/lock_decks.sh"
-cd "$SIGNOFF_DIR"
+source benches/spice.sh
+source benches/lock_decks.sh
+: "${SIGNOFF_VDDH:?}"
+bench_setup lock
 
 stop=2.5e-6
 

@@ -1,4 +1,4 @@
-# Source after benches/spice.sh, from a bench in $SIGNOFF_DIR with $root and $measure set.
+# Source after benches/spice.sh; the functions below run after bench_setup, in the run folder.
 
 target=3.2e9
 counters_up=3e-9  # end of the counter supply ramp, s
@@ -254,19 +254,4 @@ wrdata $name.dat ref fb vcp vc1 ring idd iddh
 .endc
 .end
 DECK
-}
-
-# take_cpu_seconds: CPU seconds of every process this shell has waited for, into $cpu_seconds.
-# Call it directly, never inside $( ), because a subshell counts none of them.
-take_cpu_seconds() {
-    times > cpu_times.txt
-    cpu_seconds=$(awk 'NR == 2 {
-        total = 0
-        for (i = 1; i <= 2; ++i) { split($i, part, "m"); total += part[1] * 60 + part[2] }
-        printf "%.1f", total }' cpu_times.txt)
-}
-
-print_cpu_minutes() {
-    take_cpu_seconds
-    awk -v name="$1" -v s="$cpu_seconds" 'BEGIN { printf "%s = %.1f\n", name, s / 60 }'
 }

@@ -3,13 +3,10 @@
 # reference 250 ps ahead. No row reads it; make lock-full runs it at one corner.
 set -euo pipefail
 
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_VDDH:?}"
-root=$(pwd)
-measure="$root/build/bin/measure"
-[ -x "$measure" ] || { echo "lock_full: $measure is missing; run make measure" >&2; exit 1; }
-source "$root/benches/spice.sh"
-source "$root/benches/lock_decks.sh"
-cd "$SIGNOFF_DIR"
+source benches/spice.sh
+source benches/lock_decks.sh
+: "${SIGNOFF_VDDH:?}"
+bench_setup lock_full
 
 # LOCK_FULL_STOP shortens the run for a smoke test of the bench; its figures then mean nothing
 stop=${LOCK_FULL_STOP:-2.5u}

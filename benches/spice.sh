@@ -1,5 +1,14 @@
-# Shell functions for the command benches: batch ngspice runs that fail loudly, and the
-# operating point taken from 27 C. Source it from a bench that runs in $SIGNOFF_DIR.
+# Shell functions for the command benches: batch ngspice runs that fail loudly, the operating
+# point taken from 27 C and the CPU time of a bench. Source it from the project's root.
+
+# bench_setup NAME: sets root and measure, and moves into the bench's run folder
+bench_setup() {
+    : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
+    root=$(pwd)
+    measure="$root/build/bin/measure"
+    [ -x "$measure" ] || { echo "$1: $measure is missing; run make measure" >&2; exit 1; }
+    cd "$SIGNOFF_DIR"
+}
 
 # run_spice DECK: ngspice in batch; any error, failed measure or step failure voids the bench
 run_spice() {
@@ -47,4 +56,19 @@ DECK
         exit 1
     fi
     sed -n 's/^\.ic /.nodeset /p' "${name}_27c.ic" > "$name.ns"
+}
+
+# take_cpu_seconds: CPU seconds of every process this shell has waited for, into $cpu_seconds.
+# Call it directly, never inside $( ), because a subshell counts none of them.
+take_cpu_seconds() {
+    times > cpu_times.txt
+    cpu_seconds=$(awk 'NR == 2 {
+        total = 0
+        for (i = 1; i <= 2; ++i) { split($i, part, "m"); total += part[1] * 60 + part[2] }
+        printf "%.1f", total }' cpu_times.txt)
+}
+
+print_cpu_minutes() {
+    take_cpu_seconds
+    awk -v name="$1" -v s="$cpu_seconds" 'BEGIN { printf "%s = %.1f\n", name, s / 60 }'
 }

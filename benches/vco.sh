@@ -1,12 +1,8 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
-root=$(pwd)
-measure="$root/build/bin/measure"
-[ -x "$measure" ] || { echo "vco: $measure is missing; run make measure" >&2; exit 1; }
-source "$root/benches/spice.sh"
-cd "$SIGNOFF_DIR"
+source benches/spice.sh
+bench_setup vco
 
 # OSCILLATOR PATH
 path_circuit() {
@@ -87,7 +83,4 @@ for band in 0 1 2 3 4 5 6 7; do
 done
 
 "$measure" vco
-# CPU time of the simulations, from the shell's own children
-times > times.txt
-cpu_minutes=$(awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.1f", (u[1] * 60 + u[2] + s[1] * 60 + s[2]) / 60 }' times.txt)
-echo "vco_cpu_minutes = $cpu_minutes"
+print_cpu_minutes vco_cpu_minutes
