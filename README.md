@@ -19,30 +19,45 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure in the table is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) and was made by `signoff run signoff/grainlock.toml` in CI, whose report is `build/signoff/grainlock/report.json`. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet), made by `signoff sim signoff/grainlock.toml BENCH --corner C` on commits of this branch on a machine with 8 cores; the CI run of `signoff run signoff/grainlock.toml` repeats every one of them (report in `build/signoff/grainlock/report.json`). The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.4 GHz | 1.49 | 1.05 | no figure | `vco` bench | open: no operating point at fast |
-| band_high | >= 3.2 GHz | 4.63 | 3.40 | no figure | `vco` bench | open: as band_low |
-| band_overlap | >= 20 % | 27.5 | 32.6 | no figure | `vco` bench | open: as band_low |
-| divider_ratio | 0 errors | 0 | 0 | no figure | `divider` bench | open: ring cases at fast |
-| pump_mismatch | <= 2 % | 0.10 to 0.71 | 0.08 to 0.85 | 0.08 to 0.79 | `pump` bench, 10 samples each | met |
-| lock_typical | <= 5 ps | 0.013 | | | settling run | met |
-| lock_every_corner | <= 5 ps | 0.013 | no figure | no figure | settling run | open: band curve at slow and fast |
-| divide_count | 0 | 0 (9 periods) | no figure | no figure | ten cycles on transistors | open: as lock_every_corner |
-| correction_sign | 0 | 0 (9 cycles judged) | no figure | no figure | ten cycles on transistors | open: as lock_every_corner |
-| static_phase_error | <= 25 ps | 15.5 | no figure | no figure | settling run | open: as lock_every_corner |
-| reference_spur | <= -35 dBc | -96.4 | no figure | no figure | settling run | open: as lock_every_corner |
-| power | <= 40 mW | 26.7 | | | ten cycles on transistors | met |
-| model_agreement | <= 20 % | | | | model | open: no model yet |
-| monitor_plus | <= 8 ps | 2.9 to 11.7 | 2.0 to 16.6 | 2.9 to 7.8 | `monitor` bench, 5 samples each | unmet (two attempts) |
-| monitor_minus | <= 8 ps | 6.9 to 11.7 | 2.9 to 16.6 | 2.0 to 7.8 | `monitor` bench, 5 samples each | unmet (two attempts) |
-| monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 26.9 to 31.7 | `monitor` bench, 5 samples each | unmet at fast |
-| bandwidth, phase margin, jitter | | | | | model | open: no model yet |
+| band_low | <= 2.4 GHz | 1.49 | 1.05 | 2.09 | `vco` bench | met |
+| band_high | >= 3.2 GHz | 4.63 | 3.40 | 6.26 | `vco` bench | met |
+| band_overlap | >= 20 % | 27.5 | 32.6 | 23.8 | `vco` bench | met |
+| divider_ratio | 0 errors | 0 | 0 | 0 | `divider` bench, 11 cases | met |
+| pump_mismatch | <= 2 % | 0.15 to 0.80 | 0.13 to 0.67 | 0.16 to 0.92 | `pump` bench, 10 samples each | met |
+| lock_typical | <= 5 ps | 0.020 | | | settling run | met |
+| lock_every_corner | <= 5 ps | 0.020 | 0.016 | 0.004 | settling run | met |
+| divide_count | 0 | 0 (9 periods) | 0 (9) | 0 (9) | ten cycles on transistors | met |
+| correction_sign | 0 | 0 (10 judged) | 0 (10) | 0 (6) | ten cycles on transistors | met |
+| static_phase_error | <= 25 ps | 3.7 | 8.3 | 5.3 | settling run | met |
+| reference_spur | <= -35 dBc | -88.2 | -88.2 | -90.6 | settling run | met |
+| power | <= 40 mW | 26.8 | 24.5 | 30.5 | ten cycles on transistors | met (row at tt) |
+| monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each | met |
+| monitor_minus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each | met |
+| monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each | met |
+| model_agreement, bandwidth, phase margin, jitter | | | | | model | open: no model yet |
 | logic bench, reset, flow | | | | | logic | open: no logic yet |
 
-The settling run at tt also gives 0 sign errors in 82 judged cycles of the 250 ps step, 2.1 uV of ripple at 100 MHz and Kvco = 1.45 GHz/V at band 4 (vcp = 0.630 V for 3.2 GHz). Ungated figures from `signoff sim` at tt: PFD reset pulse 157 ps and UP/DN skew 2.5 ps with the pump and monitor as loads (`pfd` bench); preset hold 15 mV below vdd/2, reached from 0.3 V in 2.2 us with the pump held off (`preset` bench); V-to-I output noise 32 ppb/sqrt(Hz) at 1 MHz (`.noise` at vcp = 0.6 V).
+Rows of the project's own configuration (`signoff/grainlock.toml`), gated at every corner:
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| pfd_reset | 120 to 200 ps | 161.4 | 191.8 | 131.4 | `pfd` bench, pump and monitor as loads |
+| pfd_skew | <= 2 ps | 0.24 | 0.35 | 0.16 | `pfd` bench |
+| fb_edge | <= 50 ps | 32.8 | 44.5 | 24.2 | `fb_edge` bench, divider at N = 32 with route and PFD load |
+| fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench |
+| fb_edge_match | <= 10 % | 0.55 | 0.36 | 0.59 | lock bench, stand-in against transistors |
+| pump_mismatch_nominal | <= 2 % | in CI report | in CI report | in CI report | `pump` bench, nominal devices |
+| pump_charge | <= 1 fC | 0.25 | in CI report | in CI report | `pump` bench, nominal devices, vcp 0.3/0.6/0.9 V |
+
+At tt the pump's net charge per locked cycle is -0.18, +0.25 and +0.17 fC at vcp 0.3, 0.6 and 0.9 V; a run at half the step moved it by at most 0.013 fC. With 10 mismatch samples the largest net charge is 1.00 fC at tt, 0.80 at slow and 1.12 at fast (printed, not gated: the pump_charge row is read at nominal devices). The 15.5 ps of static phase error of an earlier tt run matched about 0.5 fC; it came mostly from the monitor's load on up and dn, where the PFD of that time left runt pulses (+1.24 fC in the pump bench); gate buffers in the pump and the NAND PFD's output stages cut that load's share to near zero, and the settling run now reads 3.7 ps at tt.
+
+Bench minutes of CPU at tt / slow / fast (`signoff sim`, one ngspice thread each): vco 4.3 / 6.4 / 5.9, divider 13.3 / 12.5 / 15.7, lock 28.3 / 31.2 / 26.9. The other benches are single decks of a few minutes each.
+
+Every bench that needs it starts from the operating point of a 27 C pre-run at the corner's process and supplies (`start_at_27c` in `benches/spice.sh`), read back as nodesets; at -40 C and at fast the oscillator path has no direct operating point. The planted fault `pump_dn_fixed_length` is caught by pump_mismatch_nominal (5.61 % at fast), three nominal runs.
 
 `signoff` is the sign-off command this project needs (installed on the design machines and in CI; `signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows and parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
@@ -63,7 +78,7 @@ A whole-core transistor run takes 2.6 s of CPU per simulated nanosecond at tt (m
 2. **Settling run, 2.5 us.** PFD, pump, loop filter, preset switch and the monitor's load on transistors; the oscillator with its V-to-I and the divider are one phase integrator fitted to the band curve of that corner. It starts with the reference 250 ps ahead. It gives `drift_ps`, `static_phase_error_ps` and `ref_spur_dbc` (from the control ripple at 100 MHz and the measured Kvco), and the sign check over the whole step (`settle_sign_errors`).
 3. **Ten reference cycles on transistors.** The whole `pll_core` starts in lock: vcp from the curve, corrected once from the ring frequency seen in a pre-run, and the reference 20 ps further ahead than the settled offset so that the first cycles show a correction. It gives `count_errors`, `sign_errors` and `power_mw`.
 
-The lock bench took 18.8 minutes of CPU at tt in CI (band curve about 5, settling run about 8, pre-runs and ten cycles about 6). At slow and fast it stops in the band curve, where ngspice finds no operating point at some bands for the ring with the whole divider chain (the kit's npn13G2 reports a NaN in its temperature limiter); those corners are open in `signoff/pending`. The ten cycles start from vcp corrected by the ring frequency of a pre-run (15.9 MHz fast at the curve's vcp) with the reference 20 ps beyond the settled offset; the offset then moves by 28 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift.
+The lock bench took 28.3, 31.2 and 26.9 minutes of CPU at tt, slow and fast. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around every reference edge and a charge tolerance of 0.1 fC. The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` (the 2.5 us run on transistors alone) has not been run on this design.
 
 ![Settling run](doc/plots/lock_transient.png)
 ![Band curves](doc/plots/tuning_curves.png)
@@ -74,7 +89,7 @@ One hand-written subcircuit a file in `circuits/`; `charge_pump`, `divider_chain
 
 | Block | Supply | Ports | Design |
 |---|---|---|---|
-| `pfd` | vdd | ref, fb, hold; up, upb, dn, dnb | dynamic edge stages with keepers, one-gate reset from both outputs and hold; reset pulse 157 ps at tt |
+| `pfd` | vdd | ref, fb, hold; up, upb, dn, dnb | two NAND flip-flops on sg13_lv with a NAND reset from both outputs and hold, tapered output stages; reset pulse 161 ps at tt |
 | `vcp_preset` | vdd | preset; vcp | gated rppd divider and transmission gate, holds vcp near vdd/2 while the PFD is held in reset |
 | `cp_bias`, `cp_opamp`, `cp_core` | vdd | (inside `charge_pump`: up, upb, dn, dnb; vcp) | cascode bias set by rppd; loop 1 copies it into the UP replica, loop 2 copies UP into DN; switches in the drain lines, half-width dummies, charge-removal gates into a buffered dump node; a fixed quarter of each source against rail latch-up |
 | `loop_filter` | | vcp | 6 kOhm rppd with 80 pF cap_cmim, 4 pF cap_cmim |
@@ -84,7 +99,7 @@ One hand-written subcircuit a file in `circuits/`; `charge_pump`, `divider_chain
 | `prescaler45` | vddh | in_p, in_n, mc_p, mc_n; pre_p, pre_n | three HBT master-slave flip-flops, divide by 4 or 5 |
 | `cml2cmos`, `cmos2cml` | vddh, vdd | level shifters of the modulus path |
 | `pscounter` | vdd_div | pre_clk, p[3:0], s[1:0]; mc, fb | TSPC program and swallow counters (P = 6, 7, 8 from p0 and p3) |
-| `spe_integrator`, `spe_dac`, `spe_comparator` | vdd | (inside `spe_monitor`) | 20 uA sources steered by UP and DN into 2 pF with a dump node, swapped at cycle 128; 1/8 DAC gated for whole periods; preamplifier and latch |
+| `spe_integrator`, `spe_dac`, `spe_comparator` | vdd | (inside `spe_monitor`) | 20 uA sources steered by UP and DN into 3 pF with a dump node, drive chopped by NAND pin gates and 50 to 80 ps pulse stretch, swapped at cycle 128; 1/8 DAC gated for whole periods; preamplifier and latch |
 
 The counters have their own 1.2 V pin (`vdd_div` on `pll_core`) so that the divided clock starts from a known state once the ring runs; benches raise it after the operating point.
 
@@ -94,4 +109,4 @@ The counters have their own 1.2 V pin (`vdd_div` on `pll_core`) so that the divi
 - `doc/failures.md`: design failures met, with cause and fix.
 - `doc/plots/`: band curves and the settling run, made by `tools/plots.sh` (gnuplot) from a signoff run.
 
-CI took 45 minutes on 8 cores (a whole `signoff run` with every bench, every mismatch sample and the planted pump fault, which the pump bench catches at 5.4% mismatch).
+A whole CI run (every bench at three corners, the mismatch samples and the planted pump fault) took about 62 minutes on 8 cores in its last recorded run, against the specification's aim of 30; the lock and divider benches dominate it.
