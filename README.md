@@ -26,7 +26,7 @@ Every figure is from the schematic (kit devices with junction areas and estimate
 | band_low | <= 2.4 GHz | 1.49 | 1.05 | 2.09 | `vco` bench | met |
 | band_high | >= 3.2 GHz | 4.63 | 3.40 | 6.26 | `vco` bench | met |
 | band_overlap | >= 20 % | 27.5 | 32.6 | 23.8 | `vco` bench | met |
-| divider_ratio | 0 errors | 0 | 0 | 0 | `divider` bench, 11 cases | met |
+| divider_ratio | 0 errors | no figure | no figure | 0 | `divider` bench, 11 cases | open: in the CI run of 2206fd9 the ring case at N = 31 (band 7, vcp = vdd) found no operating point at tt and slow |
 | pump_mismatch | <= 2 % | 0.15 to 0.80 | 0.13 to 0.67 | 0.16 to 0.92 | `pump` bench, 10 samples each | met |
 | lock_typical | <= 5 ps | 0.020 | | | settling run | met |
 | lock_every_corner | <= 5 ps | 0.020 | 0.016 | 0.004 | settling run | met |
