@@ -19,7 +19,7 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet), made by `signoff sim signoff/grainlock.toml BENCH --corner C` on commits of this branch on a machine with 8 cores; the CI run of `signoff run signoff/grainlock.toml` repeats every one of them (report in `build/signoff/grainlock/report.json`). The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet), made by `signoff sim signoff/grainlock.toml BENCH --corner C` on commits of this branch on a machine with 8 cores; the CI run of `signoff run signoff/grainlock.toml` on a clean clone of commit 2206fd9 ran every one of them again (report in `build/signoff/grainlock/report.json`) and ended SIGNOFF FAIL, because divider_ratio gave no figure at tt and slow (see its row). The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -50,8 +50,8 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 | fb_edge | <= 50 ps | 32.8 | 44.5 | 24.2 | `fb_edge` bench, divider at N = 32 with route and PFD load |
 | fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench |
 | fb_edge_match | <= 10 % | 0.55 | 0.36 | 0.59 | lock bench, stand-in against transistors |
-| pump_mismatch_nominal | <= 2 % | in CI report | in CI report | in CI report | `pump` bench, nominal devices |
-| pump_charge | <= 1 fC | 0.25 | in CI report | in CI report | `pump` bench, nominal devices, vcp 0.3/0.6/0.9 V |
+| pump_mismatch_nominal | <= 2 % | 0.0027 | 0.0042 | 0.0021 | `pump` bench, nominal devices (CI run of 2206fd9) |
+| pump_charge | <= 1 fC | 0.25 | 0.16 | 0.50 | `pump` bench, nominal devices, vcp 0.3/0.6/0.9 V (CI run of 2206fd9) |
 
 At tt the pump's net charge per locked cycle is -0.18, +0.25 and +0.17 fC at vcp 0.3, 0.6 and 0.9 V; a run at half the step moved it by at most 0.013 fC. With 10 mismatch samples the largest net charge is 1.00 fC at tt, 0.80 at slow and 1.12 at fast (printed, not gated: the pump_charge row is read at nominal devices). The 15.5 ps of static phase error of an earlier tt run matched about 0.5 fC; it came mostly from the monitor's load on up and dn, where the PFD of that time left runt pulses (+1.24 fC in the pump bench); gate buffers in the pump and the NAND PFD's output stages cut that load's share to near zero, and the settling run now reads 3.7 ps at tt.
 
@@ -109,4 +109,4 @@ The counters have their own 1.2 V pin (`vdd_div` on `pll_core`) so that the divi
 - `doc/failures.md`: design failures met, with cause and fix.
 - `doc/plots/`: band curves and the settling run, made by `tools/plots.sh` (gnuplot) from a signoff run.
 
-A whole CI run (every bench at three corners, the mismatch samples and the planted pump fault) took about 62 minutes on 8 cores in its last recorded run, against the specification's aim of 30; the lock and divider benches dominate it.
+A whole CI run (every bench at three corners, the mismatch samples and the planted pump fault) took about 68 minutes on 8 cores in its last run here (commit 2206fd9, which failed on divider_ratio), against the specification's aim of 30; the lock and divider benches dominate it.
