@@ -269,3 +269,9 @@ schematic simulation at the corner named.
   take out once the counter's edge fell to 20 to 36 ps. The source edge is now scaled from
   short trials by a quadrature fit of source edge and pin time, and the settling run sets
   ``chgtol=1e-16`` as the pump bench does.
+- **Divider ring case without an operating point (open).** In the CI run of 2206fd9 the
+  27 C pre-run of the divider bench's ring case at N = 31 (band 7, vcp = vdd, the ring's
+  ceiling) gave NaN in the npn13G2 temperature limiter and gmin stepping failed, at tt and
+  slow, so divider_ratio has no figure there. The case passed before the NAND PFD became
+  fb's load in that deck; the PFD's start is the first suspect, not confirmed. No fix yet;
+  listed in signoff/pending.
