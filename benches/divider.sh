@@ -122,10 +122,19 @@ done
 # With vcp at vdd the V-to-I leaves regulation, and band 7 runs near 9.3 GHz at fast and
 # 3.6 GHz at slow. 76 ns hold six periods of N = 31 down to 3 GHz after the 3 ns settle. The
 # 6 ps step is enough to count cycles but reads the frequency about 1% low at 9 GHz.
+# Newton from zero on ring and chain together fails at random, by a NaN in npn13G2 at the first
+# iteration, for about one deck in five among copies that differ only in a kick capacitor or a
+# shunt value; the source case and the ring alone converge every time. So the ring case's 27 C
+# point starts from the chain's nodes as the source case at the same N solves them and the
+# ring's nodes as the ring alone (without the chain) solves them.
+chain_nodes='^\.nodeset v\((xdiv\.|fb\)|p[0-3]\)|s[01]\))'
 for n in 24 31; do
     name=divider_ring_n$n
     { chain "$n"; ring_input; } > "$name.cir"
-    if ( start_at_27c "$name" ); then
+    grep -v '^xdiv ' "$name.cir" > "${name}_alone.cir"
+    if ( start_at_27c "divider_src_n$n" && start_at_27c "${name}_alone" &&
+         { grep -E "$chain_nodes" "divider_src_n$n.ns"; grep -Ev "$chain_nodes" "${name}_alone.ns"; } > "$name.start" &&
+         start_at_27c "$name" op "$name.start" ); then
         case_deck "$name" 76n 6p ".include $name.ns" > "$name.sp"
         ( run_spice "$name.sp" ) || failed+=("$name")
     else

@@ -27,35 +27,47 @@ run_spice() {
 # 125 C. The same circuit solved at 27 C, with the corner's process and supplies, gives node
 # voltages that lead Newton to the corner's own operating point when read back as .nodeset lines.
 
-# start_at_27c NAME [ic]: NAME.cir holds a circuit without header, cells or analysis; writes
-# NAME.ns, the .nodeset lines for a deck that includes the same circuit at the corner. With ic
-# the point solved is a transient's first, so that the .ic lines in NAME.cir hold in it; the
+# start_at_27c NAME [op|ic] [START]: NAME.cir holds a circuit without header, cells or analysis;
+# writes NAME.ns, the .nodeset lines for a deck that includes the same circuit at the corner. With
+# ic the point solved is a transient's first, so that the .ic lines in NAME.cir hold in it; the
 # whole core needs that at slow and fast, where its plain operating point fails even at 27 C.
+# START, a file of .nodeset lines, is where Newton starts at 27 C. Where the first Newton
+# iteration meets a NaN inside npn13G2 and gmin stepping cannot recover, the point is solved
+# once more without that iteration (option noopiter), straight into gmin stepping; each log is
+# kept.
 start_at_27c() {
-    local name=$1 analysis=op
-    if [ "${2:-}" = ic ]; then analysis="tran 1p 2p"; fi
+    local name=$1 analysis=op start=${3:-} skip
+    if [ "${2:-op}" = ic ]; then analysis="tran 1p 2p"; fi
     [ -f "$name.cir" ] || { echo "start_at_27c: $name.cir is missing" >&2; exit 1; }
+    [ -z "$start" ] || [ -f "$start" ] || { echo "start_at_27c: $start is missing" >&2; exit 1; }
     grep -q '^\.temp ' "$SIGNOFF_HEADER" || { echo "start_at_27c: no .temp line in $SIGNOFF_HEADER" >&2; exit 1; }
     sed 's/^\.temp .*/.temp 27/' "$SIGNOFF_HEADER" > header_27c.spice
-    cat > "${name}_27c.sp" <<DECK
+    for skip in "" "option noopiter"; do
+        cat > "${name}_27c.sp" <<DECK
 $name at 27 C
 .include header_27c.spice
 .include $SIGNOFF_NETLIST
 .include $name.cir
+${start:+.include $start}
 .control
 set num_threads=1
+$skip
 $analysis
 wrnodev ${name}_27c.ic
 .endc
 .end
 DECK
-    run_spice "${name}_27c.sp"
-    grep -q '^\.ic ' "${name}_27c.ic" 2>/dev/null || { echo "start_at_27c: no node voltages from ${name}_27c.sp" >&2; exit 1; }
-    if grep '^\.ic ' "${name}_27c.ic" | grep -Eiq 'nan|inf'; then
-        echo "start_at_27c: ${name}_27c.sp gave a node voltage that is not a number" >&2
-        exit 1
-    fi
-    sed -n 's/^\.ic /.nodeset /p' "${name}_27c.ic" > "$name.ns"
+        rm -f "${name}_27c.ic"
+        if ( run_spice "${name}_27c.sp" ) 2> "${name}_27c.err" && grep -q '^\.ic ' "${name}_27c.ic" 2>/dev/null &&
+           ! grep '^\.ic ' "${name}_27c.ic" | grep -Eiq '= *-?(nan|inf)'; then
+            sed -n 's/^\.ic /.nodeset /p' "${name}_27c.ic" > "$name.ns"
+            return 0
+        fi
+        cp "${name}_27c.log" "${name}_27c${skip:+_noopiter}.failed.log"
+    done
+    cat "${name}_27c.err" >&2
+    echo "start_at_27c: ${name}_27c.sp found no operating point, with or without the first Newton iteration" >&2
+    exit 1
 }
 
 # take_cpu_seconds: CPU seconds of every process this shell has waited for, into $cpu_seconds.

@@ -26,7 +26,7 @@ Every figure is from the schematic (kit devices with junction areas and estimate
 | band_low | <= 2.4 GHz | 1.49 | 1.05 | 2.09 | `vco` bench | met |
 | band_high | >= 3.2 GHz | 4.63 | 3.40 | 6.26 | `vco` bench | met |
 | band_overlap | >= 20 % | 27.5 | 32.6 | 23.8 | `vco` bench | met |
-| divider_ratio | 0 errors | no figure | no figure | 0 | `divider` bench, 11 cases | open: in the CI run of 2206fd9 the ring case at N = 31 (band 7, vcp = vdd) found no operating point at tt and slow |
+| divider_ratio | 0 errors | 0 | 0 | 0 | `divider` bench, 11 cases; the ring cases at band 7 and vcp = vdd run 5.97 / 3.61 / 9.21 GHz | met; the ring case's start mended after the CI run of 2206fd9 (doc/failures.md) |
 | pump_mismatch | <= 2 % | 0.15 to 0.80 | 0.13 to 0.67 | 0.16 to 0.92 | `pump` bench, 10 samples each | met |
 | lock_typical | <= 5 ps | 0.020 | | | settling run | met |
 | lock_every_corner | <= 5 ps | 0.020 | 0.016 | 0.004 | settling run | met |
@@ -55,7 +55,7 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 
 At tt the pump's net charge per locked cycle is -0.18, +0.25 and +0.17 fC at vcp 0.3, 0.6 and 0.9 V; a run at half the step moved it by at most 0.013 fC. With 10 mismatch samples the largest net charge is 1.00 fC at tt, 0.80 at slow and 1.12 at fast (printed, not gated: the pump_charge row is read at nominal devices). The 15.5 ps of static phase error of an earlier tt run matched about 0.5 fC; it came mostly from the monitor's load on up and dn, where the PFD of that time left runt pulses (+1.24 fC in the pump bench); gate buffers in the pump and the NAND PFD's output stages cut that load's share to near zero, and the settling run now reads 3.7 ps at tt.
 
-Bench minutes of CPU at tt / slow / fast (`signoff sim`, one ngspice thread each): vco 4.3 / 6.4 / 5.9, divider 13.3 / 12.5 / 15.7, lock 28.3 / 31.2 / 26.9. The other benches are single decks of a few minutes each.
+Bench minutes of CPU at tt / slow / fast (`signoff sim`, one ngspice thread each): vco 4.3 / 6.4 / 5.9, divider 11.1 / 11.1 / 14.4, lock 28.3 / 31.2 / 26.9. The other benches are single decks of a few minutes each.
 
 Every bench that needs it starts from the operating point of a 27 C pre-run at the corner's process and supplies (`start_at_27c` in `benches/spice.sh`), read back as nodesets; at -40 C and at fast the oscillator path has no direct operating point. The planted fault `pump_dn_fixed_length` is caught by pump_mismatch_nominal (5.61 % at fast), three nominal runs.
 

@@ -269,9 +269,18 @@ schematic simulation at the corner named.
   take out once the counter's edge fell to 20 to 36 ps. The source edge is now scaled from
   short trials by a quadrature fit of source edge and pin time, and the settling run sets
   ``chgtol=1e-16`` as the pump bench does.
-- **Divider ring case without an operating point (open).** In the CI run of 2206fd9 the
+- **Divider ring case without an operating point.** In the CI run of 2206fd9 the
   27 C pre-run of the divider bench's ring case at N = 31 (band 7, vcp = vdd, the ring's
   ceiling) gave NaN in the npn13G2 temperature limiter and gmin stepping failed, at tt and
-  slow, so divider_ratio has no figure there. The case passed before the NAND PFD became
-  fb's load in that deck; the PFD's start is the first suspect, not confirmed. No fix yet;
-  listed in signoff/pending.
+  slow, so divider_ratio had no figure there. Cause: Newton from zero on the ring and the
+  chain together, with the chain's vdd at 0 V and its nodes held only by the 1 GOhm shunts.
+  Copies of that deck that differ only in the kick capacitor (4 to 7 fF), the shunt (1 to
+  10 GOhm), N (24 or 31), the PFD's hold or without the PFD failed at random, in about one
+  deck in five, at every corner, so the NAND PFD was not the cause; the source cases and the
+  ring alone converged in every copy. Fix, in the bench: the ring case's 27 C point now starts
+  from nodesets made of the chain's nodes as the source case at the same N solves them and
+  the ring's nodes as the ring alone solves them (37 of 39 such copies converged, and the
+  deck's own at every corner), and a pre-run that still fails is solved once more with
+  `option noopiter`, straight into gmin stepping. The circuits are unchanged. divider_ratio
+  is 0 at tt, slow and fast again (`signoff sim ... divider`, 11.1 / 11.1 / 14.4 CPU
+  minutes).
