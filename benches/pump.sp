@@ -5,18 +5,8 @@ pump bench: UP/DN match over vcp, charge per locked cycle, and current at the ra
 * The default chgtol of 10 fC is far above the fraction of a femtocoulomb measured here.
 .option chgtol=1e-16
 
-* PFD output driver, the pump's real source impedance
-.subckt drive a y vdd vss
-xmp y a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn y a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends drive
-
-.subckt drivers upi upbi dni dnbi up upb dn dnb vdd vss
-xd1 upi up vdd vss drive
-xd2 upbi upb vdd vss drive
-xd3 dni dn vdd vss drive
-xd4 dnbi dnb vdd vss drive
-.ends drivers
+* the PFD's output drivers, the pump's real source impedance
+.include $ROOT/benches/include/pfd_drivers.sp
 
 * Pump from its leaves, with a source in series with each copy op-amp's reference input
 .subckt pump_offset up upb dn dnb vcp vdd vss offset=0
@@ -127,16 +117,6 @@ xlf_dn_n vcp_dn_n 0 loop_filter
 rset_dn_n set_high vcp_dn_n 1meg
 vset_high set_high 0 {vdd-0.05}
 
-* CLOSED LOOP: LOCKED PAIRS, VCP ON THE FILTER
-* Without the 1 MOhm path vcp_cl has no DC operating point, and at ss and -40 C gmin and
-* source stepping then fail on it. Over 300 ns the path is negligible against the filter.
-vpl pl 0 pulse({vdd} 0 2n 30p 30p 120p 10n)
-vplb plb 0 pulse(0 {vdd} 2n 30p 30p 120p 10n)
-xdrv_cl pl plb pl plb up_cl upb_cl dn_cl dnb_cl vdrv 0 drivers
-xpump_cl up_cl upb_cl dn_cl dnb_cl vcp_cl vdd 0 charge_pump
-xlf_cl vcp_cl 0 loop_filter
-rset_cl set_600 vcp_cl 1meg
-
 .control
 set num_threads=1
 set wr_vecnames
@@ -185,10 +165,5 @@ alter @vstep[pwl] = [ $corners ]
 tran 50p 102n
 wrdata pulses.dat i(vm_300) i(vm_600) i(vm_900) v(up_300) v(dn_300) v(up_600) v(dn_600) v(up_900) v(dn_900)
 wrdata rails.dat i(vm_up_p) i(vm_up_n) i(vm_dn_p) i(vm_dn_n) v(up_up) v(dn_dp) v(vcp_up_p) v(vcp_dn_p)
-
-* 300 ns of locked pairs on the closed-loop pump, ripple and replica swing over the last 100 ns
-alter @vstep[pwl] = [ 0 0 1n 0 ]
-tran 400p 302n
-wrdata closed.dat v(vcp_cl) v(xpump_cl.r1)
 .endc
 .end

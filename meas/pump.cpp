@@ -127,7 +127,6 @@ Figures pump_figures(const std::string& dir) {
     Table both = read_table(dir + "/dc_both.dat");
     Table pulses = read_table(dir + "/pulses.dat");
     Table rails = read_table(dir + "/rails.dat");
-    Table closed = read_table(dir + "/closed.dat");
 
     // DC MATCH
     const std::string current = "i(vcp_dc)";
@@ -172,7 +171,12 @@ Figures pump_figures(const std::string& dir) {
     figures.emplace_back("up_at_rail_ua", 1e6 * std::min(up_plus, up_minus));
     figures.emplace_back("dn_at_rail_ua", 1e6 * std::min(dn_plus, dn_minus));
 
-    // CLOSED LOOP
+    return figures;
+}
+
+Figures pump_loop_figures(const std::string& dir) {
+    Figures figures;
+    Table closed = read_table(dir + "/closed.dat");
     const double tail = 100e-9;
     const auto& tc = closed.col("time");
     figures.emplace_back("vcp_ripple_mv", 1e3 * tail_peak_to_peak(tc, closed.col("v(vcp_cl)"), tail));
@@ -182,6 +186,11 @@ Figures pump_figures(const std::string& dir) {
 
 GRAIN_COMMAND("pump", [](const std::vector<std::string>& args) {
     for (const auto& [name, value] : pump_figures(args.empty() ? run_dir() : args[0])) print_figure(name, value);
+    return 0;
+});
+
+GRAIN_COMMAND("pump-loop", [](const std::vector<std::string>& args) {
+    for (const auto& [name, value] : pump_loop_figures(args.empty() ? run_dir() : args[0])) print_figure(name, value);
     return 0;
 });
 

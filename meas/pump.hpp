@@ -42,4 +42,7 @@ using Figures = std::vector<std::pair<std::string, double>>;
 // every figure of the pump bench, from the wrdata files in dir
 Figures pump_figures(const std::string& dir);
 
+// vcp ripple and replica swing of the closed-loop pump bench (pump_loop), from closed.dat in dir
+Figures pump_loop_figures(const std::string& dir);
+
 }  // namespace grain

@@ -10,9 +10,9 @@ using namespace grain;
 
 namespace {
 
-std::map<std::string, double> figures_of(const std::string& dir) {
+std::map<std::string, double> figures_of(const Figures& figures) {
     std::map<std::string, double> found;
-    for (const auto& [name, value] : pump_figures(dir)) found[name] = value;
+    for (const auto& [name, value] : figures) found[name] = value;
     return found;
 }
 
@@ -141,7 +141,7 @@ TEST(tail_swing_refuses_a_short_record) {
 // triangles of 0.4 mV and 3 mV over the last 100 ns.
 
 TEST(bench_figures_from_known_waveforms) {
-    auto f = figures_of("tests/cases/pump_good");
+    auto f = figures_of(pump_figures("tests/cases/pump_good"));
     CHECK_NEAR(f.at("mismatch_pct"), 0.4 / 40.2 * 100, 1e-6);
     CHECK_NEAR(f.at("icp_min_ua"), 40.0, 1e-9);
     CHECK_NEAR(f.at("icp_max_ua"), 40.4, 1e-9);
@@ -153,13 +153,17 @@ TEST(bench_figures_from_known_waveforms) {
     CHECK_NEAR(f.at("reverse_current_ua"), 6e-3 * 4.99 / 7, 1e-7);
     CHECK_NEAR(f.at("up_at_rail_ua"), 12 * 0.998125, 1e-4);
     CHECK_NEAR(f.at("dn_at_rail_ua"), 9 * 0.998125, 1e-4);
-    CHECK_NEAR(f.at("vcp_ripple_mv"), 0.4, 1e-6);
-    CHECK_NEAR(f.at("replica_swing_mv"), 3.0, 1e-6);
+    CHECK(f.count("vcp_ripple_mv") == 0);
+    auto loop = figures_of(pump_loop_figures("tests/cases/pump_good"));
+    CHECK_NEAR(loop.at("vcp_ripple_mv"), 0.4, 1e-6);
+    CHECK_NEAR(loop.at("replica_swing_mv"), 3.0, 1e-6);
 }
 
 TEST(bench_refuses_missing_and_garbled_files) {
     CHECK_THROWS(pump_figures("tests/cases/pump_missing"));
     CHECK_THROWS(pump_figures("tests/cases/pump_garbled"));
     CHECK_THROWS(pump_figures("tests/cases/no_such_folder"));
-    CHECK_THROWS(pump_figures("tests/cases/pump_no_closed"));
+    CHECK_THROWS(pump_loop_figures("tests/cases/pump_no_closed"));
+    CHECK_THROWS(pump_loop_figures("tests/cases/pump_garbled"));
+    CHECK_THROWS(pump_loop_figures("tests/cases/no_such_folder"));
 }
