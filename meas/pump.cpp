@@ -126,7 +126,6 @@ Figures pump_figures(const std::string& dir) {
     Table dn = read_table(dir + "/dc_dn.dat");
     Table both = read_table(dir + "/dc_both.dat");
     Table pulses = read_table(dir + "/pulses.dat");
-    Table rails = read_table(dir + "/rails.dat");
 
     // DC MATCH
     const std::string current = "i(vcp_dc)";
@@ -161,7 +160,15 @@ Figures pump_figures(const std::string& dir) {
     figures.emplace_back("switch_charge_fc", 1e15 * switch_worst);
     figures.emplace_back("reverse_current_ua", 1e6 * reverse_worst);
 
-    // RAILS
+    return figures;
+}
+
+Figures pump_rails_figures(const std::string& dir) {
+    Figures figures;
+    Table rails = read_table(dir + "/rails.dat");
+    const auto& gate = rails.col("v(up_up)");
+    if (gate.empty()) throw std::runtime_error("rails.dat holds no samples");
+    const double level = 0.5 * *std::max_element(gate.begin(), gate.end());
     const auto& tr = rails.col("time");
     const double settle = 1e-9;
     double up_plus = last_pulse_current(tr, rails.col("i(vm_up_p)"), rails.col("v(up_up)"), level, settle);
@@ -186,6 +193,11 @@ Figures pump_loop_figures(const std::string& dir) {
 
 GRAIN_COMMAND("pump", [](const std::vector<std::string>& args) {
     for (const auto& [name, value] : pump_figures(args.empty() ? run_dir() : args[0])) print_figure(name, value);
+    return 0;
+});
+
+GRAIN_COMMAND("pump-rails", [](const std::vector<std::string>& args) {
+    for (const auto& [name, value] : pump_rails_figures(args.empty() ? run_dir() : args[0])) print_figure(name, value);
     return 0;
 });
 

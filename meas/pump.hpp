@@ -42,6 +42,9 @@ using Figures = std::vector<std::pair<std::string, double>>;
 // every figure of the pump bench, from the wrdata files in dir
 Figures pump_figures(const std::string& dir);
 
+// UP and DN current 50 mV from a rail, the pump rails bench, from rails.dat in dir
+Figures pump_rails_figures(const std::string& dir);
+
 // vcp ripple and replica swing of the closed-loop pump bench (pump_loop), from closed.dat in dir
 Figures pump_loop_figures(const std::string& dir);
 

@@ -151,9 +151,11 @@ TEST(bench_figures_from_known_waveforms) {
     CHECK_NEAR(f.at("charge_max_fc"), 1.23, 1e-4);
     CHECK_NEAR(f.at("switch_charge_fc"), 0.8, 1e-4);
     CHECK_NEAR(f.at("reverse_current_ua"), 6e-3 * 4.99 / 7, 1e-7);
-    CHECK_NEAR(f.at("up_at_rail_ua"), 12 * 0.998125, 1e-4);
-    CHECK_NEAR(f.at("dn_at_rail_ua"), 9 * 0.998125, 1e-4);
+    CHECK(f.count("up_at_rail_ua") == 0);
     CHECK(f.count("vcp_ripple_mv") == 0);
+    auto rails = figures_of(pump_rails_figures("tests/cases/pump_good"));
+    CHECK_NEAR(rails.at("up_at_rail_ua"), 12 * 0.998125, 1e-4);
+    CHECK_NEAR(rails.at("dn_at_rail_ua"), 9 * 0.998125, 1e-4);
     auto loop = figures_of(pump_loop_figures("tests/cases/pump_good"));
     CHECK_NEAR(loop.at("vcp_ripple_mv"), 0.4, 1e-6);
     CHECK_NEAR(loop.at("replica_swing_mv"), 3.0, 1e-6);
@@ -163,6 +165,8 @@ TEST(bench_refuses_missing_and_garbled_files) {
     CHECK_THROWS(pump_figures("tests/cases/pump_missing"));
     CHECK_THROWS(pump_figures("tests/cases/pump_garbled"));
     CHECK_THROWS(pump_figures("tests/cases/no_such_folder"));
+    CHECK_THROWS(pump_rails_figures("tests/cases/pump_missing"));
+    CHECK_THROWS(pump_rails_figures("tests/cases/no_such_folder"));
     CHECK_THROWS(pump_loop_figures("tests/cases/pump_no_closed"));
     CHECK_THROWS(pump_loop_figures("tests/cases/pump_garbled"));
     CHECK_THROWS(pump_loop_figures("tests/cases/no_such_folder"));

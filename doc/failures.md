@@ -146,10 +146,14 @@ schematic simulation at the corner named.
   place the floating pump converged by gmin stepping in under a second, while opening the copy
   loops did not help. None of the loops has a second resting state: the reference, the dump
   buffer and both copy loops, each broken and swept, cross over exactly once at tt, slow, fast
-  and both crossings. Fixed in the bench by 1 MOhm from ``vcp_cl`` to 0.6 V. Open: at that
-  crossing the first point of one DC sweep still needs the fallback, which then converges and
-  leaves the bench at 6.5 minutes. The four rail cases cause it, with their copy loops saturated
-  by vcp 50 mV from a rail; without them every solve converges by gmin stepping.
+  and both crossings. Fixed in the bench by 1 MOhm from ``vcp_cl`` to 0.6 V. At that crossing
+  the first point of one DC sweep still needed the fallback, which then converged and left the
+  bench at 6.5 minutes; the four rail cases caused it, with their copy loops saturated by vcp
+  50 mV from a rail, and without them every solve converged by gmin stepping. The rail cases
+  and the closed-loop case now have decks of their own (``pump_rails``, ``pump_loop``), so the
+  pump bench's DC sweeps no longer carry them; the pump bench has not been run at that crossing
+  since. The split also takes the pump bench from about 3 to 1 CPU minute a run at tt, with its
+  figures unchanged within 0.0001 fC and the rail currents unchanged.
 - **Runt switch gates from the PFD nets.** The monitor loads ``up`` and ``dn``, and a locked
   pulse there reached only 1.04 and 1.02 V at tt (1.17 and 1.15 V without the monitor). The two
   switches then saw unequal drive, and PFD, pump and monitor together gave +1.06 fC per cycle at
