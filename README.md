@@ -19,7 +19,7 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet), made by `signoff sim signoff/grainlock.toml BENCH --corner C` on commits of this branch on a machine with 8 cores; the CI run of `signoff run signoff/grainlock.toml` on a clean clone of commit 2206fd9 ran every one of them again (report in `build/signoff/grainlock/report.json`) and ended SIGNOFF FAIL, because divider_ratio gave no figure at tt and slow (see its row). The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet), made by `signoff sim signoff/grainlock.toml BENCH --corner C` on commits of this branch on a machine with 8 cores; the CI run of `signoff run signoff/grainlock.toml` on a clean clone of commit 549c302 ran every one of them again (report in `build/signoff/grainlock/report.json`) and ended SIGNOFF OPEN, every row that exists met at every corner and only the parts not built yet open. The pump bench was split into three decks after that run (below), with its figures unchanged within 0.0001 fC at tt. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 
 At tt the pump's net charge per locked cycle is -0.18, +0.25 and +0.17 fC at vcp 0.3, 0.6 and 0.9 V; a run at half the step moved it by at most 0.013 fC. With 10 mismatch samples the largest net charge is 1.00 fC at tt, 0.80 at slow and 1.12 at fast (printed, not gated: the pump_charge row is read at nominal devices). The 15.5 ps of static phase error of an earlier tt run matched about 0.5 fC; it came mostly from the monitor's load on up and dn, where the PFD of that time left runt pulses (+1.24 fC in the pump bench); gate buffers in the pump and the NAND PFD's output stages cut that load's share to near zero, and the settling run now reads 3.7 ps at tt.
 
-Bench minutes of CPU at tt / slow / fast (`signoff sim`, one ngspice thread each): vco 4.3 / 6.4 / 5.9, divider 11.1 / 11.1 / 14.4, lock 28.3 / 31.2 / 26.9. The other benches are single decks of a few minutes each.
+Bench minutes of CPU at tt / slow / fast (`signoff sim`, one ngspice thread each): vco 4.3 / 6.4 / 5.9, divider 11.1 / 11.1 / 14.4, lock 28.3 / 31.2 / 26.9. The other benches are single decks of a few minutes or less each; the pump bench takes about 1 minute at tt, since its rail cases (`pump_rails`: UP 17.2 uA and DN 38.4 uA with vcp 50 mV from a rail at tt) and its closed-loop case (`pump_loop`: vcp ripple 0.15 mV, replica swing 1.06 mV at tt) run as decks of their own, outside the mismatch samples.
 
 Every bench that needs it starts from the operating point of a 27 C pre-run at the corner's process and supplies (`start_at_27c` in `benches/spice.sh`), read back as nodesets; at -40 C and at fast the oscillator path has no direct operating point. The planted fault `pump_dn_fixed_length` is caught by pump_mismatch_nominal (5.61 % at fast), three nominal runs.
 
@@ -68,7 +68,7 @@ make lock     # build the measurement tools and run the loop at N = 32 at the ty
 make check    # unit tests, then signoff run on every configuration, then the open items
 ```
 
-The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make and `signoff`; `.ci/run` installs what is missing from Debian's packages and runs `make check`. `make lock-full` runs the 2.5 us loop on transistors alone (about two hours of CPU at tt, outside CI; not run yet), and `make plots` remakes the plots in `doc/plots/` from the last full run with gnuplot.
+The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make and `signoff`; `.ci/run` installs what is missing from Debian's packages and runs `make check`. `make lock-full` runs the 2.5 us loop on transistors alone (about 100 minutes of CPU at tt, outside CI; its figures are under Loop runs), and `make plots` remakes the plots in `doc/plots/` from the last full run with gnuplot.
 
 ## Loop runs
 
@@ -78,7 +78,19 @@ A whole-core transistor run takes 2.6 s of CPU per simulated nanosecond at tt (m
 2. **Settling run, 2.5 us.** PFD, pump, loop filter, preset switch and the monitor's load on transistors; the oscillator with its V-to-I and the divider are one phase integrator fitted to the band curve of that corner. It starts with the reference 250 ps ahead. It gives `drift_ps`, `static_phase_error_ps` and `ref_spur_dbc` (from the control ripple at 100 MHz and the measured Kvco), and the sign check over the whole step (`settle_sign_errors`).
 3. **Ten reference cycles on transistors.** The whole `pll_core` starts in lock: vcp from the curve, corrected once from the ring frequency seen in a pre-run, and the reference 20 ps further ahead than the settled offset so that the first cycles show a correction. It gives `count_errors`, `sign_errors` and `power_mw`.
 
-The lock bench took 28.3, 31.2 and 26.9 minutes of CPU at tt, slow and fast. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around every reference edge and a charge tolerance of 0.1 fC. The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` (the 2.5 us run on transistors alone) has not been run on this design.
+The lock bench took 28.3, 31.2 and 26.9 minutes of CPU at tt, slow and fast. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around every reference edge and a charge tolerance of 0.1 fC. The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` (the 2.5 us run on transistors alone) was run at tt on commit 25e9a14, whose circuits are those of this branch's head: 99.1 minutes of CPU (92.3 in the 2.5 us deck, 2.22 s a simulated nanosecond).
+
+| Figure, tt | Whole core on transistors, 2.5 us (`make lock-full`, 25e9a14) | Two-run form (`lock` bench, settling run and ten cycles) |
+|---|---|---|
+| static phase error | 2.8 ps | 3.7 ps |
+| drift over the last 10 cycles | 0.084 ps | 0.020 ps |
+| sign errors | 0 of 126 judged cycles | 0 of 10 |
+| count errors | 0 in 9 periods | 0 in 9 periods |
+| reference spur | -86.2 dBc | -88.2 dBc |
+| power | 26.83 mW | 26.8 mW |
+| fb edge at the PFD pin, rise / fall | 26.4 / 24.0 ps | stand-in matched to within 0.6 % (fb_edge_match) |
+
+The two forms agree on the static phase error within 0.9 ps, inside the 5 ps that the two-run form is held to; before fb's output stage was tapered, the whole-core run read -62.3 ps against the settling run's -15.5 ps (doc/failures.md). The transistors-alone run is not made at slow and fast, nor in CI.
 
 ![Settling run](doc/plots/lock_transient.png)
 ![Band curves](doc/plots/tuning_curves.png)
@@ -109,4 +121,4 @@ The counters have their own 1.2 V pin (`vdd_div` on `pll_core`) so that the divi
 - `doc/failures.md`: design failures met, with cause and fix.
 - `doc/plots/`: band curves and the settling run, made by `tools/plots.sh` (gnuplot) from a signoff run.
 
-A whole CI run (every bench at three corners, the mismatch samples and the planted pump fault) took about 68 minutes on 8 cores in its last run here (commit 2206fd9, which failed on divider_ratio), against the specification's aim of 30; the lock and divider benches dominate it.
+A whole CI run (every bench at three corners, the mismatch samples and the planted pump fault) took about 72 minutes on 8 cores for commit 549c302, with the 2.5 us transistors-alone run taking a ninth process beside it, against the specification's aim of 30. signoff starts the benches in the order of the rows, so the lock bench (about 37 minutes of that run, 22 of them in the 2.5 us settling run) started only after the 30 pump mismatch samples, about 30 minutes in; the pump split that followed takes about two thirds of the CPU out of those samples.

@@ -268,6 +268,9 @@ schematic simulation at the corner named.
   stage drove fb with 164, 229 and 115 ps edges (10-90%). The filter and the preset switch
   leak 0.2 nA from vcp at slow, worth 0.05 ps, so the fix lay in the counter's output stage.
   With the tapered stage (26, 36 and 20 ps edges) the settling run reads 3.4, 9.5 and 6.0 ps.
+  The whole core on transistors alone (``make lock-full``, 2.5 us at tt, commit 25e9a14, with the
+  NAND PFD and the third monitor) then read 2.8 ps, against 3.7 ps for the settling run of the
+  same design, with fb's edges at the PFD pin 26.4 ps rising and 24.0 ps falling.
 - **Stand-in edge 30 to 60% slower than fb.** The 200 ohm source and the fb pin's 40 fF add
   about 20 ps of RC time, which a single linear correction of the replayed edge could not
   take out once the counter's edge fell to 20 to 36 ps. The source edge is now scaled from
@@ -286,5 +289,5 @@ schematic simulation at the corner named.
   the ring's nodes as the ring alone solves them (37 of 39 such copies converged, and the
   deck's own at every corner), and a pre-run that still fails is solved once more with
   `option noopiter`, straight into gmin stepping. The circuits are unchanged. divider_ratio
-  is 0 at tt, slow and fast again (`signoff sim ... divider`, 11.1 / 11.1 / 14.4 CPU
+  is 0 at tt, slow and fast again (``signoff sim ... divider``, 11.1 / 11.1 / 14.4 CPU
   minutes).
