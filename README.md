@@ -121,4 +121,4 @@ The counters have their own 1.2 V pin (`vdd_div` on `pll_core`) so that the divi
 - `doc/failures.md`: design failures met, with cause and fix.
 - `doc/plots/`: band curves and the settling run, made by `tools/plots.sh` (gnuplot) from a signoff run.
 
-A whole CI run (every bench at three corners, the mismatch samples and the planted pump fault) took about 72 minutes on 8 cores for commit 549c302, with the 2.5 us transistors-alone run taking a ninth process beside it, against the specification's aim of 30. signoff starts the benches in the order of the rows, so the lock bench (about 37 minutes of that run, 22 of them in the 2.5 us settling run) started only after the 30 pump mismatch samples, about 30 minutes in; the pump split that followed takes about two thirds of the CPU out of those samples.
+A whole CI run (every bench at three corners, the mismatch samples and the planted pump fault) took about 72 minutes on 8 cores for commit 549c302, with the 2.5 us transistors-alone run taking a ninth process beside it, against the specification's aim of 30. signoff starts the benches in the order of the rows, so the lock bench (31 to 36 minutes a corner in that run, about 18 of them in the 2.5 us settling run) started only after the 30 pump mismatch samples, about 30 minutes in; the pump split that followed takes about two thirds of the CPU out of those samples.
