@@ -55,7 +55,7 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 
 At tt the pump's net charge per locked cycle is -0.18, +0.25 and +0.17 fC at vcp 0.3, 0.6 and 0.9 V; a run at half the step moved it by at most 0.013 fC. With 10 mismatch samples the largest net charge is 1.00 fC at tt, 0.80 at slow and 1.12 at fast (printed, not gated: the pump_charge row is read at nominal devices). The 15.5 ps of static phase error of an earlier tt run matched about 0.5 fC; it came mostly from the monitor's load on up and dn, where the PFD of that time left runt pulses (+1.24 fC in the pump bench); gate buffers in the pump and the NAND PFD's output stages cut that load's share to near zero, and the settling run now reads 3.7 ps at tt.
 
-Bench minutes of CPU at tt / slow / fast (`signoff sim`, one ngspice thread each): vco 4.3 / 6.4 / 5.9, divider 11.1 / 11.1 / 14.4, lock 28.3 / 31.2 / 26.9. The other benches are single decks of a few minutes or less each; the pump bench takes about 1 minute at tt, since its rail cases (`pump_rails`: UP 17.2 uA and DN 38.4 uA with vcp 50 mV from a rail at tt) and its closed-loop case (`pump_loop`: vcp ripple 0.15 mV, replica swing 1.06 mV at tt) run as decks of their own, outside the mismatch samples.
+Bench minutes of CPU at tt / slow / fast (`signoff sim`, one ngspice thread each): vco 4.3 / 6.4 / 5.9, divider 11.1 / 11.1 / 14.4, lock 28.3 / 31.2 / 26.9. The other benches are single decks of a few minutes or less each; the pump bench takes about 1 minute at tt, since its rail cases (`pump_rails`: UP 17.2 uA and DN 38.4 uA with vcp 50 mV from a rail at tt) and its closed-loop case (`pump_loop`: vcp ripple 0.15 mV, replica swing 1.06 mV at tt) run as decks of their own, outside the mismatch samples; no row reads those two, so CI does not run them, and their figures come from `signoff sim` at tt.
 
 Every bench that needs it starts from the operating point of a 27 C pre-run at the corner's process and supplies (`start_at_27c` in `benches/spice.sh`), read back as nodesets; at -40 C and at fast the oscillator path has no direct operating point. The planted fault `pump_dn_fixed_length` is caught by pump_mismatch_nominal (5.61 % at fast), three nominal runs.
 
