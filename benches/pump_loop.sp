@@ -3,7 +3,7 @@ pump loop bench: the pump on its loop filter with locked pairs, vcp ripple and r
 .include $ROOT/circuits/charge_pump.sp
 .include $ROOT/benches/include/pfd_drivers.sp
 
-* The default chgtol of 10 fC is far above the fraction of a femtocoulomb measured here.
+* the pump bench's charge tolerance, with which these figures were first made in that deck
 .option chgtol=1e-16
 
 * SUPPLIES

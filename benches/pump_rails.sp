@@ -3,7 +3,7 @@ pump rails bench: UP and DN current with vcp 50 mV from a rail, op-amp offset of
 .include $ROOT/circuits/charge_pump.sp
 .include $ROOT/benches/include/pfd_drivers.sp
 
-* The default chgtol of 10 fC is far above the fraction of a femtocoulomb measured here.
+* the pump bench's charge tolerance, with which these figures were first made in that deck
 .option chgtol=1e-16
 
 * Pump from its leaves, with a source in series with each copy op-amp's reference input

@@ -191,19 +191,14 @@ Figures pump_loop_figures(const std::string& dir) {
     return figures;
 }
 
-GRAIN_COMMAND("pump", [](const std::vector<std::string>& args) {
-    for (const auto& [name, value] : pump_figures(args.empty() ? run_dir() : args[0])) print_figure(name, value);
+// each pump deck's command prints that deck's figures, from the run folder or the folder given
+static int print_figures_of(Figures (*figures_of)(const std::string&), const std::vector<std::string>& args) {
+    for (const auto& [name, value] : figures_of(args.empty() ? run_dir() : args[0])) print_figure(name, value);
     return 0;
-});
+}
 
-GRAIN_COMMAND("pump-rails", [](const std::vector<std::string>& args) {
-    for (const auto& [name, value] : pump_rails_figures(args.empty() ? run_dir() : args[0])) print_figure(name, value);
-    return 0;
-});
-
-GRAIN_COMMAND("pump-loop", [](const std::vector<std::string>& args) {
-    for (const auto& [name, value] : pump_loop_figures(args.empty() ? run_dir() : args[0])) print_figure(name, value);
-    return 0;
-});
+GRAIN_COMMAND("pump", [](const std::vector<std::string>& args) { return print_figures_of(pump_figures, args); });
+GRAIN_COMMAND("pump-rails", [](const std::vector<std::string>& args) { return print_figures_of(pump_rails_figures, args); });
+GRAIN_COMMAND("pump-loop", [](const std::vector<std::string>& args) { return print_figures_of(pump_loop_figures, args); });
 
 }  // namespace grain
