@@ -7,6 +7,16 @@ TEST_SRC := $(wildcard tests/unit/*.cpp)
 MEAS_OBJ := $(MEAS_SRC:%.cpp=$(BUILD)/obj/%.o)
 TEST_OBJ := $(TEST_SRC:%.cpp=$(BUILD)/obj/%.o)
 
+# loop model: the parts without the logic are unit-tested beside the measurements
+MODEL_CORE := model/curve.cpp model/params.cpp model/filter.cpp model/loop.cpp model/linear.cpp model/step.cpp
+MODEL_CORE_OBJ := $(MODEL_CORE:%.cpp=$(BUILD)/obj/%.o)
+MODEL_LOGIC := model/logic_core.cpp model/closed_loop.cpp model/sweep.cpp
+MODEL_LOGIC_OBJ := $(MODEL_LOGIC:%.cpp=$(BUILD)/obj/%.o)
+VERILATED := $(BUILD)/verilated
+VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
+VERILATED_LIBS := $(VERILATED)/libVgrainlock_logic.a $(VERILATED)/libverilated.a
+RTL_SRC  := $(sort $(wildcard rtl/*.sv))
+
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -15,9 +25,9 @@ BENCHES  := pfd preset vco v2i_noise divider fb_edge pump pump_rails pump_loop m
 CORNER   ?= tt
 SAMPLES  ?= 0
 
-.PHONY: all help measure unit check signoff lock lock-full plots clean $(BENCHES)
+.PHONY: all help measure model unit check signoff lock lock-full plots clean $(BENCHES)
 
-all: measure
+all: measure model
 
 help:
 	@echo "make measure       build the measurement tools"
@@ -36,13 +46,27 @@ $(BUILD)/bin/measure: $(MEAS_OBJ) $(BUILD)/obj/tools/measure_main.o
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
-$(BUILD)/bin/unit_tests: $(MEAS_OBJ) $(TEST_OBJ)
+$(BUILD)/bin/unit_tests: $(MEAS_OBJ) $(MODEL_CORE_OBJ) $(TEST_OBJ)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
-$(BUILD)/obj/%.o: %.cpp $(wildcard meas/*.hpp tests/unit/*.hpp)
+$(BUILD)/obj/%.o: %.cpp $(wildcard meas/*.hpp model/*.hpp tests/unit/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
+
+# the logic as C++, one thread, no tracing
+$(VERILATED)/libVgrainlock_logic.a: $(RTL_SRC)
+	@mkdir -p $(VERILATED)
+	verilator --cc --build -j 1 -Mdir $(VERILATED) --top-module grainlock_logic $(RTL_SRC)
+
+$(MODEL_LOGIC_OBJ) $(BUILD)/obj/model/main.o: $(VERILATED)/libVgrainlock_logic.a
+$(MODEL_LOGIC_OBJ) $(BUILD)/obj/model/main.o: CXXFLAGS += -I$(VERILATED) -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
+
+model: $(BUILD)/bin/loop_model
+
+$(BUILD)/bin/loop_model: $(BUILD)/obj/model/main.o $(MODEL_LOGIC_OBJ) $(MODEL_CORE_OBJ) $(BUILD)/obj/meas/wave.o $(VERILATED_LIBS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
 
 unit: $(BUILD)/bin/unit_tests
 	$(BUILD)/bin/unit_tests

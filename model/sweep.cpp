@@ -1,0 +1,130 @@
+#include "sweep.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <limits>
+#include <stdexcept>
+
+#include "closed_loop.hpp"
+
+namespace grain {
+
+int searched_band(const BandCurves& curves, double preset_v, int ratio) {
+    double target = ratio * reference_hz, best = std::numeric_limits<double>::infinity();
+    int chosen = -1;
+    for (int band = 0; band < 8; ++band) {
+        double miss = std::fabs(std::log(curves.frequency(band, preset_v) / target));
+        if (miss < best) best = miss, chosen = band;
+    }
+    return chosen;
+}
+
+LinearLoop linear_at(const LoopBlocks& loop, double kvco, double vcp, int ratio, double divider_delay) {
+    const PumpValues& pump = loop.pump;
+    double locked_offset;
+    double kpd = pump_gain(pump, locked_offset);
+    // the slope scales with the sources' current at this vcp
+    double scale = (pump.up(vcp) + pump.down(vcp)) / (pump.up(pump.packet_vcp) + pump.down(pump.packet_vcp));
+    LinearLoop linear;
+    linear.filter = loop.filter;
+    linear.kpd = kpd * scale;
+    linear.kvco = kvco;
+    linear.ratio = ratio;
+    linear.delay = 0.5 / reference_hz + divider_delay;
+    linear.reference = reference_hz;
+    return linear;
+}
+
+ModelFigures model_figures(const Blocks& blocks, const NoiseSources& noise, bool cold_starts) {
+    ModelFigures out{};
+    out.bw_min_mhz = out.pm_min_deg = std::numeric_limits<double>::infinity();
+    out.bw_max_mhz = out.jitter_rms_ps = 0;
+
+    // BANDWIDTH AND MARGIN
+    for (int ratio = 24; ratio <= 32; ++ratio) {
+        double target = ratio * reference_hz;
+        for (int band = 0; band < 8; ++band) {
+            const Curve& curve = blocks.curves.band[band];
+            double vcp;
+            if (!curve.solve(target, vcp)) continue;
+            double kvco = curve.slope(vcp);
+            if (!(kvco > 0)) throw std::runtime_error("band " + std::to_string(band) + " tunes the wrong way");
+            LinearLoop linear = linear_at(blocks.loop, kvco, vcp, ratio, blocks.divider_delay);
+            OperatingPoint p{band, ratio, vcp, kvco, linear.bandwidth_hz(), linear.phase_margin_deg()};
+            out.points.push_back(p);
+            out.bw_min_mhz = std::min(out.bw_min_mhz, p.bandwidth_hz / 1e6);
+            out.bw_max_mhz = std::max(out.bw_max_mhz, p.bandwidth_hz / 1e6);
+            out.pm_min_deg = std::min(out.pm_min_deg, p.margin_deg);
+        }
+    }
+    for (int ratio = 24; ratio <= 32; ++ratio) {
+        bool covered = false;
+        for (const auto& p : out.points) covered = covered || p.ratio == ratio;
+        if (!covered) throw std::runtime_error("no band makes N = " + std::to_string(ratio));
+    }
+
+    // JITTER at the band the search keeps, or the nearest band that locks
+    for (int ratio = 24; ratio <= 32; ++ratio) {
+        int band = searched_band(blocks.curves, blocks.loop.preset.v, ratio);
+        double target = ratio * reference_hz, vcp;
+        if (!blocks.curves.band[band].solve(target, vcp)) {
+            const OperatingPoint* nearest = nullptr;
+            for (const auto& p : out.points)
+                if (p.ratio == ratio && (!nearest || std::abs(p.band - band) < std::abs(nearest->band - band))) nearest = &p;
+            band = nearest->band;
+            vcp = nearest->vcp;
+        }
+        double kvco = blocks.curves.slope(band, vcp);
+        LinearLoop linear = linear_at(blocks.loop, kvco, vcp, ratio, blocks.divider_delay);
+        NoiseInputs in;
+        in.sources = noise;
+        in.f_out = target;
+        double current = noise.v2i_current + noise.v2i_di_dv * (vcp - noise.vcp);
+        in.sensitivity = (kvco / target) * (current / noise.v2i_di_dv);
+        in.pump_on = blocks.loop.pump.reset;
+        JitterPoint j{ratio, band, integrated_noise(linear, in), 0};
+        j.jitter_ps = jitter_ps(j.shares, target);
+        out.jitter.push_back(j);
+        out.jitter_rms_ps = std::max(out.jitter_rms_ps, j.jitter_ps);
+    }
+
+    // LOCK TIME: cold starts through the logic, from the preset's release
+    if (cold_starts) {
+        const BandCurves curves = blocks.curves;
+        Oscillator ring = [curves](int band, double vcp, double) { return curves.frequency(band, vcp); };
+        for (int ratio = 24; ratio <= 32; ++ratio) {
+            ClosedLoop closed(blocks.loop, ring, blocks.divider_delay);
+            closed.start(ratio);
+            bool locked = closed.run_until_locked(60e-6);
+            if (closed.release_time >= 0) closed.run_until(std::max(closed.loop.time(), closed.release_time + 20e-6));
+            double t = closed.lock_time();
+            if (!locked || t < 0) {
+                ++out.unlocked;
+                out.lock_time_us.push_back(closed.loop.time() * 1e6);
+            } else {
+                out.lock_time_us.push_back(t * 1e6);
+            }
+        }
+    }
+    return out;
+}
+
+void write_points(const ModelFigures& figures, const std::string& path) {
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error("cannot write " + path);
+    out << "# model: every band and N that locks\n# band ratio vcp_v kvco_ghz_per_v bandwidth_mhz margin_deg\n";
+    for (const auto& p : figures.points)
+        out << p.band << ' ' << p.ratio << ' ' << p.vcp << ' ' << p.kvco / 1e9 << ' ' << p.bandwidth_hz / 1e6 << ' '
+            << p.margin_deg << '\n';
+    out << "# jitter estimate by source, rad^2 from 10 kHz to 50 MHz, at the band the search keeps\n";
+    for (const auto& j : figures.jitter) {
+        out << "# N " << j.ratio << " band " << j.band << " jitter_ps " << j.jitter_ps;
+        for (const auto& s : j.shares) out << ' ' << s.source << ' ' << s.rad2;
+        out << '\n';
+    }
+    for (size_t i = 0; i < figures.lock_time_us.size(); ++i)
+        out << "# N " << 24 + i << " lock_time_us " << figures.lock_time_us[i] << '\n';
+}
+
+}  // namespace grain

@@ -1,0 +1,47 @@
+// The model bench: every band and N linearised, jitter by source, lock time from preset codes.
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "linear.hpp"
+#include "params.hpp"
+
+namespace grain {
+
+struct OperatingPoint {
+    int band;
+    int ratio;
+    double vcp;      // V where the band makes N x 100 MHz
+    double kvco;     // Hz/V
+    double bandwidth_hz;
+    double margin_deg;
+};
+
+struct JitterPoint {
+    int ratio;
+    int band;
+    std::vector<NoiseShare> shares;
+    double jitter_ps;
+};
+
+struct ModelFigures {
+    std::vector<OperatingPoint> points;
+    std::vector<JitterPoint> jitter;
+    double bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_rms_ps;
+    std::vector<double> lock_time_us;  // by N from 24
+    int unlocked;  // cold starts that did not lock
+};
+
+const double reference_hz = 100e6;
+
+// the band whose frequency at the preset voltage lies nearest N x 100 MHz, as the search keeps it
+int searched_band(const BandCurves& curves, double preset_v, int ratio);
+
+LinearLoop linear_at(const LoopBlocks& loop, double kvco, double vcp, int ratio, double divider_delay);
+
+ModelFigures model_figures(const Blocks& blocks, const NoiseSources& noise, bool cold_starts);
+
+void write_points(const ModelFigures& figures, const std::string& path);
+
+}  // namespace grain
