@@ -59,10 +59,14 @@ $(VERILATED)/libVgrainlock_logic.a: $(RTL_SRC)
 	@mkdir -p $(VERILATED)
 	verilator --cc --build -j 1 -Mdir $(VERILATED) --top-module grainlock_logic $(RTL_SRC)
 
-$(MODEL_LOGIC_OBJ) $(BUILD)/obj/model/main.o: $(VERILATED)/libVgrainlock_logic.a
-$(MODEL_LOGIC_OBJ) $(BUILD)/obj/model/main.o: CXXFLAGS += -I$(VERILATED) -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
+$(MODEL_LOGIC_OBJ) $(BUILD)/obj/model/main.o $(BUILD)/obj/model/logic_bench.o: $(VERILATED)/libVgrainlock_logic.a
+$(MODEL_LOGIC_OBJ) $(BUILD)/obj/model/main.o $(BUILD)/obj/model/logic_bench.o: CXXFLAGS += -I$(VERILATED) -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
 
-model: $(BUILD)/bin/loop_model
+model: $(BUILD)/bin/loop_model $(BUILD)/bin/logic_bench
+
+$(BUILD)/bin/logic_bench: $(BUILD)/obj/model/logic_bench.o $(MODEL_LOGIC_OBJ) $(MODEL_CORE_OBJ) $(BUILD)/obj/meas/wave.o $(VERILATED_LIBS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
 
 $(BUILD)/bin/loop_model: $(BUILD)/obj/model/main.o $(MODEL_LOGIC_OBJ) $(MODEL_CORE_OBJ) $(BUILD)/obj/meas/wave.o $(VERILATED_LIBS)
 	@mkdir -p $(dir $@)

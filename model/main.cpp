@@ -15,6 +15,7 @@ namespace {
 int usage() {
     std::fprintf(stderr,
                  "usage: loop_model sweep BLOCKS NOISE [POINTS]\n"
+                 "       loop_model point BLOCKS F_HZ\n"
                  "       loop_model step LOOP_BLOCKS SETTLE TARGET_HZ KVCO CURVATURE VLOCK VDD SPUR_DBC [TRACE]\n");
     return 2;
 }
@@ -35,6 +36,27 @@ int sweep(const std::vector<std::string>& args) {
     grain::print_figure("lock_time_us", lock_time);
     grain::print_figure("cold_starts_unlocked", figures.unlocked);
     grain::print_figure("operating_points", double(figures.points.size()));
+    return 0;
+}
+
+// band and vcp where the ring makes f_hz, in the band the search keeps
+int point(const std::vector<std::string>& args) {
+    if (args.size() != 2) return usage();
+    grain::Blocks blocks = grain::blocks_from(grain::KeyFile::read(args[0]));
+    double target = grain::parse_number(args[1]), vcp = 0;
+    int band = grain::searched_band(blocks.curves, blocks.loop.preset.v, int(std::lround(target / grain::reference_hz)));
+    if (!blocks.curves.band[band].solve(target, vcp)) {
+        double best = 1e9;
+        int found = -1;
+        for (int b = 0; b < 8; ++b) {
+            double v;
+            if (blocks.curves.band[b].solve(target, v) && std::fabs(v - blocks.loop.preset.v) < best)
+                best = std::fabs(v - blocks.loop.preset.v), found = b, vcp = v;
+        }
+        if (found < 0) throw std::runtime_error("no band makes " + args[1] + " Hz");
+        band = found;
+    }
+    std::printf("%d %.4f\n", band, vcp);
     return 0;
 }
 
@@ -76,6 +98,7 @@ int main(int argc, char** argv) {
     try {
         if (command == "sweep") return sweep(args);
         if (command == "step") return step(args);
+        if (command == "point") return point(args);
         return usage();
     } catch (const std::exception& error) {
         std::fprintf(stderr, "loop_model %s: %s\n", command.c_str(), error.what());

@@ -1,14 +1,10 @@
-#!/usr/bin/env bash
-# Loop at N = 32 in the two-run form: band curve on transistors at this corner, a 2.5 us settling
-# run from a 250 ps lead with the oscillator and divider fitted to that curve, then ten reference
-# cycles of the whole core on transistors, started in lock.
-set -euo pipefail
-
-source benches/spice.sh
-source benches/lock_decks.sh
-: "${SIGNOFF_VDDH:?}"
-bench_setup lock
-
+# Source after benches/spice.sh and benches/lock_decks.sh; call in the run folder.
+# two_run_lock: the loop at N = 32 in the two-run form. The band curve on transistors at this
+# corner, a 2.5 us settling run from a 250 ps lead with the oscillator and divider fitted to that
+# curve, then ten reference cycles of the whole core on transistors, started in lock. It leaves
+# band, vcp_lock, kvco, curvature, first_ref and settle.dat for the model's comparison.
+# The body keeps column 0 for the here-documents of its decks.
+two_run_lock() {
 stop=2.5e-6
 
 band_curve
@@ -158,5 +154,4 @@ hold_stop=$(awk -v d="$ref_delay" -v m="$early_edges" 'BEGIN { printf "%.4e", d 
 core_deck hold "vref refs 0 pulse(0 {vdd} $ref_delay 30p 30p 4.97n 10n)" "$hold_stop" "$vcp_hold"
 run_spice hold.sp
 "$measure" hold hold.dat "$(awk -v s="$settled_ps" 'BEGIN { print s * 1e-12 }')" "$SIGNOFF_VDD" "$SIGNOFF_VDDH"
-
-print_cpu_minutes lock_cpu_minutes
+}

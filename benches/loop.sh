@@ -1,0 +1,50 @@
+#!/usr/bin/env bash
+# The loop model at this corner, from block runs on transistors. As bench model it sweeps every
+# band and N; as bench lock it runs the two-run form at N = 32 and compares the model with it.
+set -euo pipefail
+
+mode=${1:?usage: loop.sh model or lock}
+source benches/spice.sh
+source benches/lock_decks.sh
+source benches/lock_run.sh
+source benches/blocks.sh
+source benches/noise.sh
+: "${SIGNOFF_VDDH:?}"
+bench_setup "$mode"
+loop_model="$root/build/bin/loop_model"
+[ -x "$loop_model" ] || { echo "$mode: $loop_model is missing; run make model" >&2; exit 1; }
+
+case $mode in
+model)
+    # BLOCKS
+    measure_loop_blocks 0.6
+    measure_band_curves
+    measure_divider_delay
+    merge_blocks
+
+    # NOISE at the band and vcp that make 3.2 GHz, nearest the preset
+    point=$("$loop_model" point blocks.txt 3.2e9)
+    read -r noise_band noise_vcp <<< "$point"
+    measure_noise "$noise_band" "$noise_vcp"
+
+    # MODEL
+    "$loop_model" sweep blocks.txt noise.txt model_points.txt
+    print_cpu_minutes model_cpu_minutes
+    ;;
+lock)
+    two_run_lock
+
+    # MODEL AGAINST THE SETTLING RUN
+    # The model takes the settling run's own oscillator fit, and the loop's blocks measured at
+    # its lock vcp.
+    measure_loop_blocks "$vcp_lock"
+    spur=$(awk '$1 == "ref_spur_dbc" { print $3 }' settle.txt)
+    [ -n "$spur" ] || { echo "lock: the settling run gave no spur" >&2; exit 1; }
+    "$loop_model" step loop_blocks.txt settle.dat "$target" "$kvco" "$curvature" "$vcp_lock" "$SIGNOFF_VDD" "$spur" step_compare.txt
+    print_cpu_minutes lock_cpu_minutes
+    ;;
+*)
+    echo "loop.sh: no bench $mode" >&2
+    exit 1
+    ;;
+esac
