@@ -73,3 +73,30 @@ check: unit signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# LOGIC
+# rtl-lint: Verilator lint with every warning fatal, then a Yosys read and generic synthesis
+# that must show no latch. reset-test: the Icarus reset test, which fails on any unknown
+# output bit.
+RTL_SRC   := $(sort $(wildcard rtl/*.sv))
+RTL_BUILD := $(BUILD)/rtl
+RTL_TOP   := grainlock_logic
+
+.PHONY: rtl-lint reset-test
+
+rtl-lint:
+	@mkdir -p $(RTL_BUILD)
+	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL_SRC)
+	yosys -q -l $(RTL_BUILD)/yosys.log -p "read_slang $(RTL_SRC) --top $(RTL_TOP); \
+	  synth -top $(RTL_TOP); check -assert; select -assert-none t:\$$_DLATCH*; stat"
+	@grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/yosys.log | tail -n 1
+
+# The RTL has no delays and no timescale of its own; only the testbench sets one.
+$(RTL_BUILD)/reset_test.vvp: tests/rtl/reset_test.sv $(RTL_SRC)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -s reset_test -o $@ $^
+
+reset-test: $(RTL_BUILD)/reset_test.vvp
+	@vvp -n $< > $(RTL_BUILD)/reset_test.log; status=$$?; cat $(RTL_BUILD)/reset_test.log; exit $$status
+	@grep -qx 'reset_unknowns = 0' $(RTL_BUILD)/reset_test.log || \
+	  { echo "reset-test: unknown output bits, or no result line"; exit 1; }
