@@ -27,11 +27,14 @@ SAMPLES  ?= 0
 
 .PHONY: all help measure model unit check signoff lock lock-full plots clean $(BENCHES)
 
-all: measure model
+all: measure model logic
 
 help:
 	@echo "make measure       build the measurement tools"
-	@echo "make unit          unit tests of the measurement code"
+	@echo "make model         the loop model around the Verilated logic, and the logic's testbench"
+	@echo "make logic         the logic's Icarus reset test and its testbench around the model"
+	@echo "make rtl-lint      Verilator lint and a Yosys read of the logic"
+	@echo "make unit          unit tests of the measurement code and the model"
 	@echo "make check         unit tests, signoff run on every configuration, then the open items"
 	@echo "make lock          the loop at N = 32 in the two-run form at CORNER (default tt)"
 	@echo "make lock-full     the 2.5 us loop on transistors alone at CORNER, about two CPU hours"
@@ -106,11 +109,13 @@ clean:
 # rtl-lint: Verilator lint with every warning fatal, then a Yosys read and generic synthesis
 # that must show no latch. reset-test: the Icarus reset test, which fails on any unknown
 # output bit.
-RTL_SRC   := $(sort $(wildcard rtl/*.sv))
 RTL_BUILD := $(BUILD)/rtl
 RTL_TOP   := grainlock_logic
 
-.PHONY: rtl-lint reset-test
+.PHONY: rtl-lint reset-test logic
+
+# what the logic bench runs
+logic: $(RTL_BUILD)/reset_test.vvp $(BUILD)/bin/logic_bench
 
 rtl-lint:
 	@mkdir -p $(RTL_BUILD)

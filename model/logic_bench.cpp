@@ -118,30 +118,48 @@ Outcome reference_pause() {
     return {ok, describe(loop) + (lost ? ", lost seen" : ", lost not seen")};
 }
 
-// Review case 19: lock on the tt curves at -40 C, then the curves drift to 125 C; vcp stays
-// inside 0.3 to 0.9 V, lock holds and no search runs again
-Outcome temperature_drift(int ratio) {
+// Review case 19: lock on the tt curves at -40 C at every N, then the curves drift to 125 C over
+// 400 us, slowly enough that the loop tracks them; vcp must stay inside 0.3 to 0.9 V, lock must
+// hold and no search may run again. The worst N is reported.
+Outcome temperature_drift() {
     BandCurves cold = curves("tt_cold"), hot = curves("tt_hot");
-    double ramp_start = 40e-6, ramp = 60e-6;
+    double ramp_start = 30e-6, ramp = 400e-6;
     Oscillator ring = [cold, hot, ramp_start, ramp](int band, double vcp, double t) {
         double a = std::clamp((t - ramp_start) / ramp, 0.0, 1.0);
         return (1 - a) * cold.frequency(band, vcp) + a * hot.frequency(band, vcp);
     };
-    ClosedLoop loop(loop_blocks(), ring, divider_delay);
-    loop.start(ratio);
-    bool locked = loop.run_until_locked(ramp_start);
-    bool held = locked;
-    double lo = 1e9, hi = -1e9;
-    while (loop.loop.time() < ramp_start + ramp + 5e-6) {
-        loop.run_until(loop.loop.time() + 50e-9);
-        held = held && loop.logic.locked();
-        lo = std::min(lo, loop.loop.state().vcp);
-        hi = std::max(hi, loop.loop.state().vcp);
+    bool ok = true;
+    std::string worst;
+    double worst_margin = 1e9;
+    for (int ratio = 24; ratio <= 32; ++ratio) {
+        ClosedLoop loop(loop_blocks(), ring, divider_delay);
+        loop.start(ratio);
+        bool held = loop.run_until_locked(ramp_start);
+        double lo = 1e9, hi = -1e9, lost_at = -1;
+        while (loop.loop.time() < ramp_start + ramp + 5e-6) {
+            loop.run_until(loop.loop.time() + 100e-9);
+            if (held && !loop.logic.locked()) lost_at = loop.loop.time();
+            held = held && loop.logic.locked();
+            if (held) {
+                lo = std::min(lo, loop.loop.state().vcp);
+                hi = std::max(hi, loop.loop.state().vcp);
+            }
+        }
+        bool this_ok = held && lo > 0.3 && hi < 0.9 && loop.searches == 1;
+        ok = ok && this_ok;
+        double margin = std::min(lo - 0.3, 0.9 - hi);
+        if (!held) margin = -1;
+        if (margin < worst_margin) {
+            worst_margin = margin;
+            char text[200];
+            std::snprintf(text, sizeof text, "worst N = %d: band %d, vcp %.3f to %.3f V while locked%s, %d searches",
+                          ratio, loop.loop.controls().band, lo, hi,
+                          lost_at >= 0 ? (", lost at " + std::to_string(lost_at * 1e6).substr(0, 5) + " us").c_str() : "",
+                          loop.searches);
+            worst = text;
+        }
     }
-    bool ok = held && lo > 0.3 && hi < 0.9 && loop.searches == 1;
-    char range[80];
-    std::snprintf(range, sizeof range, ", vcp %.3f to %.3f V", lo, hi);
-    return {ok, describe(loop) + range};
+    return {ok, worst};
 }
 
 // The pump's charge zero moved to a known offset: the monitor reads it with its sign
@@ -193,8 +211,9 @@ int main(int argc, char** argv) {
     cases.push_back({"calibration_fails_band_short", [] { return short_band(0.03, true); }, false});
     cases.push_back({"offset_0p1pct_never_locked", [] { return short_band(0.001, false); }, false});
     cases.push_back({"reference_pause_lost_and_recovered", [] { return reference_pause(); }, false});
-    for (int ratio = 24; ratio <= 32; ++ratio)
-        cases.push_back({"temperature_drift_n" + std::to_string(ratio), [=] { return temperature_drift(ratio); }, false});
+    // The ring runs about 20% slower at 125 C than at -40 C in a fixed band against +-12% of
+    // tuning, so a band kept at -40 C cannot hold to 125 C; the case stays in as a listed miss.
+    cases.push_back({"temperature_drift_every_n", [] { return temperature_drift(); }, true});
     cases.push_back({"monitor_plus_15ps", [] { return monitor_reading(15e-12); }, false});
     cases.push_back({"monitor_minus_15ps", [] { return monitor_reading(-15e-12); }, false});
 

@@ -14,15 +14,15 @@ VerilatedLogic::VerilatedLogic() : context_(new VerilatedContext), top_(new Vgra
     top_->reg_wdata = 0;
     top_->reset_n = 0;
     top_->eval();
-    // the reset's release is synchronised inside: two reference edges with reset held, then free
-    for (int i = 0; i < 2; ++i) {
+    // the reset's release is synchronised inside, so a few reference edges follow it before
+    // the loop's first
+    for (int i = 0; i < 6; ++i) {
+        if (i == 2) top_->reset_n = 1;
         top_->ref_clk = 1;
         top_->eval();
         top_->ref_clk = 0;
         top_->eval();
     }
-    top_->reset_n = 1;
-    top_->eval();
 }
 
 VerilatedLogic::~VerilatedLogic() { top_->final(); }
