@@ -62,6 +62,9 @@ $(VERILATED)/libVgrainlock_logic.a: $(RTL_SRC)
 	@mkdir -p $(VERILATED)
 	verilator --cc --build -j 1 -Mdir $(VERILATED) --top-module grainlock_logic $(RTL_SRC)
 
+# made by the same run
+$(VERILATED)/libverilated.a: $(VERILATED)/libVgrainlock_logic.a ;
+
 $(MODEL_LOGIC_OBJ) $(BUILD)/obj/model/main.o $(BUILD)/obj/model/logic_bench.o: $(VERILATED)/libVgrainlock_logic.a
 $(MODEL_LOGIC_OBJ) $(BUILD)/obj/model/main.o $(BUILD)/obj/model/logic_bench.o: CXXFLAGS += -I$(VERILATED) -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
 
@@ -79,7 +82,7 @@ unit: $(BUILD)/bin/unit_tests
 	$(BUILD)/bin/unit_tests
 
 # sign-off of every configuration, whole
-signoff: measure
+signoff: measure model logic
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -99,7 +102,7 @@ lock-full: measure
 plots:
 	tools/plots.sh
 
-check: unit signoff
+check: unit rtl-lint logic signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:
