@@ -8,8 +8,9 @@ second reading of the plan and the specification; they were not simulated when r
 Findings 22 to 26 come from a reading of the plan as built on the schematic, and 27 from the
 whole loop run on transistors at tt.
 
-Logic findings name the logic testbench (``tb/logic``), which is not built yet and stands on
-the pending list together with the logic itself.
+Logic findings name the cases of the logic testbench (``logic`` bench, ``model/logic_bench.cpp``),
+which closes the loop through the C++ model around the Verilated logic on band curves from the
+``vco`` bench (``tests/cases/bands_*.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +43,7 @@ the pending list together with the logic itself.
      - blocking
      - Count the neighbouring band too and keep the count nearest 64; an end band is kept
        within 5 counts (see case 21).
-     - ``tb/logic`` with tt, slow and fast band curves at N = 24 and 32 (not built)
+     - ``logic`` bench: ``cold_start_{tt,slow,fast}_n24`` to ``_n32``
    * - 4
      - The search visits bands 6 and 7 (up to 6 GHz at fast); a divider that drops edges
        reads slow and the loop runs away to the top.
@@ -60,13 +61,14 @@ the pending list together with the logic itself.
      - serious
      - DIVIDER holds N; p[3:0] and s[1:0] go to the counters; N outside 24 to 32 is refused
        with the fault flag.
-     - ``pscounter`` has p[3:0]; ``tb/logic`` cases N = 32 and 33 (not built)
+     - ``pscounter`` has p[3:0]; ``logic`` bench: ``cold_start_*_n32``, ``refused_n23``,
+       ``refused_n33``
    * - 7
      - After a bracketed search, a loop that cannot lock stays busy forever without a fault.
      - serious
      - Lock time-out of 32 windows, one more search, then the fault; any write to DIVIDER or
        BAND restarts.
-     - ``tb/logic`` case where calibration cannot succeed (not built)
+     - ``logic`` bench: ``calibration_fails_band_short`` (time-out, a second search, fault)
    * - 8
      - A lock run of 1.5 us settling plus a 1.5 us step leaves up to 31 ps of offset at slow,
        and 3.1 us of simulation passes 30 minutes.
@@ -78,7 +80,7 @@ the pending list together with the logic itself.
      - A windowed lock detector accepts a 0.39% frequency error with vcp at a rail.
      - serious
      - Running signed count difference, never cleared while locked, lost at 2.
-     - ``tb/logic`` case with a 0.1% frequency offset (not built)
+     - ``logic`` bench: ``offset_0p1pct_never_locked``
    * - 10
      - Switches at the sources of large devices move about 175 fC per cycle against 7.5 fC
        of pump charge.
@@ -116,7 +118,7 @@ the pending list together with the logic itself.
      - The lock detector needs at least 5 us, so the 8 us stretch row cannot come from it.
      - minor
      - Lock time is defined in the model by the phase error staying below 50 ps.
-     - ``lock_time`` (model, not built)
+     - ``lock_time`` stretch row, ``model`` bench (cold starts through the logic)
    * - 17
      - The jitter estimate leaves out the V-to-I converter. One mirror PMOS at 100 uA and
        0.2 V overdrive gives about -82 dBc/Hz at 1 MHz, 10 dB above the ring's share.
@@ -124,7 +126,8 @@ the pending list together with the logic itself.
      - The V-to-I noise (op-amp, Rv, mirrors, I0) and the tail bank belong in the model's
        noise sum and the jitter budget; the V-to-I is sized with degenerated mirrors and its
        output noise is reported by ``.noise``.
-     - ``jitter`` row of the model (not built); V-to-I noise figure in the datasheet
+     - ``jitter`` row, ``model`` bench: the V-to-I and the tail bank are sources of their own
+       in the sum (``model_points.txt`` lists each source's share)
    * - 18
      - No block makes the 0.6 V preset, and a running pump fights the hold during band
        search, so counts read the wrong band.
@@ -140,7 +143,7 @@ the pending list together with the logic itself.
      - serious
      - Budget the ring's drift over temperature and supply in a fixed band, and add a row
        that starts from the worst search result.
-     - not built (pending): needs the logic and the model
+     - ``logic`` bench: ``temperature_drift_every_n``, a listed miss (see case 24)
    * - 20
      - The compensated pump can latch at a rail: the copy loops carry a collapsed bias
        current into UP and DN.
@@ -155,7 +158,7 @@ the pending list together with the logic itself.
      - serious
      - Apply the within-5 limit only on the outer side of an end band (band 0 above 64,
        band 7 below 64).
-     - ``tb/logic`` at N = 25 with the fast corner's band curves (not built)
+     - ``logic`` bench: ``end_band_fast_n25``
    * - 22
      - At slow with N = 32, band 7 runs about 2.94 GHz at the 0.555 V preset and counts 58
        or 59 in 64 cycles, so the within-5 end-band rule sets the fault although band 7
@@ -165,8 +168,9 @@ the pending list together with the logic itself.
      - Judge an end band against the tuning its own curve has beyond the preset (about 13%
        for band 7 at slow, down to about 55 counts), and start counting only once the
        preset has settled.
-     - ``tb/logic`` with the slow band curves at N = 32, and a case that starts the count
-       before the preset has settled (not built)
+     - ``logic`` bench: ``search_waits_for_preset_slow_n32`` (starts from vcp = 0 V, so a
+       count before the preset settles would keep another band); planted fault
+       ``end_band_within_five``
    * - 23
      - A count difference held within +-1 over 512 cycles passes a 0.1% frequency error
        (0.51 counts), so lock is declared near 5 us and lost only near 20 us, and the
@@ -174,7 +178,7 @@ the pending list together with the logic itself.
      - serious
      - Lock also needs a monitor reading off both end codes; at 0.1% the phase moves 10 ps
        a cycle and drives the monitor to an end code.
-     - ``tb/logic`` case with a 0.1% offset that must never read locked (not built)
+     - ``logic`` bench: ``offset_0p1pct_never_locked``
    * - 24
      - Case 19 checked with the tt, slow and fast curves changes process and supply along
        with temperature, so the band chosen at fast always misses under the slow curves and
@@ -183,7 +187,10 @@ the pending list together with the logic itself.
      - Judge the drift on curves of one process at both temperature ends (tt at -40 and
        125 C from the ``vco`` bench), starting from the worst search result, with vcp held
        inside 0.3 to 0.9 V and no new search.
-     - ``tb/logic`` temperature-drift case on tt curves at -40 and 125 C (not built)
+     - ``logic`` bench: ``temperature_drift_every_n`` on the tt curves at -40 and 125 C. It
+       fails and stays in as a listed miss: the ring runs about 20% slower at 125 C than at
+       -40 C in every band, against +-12% of tuning, so vcp passes 0.9 V and the loop searches
+       again; the design has no fix for it yet (signoff/pending)
    * - 25
      - The 250 ps step moves vcp by about 6 mV, while the settling run's curve and the whole
        core differ by 15.9 MHz, or 11 mV of vcp. Compared on absolute vcp the step error
@@ -193,7 +200,7 @@ the pending list together with the logic itself.
      - ``step_error_pct`` compares each run's deviation from its own settled vcp, sampled
        at mid-period, as the largest difference over the first 1.5 us over the transistor
        run's peak deviation; the model uses the oscillator fitted in the settling run.
-     - ``lock`` bench, ``model_agreement`` at every corner (model not built)
+     - ``lock`` bench, ``model_agreement`` at every corner
    * - 26
      - CI took 45 minutes with lock at tt alone; measuring the blocks in both the model and
        the lock bench, curves of every band at 10 to 19 CPU minutes a corner, and a model
