@@ -69,7 +69,9 @@ StepFigures compare_step(const LoopBlocks& loop, const Table& settle, const Sett
     Controls controls;
     controls.ratio = int(fit.ratio);
     model.set_controls(controls);
-    model.set_state({fit.vlock, fit.vlock});
+    // the run's own starting point, which differs from the oscillator's lock point where the
+    // oscillator is the whole core's rather than the fit's
+    model.set_state({vcp.front(), settle.has("vc1") ? settle.col("vc1").front() : vcp.front()});
     model.set_ring_phase(fit.ratio - fit.target * first_fb);
     model.set_next_divided_edge_cycles(fit.ratio);
     std::vector<double> offsets;
