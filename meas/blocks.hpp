@@ -1,0 +1,128 @@
+// Block parameters of the loop model, measured at one corner, and the file that carries them.
+#pragma once
+
+#include <complex>
+#include <string>
+#include <vector>
+
+#include "wave.hpp"
+
+namespace grain {
+
+// FILTER
+struct FilterFit {
+    double r;   // ohm
+    double c1;  // F, in series with r
+    double c2;  // F, across the port
+};
+
+// Y(f) = jwC2 + jwC1 / (1 + jwRC1)
+std::complex<double> filter_admittance(const FilterFit& fit, double frequency);
+
+// least squares on the relative error of Y; throws on a fit without positive elements
+FilterFit fit_filter(const std::vector<double>& frequency, const std::vector<std::complex<double>>& admittance);
+
+// largest |Y_fit / Y - 1| over the points
+double worst_fit_error(const FilterFit& fit, const std::vector<double>& frequency,
+                       const std::vector<std::complex<double>>& admittance);
+
+// THEVENIN SOURCE
+struct Thevenin {
+    double v;  // V
+    double r;  // ohm
+};
+
+// from the currents into the node (i1, i2) with the node forced to v1 and v2
+Thevenin thevenin(double v1, double i1, double v2, double i2);
+
+// CHARGE PACKETS
+enum class CycleKind { settling = 0, packet = 1, repeat = 2, quiet = 3 };
+
+struct PlannedCycle {
+    double edge;           // reference source edge, s
+    double source_offset;  // fb source edge minus reference source edge, s
+    CycleKind kind;
+};
+
+// packet_plan.txt: columns edge, offset, kind
+std::vector<PlannedCycle> read_packet_plan(const std::string& path);
+
+struct Packet {
+    double source_offset;  // s
+    double offset;         // t(fb) - t(ref) at the PFD pins, s
+    double charge;         // C into vcp over the cycle's window, less the quiescent charge
+    double up_width;       // s, at the level
+    double dn_width;
+};
+
+struct PacketRun {
+    std::vector<Packet> packets;  // kind packet, in plan order
+    Packet repeat;                // the repeated cycle
+    double quiescent_current;     // A into vcp, mean over the quiet window
+};
+
+struct PacketTraces {
+    const std::vector<double>& t;
+    const std::vector<double>& ref;
+    const std::vector<double>& fb;
+    const std::vector<double>& up;
+    const std::vector<double>& dn;
+    const std::vector<double>& current;  // into vcp, A
+};
+
+// Each cycle's window opens 'before' ahead of its reference edge and closes 'after' behind it.
+// Throws unless every packet and repeat cycle holds exactly one edge of ref and fb and one
+// UP and one DN pulse, and unless the plan has one repeat and one quiet cycle.
+PacketRun measure_packets(const PacketTraces& traces, double level, const std::vector<PlannedCycle>& plan,
+                          double before, double after);
+
+// the packet whose source offset is nearest the one asked for, within 1 ps
+const Packet& packet_at(const PacketRun& run, double source_offset);
+
+// (UP width - DN width) / offset; the offset's sign picks which width leads
+double width_gain(const Packet& packet);
+
+// PARAMETER FILE
+// One key a line with one or more numbers, '#' comments; the corner line holds a name.
+struct Parameter {
+    std::string key;
+    std::vector<double> values;
+};
+
+struct ParameterSet {
+    std::string corner;  // empty when the part has no corner line
+    std::vector<Parameter> entries;
+    std::vector<std::string> comments;
+
+    const std::vector<double>& at(const std::string& key) const;
+    double one(const std::string& key) const;
+};
+
+const std::vector<std::string>& loop_keys();     // corner to preset_r_ohm
+const std::vector<std::string>& curve_keys();    // band_vcp_v to band_hz_7
+const std::vector<std::string>& divider_keys();  // divider_delay_s and fb_rise_s
+
+// reads a part or the whole file and checks its keys, their order, counts and values
+ParameterSet read_parameters(const std::string& path, const std::vector<std::string>& keys);
+
+// throws on any key out of place, a count that does not match or a value out of its range
+void check_parameters(const ParameterSet& set, const std::vector<std::string>& keys);
+
+void write_parameters(const std::string& path, const ParameterSet& set);
+
+// DIVIDER
+struct DividerDelay {
+    double delay;       // s, mean over the fb edges
+    double spread;      // s, largest minus smallest
+    double rise;        // s, mean 10-90% rise of fb
+    int edges;
+};
+
+// For each rising fb edge after 'settle': the last rising pre_clk edge before it, the last
+// rising zero crossing of the prescaler output before that, and the last rising zero crossing
+// of the input before that. The delay runs from that input crossing to fb at mid-supply. The
+// counters clock on the rising pre_clk edge and cml2cmos does not invert, so the chain holds
+// while each stage is faster than one period of its input.
+DividerDelay divider_delay(const Table& table, double settle, size_t min_edges);
+
+}  // namespace grain
