@@ -8,7 +8,6 @@ source benches/spice.sh
 source benches/lock_decks.sh
 source benches/lock_run.sh
 source benches/blocks.sh
-source benches/noise.sh
 : "${SIGNOFF_VDDH:?}"
 bench_setup "$mode"
 loop_model="$root/build/bin/loop_model"
@@ -23,6 +22,7 @@ model)
     merge_blocks
 
     # NOISE at the band and vcp that make 3.2 GHz, nearest the preset
+    source "$root/benches/noise.sh"
     point=$("$loop_model" point blocks.txt 3.2e9)
     read -r noise_band noise_vcp <<< "$point"
     measure_noise "$noise_band" "$noise_vcp"
