@@ -25,7 +25,7 @@ BENCHES  := pfd preset vco v2i_noise divider fb_edge pump pump_rails pump_loop m
 CORNER   ?= tt
 SAMPLES  ?= 0
 
-.PHONY: all help measure model unit check signoff lock lock-full plots clean $(BENCHES)
+.PHONY: all help measure model unit check signoff lock lock-full model-bench logic-bench plots clean $(BENCHES)
 
 all: measure model logic
 
@@ -37,6 +37,8 @@ help:
 	@echo "make unit          unit tests of the measurement code and the model"
 	@echo "make check         unit tests, signoff run on every configuration, then the open items"
 	@echo "make lock          the loop at N = 32 in the two-run form at CORNER (default tt)"
+	@echo "make model-bench   the loop model over every band and N at CORNER"
+	@echo "make logic-bench   the logic's reset test and its testbench around the model"
 	@echo "make lock-full     the 2.5 us loop on transistors alone at CORNER, about two CPU hours"
 	@echo "make BENCH         one bench at CORNER with SAMPLES mismatch samples; BENCH is one of"
 	@echo "                   $(BENCHES)"
@@ -92,8 +94,16 @@ $(BENCHES): measure
 	signoff sim signoff/grainlock.toml $@ --corner $(CORNER) --samples $(SAMPLES) -j 1
 
 # main job: the loop at N = 32, two-run form
-lock: measure
+lock: measure model
 	signoff sim signoff/grainlock.toml lock --corner $(CORNER)
+
+# the loop model over every band and N at CORNER, from block runs at that corner
+model-bench: measure model
+	signoff sim signoff/grainlock.toml model --corner $(CORNER)
+
+# the logic's reset test and its testbench around the model
+logic-bench: logic
+	signoff sim signoff/grainlock.toml logic
 
 # the 2.5 us run on transistors alone; outside CI
 lock-full: measure
