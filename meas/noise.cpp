@@ -651,6 +651,9 @@ int noise_command(const std::vector<std::string>&) {
     for (const auto& response : responses) (response.check ? pair : phases).push_back(response);
     if (pair.size() != 2) throw std::runtime_error("the kick run has no linearity pair");
     double linearity = std::fabs(pair[1].sensitivity / pair[0].sensitivity - 1);
+    print_figure("noise_kick_pair_phase", plan.pair_phase);
+    print_figure("noise_kick_single_rad_per_c", pair[0].sensitivity);
+    print_figure("noise_kick_double_rad_per_c", pair[1].sensitivity);
     print_figure("noise_kick_linearity_pct", 100 * linearity);
     if (linearity > 0.1) throw std::runtime_error("a kick of twice the charge moved the phase by a different sensitivity");
     if (phases.size() < 20) throw std::runtime_error("fewer than 20 kick phases");
