@@ -1,6 +1,8 @@
 # Source after benches/spice.sh; the functions below run after bench_setup, in the run folder.
 
 source "$(dirname "${BASH_SOURCE[0]}")/oscillator_path.sh"
+source "$(dirname "${BASH_SOURCE[0]}")/cml_source.sh"
+source "$(dirname "${BASH_SOURCE[0]}")/lock_decks.sh"
 
 packet_offsets_ps="-300 -150 -80 -40 -20 -10 0 10 20 40 80 150 300"
 packet_period=10e-9
@@ -174,12 +176,7 @@ xpfd ref fb hold up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vcp vdd 0 charge_pump
 vforce vcp 0 $vcp
 xmon up dn chop int_en rst dac_en dac_side cmp_clk cmp_out vdd 0 spe_monitor
-rchop chop 0 1k
-rint int_en 0 1k
-rrst rst 0 1k
-rdac dac_en 0 1k
-rside dac_side 0 1k
-rcmp cmp_clk 0 1k
+$(monitor_idle)
 
 * routes to the monitor, as in pll_core
 cwmon_up up 0 10f
@@ -259,18 +256,7 @@ rs0 s0 0 1k
 rs1 s1 0 1k
 
 * CML SOURCE
-vcm cm 0 1.55
-vsp sp cm sin(0 0.4 3.2e9 0 0 0)
-vsn sn cm sin(0 0.4 3.2e9 0 0 180)
-rsp sp bp 100
-rsn sn bn 100
-xqsa in_n bp tsrc 0 npn13G2 Nx=2
-xqsb in_p bn tsrc 0 npn13G2 Nx=2
-xrst tsrc 0 0 rppd w=2u l=5.6u
-xrsp vddh in_p 0 rppd w=2u l=2.5u
-xrsn vddh in_n 0 rppd w=2u l=2.5u
-csp in_p 0 120f
-csn in_n 0 120f
+$(source_input 32)
 
 xdiv in_p in_n p0 p1 p2 p3 s0 s1 fb vddc vddh 0 divider_chain
 
