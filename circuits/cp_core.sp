@@ -1,8 +1,8 @@
 .subckt cp_gate_buffer a y vdd vss
-xm1p mid a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small, a light load on the PFD and monitor nets
-xm1n mid a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2p y mid vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; full-swing edges into the switch, dummy and removal gates
-xm2n y mid vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm1p mid a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm1n mid a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm2p y mid vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; switch, dummy and removal gates
+xm2n y mid vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 cw1 mid vss 2f
 .ends cp_gate_buffer
 
@@ -11,6 +11,9 @@ cw1 mid vss 2f
 * GATE BUFFERS
 * The switches take their gates from local buffers, not from the PFD nets. Those nets also
 * carry the monitor, and on them a locked pulse stops short of the rails, unequally for UP and DN.
+* The buffers must bring a 150 ps pulse to both rails: a gate that stops short passes a short
+* pulse as shorter still, and the charge per cycle then grows several times faster than Icp
+* near zero offset.
 xbup up gup vdd vss cp_gate_buffer
 xbupb upb gupb vdd vss cp_gate_buffer
 xbdn dn gdn vdd vss cp_gate_buffer

@@ -50,6 +50,36 @@ schematic simulation at the corner named.
   long one. The dynamic PFD before it read 27 to 38 ps at tt. The loop model should take
   the PFD gain from ``ref_lead_ps`` and ``fb_lead_ps`` of the ``pfd`` bench.
 
+  We measured the charge per cycle into vcp held at 0.6 V, with the pump and monitor as loads
+  and 30 ps sources behind 200 ohm, one cycle per offset with 80 ns between (``chgtol=1e-16``,
+  5 ps steps around the pulses, tt). Its slope against the offset was 175 uA within +-10 ps
+  and 42 uA between 150 and 300 ps. Each of the five inverters from the flip-flop's qb to
+  the switch gates takes 50 to 60 ps, so a locked pulse of about 150 ps ends before several
+  nodes have settled, and each such node shortens a pulse more the shorter it is:
+
+  - The later flip-flop's qb is still 20 to 40 mV above the earlier one's when rstn cuts its
+    pull-down, so its pulse ends first. The width difference at qb is 1.25 times the offset.
+  - The output stages make that 2.4 times at the pins. Driven by ideal 160 ps qb pulses, the
+    output stages alone give 1.55 times.
+  - The pump's gate buffers brought an aligned pulse to only 1.09 V on ``gdn`` and 1.12 V on
+    ``gup``, for 2.8 times at the switch gates, and the pump then moved 62 fC per ns of gate
+    width difference. This part is fixed (Charge pump, below).
+
+  The same run was repeated with the gate buffers fixed, then with two PFD changes on top.
+  Each kept the ``pfd`` bench at tt within limits, but none gave a slope below 1.5 times the
+  large-offset one with the reset pulse within 120 to 200 ps at every corner:
+
+  | Change | Slope +-10 ps | Slope 150 to 300 ps | reset_ps tt / slow / fast |
+  |---|---|---|---|
+  | gate buffers alone | 128 uA | 40.9 uA | 161.0 / 191.5 / 131.2 |
+  | output stage inverters 3u/6u | 75.6 uA | 41.1 uA | 196.1 / not run / not run |
+  | qb pull-down stack doubled and released on rstb, output stages 3u/6u and 4u/8u, qb pull-up 6u, reset NAND 4u, rhigh 2.2u wide | 63.7 uA | 41.4 uA | 158.7 / 207.0 / 124.3 |
+
+  The third change makes the pulse mostly gate delay, which spreads 1.67 times from fast to
+  slow, as wide as the window. Setup inverters with 2.5u PMOS moved the miss to fast (195.9 ps
+  at slow, 118.8 ps at fast) and the slope to 69.7 uA. The resistor must carry most of the
+  pulse again before such a change can be taken.
+
 ## Oscillator
 
 - **Ring latched.** All three stages were wired non-inverting. Fixed by crossing the inputs of
@@ -161,6 +191,17 @@ schematic simulation at the corner named.
   cp_core for each of ``up``, ``upb``, ``dn`` and ``dnb``: +0.24 fC with the monitor and +0.22 fC
   without. The small buffer devices add to the spread with mismatch: in 10 samples at tt the
   sigma of ``charge_300_fc`` rose from 0.23 to 0.56 fC.
+- **Charge per cycle 4.4 times Icp near zero offset.** The gate buffers (1u/0.5u, then 2u/1u)
+  were too weak for the switch, dummy and removal gates. An aligned pulse reached only 1.09 V
+  on ``gdn`` and 1.12 V on ``gup``, so a short pulse came out shorter still and the switch
+  node had not settled when it ended. The buffers are now 2u/1u and 6u/3u. The slope of the
+  charge per cycle against the offset within +-10 ps fell from 175 to 128 uA, with 40.9 uA
+  between 150 and 300 ps, and the pump moves 49 fC per ns of gate width difference (PFD, pump
+  and monitor, tt, 127.4 uA with 2.5 ps steps). The rest is the PFD's (PFD, above). With this
+  gain the loop model gives 7.3 to 9.0 MHz of bandwidth and 40 degrees of margin at tt. A
+  filter of R = 1.94 kOhm, C1 = 249 pF and C2 = 12.5 pF would give 2.4 to 3.3 MHz and 60.5
+  degrees in the model. The pump bench reads 0.003, 0.004 and 0.002% of mismatch and 0.46,
+  0.67 and 0.58 fC of ``charge_max_fc`` at tt, slow and fast.
 
 ## Monitor
 
