@@ -7,7 +7,8 @@ source "$(dirname "${BASH_SOURCE[0]}")/lock_decks.sh"
 packet_offsets_ps="-300 -150 -80 -40 -20 -10 0 10 20 40 80 150 300"
 packet_period=10e-9
 packet_first=3e-9  # first reference edge, s
-packet_gap=80e-9   # quiet time between a packet and the next aligned cycle, s
+packet_gap=150e-9  # quiet time between a packet and the next aligned cycle, s; 80 ns left 1.1 ps of
+                   # memory at slow with the stronger gate buffers
 divider_stop=18.5n  # two fb periods after the first reload
 
 # PUMP DC POINTS
