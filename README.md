@@ -68,7 +68,7 @@ make lock     # build the measurement tools and run the loop at N = 32 at the ty
 make check    # unit tests, then signoff run on every configuration, then the open items
 ```
 
-The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make and `signoff`; `.ci/run` installs what is missing from Debian's packages and runs `make check`. `make lock-full` runs the 2.5 us loop on transistors alone (about 100 minutes of CPU at tt, outside CI; its figures are under Loop runs), and `make plots` remakes the plots in `doc/plots/` from the last full run with gnuplot.
+The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make, Verilator 5, Icarus Verilog, Yosys with read_slang and `signoff`; `.ci/run` installs what is missing from Debian's packages, builds the measurement tools, the model and the logic from source and runs `make check`. `make lock-full` runs the 2.5 us loop on transistors alone (about 100 minutes of CPU at tt, outside CI; its figures are under Loop runs), and `make plots` remakes the plots in `doc/plots/` from the last full run with gnuplot.
 
 ## Loop runs
 
@@ -114,6 +114,32 @@ One hand-written subcircuit a file in `circuits/`; `charge_pump`, `divider_chain
 | `spe_integrator`, `spe_dac`, `spe_comparator` | vdd | (inside `spe_monitor`) | 20 uA sources steered by UP and DN into 3 pF with a dump node, drive chopped by NAND pin gates and 50 to 80 ps pulse stretch, swapped at cycle 128; 1/8 DAC gated for whole periods; preamplifier and latch |
 
 The counters have their own 1.2 V pin (`vdd_div` on `pll_core`) so that the divided clock starts from a known state once the ring runs; benches raise it after the operating point.
+
+## Logic
+
+The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on the reference with a 10-bit counter of its own on fb, whose Gray code crosses into the reference domain through two flip-flops. After a start, or a write to DIVIDER or BAND while enabled, it holds the preset for 256 reference cycles, searches the band with the preset still held (three binary steps and the neighbouring band, 8 settling and 64 counting cycles each, keeping the count nearest 64), releases the preset 546 cycles after the start and waits for lock. Band 0 is judged only above 64 and kept up to 72 counts, band 7 only below 64 and kept down to 55 counts, the tuning an end band's curve has beyond the preset. Lock needs the running difference of fb and reference counts within +-1 for 512 cycles and then a monitor reading off both end codes; the difference is never cleared while locked, and reaching 2 drops lock and sets STATUS.lost. A lock time-out of 2,048 cycles starts one more search, and a second time-out sets the fault. While locked the monitor reads back to back, every 279 cycles. Its controls change on the falling reference edge, half a period from the PFD's pulses, so that int_en and dac_en gate whole pulses and whole periods. Yosys (read_slang, generic synthesis) makes 946 cells of it, 164 of them flip-flops; Verilator lint with every warning is clean (`make rtl-lint`).
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | 100 MHz reference (`ref` at `pll_core`) |
+| reset_n | in | 1 | asynchronous reset, released through two flip-flops |
+| fb | in | 1 | divided clock from `pll_core` |
+| cmp_out | in | 1 | monitor comparator, through two flip-flops |
+| reg_write, reg_addr, reg_wdata | in | 1, 3, 8 | register port, sampled on the rising reference edge |
+| reg_rdata | out | 8 | read data of reg_addr |
+| b | out | 3 | band to the ring's tail bank |
+| p, s | out | 4, 2 | N / 4 and N mod 4 to the counters |
+| preset | out | 1 | holds vcp at the preset and the PFD in reset |
+| chop, int_en, rst, dac_en, dac_side, cmp_clk | out | 1 each | monitor controls, falling reference edge |
+| locked, fault | out | 1 each | STATUS.locked and STATUS.fault |
+
+| Address | Register | Bits (reset value) |
+|---|---|---|
+| 0 | CTRL | [0] enable (0), [1] start, write 1 (reads 0), [2] manual: skip the search and use BAND.preset_band (0) |
+| 1 | DIVIDER | [5:0] N (32); a byte outside 24 to 32 is refused and sets the fault with cause 1 |
+| 2 | BAND | [2:0] preset_band (4), [6:4] band in use (read only) |
+| 3 | STATUS | [0] locked, [1] lost (sticky, write 1 to clear), [2] busy, [3] fault, [5:4] cause: 1 divider refused, 2 band search, 3 lock time-out |
+| 4 | MONITOR | [3:0] code, two's complement, read as (code + 1/2) x 4.88 ps; [4] valid; [5] code at an end |
 
 ## Documents
 
