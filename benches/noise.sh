@@ -9,7 +9,7 @@ noise_kicks=32      # ISF phases, one kick each, plus a pair that checks lineari
 noise_spacing=5     # oscillator cycles from one kick to the next
 noise_recovery=2    # cycles after a kick that the phase fits leave out
 noise_settle=2e-9   # the ring's start-up, s
-noise_calibration="3.6e-9 1e-15"  # time and charge of the kick that sizes the kicked node
+noise_calibration="8.6e-9 1e-15"  # time and charge of the kick that sizes the kicked node
 noise_ictl_step=5e-6  # A into the ring's input mirror
 noise_vref_step=2e-6  # A into the replica loop's swing reference
 noise_points="dec 10 1k 100meg 1"  # the 1 lists each device's share
@@ -104,26 +104,47 @@ DECK
 
 # noise_ring_path BAND VCP: the pre-run, its plan and the kick run
 noise_ring_path() {
-    local band=$1 vcp=$2 stop step
+    local band=$1 vcp=$2 stop covered
     noise_path_circuit "$band" "$vcp" > noise_path.cir
     start_at_27c noise_path
 
-    # One kick of 1 fC near the end sizes the node's capacitance for the plan.
+    # One kick of 1 fC near the end sizes the node's capacitance for the plan. The ring's bias
+    # settles with a ringing of about 7 ns over some 20 ns after the start, so the pre-run is
+    # long enough for its mean period to come close to the period under the kicks.
     echo "$noise_calibration calibration" > noise_calibration.txt
-    noise_path_deck noise_pre 4.2e-9 1.5e-12 noise_calibration.txt \
+    stop=$(awk -v t="${noise_calibration% *}" 'BEGIN { printf "%.4g", t + 0.6e-9 }')
+    noise_path_deck noise_pre "$stop" 1.5e-12 noise_calibration.txt \
         "v(ring_p) v(ring_n) v(xvco.s1p) v(xvco.s1n) v(xvco.s2p) v(xvco.s2n) v(pre_p) v(pre_n)"
     run_spice noise_pre.sp
     "$measure" noise-plan > noise_plan.txt || { echo "noise: no kick plan" >&2; exit 1; }
+    noise_kick_run
 
+    # Where the kick phases leave a gap, the kicks are placed once more with the period of the
+    # first kick run, and measure noise checks the second run's coverage.
+    "$measure" noise-coverage > noise_coverage.txt || { echo "noise: the kick run gave no phases" >&2; exit 1; }
+    covered=$(noise_plan_value covered noise_coverage.txt) || exit 1
+    if [ "$covered" != 1 ]; then
+        mv noise_isf.txt noise_isf_first.txt
+        mv noise_kicks.txt noise_kicks_first.txt
+        mv noise_isf.log noise_isf_first.log
+        "$measure" noise-plan noise_isf_first.txt > noise_plan.txt || { echo "noise: no second kick plan" >&2; exit 1; }
+        noise_kick_run
+    fi
+}
+
+noise_kick_run() {
+    local stop step
     stop=$(noise_plan_value stop_s) || exit 1
     step=$(noise_plan_value step_s) || exit 1
     noise_path_deck noise_isf "$stop" "$step" noise_kicks.txt
     run_spice noise_isf.sp
 }
 
+# noise_plan_value KEY [FILE]: one figure of the kick plan, or of FILE
 noise_plan_value() {
-    awk -v key="$1" '$1 == key && NF == 3 && $2 == "=" { print $3; found = 1 } END { exit !found }' noise_plan.txt ||
-        { echo "noise: no $1 in the kick plan" >&2; exit 1; }
+    local file=${2:-noise_plan.txt}
+    awk -v key="$1" '$1 == key && NF == 3 && $2 == "=" { print $3; found = 1 } END { exit !found }' "$file" ||
+        { echo "noise: no $1 in $file" >&2; exit 1; }
 }
 
 # QUASI-STATIC SENSITIVITIES

@@ -340,6 +340,32 @@ std::vector<double> sensitivity_grid(const std::vector<KickResponse>& responses,
     return periodic_grid(phases, values, points);
 }
 
+double largest_phase_gap(const std::vector<double>& phases) {
+    if (phases.size() < 2) throw std::runtime_error("fewer than two kick phases");
+    for (double phase : phases)
+        if (!(phase >= 0 && phase < 1)) throw std::runtime_error("a kick phase lies outside one cycle");
+    std::vector<double> sorted = phases;
+    std::sort(sorted.begin(), sorted.end());
+    double gap = sorted.front() + 1 - sorted.back();
+    for (size_t i = 1; i < sorted.size(); ++i) gap = std::max(gap, sorted[i] - sorted[i - 1]);
+    return gap;
+}
+
+void check_kick_coverage(const std::vector<double>& phases, int kicks) {
+    if (kicks < 2) throw std::runtime_error("too few planned kicks");
+    double gap = largest_phase_gap(phases);
+    if (gap > 2.0 / kicks)
+        throw std::runtime_error("the kick phases leave a gap of " + std::to_string(gap) + " cycle, above 2/" +
+                                 std::to_string(kicks));
+}
+
+double run_period(const std::vector<double>& t, const std::vector<double>& reference, double from) {
+    auto rises = crossings(t, reference, 0.0, Edge::rise);
+    rises.erase(rises.begin(), std::lower_bound(rises.begin(), rises.end(), from));
+    if (rises.size() < 4) throw std::runtime_error("fewer than four cycles after " + std::to_string(from) + " s");
+    return (rises.back() - rises.front()) / (rises.size() - 1);
+}
+
 RingNoise ring_noise(const std::vector<double>& sensitivity, const StageNoise& stage, int stages, double f0) {
     size_t n = sensitivity.size();
     if (n < 2 || n % 2) throw std::runtime_error("the sensitivity grid needs an even number of points");
@@ -366,7 +392,8 @@ RingNoise ring_noise(const std::vector<double>& sensitivity, const StageNoise& s
 const std::vector<std::string> freeze_nodes = {"v(ring_p)", "v(ring_n)", "v(xvco.s1p)",
                                                "v(xvco.s1n)", "v(xvco.s2p)", "v(xvco.s2n)"};
 
-KickPlan plan_kicks(const Table& pre_run, const Kick& calibration, double settle, int phases, int spacing) {
+KickPlan plan_kicks(const Table& pre_run, const Kick& calibration, double settle, int phases, int spacing,
+                    double kick_period) {
     const auto& t = pre_run.col("time");
     const auto& node = pre_run.col("v(xvco.s1p)");
     auto reference = difference(pre_run.col("v(ring_p)"), pre_run.col("v(ring_n)"));
@@ -418,14 +445,20 @@ KickPlan plan_kicks(const Table& pre_run, const Kick& calibration, double settle
     for (double edge : falls) if (edge < *first) switched = std::max(switched, edge);
     plan.pair_phase = std::fmod((0.5 * (switched + *first) - rises.front()) / plan.period, 1.0);
 
-    // linearity pair first, then one kick a phase, each spacing cycles after the last. The first
-    // kick waits eight cycles more, because the ring's bias is still settling at the calibration
-    // kick and the early sensitivity differs from the later one.
-    double origin = rises.back();
-    auto at = [&](int slot, double phase) { return origin + plan.period * (8 + slot * spacing + phase); };
-    plan.kicks.push_back({at(0, plan.pair_phase), plan.kick_charge, true});
-    plan.kicks.push_back({at(1, plan.pair_phase), 2 * plan.kick_charge, true});
-    for (int j = 0; j < phases; ++j) plan.kicks.push_back({at(2 + j, (j + 0.5) / phases), plan.kick_charge, false});
+    // One kick a phase, each spacing cycles after the last, then the linearity pair, where the
+    // ring has settled furthest. The first kick waits eight cycles more, because the ring's bias
+    // still rings after the start and the early crossings bend more than the fit follows.
+    // The phases go up through the first half cycle and down through the second, alternately,
+    // so that an error in the period moves phase neighbours by at most two spacings' drift.
+    if (kick_period > 0) plan.period = kick_period;
+    plan.origin = rises.back();
+    auto at = [&](int slot, double phase) { return plan.origin + plan.period * (8 + slot * spacing + phase); };
+    for (int j = 0; j < phases; ++j) {
+        int position = j % 2 ? phases - 1 - j / 2 : j / 2;
+        plan.kicks.push_back({at(j, (position + 0.5) / phases), plan.kick_charge, false});
+    }
+    plan.kicks.push_back({at(phases, plan.pair_phase), plan.kick_charge, true});
+    plan.kicks.push_back({at(phases + 1, plan.pair_phase), 2 * plan.kick_charge, true});
     plan.stop = plan.kicks.back().time + (spacing + 1) * plan.period;
 
     // node levels at eight phases of the first half cycle, each the mean of the last two cycles
@@ -551,15 +584,25 @@ Kick calibration_kick(const Settings& settings) {
     return {setting_number(settings, "calibration_time_s"), setting_number(settings, "calibration_charge_c"), false};
 }
 
-KickPlan plan_from(const std::string& dir, const Settings& settings) {
+KickPlan plan_from(const std::string& dir, const Settings& settings, double kick_period = 0) {
     return plan_kicks(read_table(dir + "/noise_pre.txt"), calibration_kick(settings),
                       setting_number(settings, "settle_s"), std::lround(setting_number(settings, "kicks")),
-                      std::lround(setting_number(settings, "spacing")));
+                      std::lround(setting_number(settings, "spacing")), kick_period);
 }
 
-int noise_plan_command(const std::vector<std::string>&) {
+// ring period over the kicks of a kick run, from the crossing that the plan times them from
+double kick_run_period(const std::string& path, const KickPlan& plan) {
+    Table run = read_table(path);
+    return run_period(run.col("time"), difference(run.col("v(ring_p)"), run.col("v(ring_n)")), plan.origin - 1e-12);
+}
+
+// measure noise-plan [KICK_RUN]: with a kick run, the kicks are placed again with its own period
+int noise_plan_command(const std::vector<std::string>& args) {
     std::string dir = run_dir();
-    KickPlan plan = plan_from(dir, read_settings(dir + "/noise_settings.txt"));
+    if (args.size() > 1) throw std::runtime_error("noise-plan takes at most one kick run");
+    Settings settings = read_settings(dir + "/noise_settings.txt");
+    KickPlan plan = plan_from(dir, settings);
+    if (!args.empty()) plan = plan_from(dir, settings, kick_run_period(dir + "/" + args[0], plan));
     std::ofstream out(dir + "/noise_kicks.txt");
     for (const auto& kick : plan.kicks) {
         char line[96];
@@ -585,6 +628,32 @@ int noise_plan_command(const std::vector<std::string>&) {
     print_figure("kick_c", plan.kick_charge);
     print_figure("stop_s", plan.stop);
     print_figure("step_s", plan.step);
+    return 0;
+}
+
+std::vector<KickResponse> kick_run_responses(const std::string& dir, const Settings& settings) {
+    Table run = read_table(dir + "/noise_isf.txt");
+    return kick_responses(run.col("time"), difference(run.col("v(ring_p)"), run.col("v(ring_n)")),
+                          read_kicks(dir + "/noise_kicks.txt"), setting_number(settings, "settle_s"),
+                          setting_number(settings, "spacing"), setting_number(settings, "recovery"));
+}
+
+std::vector<double> phase_kick_phases(const std::vector<KickResponse>& responses) {
+    std::vector<double> phases;
+    for (const auto& response : responses)
+        if (!response.check) phases.push_back(response.phase);
+    return phases;
+}
+
+// measure noise-coverage: whether the kick run's phases cover the cycle, as covered = 1 or 0
+int noise_coverage_command(const std::vector<std::string>&) {
+    std::string dir = run_dir();
+    Settings settings = read_settings(dir + "/noise_settings.txt");
+    auto phases = phase_kick_phases(kick_run_responses(dir, settings));
+    int kicks = std::lround(setting_number(settings, "kicks"));
+    double gap = largest_phase_gap(phases);
+    print_figure("kick_gap_cycles", gap);
+    print_figure("covered", gap <= 2.0 / kicks ? 1 : 0);
     return 0;
 }
 
@@ -639,24 +708,25 @@ int noise_command(const std::vector<std::string>&) {
     double kelvin = setting_number(settings, "temp_c") + 273.15;
 
     // RING: IMPULSE SENSITIVITY
+    // The ring's frequency is the kick run's own, which can differ from the pre-run's by a few
+    // tenths of a percent while the bias settles.
     KickPlan plan = plan_from(dir, settings);
-    double f0 = 1 / plan.period;
-    Table run = read_table(dir + "/noise_isf.txt");
-    const auto& t = run.col("time");
-    auto reference = difference(run.col("v(ring_p)"), run.col("v(ring_n)"));
-    auto responses = kick_responses(t, reference, read_kicks(dir + "/noise_kicks.txt"),
-                                    setting_number(settings, "settle_s"), setting_number(settings, "spacing"),
-                                    setting_number(settings, "recovery"));
+    double f0 = 1 / kick_run_period(dir + "/noise_isf.txt", plan);
+    auto responses = kick_run_responses(dir, settings);
     std::vector<KickResponse> pair, phases;
     for (const auto& response : responses) (response.check ? pair : phases).push_back(response);
     if (pair.size() != 2) throw std::runtime_error("the kick run has no linearity pair");
     double linearity = std::fabs(pair[1].sensitivity / pair[0].sensitivity - 1);
     print_figure("noise_kick_pair_phase", plan.pair_phase);
+    print_figure("noise_kick_single_phase", pair[0].phase);
+    print_figure("noise_kick_double_phase", pair[1].phase);
     print_figure("noise_kick_single_rad_per_c", pair[0].sensitivity);
     print_figure("noise_kick_double_rad_per_c", pair[1].sensitivity);
     print_figure("noise_kick_linearity_pct", 100 * linearity);
+    print_figure("noise_kick_gap_cycles", largest_phase_gap(phase_kick_phases(responses)));
     if (linearity > 0.1) throw std::runtime_error("a kick of twice the charge moved the phase by a different sensitivity");
     if (phases.size() < 20) throw std::runtime_error("fewer than 20 kick phases");
+    check_kick_coverage(phase_kick_phases(responses), std::lround(setting_number(settings, "kicks")));
 
     const size_t points = 720;
     auto sensitivity = sensitivity_grid(phases, points);
@@ -850,6 +920,7 @@ int noise_command(const std::vector<std::string>&) {
 }  // namespace
 
 GRAIN_COMMAND("noise-plan", noise_plan_command);
+GRAIN_COMMAND("noise-coverage", noise_coverage_command);
 GRAIN_COMMAND("noise", noise_command);
 
 }  // namespace grain

@@ -69,6 +69,15 @@ std::vector<double> periodic_grid(const std::vector<double>& phases, const std::
 // each kick's sensitivity, on a grid over one cycle
 std::vector<double> sensitivity_grid(const std::vector<KickResponse>& responses, size_t points);
 
+// widest gap between neighbouring kick phases around the cycle, cycles
+double largest_phase_gap(const std::vector<double>& phases);
+
+// throws when the phases leave a gap above two planned spacings (2 / kicks)
+void check_kick_coverage(const std::vector<double>& phases, int kicks);
+
+// mean period of the rising zero crossings of reference after from
+double run_period(const std::vector<double>& t, const std::vector<double>& reference, double from);
+
 // ring noise from the sensitivity of one node (s, rad/C on a grid over the cycle) and the
 // differential and common-mode noise currents of its stage on the same grid: white parts as A^2/Hz,
 // flicker parts as A^2 (density times frequency). Currents i_p = i_cm + i_dm and
@@ -100,14 +109,17 @@ struct KickPlan {
     double node_swing;  // peak to peak, V
     double kick_charge; // C
     double pair_phase;  // of the linearity pair, cycles
+    double origin;      // rising crossing the kicks are timed from, s
     double stop;        // s
     double step;        // s
     std::vector<Kick> kicks;
     std::vector<FreezePoint> freeze;  // eight phases over the first half cycle
 };
 
-// columns: time, the freeze nodes, v(pre_p)
-KickPlan plan_kicks(const Table& pre_run, const Kick& calibration, double settle, int phases, int spacing);
+// columns: time, the freeze nodes, v(pre_p). A kick_period above zero times the kicks instead of
+// the pre-run's period.
+KickPlan plan_kicks(const Table& pre_run, const Kick& calibration, double settle, int phases, int spacing,
+                    double kick_period = 0);
 
 // LOOP FILTER
 // Y(f) = j w C2 + j w C1 / (1 + j w R C1), fitted to an admittance sweep

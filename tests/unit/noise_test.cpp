@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <string>
 #include <vector>
@@ -225,9 +226,11 @@ TEST(kick_file_missing_or_garbled_throws) {
 
 // PLAN
 
-TEST(plan_sizes_the_kick_from_the_calibration_step) {
-    // a node of 0.25 V swing takes a 10 mV step at the calibration kick: 1 fC over 10 mV is 100 fF
-    const double period = 1 / f0, kick = 2.6e-9;
+namespace {
+
+// a node of 0.25 V swing that takes a 10 mV step at a calibration kick at 2.6 ns
+Table calibration_run() {
+    const double kick = 2.6e-9;
     Table table;
     table.names = {"time", "v(ring_p)", "v(ring_n)", "v(xvco.s1p)", "v(xvco.s1n)", "v(xvco.s2p)", "v(xvco.s2n)", "v(pre_p)"};
     table.columns.resize(table.names.size());
@@ -240,19 +243,106 @@ TEST(plan_sizes_the_kick_from_the_calibration_step) {
                                    2.35 + 0.15 * std::sin(phase / 4)};
         for (size_t c = 0; c < row.size(); ++c) table.columns[c].push_back(row[c]);
     }
-    KickPlan plan = plan_kicks(table, {kick, 1e-15, false}, 1e-9, 32, 5);
+    return table;
+}
+
+}  // namespace
+
+TEST(plan_sizes_the_kick_from_the_calibration_step) {
+    // 1 fC over 10 mV is 100 fF
+    const double period = 1 / f0;
+    KickPlan plan = plan_kicks(calibration_run(), {2.6e-9, 1e-15, false}, 1e-9, 32, 5);
     CHECK_NEAR(plan.period, period, 1e-4 * period);
     CHECK_NEAR(plan.node_cap, 100e-15, 1e-15);
     CHECK_NEAR(plan.node_swing, 0.25, 1e-3);
     CHECK_NEAR(plan.kick_charge, 0.01 * plan.node_cap * 0.25, 1e-18);
     CHECK_NEAR(plan.pre_high - plan.pre_low, 0.3, 2e-3);
     CHECK(plan.kicks.size() == 34);
-    CHECK(plan.kicks[0].check && plan.kicks[1].check && !plan.kicks[2].check);
-    CHECK_NEAR(plan.kicks[1].charge, 2 * plan.kicks[0].charge, 1e-24);
-    CHECK_NEAR(plan.kicks[1].time - plan.kicks[0].time, 5 * period, 1e-3 * period);
+    CHECK(!plan.kicks[31].check && plan.kicks[32].check && plan.kicks[33].check);
+    CHECK_NEAR(plan.kicks[33].charge, 2 * plan.kicks[32].charge, 1e-24);
+    CHECK_NEAR(plan.kicks[33].time - plan.kicks[32].time, 5 * period, 1e-3 * period);
+    CHECK_NEAR(plan.kicks[1].time - plan.kicks[0].time, (5 + 31.0 / 32) * period, 1e-3 * period);
     CHECK(plan.freeze.size() == 8);
     CHECK_NEAR(plan.freeze[0].levels[0], 2.3, 2e-3);  // ring_p at the rising crossing
     CHECK_NEAR(plan.freeze[4].levels[0], 2.4, 2e-3);  // a quarter cycle later
+}
+
+TEST(plan_phases_alternate_between_the_half_cycles) {
+    // kicks 0, 2, 4 go up from the cycle's start and 1, 3, 5 down from its end
+    KickPlan plan = plan_kicks(calibration_run(), {2.6e-9, 1e-15, false}, 1e-9, 32, 5);
+    auto phase = [&](int k) {
+        double cycles = (plan.kicks[k].time - plan.origin) / plan.period;
+        return cycles - std::floor(cycles);
+    };
+    CHECK_NEAR(phase(0), 0.5 / 32, 1e-6);
+    CHECK_NEAR(phase(1), 31.5 / 32, 1e-6);
+    CHECK_NEAR(phase(2), 1.5 / 32, 1e-6);
+    CHECK_NEAR(phase(31), 16.5 / 32, 1e-6);
+    std::vector<double> phases;
+    for (int k = 0; k < 32; ++k) phases.push_back(phase(k));
+    CHECK_NEAR(largest_phase_gap(phases), 1.0 / 32, 1e-6);
+}
+
+TEST(plan_times_the_kicks_with_a_given_period) {
+    KickPlan own = plan_kicks(calibration_run(), {2.6e-9, 1e-15, false}, 1e-9, 32, 5);
+    KickPlan slower = plan_kicks(calibration_run(), {2.6e-9, 1e-15, false}, 1e-9, 32, 5, 1.003 / f0);
+    CHECK_NEAR(slower.period, 1.003 / f0, 1e-18);
+    CHECK_NEAR(slower.origin, own.origin, 1e-15);
+    CHECK_NEAR(slower.node_cap, own.node_cap, 1e-18);
+    double own_span = own.kicks[31].time - own.origin, slow_span = slower.kicks[31].time - slower.origin;
+    CHECK_NEAR(slow_span / own_span, 1.003, 1e-6);
+}
+
+// COVERAGE
+
+TEST(kick_phases_over_half_a_cycle_throw) {
+    std::vector<double> half;
+    for (int k = 0; k < 32; ++k) half.push_back(0.48 + 0.015 * k);
+    for (double& phase : half) phase -= std::floor(phase);
+    CHECK_NEAR(largest_phase_gap(half), 1 - 31 * 0.015, 1e-9);
+    CHECK_THROWS(check_kick_coverage(half, 32));
+}
+
+TEST(kick_coverage_finds_the_gap_at_the_wrap_and_inside) {
+    std::vector<double> even;
+    for (int k = 0; k < 32; ++k) even.push_back((k + 0.5) / 32);
+    check_kick_coverage(even, 32);
+    CHECK_NEAR(largest_phase_gap(even), 1.0 / 32, 1e-12);
+
+    // one gap of 2.5 spacings, once inside the cycle and once across its end, in either order
+    auto inside = even;
+    inside.erase(inside.begin() + 10, inside.begin() + 12);
+    CHECK_NEAR(largest_phase_gap(inside), 3.0 / 32, 1e-12);
+    CHECK_THROWS(check_kick_coverage(inside, 32));
+    std::reverse(inside.begin(), inside.end());
+    CHECK_THROWS(check_kick_coverage(inside, 32));
+    std::vector<double> wrap(even.begin() + 1, even.end() - 1);
+    CHECK_NEAR(largest_phase_gap(wrap), 3.0 / 32, 1e-12);
+    CHECK_THROWS(check_kick_coverage(wrap, 32));
+
+    // exactly two spacings pass
+    auto one_missing = even;
+    one_missing.erase(one_missing.begin() + 7);
+    check_kick_coverage(one_missing, 32);
+}
+
+TEST(kick_coverage_refuses_garbled_phases) {
+    CHECK_THROWS(largest_phase_gap({0.5}));
+    CHECK_THROWS(largest_phase_gap({0.2, 1.0}));
+    CHECK_THROWS(largest_phase_gap({-0.1, 0.4}));
+    CHECK_THROWS(largest_phase_gap({0.2, std::nan("")}));
+}
+
+TEST(run_period_counts_rising_crossings_after_a_time) {
+    std::vector<double> t, v;
+    for (double time = 0; time <= 10e-9; time += 1e-12) {
+        t.push_back(time);
+        double phase = time < 4e-9 ? 3.0e9 * time : 12 + 3.2e9 * (time - 4e-9);  // 3.0 GHz, then 3.2 GHz
+        v.push_back(std::sin(2 * pi * phase));
+    }
+    CHECK_NEAR(run_period(t, v, 4.1e-9), 1 / 3.2e9, 1e-15);
+    CHECK_NEAR(run_period(t, v, 0.1e-9), (4e-9 + 19 / 3.2e9 - 1 / 3.0e9) / 30, 1e-15);  // phases 1 to 31
+    CHECK_THROWS(run_period(t, v, 9.3e-9));  // three rises left
 }
 
 TEST(plan_refuses_a_kick_that_lowers_its_node) {

@@ -75,6 +75,16 @@ schematic simulation at the corner named.
   ``alterparam``, and without a kick the ring sat at its metastable point for 8 ns. Benches
   start it with a 1 V step through 5 fF into a ring node, or through 50 fF into the clock load
   where the ring is inside ``pll_core``.
+- **Kick phases placed against the wrong period.** After the start the ring's bias rings with
+  a period of about 7 ns and settles over some 20 ns (at fast its period went from 311.5 ps at
+  3 ns to 313.0 ps at 7 ns and 312.4 ps from 15 ns on). The noise bench took the kick plan's
+  period from a 4.2 ns pre-run, 0.28% short at fast, so the 32 kicks covered half a cycle, and
+  the linearity pair at 6 ns read 2.48e13 and 4.21e13 rad/C, because the crossing fit does not
+  follow that early bending. The calibration kick now comes at 8.6 ns, the pair goes after
+  the phase kicks, the phases alternate between the two half cycles so that a period error
+  widens no gap by more than two spacings' drift, and a kick run whose phases leave a gap
+  above 2/32 cycle is planned and run once more with its own period. At tt the kicks of the
+  old plan had left a gap of 0.18 cycle unnoticed.
 
 ## Divider
 
