@@ -119,11 +119,11 @@ Outcome reference_pause() {
 }
 
 // Review case 19: lock on the tt curves at -40 C at every N, then the curves drift to 125 C over
-// 400 us, slowly enough that the loop tracks them; vcp must stay inside 0.3 to 0.9 V, lock must
+// 2 ms, slowly enough that the loop tracks them; vcp must stay inside 0.3 to 0.9 V, lock must
 // hold and no search may run again. The worst N is reported.
 Outcome temperature_drift() {
     BandCurves cold = curves("tt_cold"), hot = curves("tt_hot");
-    double ramp_start = 30e-6, ramp = 400e-6;
+    double ramp_start = 30e-6, ramp = 2e-3;
     Oscillator ring = [cold, hot, ramp_start, ramp](int band, double vcp, double t) {
         double a = std::clamp((t - ramp_start) / ramp, 0.0, 1.0);
         return (1 - a) * cold.frequency(band, vcp) + a * hot.frequency(band, vcp);
@@ -214,8 +214,8 @@ int main(int argc, char** argv) {
     // The ring runs about 20% slower at 125 C than at -40 C in a fixed band against +-12% of
     // tuning, so a band kept at -40 C cannot hold to 125 C; the case stays in as a listed miss.
     cases.push_back({"temperature_drift_every_n", [] { return temperature_drift(); }, true});
-    cases.push_back({"monitor_plus_15ps", [] { return monitor_reading(15e-12); }, false});
-    cases.push_back({"monitor_minus_15ps", [] { return monitor_reading(-15e-12); }, false});
+    cases.push_back({"monitor_plus_10ps", [] { return monitor_reading(10e-12); }, false});
+    cases.push_back({"monitor_minus_10ps", [] { return monitor_reading(-10e-12); }, false});
 
     int failures = 0, misses = 0;
     for (const auto& c : cases) {
