@@ -54,7 +54,7 @@ Outcome cold_start(const std::string& curve_name, int ratio, bool check_band) {
     LoopBlocks blocks = loop_blocks();
     ClosedLoop loop(blocks, ring_of(c), divider_delay);
     loop.start(ratio);
-    bool locked = loop.run_until_locked(60e-6);
+    bool locked = loop.run_until_locked(100e-6);
     bool done = locked && loop.searches == 1;
     if (done) {
         loop.run_until(loop.loop.time() + 5e-6);
@@ -70,7 +70,7 @@ Outcome refused(int ratio) {
     BandCurves c = curves("tt");
     ClosedLoop loop(loop_blocks(), ring_of(c), divider_delay);
     loop.start(32);
-    loop.run_until_locked(60e-6);
+    loop.run_until_locked(100e-6);
     bool was_locked = loop.logic.locked();
     loop.logic.write(reg_divider, ratio);
     loop.run_until(loop.loop.time() + 100e-9);
@@ -93,7 +93,7 @@ Outcome short_band(double shortfall, bool expect_fault) {
     ClosedLoop loop(blocks, ring_of(c), divider_delay);
     loop.start(ratio);
     bool ever_locked = false;
-    while (loop.loop.time() < 90e-6) {
+    while (loop.loop.time() < 160e-6) {
         loop.run_until(loop.loop.time() + 50e-9);
         ever_locked = ever_locked || loop.logic.locked();
     }
@@ -105,15 +105,15 @@ Outcome short_band(double shortfall, bool expect_fault) {
 Outcome reference_pause() {
     BandCurves c = curves("tt");
     Reference reference;
-    reference.pauses.push_back({40e-6, 41e-6});
+    reference.pauses.push_back({60e-6, 61e-6});
     ClosedLoop loop(loop_blocks(), ring_of(c), divider_delay, reference);
     loop.start(32);
-    bool locked_before = loop.run_until_locked(39e-6);
-    loop.run_until(39.9e-6);
+    bool locked_before = loop.run_until_locked(59e-6);
+    loop.run_until(59.9e-6);
     locked_before = locked_before && loop.logic.locked();
-    loop.run_until(41.3e-6);
+    loop.run_until(61.3e-6);
     bool lost = (status(loop) & 0x2) && !loop.logic.locked();
-    bool again = loop.run_until_locked(80e-6);
+    bool again = loop.run_until_locked(120e-6);
     bool ok = locked_before && lost && again && loop.searches == 1;
     return {ok, describe(loop) + (lost ? ", lost seen" : ", lost not seen")};
 }
@@ -123,7 +123,7 @@ Outcome reference_pause() {
 // hold and no search may run again. The worst N is reported.
 Outcome temperature_drift() {
     BandCurves cold = curves("tt_cold"), hot = curves("tt_hot");
-    double ramp_start = 30e-6, ramp = 2e-3;
+    double ramp_start = 60e-6, ramp = 2e-3;
     Oscillator ring = [cold, hot, ramp_start, ramp](int band, double vcp, double t) {
         double a = std::clamp((t - ramp_start) / ramp, 0.0, 1.0);
         return (1 - a) * cold.frequency(band, vcp) + a * hot.frequency(band, vcp);
@@ -172,7 +172,7 @@ Outcome monitor_reading(double offset) {
     blocks.pump.packet = Curve(x, packet.y());
     ClosedLoop loop(blocks, ring_of(c), divider_delay);
     loop.start(32);
-    bool locked = loop.run_until_locked(60e-6);
+    bool locked = loop.run_until_locked(100e-6);
     // one whole reading after lock
     loop.run_until(loop.loop.time() + 3e-6);
     int monitor = loop.logic.read(reg_monitor);

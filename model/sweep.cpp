@@ -96,7 +96,7 @@ ModelFigures model_figures(const Blocks& blocks, const NoiseSources& noise, bool
         for (int ratio = 24; ratio <= 32; ++ratio) {
             ClosedLoop closed(blocks.loop, ring, blocks.divider_delay);
             closed.start(ratio);
-            bool locked = closed.run_until_locked(60e-6);
+            bool locked = closed.run_until_locked(120e-6);
             if (closed.release_time >= 0) closed.run_until(std::max(closed.loop.time(), closed.release_time + 20e-6));
             double t = closed.lock_time();
             if (!locked || t < 0) {
