@@ -270,6 +270,23 @@ schematic simulation at the corner named.
 
 ## Loop
 
+- **Loop four times faster than planned.** The loop model's first run gave 9 to 13 MHz of
+  bandwidth and 16 to 32 degrees of phase margin at tt and slow (model bench), against 1 to
+  4 MHz and 55 degrees. The PFD and pump deliver 3 to 6 times Icp of charge per picosecond of
+  offset within 10 ps of lock (PFD and Charge pump, above), and the filter had been sized for
+  Icp alone. The lock bench's settling run bears this out: on the 250 ps step the model with
+  the measured charge table came within 10.8% of it at tt, and within 32% with an ideal 40 uA
+  pump in its place. With the pump's gate buffers fixed the gain is 3.1 Icp at tt, 6.0 at slow
+  and 2.9 at fast. A filter of 2 kOhm, 240 pF and 12 pF, sized for tt, gave 2.5 to 3.4 MHz and
+  60 degrees there but 5.2 to 6.0 MHz and 46.9 degrees at slow. The filter is now 1.2 kOhm,
+  434 pF (65 plates) and 15.6 pF: 1.5 to 1.9 MHz and 64.8 degrees at tt, 3.2 to 4.0 MHz and
+  60.6 at slow, 1.2 to 1.5 MHz and 60.0 at fast, for 0.30 mm2 of cap_cmim against 0.056 before.
+  The PFD itself is the proper fix and stays open.
+- **Search before the preset settled, with the larger filter.** The preset's 7 kOhm Thevenin
+  source on 450 pF has a 3.2 us time constant, so after the 256 reference cycles the logic
+  waited, vcp still sat near 0.45 V at tt and the logic testbench's slow N = 32 cold start
+  chose band 7 with a count that set the fault. The sequencer now holds the preset for 2048
+  cycles (6.5 time constants) before it counts.
 - **Lock bench stopped in its band curve at slow and fast.** ngspice found no operating point
   for the ring with the whole divider chain at some bands (npn13G2 NaN in its temperature
   limiter). Each band is now its own deck with nodesets from that band's operating point at
