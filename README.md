@@ -78,9 +78,9 @@ A whole-core transistor run takes 2.6 s of CPU per simulated nanosecond at tt (m
 2. **Settling run, 2.5 us.** PFD, pump, loop filter, preset switch and the monitor's load on transistors; the oscillator with its V-to-I and the divider are one phase integrator fitted to the band curve of that corner. It starts with the reference 250 ps ahead. It gives `drift_ps`, `static_phase_error_ps` and `ref_spur_dbc` (from the control ripple at 100 MHz and the measured Kvco), and the sign check over the whole step (`settle_sign_errors`).
 3. **Ten reference cycles on transistors.** The whole `pll_core` starts in lock: vcp from the curve, corrected once from the ring frequency seen in a pre-run, and the reference 20 ps further ahead than the settled offset so that the first cycles show a correction. It gives `count_errors`, `sign_errors` and `power_mw`.
 
-The lock bench took 28.3, 31.2 and 26.9 minutes of CPU at tt, slow and fast. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around every reference edge and a charge tolerance of 0.1 fC. The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` (the 2.5 us run on transistors alone) was run at tt on commit 25e9a14, whose circuits are those of this branch's head: 99.1 minutes of CPU (92.3 in the 2.5 us deck, 2.22 s a simulated nanosecond).
+The lock bench took 28.3, 31.2 and 26.9 minutes of CPU at tt, slow and fast. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around every reference edge and a charge tolerance of 0.1 fC. The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` (the 2.5 us run on transistors alone) was run at tt on commit 25e9a14, before the pump's gate buffers and the loop filter were changed for the loop's gain near lock (Loop model, below), and has not been run since: 99.1 minutes of CPU (92.3 in the 2.5 us deck, 2.22 s a simulated nanosecond).
 
-| Figure, tt | Whole core on transistors, 2.5 us (`make lock-full`, 25e9a14) | Two-run form (`lock` bench, settling run and ten cycles) |
+| Figure, tt, circuits of 25e9a14 | Whole core on transistors, 2.5 us (`make lock-full`) | Two-run form (`lock` bench, settling run and ten cycles) |
 |---|---|---|
 | static phase error | 2.8 ps | 3.7 ps |
 | drift over the last 10 cycles | 0.084 ps | 0.020 ps |
@@ -95,6 +95,30 @@ The two forms agree on the static phase error within 0.9 ps, inside the 5 ps tha
 ![Settling run](doc/plots/lock_transient.png)
 ![Band curves](doc/plots/tuning_curves.png)
 
+## Loop model
+
+The C++ model in `model/` runs the loop event by event around the Verilated logic: reference edges, divided edges and the PFD's pulse ends. Between events the filter advances by its exact two-state solution and the ring's phase follows the band curve of the band the logic drives. The pump delivers its UP and DN currents for the pulse widths the edges give, and at each pulse's end the difference between the charge measured on transistors for that offset and the charge of those ideal pulses. Every parameter comes from `benches/blocks.sh` and `benches/noise.sh`, run on the transistor netlists at the bench's corner: R, C1 and C2 from an AC fit of `loop_filter`, the pump's UP and DN currents from 0.05 V to vdd - 0.05 V, the charge per cycle of PFD and pump for offsets from -300 to +300 ps, the preset's Thevenin source, every band at vcp 0.3, 0.6 and 0.9 V, and the divider's delay.
+
+Linearised at every band and N that locks, with half a reference period of sampling delay and the divider's delay, it gives the bandwidth and the phase margin. Phase noise is an estimate from simulated sensitivities and device noise, not a noise simulation: the ring's from 34 charge kicks in one transient (its impulse sensitivity) and `.noise` of its nodes held at eight points of the cycle, the V-to-I's and the tail bank's and replica loop's from `.noise` through the measured frequency sensitivity to tail current, and the pump's, the filter resistor's and the divider's from `.noise`. The jitter is integrated from 10 kHz to 50 MHz at the band the search keeps for each N (`model_points.txt` in the run folder lists each source's share). Lock time runs from the preset's release until the offset stays under 50 ps, in cold starts through the logic at every N.
+
+The PFD and pump give 3 to 6 times Icp of charge per picosecond within 10 ps of lock (128 uA at tt, 202 uA at slow, 117 uA at fast, against 41 uA beyond 150 ps), because the PFD's output stages widen a small width difference and the pump's switch nodes have not settled when a short pulse ends (doc/failures.md). The first model run therefore gave 9 to 13 MHz and 16 to 32 degrees with the planned filter. The filter is now 1.2 kOhm, 434 pF and 15.6 pF. The lock bench's comparison confirms the measured gain: on the 250 ps step the model came within 10.8% of the settling run at tt with the measured charge table, and within 32% with an ideal 40 uA pump in its place (same run, circuits of commit 6404cb3).
+
+| Figure (model) | tt | slow | fast |
+|---|---|---|---|
+| bandwidth over every band and N, MHz | 1.47 to 1.95 | 3.20 to 3.96 | 1.21 to 1.52 |
+| least phase margin, degrees | 64.8 | 60.6 | 60.0 |
+| jitter estimate, worst N, ps rms | 12.5 | 8.7 | 15.5 |
+| of it, tail bank and replica loop | 66% | 58% | 67% |
+| ring alone at 1 MHz, 3.2 GHz, dBc/Hz | -84.9 | -86.5 | -83.1 |
+| V-to-I alone at 1 MHz, dBc/Hz | -86.1 | -84.7 | -88.3 |
+| tail bank and replica loop at 1 MHz, dBc/Hz | -79.8 | -80.5 | -79.6 |
+| lock time from the preset's release, worst N, us | 5.9 | 7.8 | 7.5 |
+| CPU minutes of the model bench | 7.8 | 9.8 | 8.5 |
+
+The figures come from `signoff sim signoff/grainlock.toml model --corner C` on commit 5f9e173 (the present circuits), except the lock times, which `build/bin/loop_model sweep` gave on the same runs' blocks after the sequencer's preset hold was lengthened to 2048 cycles (commit 3859c65); the runs themselves, with the 256-cycle hold, failed to lock two slow cold starts (N = 31, 32), whose searches counted before the preset had settled on the larger filter.
+
+The logic testbench (`model/logic_bench.cpp`, bench `logic`) closes the loop through the model with the loop measured at tt (`tests/cases/loop_blocks_tt.txt`) and the band curves of the `vco` bench (`tests/cases/bands_*.txt`, made by `tools/band_tables.sh`). Its 37 cases are cold starts at every N on the tt, slow and fast curves, N = 25 at fast and N = 32 at slow from vcp = 0 V, N = 23 and 33 refused, a band 3% short (time-out, a second search, the fault), a band 0.1% short that is never called locked, a 1 us reference pause (lost, then locked again without a search), monitor readings of +-10 ps offsets, and the temperature drift of review case 19, which fails and is listed (signoff/pending). The Icarus reset test (`tests/rtl/reset_test.sv`) checks every output bit for X and Z before, during and after reset.
+
 ## Blocks
 
 One hand-written subcircuit a file in `circuits/`; `charge_pump`, `divider_chain`, `spe_monitor` and `pll_core` are parents that only wire leaves.
@@ -104,7 +128,7 @@ One hand-written subcircuit a file in `circuits/`; `charge_pump`, `divider_chain
 | `pfd` | vdd | ref, fb, hold; up, upb, dn, dnb | two NAND flip-flops on sg13_lv with a NAND reset from both outputs and hold, tapered output stages; reset pulse 161 ps at tt |
 | `vcp_preset` | vdd | preset; vcp | gated rppd divider and transmission gate, holds vcp near vdd/2 while the PFD is held in reset |
 | `cp_bias`, `cp_opamp`, `cp_core` | vdd | (inside `charge_pump`: up, upb, dn, dnb; vcp) | cascode bias set by rppd; loop 1 copies it into the UP replica, loop 2 copies UP into DN; switches in the drain lines, half-width dummies, charge-removal gates into a buffered dump node; a fixed quarter of each source against rail latch-up |
-| `loop_filter` | | vcp | 6 kOhm rppd with 80 pF cap_cmim, 4 pF cap_cmim |
+| `loop_filter` | | vcp | 1.2 kOhm rppd with 434 pF cap_cmim (65 plates), 15.6 pF cap_cmim; sized for the PFD and pump's measured charge gain near lock |
 | `v2i` | vdd | vcp; ictl | complementary-input op-amp forcing vcp across rppd; I = I0 + vcp/Rv with I0 near 0.9 V/Rv |
 | `ring_vco` | vddh | ictl, b[2:0]; ring_p, ring_n | three npn13G2 CML stages, hv PMOS loads held by a replica-bias loop, tail bank of 16 + 6/12/24 units |
 | `cml_buffer` | vddh | ring_p, ring_n; clk_p, clk_n | npn13G2 pair into 200 fF per side |
@@ -117,7 +141,7 @@ The counters have their own 1.2 V pin (`vdd_div` on `pll_core`) so that the divi
 
 ## Logic
 
-The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on the reference with a 10-bit counter of its own on fb, whose Gray code crosses into the reference domain through two flip-flops. After a start, or a write to DIVIDER or BAND while enabled, it holds the preset for 256 reference cycles, searches the band with the preset still held (three binary steps and the neighbouring band, 8 settling and 64 counting cycles each, keeping the count nearest 64), releases the preset 546 cycles after the start and waits for lock. Band 0 is judged only above 64 and kept up to 72 counts, band 7 only below 64 and kept down to 55 counts, the tuning an end band's curve has beyond the preset. Lock needs the running difference of fb and reference counts within +-1 for 512 cycles and then a monitor reading off both end codes; the difference is never cleared while locked, and reaching 2 drops lock and sets STATUS.lost. A lock time-out of 2,048 cycles starts one more search, and a second time-out sets the fault. While locked the monitor reads back to back, every 279 cycles. Its controls change on the falling reference edge, half a period from the PFD's pulses, so that int_en and dac_en gate whole pulses and whole periods. Yosys (read_slang, generic synthesis) makes 946 cells of it, 164 of them flip-flops; Verilator lint with every warning is clean (`make rtl-lint`).
+The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on the reference with a 10-bit counter of its own on fb, whose Gray code crosses into the reference domain through two flip-flops. After a start, or a write to DIVIDER or BAND while enabled, it holds the preset for 2048 reference cycles (6.5 time constants of the preset on the loop filter), searches the band with the preset still held (three binary steps and the neighbouring band, 8 settling and 64 counting cycles each, keeping the count nearest 64), releases the preset 2338 cycles after the start and waits for lock. Band 0 is judged only above 64 and kept up to 72 counts, band 7 only below 64 and kept down to 55 counts, the tuning an end band's curve has beyond the preset. Lock needs the running difference of fb and reference counts within +-1 for 512 cycles and then a monitor reading off both end codes; the difference is never cleared while locked, and reaching 2 drops lock and sets STATUS.lost. A lock time-out of 2,048 cycles starts one more search, and a second time-out sets the fault. While locked the monitor reads back to back, every 279 cycles. Its controls change on the falling reference edge, half a period from the PFD's pulses, so that int_en and dac_en gate whole pulses and whole periods. Yosys (read_slang, generic synthesis) makes 982 cells of it; Verilator lint with every warning is clean (`make rtl-lint`).
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
