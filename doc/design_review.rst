@@ -170,7 +170,7 @@ which closes the loop through the C++ model around the Verilated logic on band c
        preset has settled.
      - ``logic`` bench: ``search_waits_for_preset_slow_n32`` (starts from vcp = 0 V, so a
        count before the preset settles would keep another band); planted fault
-       ``end_band_within_five``
+       ``preset_wait_short``
    * - 23
      - A count difference held within +-1 over 512 cycles passes a 0.1% frequency error
        (0.51 counts), so lock is declared near 5 us and lost only near 20 us, and the
