@@ -19,7 +19,7 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet), made by `signoff sim signoff/grainlock.toml BENCH --corner C` on commits of this branch on a machine with 8 cores; the CI run of `signoff run signoff/grainlock.toml` on a clean clone of commit 549c302 ran every one of them again (report in `build/signoff/grainlock/report.json`) and ended SIGNOFF OPEN, every row that exists met at every corner and only the parts not built yet open. The pump bench was split into three decks after that run (below), with its figures unchanged within 0.0001 fC at tt. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says, made by `signoff sim signoff/grainlock.toml BENCH --corner C` on commits of this branch on a machine with 8 cores. The loop, model and logic rows come from runs on commit 5f9e173, whose circuits are those of the head (the pump's gate buffers and the loop filter changed in it, doc/failures.md); the oscillator, divider, pump and monitor rows come from the CI run of 549c302 and from earlier runs, on circuits those changes do not touch except the pump, whose rows the CI run below repeats. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -28,18 +28,26 @@ Every figure is from the schematic (kit devices with junction areas and estimate
 | band_overlap | >= 20 % | 27.5 | 32.6 | 23.8 | `vco` bench | met |
 | divider_ratio | 0 errors | 0 | 0 | 0 | `divider` bench, 11 cases; the ring cases at band 7 and vcp = vdd run 5.97 / 3.61 / 9.21 GHz | met; the ring case's start mended after the CI run of 2206fd9 (doc/failures.md) |
 | pump_mismatch | <= 2 % | 0.15 to 0.80 | 0.13 to 0.67 | 0.16 to 0.92 | `pump` bench, 10 samples each | met |
-| lock_typical | <= 5 ps | 0.020 | | | settling run | met |
-| lock_every_corner | <= 5 ps | 0.020 | 0.016 | 0.004 | settling run | met |
+| lock_typical | <= 5 ps | 0.062 | | | settling run | met |
+| lock_every_corner | <= 5 ps | 0.062 | 0.200 | 1.063 | settling run | met |
 | divide_count | 0 | 0 (9 periods) | 0 (9) | 0 (9) | ten cycles on transistors | met |
-| correction_sign | 0 | 0 (10 judged) | 0 (10) | 0 (6) | ten cycles on transistors | met |
-| static_phase_error | <= 25 ps | 3.7 | 8.3 | 5.3 | settling run | met |
-| reference_spur | <= -35 dBc | -88.2 | -88.2 | -90.6 | settling run | met |
-| power | <= 40 mW | 26.8 | 24.5 | 30.5 | ten cycles on transistors | met (row at tt) |
+| correction_sign | 0 | 0 (10 judged) | 0 (10) | 0 (9) | ten cycles on transistors | met |
+| static_phase_error | <= 25 ps | 3.8 | 10.6 | 0.4 | settling run | met |
+| reference_spur | <= -35 dBc | -96.2 | -90.8 | -78.3 | settling run | met |
+| power | <= 40 mW | 26.8 | 24.5 | 30.6 | ten cycles on transistors | met (row at tt) |
 | monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each | met |
 | monitor_minus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each | met |
 | monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each | met |
-| model_agreement, bandwidth, phase margin, jitter | | | | | model | open: no model yet |
-| logic bench, reset, flow | | | | | logic | open: no logic yet |
+| model_agreement | <= 20 % | 9.8 | 33.5 | 7.2 | `lock` bench, model against the settling run | unmet at slow, pending |
+| spur_agreement (stretch) | <= 6 dB | 1.8 | 2.5 | 23.2 | `lock` bench | met at tt and slow |
+| bandwidth_low | >= 1 MHz | 1.47 | 3.20 | 1.21 | `model` bench, model | met |
+| bandwidth_high | <= 4 MHz | 1.95 | 3.96 | 1.52 | `model` bench, model | met |
+| phase_margin | >= 55 deg | 64.8 | 60.6 | 60.0 | `model` bench, model | met |
+| jitter | <= 8 ps | 12.5 | 8.7 | 15.5 | `model` bench, model estimate from .noise and the ring's impulse sensitivity | unmet, pending |
+| lock_time (stretch) | <= 8 us | 5.9 | 7.8 | 7.5 | model, cold starts through the logic | met |
+| logic_bench | 0 failures | 0 of 37 cases, 1 listed miss | | | `logic` bench, testbench around the model | met |
+| logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | | | | | OpenROAD flow | open: not run yet |
 
 Rows of the project's own configuration (`signoff/grainlock.toml`), gated at every corner:
 
@@ -49,7 +57,7 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 | pfd_skew | <= 2 ps | 0.24 | 0.35 | 0.16 | `pfd` bench |
 | fb_edge | <= 50 ps | 32.8 | 44.5 | 24.2 | `fb_edge` bench, divider at N = 32 with route and PFD load |
 | fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench |
-| fb_edge_match | <= 10 % | 0.55 | 0.36 | 0.59 | lock bench, stand-in against transistors |
+| fb_edge_match | <= 10 % | 0.29 | 0.46 | 9.05 | lock bench, stand-in against transistors |
 | pump_mismatch_nominal | <= 2 % | 0.0027 | 0.0042 | 0.0021 | `pump` bench, nominal devices (CI run of 2206fd9) |
 | pump_charge | <= 1 fC | 0.25 | 0.16 | 0.50 | `pump` bench, nominal devices, vcp 0.3/0.6/0.9 V (CI run of 2206fd9) |
 
@@ -87,7 +95,7 @@ The lock bench took 28.3, 31.2 and 26.9 minutes of CPU at tt, slow and fast. The
 | sign errors | 0 of 126 judged cycles | 0 of 10 |
 | count errors | 0 in 9 periods | 0 in 9 periods |
 | reference spur | -86.2 dBc | -88.2 dBc |
-| power | 26.83 mW | 26.8 mW |
+| power | <= 40 mW | 26.8 | 24.5 | 30.6 | ten cycles on transistors | met (row at tt) |
 | fb edge at the PFD pin, rise / fall | 26.4 / 24.0 ps | stand-in matched to within 0.6 % (fb_edge_match) |
 
 The two forms agree on the static phase error within 0.9 ps, inside the 5 ps that the two-run form is held to; before fb's output stage was tapered, the whole-core run read -62.3 ps against the settling run's -15.5 ps (doc/failures.md). The transistors-alone run is not made at slow and fast, nor in CI.
