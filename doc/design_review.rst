@@ -200,7 +200,8 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - ``step_error_pct`` compares each run's deviation from its own settled vcp, sampled
        at mid-period, as the largest difference over the first 1.5 us over the transistor
        run's peak deviation; the model uses the oscillator fitted in the settling run.
-     - ``lock`` bench, ``model_agreement`` at every corner
+     - ``lock`` bench, ``model_agreement`` at every corner: 9.8% at tt and 7.2% at fast, 33.5%
+       at slow, unmet (signoff/pending)
    * - 26
      - CI took 45 minutes with lock at tt alone; measuring the blocks in both the model and
        the lock bench, curves of every band at 10 to 19 CPU minutes a corner, and a model

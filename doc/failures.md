@@ -282,6 +282,12 @@ schematic simulation at the corner named.
   434 pF (65 plates) and 15.6 pF: 1.5 to 1.9 MHz and 64.8 degrees at tt, 3.2 to 4.0 MHz and
   60.6 at slow, 1.2 to 1.5 MHz and 60.0 at fast, for 0.30 mm2 of cap_cmim against 0.056 before.
   The PFD itself is the proper fix and stays open.
+- **Model against the settling run, 33.5% at slow.** On the 250 ps step the model leaves the
+  slewing part about 80 ns before the transistors do at slow (9.8% at tt, 7.2% at fast; lock
+  bench on commit 5f9e173). The charge table is measured one packet at a time after 150 ns of
+  quiet, while after a large packet the pump carries about 5% of it into the following cycles
+  (1.1 ps of memory after 80 ns at slow), so the memoryless model gives too much charge while
+  the offset is large. Open: the model needs the pump's memory.
 - **Search before the preset settled, with the larger filter.** The preset's 7 kOhm Thevenin
   source on 450 pF has a 3.2 us time constant, so after the 256 reference cycles the logic
   waited, vcp still sat near 0.45 V at tt and the logic testbench's slow N = 32 cold start
