@@ -19,7 +19,7 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says, made by `signoff sim signoff/grainlock.toml BENCH --corner C` on commits of this branch on a machine with 8 cores. The loop, model and logic rows come from runs on commit 5f9e173, whose circuits are those of the head (the pump's gate buffers and the loop filter changed in it, doc/failures.md); the oscillator, divider, pump and monitor rows come from the CI run of 549c302 and from earlier runs, on circuits those changes do not touch except the pump, whose rows the CI run below repeats. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `signoff run signoff/grainlock.toml` on a clean clone of commit e46919b with an empty HOME ran every one of them again at every corner (report in `build/signoff/grainlock/report.json`) and ended SIGNOFF OPEN, exit 0, in 64 minutes on 8 cores, against the aim of 60: every row met except those in `signoff/pending`, and the three planted faults caught. The loop, model and logic figures below are those of that run, which equal the `signoff sim` runs on commit 5f9e173 (the same circuits); the oscillator, divider and monitor figures, on circuits that changed before, equal those of the CI run of 549c302. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -53,15 +53,15 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| pfd_reset | 120 to 200 ps | 161.4 | 191.8 | 131.4 | `pfd` bench, pump and monitor as loads |
-| pfd_skew | <= 2 ps | 0.24 | 0.35 | 0.16 | `pfd` bench |
+| pfd_reset | 120 to 200 ps | 161.0 | 191.5 | 131.2 | `pfd` bench, pump and monitor as loads |
+| pfd_skew | <= 2 ps | 0.24 | 0.33 | 0.16 | `pfd` bench |
 | fb_edge | <= 50 ps | 32.8 | 44.5 | 24.2 | `fb_edge` bench, divider at N = 32 with route and PFD load |
 | fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench |
 | fb_edge_match | <= 10 % | 0.29 | 0.46 | 9.05 | lock bench, stand-in against transistors |
-| pump_mismatch_nominal | <= 2 % | 0.0027 | 0.0042 | 0.0021 | `pump` bench, nominal devices (CI run of 2206fd9) |
-| pump_charge | <= 1 fC | 0.25 | 0.16 | 0.50 | `pump` bench, nominal devices, vcp 0.3/0.6/0.9 V (CI run of 2206fd9) |
+| pump_mismatch_nominal | <= 2 % | 0.0027 | 0.0042 | 0.0021 | `pump` bench, nominal devices (CI run of e46919b) |
+| pump_charge | <= 1 fC | 0.48 | 0.68 | 0.61 | `pump` bench, nominal devices, vcp 0.3/0.6/0.9 V (CI run of e46919b; 0.25, 0.16 and 0.50 before the stronger gate buffers) |
 
-At tt the pump's net charge per locked cycle is -0.18, +0.25 and +0.17 fC at vcp 0.3, 0.6 and 0.9 V; a run at half the step moved it by at most 0.013 fC. With 10 mismatch samples the largest net charge is 1.00 fC at tt, 0.80 at slow and 1.12 at fast (printed, not gated: the pump_charge row is read at nominal devices). The 15.5 ps of static phase error of an earlier tt run matched about 0.5 fC; it came mostly from the monitor's load on up and dn, where the PFD of that time left runt pulses (+1.24 fC in the pump bench); gate buffers in the pump and the NAND PFD's output stages cut that load's share to near zero, and the settling run now reads 3.7 ps at tt.
+Before the pump's gate buffers were made stronger, the pump's net charge per locked cycle at tt was -0.18, +0.25 and +0.17 fC at vcp 0.3, 0.6 and 0.9 V; a run at half the step moved it by at most 0.013 fC. With 10 mismatch samples the largest net charge is 1.00 fC at tt, 0.80 at slow and 1.12 at fast (printed, not gated: the pump_charge row is read at nominal devices). The 15.5 ps of static phase error of an earlier tt run matched about 0.5 fC; it came mostly from the monitor's load on up and dn, where the PFD of that time left runt pulses (+1.24 fC in the pump bench); gate buffers in the pump and the NAND PFD's output stages cut that load's share to near zero, and the settling run now reads 3.7 ps at tt.
 
 Bench minutes of CPU at tt / slow / fast (`signoff sim`, one ngspice thread each): vco 4.3 / 6.4 / 5.9, divider 11.1 / 11.1 / 14.4, lock 28.3 / 31.2 / 26.9. The other benches are single decks of a few minutes or less each; the pump bench takes about 1 minute at tt, since its rail cases (`pump_rails`: UP 17.2 uA and DN 38.4 uA with vcp 50 mV from a rail at tt) and its closed-loop case (`pump_loop`: vcp ripple 0.15 mV, replica swing 1.06 mV at tt) run as decks of their own, outside the mismatch samples; no row reads those two, so CI does not run them, and their figures come from `signoff sim` at tt.
 
@@ -179,4 +179,4 @@ The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on t
 - `doc/failures.md`: design failures met, with cause and fix.
 - `doc/plots/`: band curves and the settling run, made by `tools/plots.sh` (gnuplot) from a signoff run.
 
-A whole CI run (every bench at three corners, the mismatch samples and the planted pump fault) took about 72 minutes on 8 cores for commit 549c302, with the 2.5 us transistors-alone run taking a ninth process beside it, against the specification's aim of 30. signoff starts the benches in the order of the rows, so the lock bench (31 to 36 minutes a corner in that run, about 18 of them in the 2.5 us settling run) started only after the 30 pump mismatch samples, about 30 minutes in; the pump split that followed takes about two thirds of the CPU out of those samples.
+A whole CI run (every bench at three corners, the mismatch samples, the model and logic benches and the three planted faults) took 64 minutes on 8 cores for commit e46919b, against the aim of 60 and the specification's aim of 30: 48 minutes for the rows, in which the lock bench takes 35 to 39 minutes of CPU a corner (about 18 of them in the 2.5 us settling run), and 15 minutes for the faults, of which the filter fault reruns the model bench at three corners (8 to 10 minutes each).
