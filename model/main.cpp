@@ -15,7 +15,7 @@ namespace {
 int usage() {
     std::fprintf(stderr,
                  "usage: loop_model sweep BLOCKS NOISE [POINTS]\n"
-                 "       loop_model point BLOCKS F_HZ\n"
+                 "       loop_model point BLOCKS F_HZ   (F_HZ a whole multiple of 100 MHz)\n"
                  "       loop_model step LOOP_BLOCKS SETTLE TARGET_HZ KVCO CURVATURE VLOCK VDD SPUR_DBC [TRACE]\n");
     return 2;
 }
@@ -44,18 +44,9 @@ int point(const std::vector<std::string>& args) {
     if (args.size() != 2) return usage();
     grain::Blocks blocks = grain::blocks_from(grain::KeyFile::read(args[0]));
     double target = grain::parse_number(args[1]), vcp = 0;
-    int band = grain::searched_band(blocks.curves, blocks.loop.preset.v, int(std::lround(target / grain::reference_hz)));
-    if (!blocks.curves.band[band].solve(target, vcp)) {
-        double best = 1e9;
-        int found = -1;
-        for (int b = 0; b < 8; ++b) {
-            double v;
-            if (blocks.curves.band[b].solve(target, v) && std::fabs(v - blocks.loop.preset.v) < best)
-                best = std::fabs(v - blocks.loop.preset.v), found = b, vcp = v;
-        }
-        if (found < 0) throw std::runtime_error("no band makes " + args[1] + " Hz");
-        band = found;
-    }
+    int band;
+    if (!grain::kept_point(blocks.curves, blocks.loop.preset.v, int(std::lround(target / grain::reference_hz)), band, vcp))
+        throw std::runtime_error("no band makes " + args[1] + " Hz");
     std::printf("%d %.4f\n", band, vcp);
     return 0;
 }

@@ -20,6 +20,20 @@ int searched_band(const BandCurves& curves, double preset_v, int ratio) {
     return chosen;
 }
 
+bool kept_point(const BandCurves& curves, double preset_v, int ratio, int& band, double& vcp) {
+    double target = ratio * reference_hz;
+    band = searched_band(curves, preset_v, ratio);
+    if (curves.band[band].solve(target, vcp)) return true;
+    double best = std::numeric_limits<double>::infinity();
+    bool found = false;
+    for (int b = 0; b < 8; ++b) {
+        double v;
+        if (curves.band[b].solve(target, v) && std::fabs(v - preset_v) < best)
+            best = std::fabs(v - preset_v), band = b, vcp = v, found = true;
+    }
+    return found;
+}
+
 LinearLoop linear_at(const LoopBlocks& loop, double kvco, double vcp, int ratio, double divider_delay) {
     const PumpValues& pump = loop.pump;
     double locked_offset;
@@ -64,17 +78,12 @@ ModelFigures model_figures(const Blocks& blocks, const NoiseSources& noise, bool
         if (!covered) throw std::runtime_error("no band makes N = " + std::to_string(ratio));
     }
 
-    // JITTER at the band the search keeps, or the nearest band that locks
+    // JITTER at the band the search keeps, or the band that locks nearest the preset
     for (int ratio = 24; ratio <= 32; ++ratio) {
-        int band = searched_band(blocks.curves, blocks.loop.preset.v, ratio);
+        int band;
         double target = ratio * reference_hz, vcp;
-        if (!blocks.curves.band[band].solve(target, vcp)) {
-            const OperatingPoint* nearest = nullptr;
-            for (const auto& p : out.points)
-                if (p.ratio == ratio && (!nearest || std::abs(p.band - band) < std::abs(nearest->band - band))) nearest = &p;
-            band = nearest->band;
-            vcp = nearest->vcp;
-        }
+        if (!kept_point(blocks.curves, blocks.loop.preset.v, ratio, band, vcp))
+            throw std::runtime_error("no band makes N = " + std::to_string(ratio));
         double kvco = blocks.curves.slope(band, vcp);
         LinearLoop linear = linear_at(blocks.loop, kvco, vcp, ratio, blocks.divider_delay);
         NoiseInputs in;

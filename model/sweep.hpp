@@ -38,6 +38,10 @@ const double reference_hz = 100e6;
 // the band whose frequency at the preset voltage lies nearest N x 100 MHz, as the search keeps it
 int searched_band(const BandCurves& curves, double preset_v, int ratio);
 
+// the band the search keeps for N and the vcp where it makes N x 100 MHz; where that band cannot,
+// the band that can with its vcp nearest the preset. False when no band makes it.
+bool kept_point(const BandCurves& curves, double preset_v, int ratio, int& band, double& vcp);
+
 LinearLoop linear_at(const LoopBlocks& loop, double kvco, double vcp, int ratio, double divider_delay);
 
 ModelFigures model_figures(const Blocks& blocks, const NoiseSources& noise, bool cold_starts);
