@@ -65,7 +65,7 @@ Outcome cold_start(const std::string& curve_name, int ratio, bool check_band) {
     return {done, describe(loop)};
 }
 
-// N outside 24..32: refused, the fault flag set, DIVIDER unchanged
+// N outside 24..32: refused, the fault flag set, DIVIDER unchanged, no restart
 Outcome refused(int ratio) {
     BandCurves c = curves("tt");
     ClosedLoop loop(loop_blocks(), ring_of(c), divider_delay);
@@ -76,8 +76,35 @@ Outcome refused(int ratio) {
     loop.run_until(loop.loop.time() + 100e-9);
     int divider = loop.logic.read(reg_divider) & 0x3f;
     bool ok = was_locked && loop.logic.fault() && fault_cause(loop, 1) && divider == 32 &&
-              loop.loop.controls().ratio == 32;
+              loop.loop.controls().ratio == 32 && loop.logic.locked() && loop.searches == 1;
     return {ok, describe(loop) + ", DIVIDER " + std::to_string(divider)};
+}
+
+// DIVIDER written while locked: STATUS reads busy alone (0x04) on the two reference cycles after
+// the write, then the loop locks again at the new N
+Outcome divider_write_while_locked(int ratio) {
+    BandCurves c = curves("tt");
+    Reference reference;
+    ClosedLoop loop(loop_blocks(), ring_of(c), divider_delay, reference);
+    loop.start(32);
+    bool was_locked = loop.run_until_locked(100e-6) && status(loop) == 0x01;
+
+    double edge = reference.edge_after(loop.loop.time());
+    loop.logic.write(reg_divider, ratio);
+    int after[2];
+    for (int k = 0; k < 2; ++k) {
+        loop.run_until(edge + (k + 0.25) * reference.period);
+        after[k] = status(loop);
+    }
+    int divider = loop.logic.read(reg_divider) & 0x3f;
+    bool again = loop.run_until_locked(loop.loop.time() + 100e-6);
+
+    bool ok = was_locked && after[0] == 0x04 && after[1] == 0x04 && divider == ratio && again &&
+              loop.loop.controls().ratio == ratio && loop.searches == 2;
+    char text[120];
+    std::snprintf(text, sizeof text, ", STATUS 0x%02x then 0x%02x after the write, DIVIDER %d", after[0], after[1],
+                  divider);
+    return {ok, describe(loop) + text};
 }
 
 // Curves whose kept band stops 0.1% short of N x 100 MHz: never locked, one more search, fault
@@ -208,6 +235,7 @@ int main(int argc, char** argv) {
     cases.push_back({"end_band_fast_n25", [] { return cold_start("fast", 25, true); }, false});
     cases.push_back({"refused_n23", [] { return refused(23); }, false});
     cases.push_back({"refused_n33", [] { return refused(33); }, false});
+    cases.push_back({"divider_write_while_locked_n30", [] { return divider_write_while_locked(30); }, false});
     cases.push_back({"calibration_fails_band_short", [] { return short_band(0.03, true); }, false});
     cases.push_back({"offset_0p1pct_never_locked", [] { return short_band(0.001, false); }, false});
     cases.push_back({"reference_pause_lost_and_recovered", [] { return reference_pause(); }, false});

@@ -30,7 +30,7 @@ module grainlock_logic (
   logic       rst_n;
   logic [9:0] fb_gray, fb_count;
 
-  logic       enable, manual, restart;
+  logic       enable, manual, restart, restart_write;
   logic [5:0] divider;
   logic [2:0] preset_band;
 
@@ -71,26 +71,27 @@ module grainlock_logic (
 
   // REGISTERS
   reg_block u_reg_block (
-    .clk_i          (ref_clk),
-    .rst_ni         (rst_n),
-    .write_i        (reg_write),
-    .addr_i         (reg_addr),
-    .wdata_i        (reg_wdata),
-    .rdata_o        (reg_rdata),
-    .locked_i       (locked),
-    .busy_i         (busy),
-    .lost_i         (lost),
-    .fault_i        (sequencer_fault),
-    .fault_cause_i  (sequencer_cause),
-    .band_i         (b),
-    .reading_done_i (reading_done),
-    .code_i         (code),
-    .enable_o       (enable),
-    .manual_o       (manual),
-    .divider_o      (divider),
-    .preset_band_o  (preset_band),
-    .restart_o      (restart),
-    .fault_o        (fault)
+    .clk_i           (ref_clk),
+    .rst_ni          (rst_n),
+    .write_i         (reg_write),
+    .addr_i          (reg_addr),
+    .wdata_i         (reg_wdata),
+    .rdata_o         (reg_rdata),
+    .locked_i        (locked),
+    .busy_i          (busy),
+    .lost_i          (lost),
+    .fault_i         (sequencer_fault),
+    .fault_cause_i   (sequencer_cause),
+    .band_i          (b),
+    .reading_done_i  (reading_done),
+    .code_i          (code),
+    .enable_o        (enable),
+    .manual_o        (manual),
+    .divider_o       (divider),
+    .preset_band_o   (preset_band),
+    .restart_o       (restart),
+    .restart_write_o (restart_write),
+    .fault_o         (fault)
   );
 
   assign p = divider[5:2];
@@ -138,6 +139,7 @@ module grainlock_logic (
     .clk_i          (ref_clk),
     .rst_ni         (rst_n),
     .arm_i          (track),
+    .clear_i        (restart_write),
     .count_i        (fb_count),
     .reading_run_o  (reading_run),
     .reading_done_i (reading_done),

@@ -5,6 +5,7 @@ module lock_detect (
   input  logic       rst_ni,
 
   input  logic       arm_i,
+  input  logic       clear_i,
   input  logic [9:0] count_i,
 
   // monitor readings
@@ -46,7 +47,9 @@ module lock_detect (
     locked_d = locked_q;
     lost_d   = 1'b0;
 
-    if (!arm_i) begin
+    // A restarting register write drops lock at its own edge, a cycle before the sequencer
+    // leaves tracking, so that STATUS never shows the new N as locked.
+    if (!arm_i || clear_i) begin
       diff_d   = '0;
       run_d    = '0;
       locked_d = 1'b0;

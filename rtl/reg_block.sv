@@ -26,6 +26,7 @@ module reg_block (
   output logic [5:0] divider_o,
   output logic [2:0] preset_band_o,
   output logic       restart_o,
+  output logic       restart_write_o,  // the restarting write itself, a cycle ahead of restart_o
   output logic       fault_o
 );
 
@@ -144,11 +145,12 @@ module reg_block (
     endcase
   end
 
-  assign enable_o      = enable_q;
-  assign manual_o      = manual_q;
-  assign divider_o     = divider_q;
-  assign preset_band_o = preset_band_q;
-  assign restart_o     = restart_q;
-  assign fault_o       = fault_q;
+  assign enable_o        = enable_q;
+  assign manual_o        = manual_q;
+  assign divider_o       = divider_q;
+  assign preset_band_o   = preset_band_q;
+  assign restart_o       = restart_q;
+  assign restart_write_o = restart_d;
+  assign fault_o         = fault_q;
 
 endmodule

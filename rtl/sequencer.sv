@@ -145,7 +145,9 @@ module sequencer (
 
   assign track_o  = (state_q == StTrack);
   assign preset_o = preset_q;
-  assign busy_o   = (state_q == StSettle) || (state_q == StSearch) ||
+  // busy from the restart pulse itself, so that a restart from idle or from the fault state
+  // shows in STATUS a cycle before the state follows
+  assign busy_o   = restart_i || (state_q == StSettle) || (state_q == StSearch) ||
                     ((state_q == StTrack) && !locked_i);
 
 endmodule

@@ -125,7 +125,7 @@ The PFD and pump give 3 to 6 times Icp of charge per picosecond within 10 ps of 
 
 The figures come from `signoff sim signoff/grainlock.toml model --corner C` on commit 5f9e173 (the present circuits), except the lock times, which `build/bin/loop_model sweep` gave on the same runs' blocks after the sequencer's preset hold was lengthened to 2048 cycles (commit 3859c65); the runs themselves, with the 256-cycle hold, failed to lock two slow cold starts (N = 31, 32), whose searches counted before the preset had settled on the larger filter.
 
-The logic testbench (`model/logic_bench.cpp`, bench `logic`) closes the loop through the model with the loop measured at tt (`tests/cases/loop_blocks_tt.txt`) and the band curves of the `vco` bench (`tests/cases/bands_*.txt`, made by `tools/band_tables.sh`). Its 37 cases are cold starts at every N on the tt, slow and fast curves, N = 25 at fast and N = 32 at slow from vcp = 0 V, N = 23 and 33 refused, a band 3% short (time-out, a second search, the fault), a band 0.1% short that is never called locked, a 1 us reference pause (lost, then locked again without a search), monitor readings of +-10 ps offsets, and the temperature drift of review case 19, which fails and is listed (signoff/pending). The Icarus reset test (`tests/rtl/reset_test.sv`) checks every output bit for X and Z before, during and after reset.
+The logic testbench (`model/logic_bench.cpp`, bench `logic`) closes the loop through the model with the loop measured at tt (`tests/cases/loop_blocks_tt.txt`) and the band curves of the `vco` bench (`tests/cases/bands_*.txt`, made by `tools/band_tables.sh`). Its 38 cases are cold starts at every N on the tt, slow and fast curves, N = 25 at fast and N = 32 at slow from vcp = 0 V, N = 23 and 33 refused without a restart, DIVIDER written while locked (STATUS must read busy and not locked on the next two reference cycles, then lock again at the new N), a band 3% short (time-out, a second search, the fault), a band 0.1% short that is never called locked, a 1 us reference pause (lost, then locked again without a search), monitor readings of +-10 ps offsets, and the temperature drift of review case 19, which fails and is listed (signoff/pending). The Icarus reset test (`tests/rtl/reset_test.sv`) checks every output bit for X and Z before, during and after reset.
 
 ## Blocks
 
@@ -149,7 +149,7 @@ The counters have their own 1.2 V pin (`vdd_div` on `pll_core`) so that the divi
 
 ## Logic
 
-The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on the reference with a 10-bit counter of its own on fb, whose Gray code crosses into the reference domain through two flip-flops. After a start, or a write to DIVIDER or BAND while enabled, it holds the preset for 2048 reference cycles (6.5 time constants of the preset on the loop filter), searches the band with the preset still held (three binary steps and the neighbouring band, 8 settling and 64 counting cycles each, keeping the count nearest 64), releases the preset 2338 cycles after the start and waits for lock. Band 0 is judged only above 64 and kept up to 72 counts, band 7 only below 64 and kept down to 55 counts, the tuning an end band's curve has beyond the preset. Lock needs the running difference of fb and reference counts within +-1 for 512 cycles and then a monitor reading off both end codes; the difference is never cleared while locked, and reaching 2 drops lock and sets STATUS.lost. A lock time-out of 2,048 cycles starts one more search, and a second time-out sets the fault. While locked the monitor reads back to back, every 279 cycles. Its controls change on the falling reference edge, half a period from the PFD's pulses, so that int_en and dac_en gate whole pulses and whole periods. Yosys (read_slang, generic synthesis) makes 982 cells of it; Verilator lint with every warning is clean (`make rtl-lint`).
+The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on the reference with a 10-bit counter of its own on fb, whose Gray code crosses into the reference domain through two flip-flops. After a start, or a write to DIVIDER or BAND while enabled, it drops lock at the write's own edge and shows busy from the next cycle, holds the preset for 2048 reference cycles (6.5 time constants of the preset on the loop filter), searches the band with the preset still held (three binary steps and the neighbouring band, 8 settling and 64 counting cycles each, keeping the count nearest 64), releases the preset 2338 cycles after the start and waits for lock. Band 0 is judged only above 64 and kept up to 72 counts, band 7 only below 64 and kept down to 55 counts, the tuning an end band's curve has beyond the preset. Lock needs the running difference of fb and reference counts within +-1 for 512 cycles and then a monitor reading off both end codes; the difference is never cleared while locked, and reaching 2 drops lock and sets STATUS.lost. A lock time-out of 2,048 cycles starts one more search, and a second time-out sets the fault. While locked the monitor reads back to back, every 279 cycles. Its controls change on the falling reference edge, half a period from the PFD's pulses, so that int_en and dac_en gate whole pulses and whole periods. Yosys (read_slang, generic synthesis) makes 967 cells of it; Verilator lint with every warning is clean (`make rtl-lint`).
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
