@@ -8,7 +8,8 @@ MEAS_OBJ := $(MEAS_SRC:%.cpp=$(BUILD)/obj/%.o)
 TEST_OBJ := $(TEST_SRC:%.cpp=$(BUILD)/obj/%.o)
 
 # loop model: the parts without the logic are unit-tested beside the measurements
-MODEL_CORE := model/curve.cpp model/params.cpp model/filter.cpp model/loop.cpp model/linear.cpp model/step.cpp
+MODEL_CORE := model/curve.cpp model/params.cpp model/filter.cpp model/loop.cpp model/linear.cpp model/step.cpp \
+              model/band_room.cpp
 MODEL_CORE_OBJ := $(MODEL_CORE:%.cpp=$(BUILD)/obj/%.o)
 MODEL_LOGIC := model/logic_core.cpp model/closed_loop.cpp model/sweep.cpp
 MODEL_LOGIC_OBJ := $(MODEL_LOGIC:%.cpp=$(BUILD)/obj/%.o)

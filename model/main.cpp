@@ -35,6 +35,7 @@ int sweep(const std::vector<std::string>& args) {
     grain::print_figure("jitter_rms_ps", figures.jitter_rms_ps);
     grain::print_figure("lock_time_us", lock_time);
     grain::print_figure("cold_starts_unlocked", figures.unlocked);
+    grain::print_figure("band_room_pct", figures.band_room_pct);
     grain::print_figure("operating_points", double(figures.points.size()));
     return 0;
 }

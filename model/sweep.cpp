@@ -54,6 +54,7 @@ ModelFigures model_figures(const Blocks& blocks, const NoiseSources& noise, bool
     ModelFigures out{};
     out.bw_min_mhz = out.pm_min_deg = std::numeric_limits<double>::infinity();
     out.bw_max_mhz = out.jitter_rms_ps = 0;
+    out.band_room_pct = std::numeric_limits<double>::quiet_NaN();
 
     // BANDWIDTH AND MARGIN
     for (int ratio = 24; ratio <= 32; ++ratio) {
@@ -98,7 +99,7 @@ ModelFigures model_figures(const Blocks& blocks, const NoiseSources& noise, bool
         out.jitter_rms_ps = std::max(out.jitter_rms_ps, j.jitter_ps);
     }
 
-    // LOCK TIME: cold starts through the logic, from the preset's release
+    // LOCK TIME AND BAND ROOM: cold starts through the logic, from the preset's release
     if (cold_starts) {
         const BandCurves curves = blocks.curves;
         Oscillator ring = [curves](int band, double vcp, double) { return curves.frequency(band, vcp); };
@@ -106,15 +107,19 @@ ModelFigures model_figures(const Blocks& blocks, const NoiseSources& noise, bool
             ClosedLoop closed(blocks.loop, ring, blocks.divider_delay);
             closed.start(ratio);
             bool locked = closed.run_until_locked(120e-6);
+            int kept_band = closed.loop.controls().band;
             if (closed.release_time >= 0) closed.run_until(std::max(closed.loop.time(), closed.release_time + 20e-6));
             double t = closed.lock_time();
             if (!locked || t < 0) {
                 ++out.unlocked;
                 out.lock_time_us.push_back(closed.loop.time() * 1e6);
+                out.rooms.push_back(unlocked_room());
             } else {
                 out.lock_time_us.push_back(t * 1e6);
+                out.rooms.push_back(band_room(curves, kept_band, ratio * reference_hz));
             }
         }
+        out.band_room_pct = least_room_pct(out.rooms);
     }
     return out;
 }
@@ -134,6 +139,21 @@ void write_points(const ModelFigures& figures, const std::string& path) {
     }
     for (size_t i = 0; i < figures.lock_time_us.size(); ++i)
         out << "# N " << 24 + i << " lock_time_us " << figures.lock_time_us[i] << '\n';
+    out << "# band room at the band the logic kept: tuning left to 0.9 V and to 0.3 V, %\n";
+    for (size_t i = 0; i < figures.rooms.size(); ++i) {
+        const BandRoom& room = figures.rooms[i];
+        out << "# N " << 24 + i;
+        if (room.band < 0) {
+            out << " not locked, counted as";
+        } else {
+            out << " band " << room.band << " vcp_v ";
+            if (std::isnan(room.vcp))
+                out << "none";
+            else
+                out << room.vcp;
+        }
+        out << " room_up_pct " << room.up_pct << " room_down_pct " << room.down_pct << '\n';
+    }
 }
 
 }  // namespace grain

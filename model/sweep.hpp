@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "band_room.hpp"
 #include "linear.hpp"
 #include "params.hpp"
 
@@ -31,6 +32,8 @@ struct ModelFigures {
     double bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_rms_ps;
     std::vector<double> lock_time_us;  // by N from 24
     int unlocked;  // cold starts that did not lock
+    std::vector<BandRoom> rooms;  // by N from 24, at the band the logic kept
+    double band_room_pct;
 };
 
 const double reference_hz = 100e6;

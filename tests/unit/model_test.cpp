@@ -2,6 +2,7 @@
 #include <cstdio>
 #include <fstream>
 
+#include "../../model/band_room.hpp"
 #include "../../model/filter.hpp"
 #include "../../model/linear.hpp"
 #include "../../model/loop.hpp"
@@ -18,6 +19,12 @@ const char* budget_blocks = "tests/cases/model_blocks_budget.txt";
 
 LoopBlocks budget_loop() { return loop_blocks_from(KeyFile::read(budget_blocks)); }
 
+// every band the same three points, in Hz at 0.3, 0.6 and 0.9 V
+BandCurves flat_bands(double low, double mid, double high) {
+    BandCurves curves;
+    for (auto& band : curves.band) band = Curve({0.3, 0.6, 0.9}, {low, mid, high});
+    return curves;
+}
 
 }  // namespace
 
@@ -205,4 +212,57 @@ TEST(spur_follows_offset_and_gain) {
     // hand figure: 2 Icp dt / T into about 1 / (w C2)
     double w = 2 * pi * 100e6, ripple = 2 * 40e-6 * 4e-12 / 10e-9 / (w * 4e-12);
     CHECK_NEAR(a, 20 * std::log10(1.45e9 * ripple / 200e6), 0.3);
+}
+
+// BAND ROOM
+
+// 3 GHz is met exactly at the middle point, 3% short of the top and 10% above the bottom
+TEST(band_room_known_answer) {
+    BandCurves curves = flat_bands(2.7e9, 3.0e9, 3.09e9);
+    BandRoom room = band_room(curves, 5, 3e9);
+    CHECK(room.band == 5);
+    CHECK_NEAR(room.vcp, 0.6, 1e-9);
+    CHECK_NEAR(room.up_pct, 3, 1e-9);
+    CHECK_NEAR(room.down_pct, 10, 1e-9);
+    CHECK_NEAR(room.least_pct(), 3, 1e-9);
+    // at half the target the whole band lies above it
+    room = band_room(curves, 5, 1.5e9);
+    CHECK_NEAR(room.up_pct, 106, 1e-9);
+    CHECK_NEAR(room.down_pct, -80, 1e-9);
+}
+
+TEST(band_room_least_side_in_both_orders) {
+    BandCurves curves = flat_bands(2.7e9, 3.0e9, 3.09e9);
+    curves.band[2] = Curve({0.3, 0.6, 0.9}, {2.91e9, 3.0e9, 3.3e9});
+    BandRoom top_short = band_room(curves, 1, 3e9), bottom_short = band_room(curves, 2, 3e9);
+    CHECK_NEAR(top_short.least_pct(), 3, 1e-9);
+    CHECK_NEAR(bottom_short.up_pct, 10, 1e-9);
+    CHECK_NEAR(bottom_short.down_pct, 3, 1e-9);
+    CHECK_NEAR(bottom_short.least_pct(), 3, 1e-9);
+
+    // the least over every point, whichever comes first
+    BandRoom wide = band_room(flat_bands(2.4e9, 3.0e9, 3.6e9), 0, 3e9);
+    CHECK_NEAR(wide.least_pct(), 20, 1e-9);
+    CHECK_NEAR(least_room_pct({wide, top_short}), 3, 1e-9);
+    CHECK_NEAR(least_room_pct({top_short, wide}), 3, 1e-9);
+    CHECK_NEAR(least_room_pct({wide, bottom_short, wide}), 3, 1e-9);
+}
+
+TEST(band_room_short_band_unlocked_and_garbled) {
+    // a band 2% short of 3 GHz at 0.9 V: negative room above and no vcp
+    BandRoom short_band = band_room(flat_bands(2.7e9, 2.8e9, 2.94e9), 3, 3e9);
+    CHECK_NEAR(short_band.up_pct, -2, 1e-9);
+    CHECK_NEAR(short_band.down_pct, 10, 1e-9);
+    CHECK(std::isnan(short_band.vcp));
+
+    // a cold start that did not lock comes out as the worst value
+    BandRoom wide = band_room(flat_bands(2.4e9, 3.0e9, 3.6e9), 0, 3e9);
+    CHECK_NEAR(least_room_pct({wide, unlocked_room(), short_band}), -100, 1e-9);
+    CHECK_NEAR(least_room_pct({unlocked_room(), wide}), -100, 1e-9);
+
+    CHECK_THROWS(least_room_pct({}));
+    CHECK_THROWS(band_room(flat_bands(2.7e9, 3.0e9, 3.09e9), 8, 3e9));
+    CHECK_THROWS(band_room(flat_bands(2.7e9, 3.0e9, 3.09e9), 0, 0));
+    CHECK_THROWS(band_room(flat_bands(2.7e9, 3.0e9, 3.09e9), 0, std::nan("")));
+    CHECK_THROWS(band_room(BandCurves{}, 0, 3e9));
 }
