@@ -5,8 +5,9 @@ The plan was reviewed before design work by working concrete cases through it. E
 finding below was shown with a failing case; the table keeps the case, its severity, what
 the design does about it and the test or run that covers it. Findings 17 to 21 come from a
 second reading of the plan and the specification; they were not simulated when raised.
-Findings 22 to 26 come from a reading of the plan as built on the schematic, and 27 from the
-whole loop run on transistors at tt.
+Findings 22 to 26 come from a reading of the plan as built on the schematic, 27 from the
+whole loop run on transistors at tt, and 28 and 33 from a reading of the corners, the logic
+and the model.
 
 Logic findings name the cases of the logic testbench (``logic`` bench, ``model/logic_bench.cpp``),
 which closes the loop through the C++ model around the Verilated logic on band curves from the
@@ -143,7 +144,8 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - serious
      - Budget the ring's drift over temperature and supply in a fixed band, and add a row
        that starts from the worst search result.
-     - ``logic`` bench: ``temperature_drift_every_n``, a listed miss (see case 24)
+     - ``logic`` bench: ``temperature_drift_{tt,slow,fast}_{warming,cooling}``, listed misses
+       (see case 24)
    * - 20
      - The compensated pump can latch at a rail: the copy loops carry a collapsed bias
        current into UP and DN.
@@ -184,12 +186,12 @@ which closes the loop through the C++ model around the Verilated logic on band c
        with temperature, so the band chosen at fast always misses under the slow curves and
        the case passes through the new-search branch whatever the real drift.
      - serious
-     - Judge the drift on curves of one process at both temperature ends (tt at -40 and
-       125 C from the ``vco`` bench), starting from the worst search result, with vcp held
-       inside 0.3 to 0.9 V and no new search.
-     - ``logic`` bench: ``temperature_drift_every_n`` on the tt curves at -40 and 125 C. It
-       fails and stays in as a listed miss: the ring runs about 20% slower at 125 C than at
-       -40 C in every band, against +-12% of tuning, so vcp passes 0.9 V and the loop searches
+     - Judge the drift on curves of one process at both temperature ends (the ``vco`` bench
+       at the tt, slow and fast corners, each at -40 and 125 C), searched at either end and
+       drifted to the other, at every N, with vcp held inside 0.3 to 0.9 V and no new search.
+     - ``logic`` bench: ``temperature_drift_{tt,slow,fast}_{warming,cooling}``. They fail and
+       stay in as listed misses: the ring runs about 20% slower at 125 C than at -40 C in
+       every band, against +-12% of tuning, so vcp leaves 0.3 to 0.9 V and the loop searches
        again; the design has no fix for it yet (signoff/pending)
    * - 25
      - The 250 ps step moves vcp by about 6 mV, while the settling run's curve and the whole
@@ -224,3 +226,19 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - ``lock`` bench ``static_phase_error`` with the measured fb edge; the project row on
        fb's edge at every corner; the full-transistor run at tt, which must agree with the
        settling run within 5 ps
+   * - 28
+     - At fast the first bank step is 23% in frequency against +-12% of tuning, so the search
+       can keep a band whose lock point lies up to 11.5% from the preset, with under 5% of
+       tuning left on one side; some 40 K of drift then take vcp out of range.
+     - serious
+     - Even bands, so that the search leaves at least 5% of tuning on both sides of every
+       lock point at every corner and N. The circuits do not have them yet.
+     - ``model`` bench row ``band_room`` (the least room over every N at the band the logic
+       keeps) at every corner; the drift cases of case 24 on the slow and fast curves
+   * - 33
+     - After an accepted DIVIDER write while locked, STATUS reads locked with the new N and
+       busy low for one reference cycle.
+     - minor
+     - The restarting write clears lock at its own edge, and the registered restart pulse
+       raises busy.
+     - ``logic`` bench: ``divider_write_while_locked_n30``

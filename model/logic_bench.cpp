@@ -40,6 +40,12 @@ const double divider_delay = 1e-9;
 int status(ClosedLoop& loop) { return loop.logic.read(reg_status); }
 bool fault_cause(ClosedLoop& loop, int cause) { return ((status(loop) >> 4) & 3) == cause; }
 
+std::string to_us(double t) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.1f us", t * 1e6);
+    return text;
+}
+
 std::string describe(ClosedLoop& loop) {
     char text[200];
     std::snprintf(text, sizeof text, "t %.1f us, status 0x%02x, band %d, searches %d, vcp %.3f V, lock time %.2f us",
@@ -145,48 +151,57 @@ Outcome reference_pause() {
     return {ok, describe(loop) + (lost ? ", lost seen" : ", lost not seen")};
 }
 
-// Review case 19: lock on the tt curves at -40 C at every N, then the curves drift to 125 C over
-// 2 ms, slowly enough that the loop tracks them; vcp must stay inside 0.3 to 0.9 V, lock must
-// hold and no search may run again. The worst N is reported.
-Outcome temperature_drift() {
-    BandCurves cold = curves("tt_cold"), hot = curves("tt_hot");
+// Review cases 19 and 24: lock at every N on one corner's curves at one temperature end, then
+// the curves drift to the other end over 2 ms, slowly enough that the loop tracks them. Lock must
+// hold with vcp inside 0.3 to 0.9 V and no second search. The worst N is reported.
+Outcome temperature_drift(const std::string& corner, bool warming) {
+    BandCurves from = curves(corner + (warming ? "_cold" : "_hot"));
+    BandCurves to = curves(corner + (warming ? "_hot" : "_cold"));
     double ramp_start = 60e-6, ramp = 2e-3;
-    Oscillator ring = [cold, hot, ramp_start, ramp](int band, double vcp, double t) {
+    Oscillator ring = [from, to, ramp_start, ramp](int band, double vcp, double t) {
         double a = std::clamp((t - ramp_start) / ramp, 0.0, 1.0);
-        return (1 - a) * cold.frequency(band, vcp) + a * hot.frequency(band, vcp);
+        return (1 - a) * from.frequency(band, vcp) + a * to.frequency(band, vcp);
     };
-    bool ok = true;
+    int failing = 0;
     std::string worst;
     double worst_margin = 1e9;
     for (int ratio = 24; ratio <= 32; ++ratio) {
         ClosedLoop loop(loop_blocks(), ring, divider_delay);
         loop.start(ratio);
-        bool held = loop.run_until_locked(ramp_start);
-        double lo = 1e9, hi = -1e9, lost_at = -1;
-        while (loop.loop.time() < ramp_start + ramp + 5e-6) {
+        bool locked_before = loop.run_until_locked(ramp_start), held = locked_before;
+        int kept = loop.loop.controls().band;
+        double lo = loop.loop.state().vcp, hi = lo, lost_at = -1;
+        while (held && loop.loop.time() < ramp_start + ramp + 5e-6) {
             loop.run_until(loop.loop.time() + 100e-9);
-            if (held && !loop.logic.locked()) lost_at = loop.loop.time();
-            held = held && loop.logic.locked();
-            if (held) {
-                lo = std::min(lo, loop.loop.state().vcp);
-                hi = std::max(hi, loop.loop.state().vcp);
+            if (!loop.logic.locked()) {
+                held = false;
+                lost_at = loop.loop.time();
+                break;
             }
+            lo = std::min(lo, loop.loop.state().vcp);
+            hi = std::max(hi, loop.loop.state().vcp);
         }
-        bool this_ok = held && lo > 0.3 && hi < 0.9 && loop.searches == 1;
-        ok = ok && this_ok;
-        double margin = std::min(lo - 0.3, 0.9 - hi);
-        if (!held) margin = -1;
+        // after a loss, run on to the end of the drift to see the second search
+        loop.run_until(ramp_start + ramp + 5e-6);
+
+        if (!(held && lo > 0.3 && hi < 0.9 && loop.searches == 1)) ++failing;
+        // worst first: no lock before the drift, then the earliest loss, then the least room
+        double margin = held ? std::min(lo - 0.3, 0.9 - hi)
+                             : locked_before ? -2 + (lost_at - ramp_start) / ramp : -3;
         if (margin < worst_margin) {
             worst_margin = margin;
-            char text[200];
-            std::snprintf(text, sizeof text, "worst N = %d: band %d, vcp %.3f to %.3f V while locked%s, %d searches",
-                          ratio, loop.loop.controls().band, lo, hi,
-                          lost_at >= 0 ? (", lost at " + std::to_string(lost_at * 1e6).substr(0, 5) + " us").c_str() : "",
-                          loop.searches);
+            char text[240];
+            if (!locked_before)
+                std::snprintf(text, sizeof text, "worst N = %d: not locked before the drift, band %d, %d searches", ratio,
+                              loop.loop.controls().band, loop.searches);
+            else
+                std::snprintf(text, sizeof text, "worst N = %d: band %d, vcp %.3f to %.3f V while locked%s, %d searches%s",
+                              ratio, kept, lo, hi, lost_at >= 0 ? (", lost at " + to_us(lost_at)).c_str() : "",
+                              loop.searches, loop.logic.locked() ? "" : ", not locked at the end");
             worst = text;
         }
     }
-    return {ok, worst};
+    return {failing == 0, std::to_string(failing) + " of 9 N fail, " + worst};
 }
 
 // The pump's charge zero moved to a known offset: the monitor reads it with its sign
@@ -220,7 +235,8 @@ int main(int argc, char** argv) {
     std::vector<Case> cases;
     try {
         // curves and blocks must read before any case runs
-        for (const char* name : {"tt", "slow", "fast", "tt_cold", "tt_hot"}) curves(name);
+        for (const char* corner : {"tt", "slow", "fast"})
+            for (const char* end : {"", "_cold", "_hot"}) curves(corner + std::string(end));
         loop_blocks();
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
@@ -239,9 +255,14 @@ int main(int argc, char** argv) {
     cases.push_back({"calibration_fails_band_short", [] { return short_band(0.03, true); }, false});
     cases.push_back({"offset_0p1pct_never_locked", [] { return short_band(0.001, false); }, false});
     cases.push_back({"reference_pause_lost_and_recovered", [] { return reference_pause(); }, false});
-    // The ring runs about 20% slower at 125 C than at -40 C in a fixed band against +-12% of
-    // tuning, so a band kept at -40 C cannot hold to 125 C; the case stays in as a listed miss.
-    cases.push_back({"temperature_drift_every_n", [] { return temperature_drift(); }, true});
+    for (const char* corner : {"tt", "slow", "fast"}) {
+        // listed miss: the ring slows about 20% from -40 to 125 C against +-12% of tuning
+        cases.push_back({std::string("temperature_drift_") + corner + "_warming",
+                         [=] { return temperature_drift(corner, true); }, true});
+        // listed miss: the ring speeds up about 20% from 125 to -40 C against +-12% of tuning
+        cases.push_back({std::string("temperature_drift_") + corner + "_cooling",
+                         [=] { return temperature_drift(corner, false); }, true});
+    }
     cases.push_back({"monitor_plus_10ps", [] { return monitor_reading(10e-12); }, false});
     cases.push_back({"monitor_minus_10ps", [] { return monitor_reading(-10e-12); }, false});
 
