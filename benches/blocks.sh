@@ -233,6 +233,53 @@ measure_band_curves() {
     "$measure" blocks-curves
 }
 
+# CONTROL PATH
+# A 10 mV step of vcp at 3 ns, once the ring runs, at bands 0, 4 and 7 from vcp = 0.6 V. A run
+# first records 40 ns after the step, eight times the tau of a path whose pole sits at 35 MHz, so
+# the line fit's bias stays near 2%: about 23 s of CPU a run at band 4 at tt, 2 to 3 minutes for
+# the six. A slower or ringing path asks for a longer record (measure control-span), and its
+# band runs once or twice more.
+control_bands="0 4 7"
+control_step_at=3e-9
+control_step_mv=10
+control_span=40e-9
+
+# control_time_step BAND: 60 points a cycle of the band's frequency at 0.6 V, at most 7.5 ps for
+# npn13G2
+control_time_step() {
+    awk -v band="$1" '
+        $1 == "band_vcp_v" { for (k = 2; k <= NF; ++k) if ($k + 0 == 0.6) column = k }
+        $1 == "band_hz_" band && column { f = $column }
+        END {
+            if (!(f > 0)) { print "control: no frequency of band " band " at 0.6 V in band_curves.txt" > "/dev/stderr"; exit 1 }
+            step = 1 / (60 * f)
+            printf "%.4e\n", step < 7.5e-12 ? step : 7.5e-12
+        }' band_curves.txt
+}
+
+# measure_control_pole: after measure_band_curves, control_pole.txt from bands 0, 4 and 7
+measure_control_pole() {
+    local band step span stop need
+    [ -f band_curves.txt ] || { echo "control: band_curves.txt is missing" >&2; exit 1; }
+    for band in $control_bands; do
+        control_circuit "$band" "$control_step_at" > "control_b$band.cir"
+        start_at_27c "control_b$band"
+        step=$(control_time_step "$band")
+        span=$control_span
+        for _ in 1 2 3; do
+            stop=$(awk -v at="$control_step_at" -v span="$span" 'BEGIN { printf "%.4e", at + span }')
+            control_deck control "$band" "$control_step_mv" "$stop" "$step" > "control_b$band.sp"
+            rm -f "control_b${band}_still.txt" "control_b${band}_step.txt"
+            run_spice "control_b$band.sp"
+            need=$("$measure" control-span "$band")
+            awk -v need="$need" -v span="$span" 'BEGIN { exit !(need > 1.01 * span) }' || break
+            span=$need
+        done
+    done
+    rm -f control_pole.txt
+    "$measure" control-pole $control_bands
+}
+
 # DIVIDER DELAY
 # The chain at N = 32 from the fb edge bench's CML source at 3.2 GHz, with the route and the
 # PFD on fb. The counters' vdd rises after the operating point.
@@ -288,7 +335,7 @@ measure_divider_delay() {
     "$measure" blocks-divider
 }
 
-# merge_blocks: blocks.txt from the three parts
+# merge_blocks: blocks.txt from the four parts
 merge_blocks() {
     rm -f blocks.txt
     "$measure" blocks

@@ -18,6 +18,7 @@ model)
     # BLOCKS
     measure_loop_blocks 0.6
     measure_band_curves
+    measure_control_pole
     measure_divider_delay
     merge_blocks
 

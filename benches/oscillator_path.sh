@@ -1,7 +1,19 @@
 # Source after benches/spice.sh; shared by the vco bench and the loop's band curves.
 
 # OSCILLATOR PATH
+# path_circuit BAND: vcp through the loop filter's 6 kOhm. path_supplies and path_loads are the
+# parts on either side of vcp's source, shared with the control-path decks.
 path_circuit() {
+    local band=$1
+    path_supplies "$band"
+    cat <<DECK
+vvcp vcp_src 0 {vcp_mv/1000}
+rvcp vcp_src vcp 6k
+DECK
+    path_loads
+}
+
+path_supplies() {
     local band=$1
     cat <<DECK
 .param vcp_mv=600 band=$band
@@ -11,8 +23,11 @@ vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 vddp vddp 0 {vddh}
 
-vvcp vcp_src 0 {vcp_mv/1000}
-rvcp vcp_src vcp 6k
+DECK
+}
+
+path_loads() {
+    cat <<DECK
 vb0 b0_src 0 {vdd*(band%2)}
 vb1 b1_src 0 {vdd*(floor(band/2)%2)}
 vb2 b2_src 0 {vdd*(floor(band/4)%2)}
@@ -67,6 +82,47 @@ foreach mv $volts
   tran \$&step 6.5n 0 \$&step
   wrdata ${name}_b${band}_v{\$mv}.txt v(ring_p) v(ring_n) v(clk_p) v(clk_n) v(vdd) v(vddh) i(vdd) i(vddh)
 end
+.endc
+.end
+DECK
+}
+
+# CONTROL PATH
+# control_circuit BAND STEP_AT: vcp driven stiffly, through 50 ohm with a 20 ps edge at STEP_AT,
+# so that the step reaches the V-to-I's input at once; step_mv sets its size.
+control_circuit() {
+    local band=$1 at=$2
+    path_supplies "$band"
+    cat <<DECK
+.param step_mv=0
+vvcp vcp_src 0 pwl(0 {vcp_mv/1000} $at {vcp_mv/1000} {$at+20e-12} {(vcp_mv+step_mv)/1000})
+rvcp vcp_src vcp 50
+DECK
+    path_loads
+}
+
+# control_deck NAME BAND STEP_MV STOP STEP: NAME_b<band>_still.txt with vcp held and
+# NAME_b<band>_step.txt with vcp stepped by STEP_MV, from the same nodesets and time steps
+control_deck() {
+    local name=$1 band=$2 step_mv=$3 stop=$4 step=$5 nodes="v(ring_p) v(ring_n) v(vcp) v(ictl)"
+    cat <<DECK
+$name band $band
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include ${name}_b$band.cir
+.include ${name}_b$band.ns
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+option method=trap
+save $nodes
+tran $step $stop 0 $step
+wrdata ${name}_b${band}_still.txt $nodes
+alterparam step_mv = $step_mv
+reset
+tran $step $stop 0 $step
+wrdata ${name}_b${band}_step.txt $nodes
 .endc
 .end
 DECK

@@ -229,6 +229,11 @@ const std::vector<std::string>& divider_keys() {
     return keys;
 }
 
+const std::vector<std::string>& control_keys() {
+    static const std::vector<std::string> keys = {"control_pole_hz"};
+    return keys;
+}
+
 const std::vector<double>& ParameterSet::at(const std::string& key) const {
     for (const auto& entry : entries)
         if (entry.key == key) return entry.values;
@@ -280,7 +285,8 @@ void check_parameters(const ParameterSet& set, const std::vector<std::string>& k
 
     const std::vector<std::string> single = {
         "vdd_v", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "pfd_reset_s", "monitor_width_gain_plus",
-        "monitor_width_gain_minus", "packet_vcp_v", "preset_v", "preset_r_ohm", "divider_delay_s", "fb_rise_s"};
+        "monitor_width_gain_minus", "packet_vcp_v", "preset_v", "preset_r_ohm", "divider_delay_s", "fb_rise_s",
+        "control_pole_hz"};
     for (const auto& key : single)
         if (has_key(set, key)) {
             require(set.at(key).size() == 1, key + " must hold one value");
@@ -560,12 +566,13 @@ int divider_command(const std::vector<std::string>& args) {
     return 0;
 }
 
-// measure blocks: blocks.txt from the three parts
+// measure blocks: blocks.txt from the four parts
 int merge_command(const std::vector<std::string>& args) {
     if (!args.empty()) throw std::runtime_error("usage: measure blocks");
     ParameterSet whole = read_parameters(part_path("loop_blocks.txt"), loop_keys());
     for (const auto& [name, keys] : {std::make_pair("band_curves.txt", curve_keys()),
-                                     std::make_pair("divider_delay.txt", divider_keys())}) {
+                                     std::make_pair("divider_delay.txt", divider_keys()),
+                                     std::make_pair("control_pole.txt", control_keys())}) {
         ParameterSet part = read_parameters(part_path(name), keys);
         whole.comments.insert(whole.comments.end(), part.comments.begin(), part.comments.end());
         whole.entries.insert(whole.entries.end(), part.entries.begin(), part.entries.end());
@@ -573,6 +580,7 @@ int merge_command(const std::vector<std::string>& args) {
     std::vector<std::string> keys = loop_keys();
     keys.insert(keys.end(), curve_keys().begin(), curve_keys().end());
     keys.insert(keys.end(), divider_keys().begin(), divider_keys().end());
+    keys.insert(keys.end(), control_keys().begin(), control_keys().end());
     check_parameters(whole, keys);
     write_parameters(part_path("blocks.txt"), whole);
     return 0;

@@ -101,6 +101,7 @@ struct ParameterSet {
 const std::vector<std::string>& loop_keys();     // corner to preset_r_ohm
 const std::vector<std::string>& curve_keys();    // band_vcp_v to band_hz_7
 const std::vector<std::string>& divider_keys();  // divider_delay_s and fb_rise_s
+const std::vector<std::string>& control_keys();  // control_pole_hz
 
 // reads a part or the whole file and checks its keys, their order, counts and values
 ParameterSet read_parameters(const std::string& path, const std::vector<std::string>& keys);

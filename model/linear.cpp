@@ -32,12 +32,12 @@ double first_where(Test want, double lo, double hi) {
 
 }  // namespace
 
-// G(s) = Kpd Z(s) 2 pi Kvco / (N s) e^(-s delay)
+// G(s) = Kpd Z(s) 2 pi Kvco / (N s) e^(-s delay) / (1 + s / wp)
 std::complex<double> LinearLoop::open_loop(double f) const {
     double w = 2 * pi * f, re, im;
     LoopFilter(filter).impedance(w, re, im);
     std::complex<double> z(re, im), s(0, w);
-    return kpd * z * (2 * pi * kvco) / (ratio * s) * std::exp(-s * delay);
+    return kpd * z * (2 * pi * kvco) / (ratio * s) * std::exp(-s * delay) / (1.0 + std::complex<double>(0, f / control_pole));
 }
 
 double LinearLoop::crossover_hz() const {
@@ -47,8 +47,8 @@ double LinearLoop::crossover_hz() const {
 double LinearLoop::phase_margin_deg() const {
     double f = crossover_hz(), w = 2 * pi * f, re, im;
     LoopFilter(filter).impedance(w, re, im);
-    // unwrapped: the filter's angle, the integrator's -90 degrees and the delay
-    double angle = std::atan2(im, re) * 180 / pi - 90 - w * delay * 180 / pi;
+    // unwrapped: the filter's angle, the integrator's -90 degrees, the delay and the control pole
+    double angle = std::atan2(im, re) * 180 / pi - 90 - w * delay * 180 / pi - std::atan(f / control_pole) * 180 / pi;
     return 180 + angle;
 }
 
@@ -94,7 +94,7 @@ double output_psd(const LinearLoop& loop, const NoiseInputs& in, double f, const
         std::complex<double> s(0, w);
         const FilterValues& v = loop.filter;
         auto zc1 = 1.0 / (s * v.c1), zc2 = 1.0 / (s * v.c2);
-        double h = std::norm(zc2 / (v.r + zc1 + zc2));
+        double h = std::norm(zc2 / (v.r + zc1 + zc2)) / (1 + std::pow(f / loop.control_pole, 2));
         return std::pow(loop.kvco / f, 2) * h * n.filter_r_v2 * high_pass;
     }
     if (source == "divider") {

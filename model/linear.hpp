@@ -1,6 +1,7 @@
 // The loop linearised at one band and N: open-loop gain, bandwidth, margin, phase noise by source.
 #pragma once
 
+#include <cmath>
 #include <complex>
 #include <string>
 #include <vector>
@@ -17,6 +18,7 @@ struct LinearLoop {
     double ratio;     // N
     double delay;     // s: half a reference period of sampling plus the divider
     double reference = 100e6;
+    double control_pole = INFINITY;  // Hz, lowest pole of the oscillator's control path; none by default
 
     std::complex<double> open_loop(double f) const;
     double crossover_hz() const;

@@ -141,6 +141,7 @@ Blocks blocks_from(const KeyFile& file) {
     }
     b.divider_delay = positive(file, "divider_delay_s");
     b.fb_rise = positive(file, "fb_rise_s");
+    b.control_pole = positive(file, "control_pole_hz");
     return b;
 }
 

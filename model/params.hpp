@@ -69,6 +69,7 @@ struct Blocks {
     BandCurves curves;
     double divider_delay;  // s, ring edge to fb at the PFD pin
     double fb_rise;        // s
+    double control_pole;   // Hz, lowest pole of the oscillator's control path
 };
 
 struct NoiseSources {

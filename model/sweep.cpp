@@ -34,7 +34,8 @@ bool kept_point(const BandCurves& curves, double preset_v, int ratio, int& band,
     return found;
 }
 
-LinearLoop linear_at(const LoopBlocks& loop, double kvco, double vcp, int ratio, double divider_delay) {
+LinearLoop linear_at(const LoopBlocks& loop, double kvco, double vcp, int ratio, double divider_delay,
+                     double control_pole) {
     const PumpValues& pump = loop.pump;
     double locked_offset;
     double kpd = pump_gain(pump, locked_offset);
@@ -47,6 +48,7 @@ LinearLoop linear_at(const LoopBlocks& loop, double kvco, double vcp, int ratio,
     linear.ratio = ratio;
     linear.delay = 0.5 / reference_hz + divider_delay;
     linear.reference = reference_hz;
+    linear.control_pole = control_pole;
     return linear;
 }
 
@@ -64,7 +66,7 @@ ModelFigures model_figures(const Blocks& blocks, const NoiseSources& noise, bool
             if (!curve.solve(target, vcp)) continue;
             double kvco = curve.slope(vcp);
             if (!(kvco > 0)) throw std::runtime_error("band " + std::to_string(band) + " tunes the wrong way");
-            LinearLoop linear = linear_at(blocks.loop, kvco, vcp, ratio, blocks.divider_delay);
+            LinearLoop linear = linear_at(blocks.loop, kvco, vcp, ratio, blocks.divider_delay, blocks.control_pole);
             OperatingPoint p{band, ratio, vcp, kvco, linear.bandwidth_hz(), linear.phase_margin_deg()};
             out.points.push_back(p);
             out.bw_min_mhz = std::min(out.bw_min_mhz, p.bandwidth_hz / 1e6);
@@ -85,7 +87,7 @@ ModelFigures model_figures(const Blocks& blocks, const NoiseSources& noise, bool
         if (!kept_point(blocks.curves, blocks.loop.preset.v, ratio, band, vcp))
             throw std::runtime_error("no band makes N = " + std::to_string(ratio));
         double kvco = blocks.curves.slope(band, vcp);
-        LinearLoop linear = linear_at(blocks.loop, kvco, vcp, ratio, blocks.divider_delay);
+        LinearLoop linear = linear_at(blocks.loop, kvco, vcp, ratio, blocks.divider_delay, blocks.control_pole);
         NoiseInputs in;
         in.sources = noise;
         in.f_out = target;

@@ -42,7 +42,9 @@ int searched_band(const BandCurves& curves, double preset_v, int ratio);
 // the band that can with its vcp nearest the preset. False when no band makes it.
 bool kept_point(const BandCurves& curves, double preset_v, int ratio, int& band, double& vcp);
 
-LinearLoop linear_at(const LoopBlocks& loop, double kvco, double vcp, int ratio, double divider_delay);
+// control_pole in Hz; infinity leaves the oscillator's control path out
+LinearLoop linear_at(const LoopBlocks& loop, double kvco, double vcp, int ratio, double divider_delay,
+                     double control_pole);
 
 ModelFigures model_figures(const Blocks& blocks, const NoiseSources& noise, bool cold_starts);
 

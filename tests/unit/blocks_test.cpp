@@ -293,12 +293,14 @@ TEST(blocks_file_reads_whole_and_in_parts) {
     std::vector<std::string> keys = loop_keys();
     keys.insert(keys.end(), curve_keys().begin(), curve_keys().end());
     keys.insert(keys.end(), divider_keys().begin(), divider_keys().end());
+    keys.insert(keys.end(), control_keys().begin(), control_keys().end());
     ParameterSet whole = read_parameters("tests/cases/blocks_good.txt", keys);
     CHECK(whole.corner == "tt");
     CHECK_NEAR(whole.one("filter_r_ohm"), 6000, 1e-9);
     CHECK(whole.at("packet_offset_s").size() == 13);
     CHECK_NEAR(whole.at("band_hz_7").back(), 4.63e9, 1);
     CHECK_NEAR(whole.one("divider_delay_s"), 6.73e-10, 1e-20);
+    CHECK_NEAR(whole.one("control_pole_hz"), 13e6, 1e-6);
 
     ParameterSet loop = read_parameters("tests/cases/blocks_loop.txt", loop_keys());
     CHECK(loop.comments.size() == 1);
@@ -311,6 +313,7 @@ TEST(blocks_file_refuses_garbled_misplaced_extra_or_missing) {
     std::vector<std::string> keys = loop_keys();
     keys.insert(keys.end(), curve_keys().begin(), curve_keys().end());
     keys.insert(keys.end(), divider_keys().begin(), divider_keys().end());
+    keys.insert(keys.end(), control_keys().begin(), control_keys().end());
     CHECK_THROWS(read_parameters("tests/cases/blocks_garbled.txt", keys));
     CHECK_THROWS(read_parameters("tests/cases/blocks_order.txt", keys));
     CHECK_THROWS(read_parameters("tests/cases/blocks_extra.txt", keys));
@@ -347,11 +350,14 @@ TEST(blocks_file_round_trip_and_merge) {
     copy_file("tests/cases/blocks_curves.txt", dir + "/band_curves.txt");
     CHECK_THROWS(run_in("blocks", dir));  // divider part missing
     copy_file("tests/cases/blocks_divider.txt", dir + "/divider_delay.txt");
+    CHECK_THROWS(run_in("blocks", dir));  // control part missing
+    copy_file("tests/cases/blocks_control.txt", dir + "/control_pole.txt");
     CHECK(run_in("blocks", dir) == 0);
 
     std::vector<std::string> keys = loop_keys();
     keys.insert(keys.end(), curve_keys().begin(), curve_keys().end());
     keys.insert(keys.end(), divider_keys().begin(), divider_keys().end());
+    keys.insert(keys.end(), control_keys().begin(), control_keys().end());
     ParameterSet merged = read_parameters(dir + "/blocks.txt", keys);
     ParameterSet good = read_parameters("tests/cases/blocks_good.txt", keys);
     CHECK(merged.entries.size() == good.entries.size());
@@ -359,8 +365,8 @@ TEST(blocks_file_round_trip_and_merge) {
         CHECK(merged.entries[k].key == good.entries[k].key);
         CHECK(merged.entries[k].values == good.entries[k].values);
     }
-    CHECK(merged.comments.size() == 2);
-    for (const char* name : {"loop_blocks.txt", "band_curves.txt", "divider_delay.txt", "blocks.txt"})
+    CHECK(merged.comments.size() == 3);
+    for (const char* name : {"loop_blocks.txt", "band_curves.txt", "divider_delay.txt", "control_pole.txt", "blocks.txt"})
         std::remove((dir + "/" + name).c_str());
     rmdir(dir.c_str());
 }

@@ -91,6 +91,31 @@ TEST(margin_matches_the_hand_formula) {
     CHECK(loop.bandwidth_hz() > 1.6 * bw);
 }
 
+TEST(control_pole_takes_its_angle_off_the_margin) {
+    LinearLoop loop;
+    loop.filter = {6e3, 80e-12, 4e-12};
+    loop.kpd = 40e-6 / (2 * pi);
+    loop.kvco = 1.45e9;
+    loop.ratio = 32;
+    loop.delay = 5e-9;
+    const double bare_fc = loop.crossover_hz(), bare_margin = loop.phase_margin_deg(), bare_bw = loop.bandwidth_hz();
+
+    loop.control_pole = 10 * bare_fc;
+    double fc = loop.crossover_hz(), wc = 2 * pi * fc, cs = 80e-12 * 4e-12 / 84e-12;
+    CHECK_NEAR(std::abs(loop.open_loop(fc)), 1, 1e-6);
+    double hand = (std::atan(wc * 6e3 * 80e-12) - std::atan(wc * 6e3 * cs) - wc * 5e-9 - std::atan(fc / loop.control_pole)) * 180 / pi;
+    CHECK_NEAR(loop.phase_margin_deg(), hand, 1e-6);
+    // the crossover hardly moves, so the margin falls by atan(1/10), 5.7 degrees
+    CHECK_NEAR(fc, bare_fc, 0.01 * bare_fc);
+    CHECK_NEAR(bare_margin - loop.phase_margin_deg(), std::atan(0.1) * 180 / pi, 0.2);
+    CHECK(loop.bandwidth_hz() > bare_bw);  // the extra lag peaks the closed loop a little
+
+    // a pole at twice the crossover
+    loop.control_pole = 2 * bare_fc;
+    CHECK_NEAR(bare_margin - loop.phase_margin_deg(), std::atan(0.5) * 180 / pi, 2.5);
+    CHECK(bare_margin - loop.phase_margin_deg() > 20);
+}
+
 // LOOP MODEL
 
 // A second-order loop (C2 near zero, bandwidth far below the reference): the phase error after a
@@ -171,6 +196,8 @@ TEST(parameter_file_missing_or_garbled_fails) {
     CHECK_THROWS(blocks_from(KeyFile::parse("corner tt\nvdd_v 1.2\n", "short")));
     CHECK_THROWS(loop_blocks_from(KeyFile::read("tests/cases/model_blocks_sign.txt")));
     CHECK(blocks_from(KeyFile::read(budget_blocks)).curves.frequency(4, 0.6) > 3e9);
+    CHECK_NEAR(blocks_from(KeyFile::read(budget_blocks)).control_pole, 35e6, 1);
+    CHECK_THROWS(blocks_from(KeyFile::read("tests/cases/model_blocks_no_pole.txt")));
 }
 
 // STEP COMPARISON
