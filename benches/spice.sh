@@ -21,6 +21,12 @@ run_spice() {
     fi
 }
 
+# header_at TEMP FILE: the corner's header with its .temp line set to TEMP
+header_at() {
+    grep -q '^\.temp ' "$SIGNOFF_HEADER" || { echo "header_at: no .temp line in $SIGNOFF_HEADER" >&2; exit 1; }
+    sed "s/^\.temp .*/.temp $1/" "$SIGNOFF_HEADER" > "$2"
+}
+
 # OPERATING POINT FROM 27 C
 # The oscillator path has no DC operating point in ngspice at -40 C (npn13G2 returns NaN in its
 # temperature limiter, with or without self-heating), nor the band-curve deck at some bands at
@@ -40,8 +46,7 @@ start_at_27c() {
     if [ "${2:-op}" = ic ]; then analysis="tran 1p 2p"; fi
     [ -f "$name.cir" ] || { echo "start_at_27c: $name.cir is missing" >&2; exit 1; }
     [ -z "$start" ] || [ -f "$start" ] || { echo "start_at_27c: $start is missing" >&2; exit 1; }
-    grep -q '^\.temp ' "$SIGNOFF_HEADER" || { echo "start_at_27c: no .temp line in $SIGNOFF_HEADER" >&2; exit 1; }
-    sed 's/^\.temp .*/.temp 27/' "$SIGNOFF_HEADER" > header_27c.spice
+    header_at 27 header_27c.spice
     for skip in "" "option noopiter"; do
         cat > "${name}_27c.sp" <<DECK
 $name at 27 C
