@@ -549,6 +549,20 @@ double stage_jitter(double noise_current, double edge_current, double node_cap, 
     return std::sqrt(noise_current * edge / 2) / edge_current;
 }
 
+// OSCILLATOR
+
+double oscillator_noise_dbc(const std::vector<double>& relative_densities, double carrier, double offset) {
+    if (relative_densities.empty()) throw std::runtime_error("oscillator noise needs at least one source");
+    if (!(carrier > 0) || !(offset > 0) || !std::isfinite(carrier) || !std::isfinite(offset))
+        throw std::runtime_error("oscillator noise needs a positive carrier and offset");
+    double sum = 0;
+    for (double y : relative_densities) {
+        if (!(y > 0) || !std::isfinite(y)) throw std::runtime_error("an oscillator noise density is not positive");
+        sum += y;
+    }
+    return 10 * std::log10(sum * carrier * carrier / (2 * offset * offset));
+}
+
 // COMMANDS
 
 namespace {
@@ -664,10 +678,11 @@ enum class Group { stage, own_tail, other_tail, common_tail, replica, v2i, fixtu
 
 Group group_of(const std::string& instance) {
     static const std::regex stage("xvco\\.x[qlc][123][abpn]");
-    static const std::regex own("xvco\\.x(k1|t1[a-d]|r1[a-d])");
-    static const std::regex other("xvco\\.x(k[23]|t[23][a-d]|r[23][a-d])");
-    static const std::regex common("xvco\\.x(md|rd|i[012][np]|t[012][np]|z[012]|rc|mc1|mc2|rc3)");
-    static const std::regex replica("xvco\\.x(rt1|rt2|rb|cr|rbias|nb|nt|na|nb2|p[1-4]|n[12]|cc|qr|plr|cr1|tr[0-3]|rr[0-3])");
+    static const std::regex own("xvco\\.x(k1|t1[a-h]|r1[a-h])");
+    static const std::regex other("xvco\\.x(k[23]|t[23][a-h]|r[23][a-h])");
+    static const std::regex common("xvco\\.x(md|rd|i[012][np]|d[1-7][pn][a-c0-2]?|g[1-7][np]|z[1-7]|rc|mc1|mc2|rc3)");
+    static const std::regex replica(
+        "xvco\\.x(rt1|rt2|rb|cr|rf|cf|rbias|nb|nt|na|nb2|p[1-4]|rp[1-4]|n[12]|rn[12]|cc|qr|plr|cr1|tr[0-7]|rr[0-7])");
     if (std::regex_match(instance, stage)) return Group::stage;
     if (std::regex_match(instance, own)) return Group::own_tail;
     if (std::regex_match(instance, other)) return Group::other_tail;
@@ -867,6 +882,12 @@ int noise_command(const std::vector<std::string>&) {
     print_figure("noise_tail_bias_dbc_1mhz", dbc(alpha * alpha * common[megahertz] / tail_squared, f0, 1e6));
     print_figure("noise_tail_own_dbc_1mhz", dbc(alpha * alpha * own[megahertz] / 3 / tail_squared, f0, 1e6));
     print_figure("noise_tail_replica_dbc_1mhz", dbc(beta * beta * gate[megahertz], f0, 1e6));
+    // All the oscillator's own sources together (ring, V-to-I, tail and replica loop), as phase
+    // noise on a 3.2 GHz carrier: the oscillator_noise row.
+    double ring_y = ring.y_white * (1 + ring.y_corner / 1e6);
+    double v2i_y = alpha * alpha * v2i_fit.white * (1 + v2i_fit.corner / 1e6);
+    double tail_y = alpha * alpha * tail_fit.white * (1 + tail_fit.corner / 1e6);
+    print_figure("oscillator_noise_dbc", oscillator_noise_dbc({ring_y, v2i_y, tail_y}, 3.2e9, 1e6));
     print_figure("noise_v2i_fit_error_pct", 100 * v2i_fit.worst_error);
     print_figure("noise_tail_fit_error_pct", 100 * tail_fit.worst_error);
     print_figure("noise_pump_fit_error_pct", 100 * pump_fit.worst_error);

@@ -135,4 +135,11 @@ FilterFit fit_filter(const std::vector<double>& frequency, const std::vector<dou
 // (0.8 swing C / I), over the edge current
 double stage_jitter(double noise_current, double edge_current, double node_cap, double swing);
 
+// OSCILLATOR
+// Phase noise L(offset) in dBc/Hz on a carrier of the oscillator whose sources give these
+// one-sided densities of relative frequency noise S_y (1/Hz) at that offset:
+// L = 10 log10(sum S_y * carrier^2 / (2 offset^2)). Throws on an empty list or a density that is
+// not positive and finite.
+double oscillator_noise_dbc(const std::vector<double>& relative_densities, double carrier, double offset);
+
 }  // namespace grain

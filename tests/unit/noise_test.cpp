@@ -383,3 +383,26 @@ TEST(stage_jitter_known_answer) {
     CHECK_THROWS(stage_jitter(1e-22, 0.0, 50e-15, 1.2));
     CHECK_THROWS(stage_jitter(std::nan(""), 1e-3, 50e-15, 1.2));
 }
+
+TEST(oscillator_noise_known_answer) {
+    // S_y = 1e-15 /Hz at 1 MHz on 3.2 GHz: 1e-15 * 1.024e19 / 2e12 = 5.12e-9, -82.91 dBc/Hz
+    CHECK_NEAR(oscillator_noise_dbc({1e-15}, 3.2e9, 1e6), 10 * std::log10(5.12e-9), 1e-9);
+    // sources add as powers: two equal ones are 3.01 dB up, and the order does not matter
+    double one = oscillator_noise_dbc({2e-16}, 3.2e9, 1e6);
+    CHECK_NEAR(oscillator_noise_dbc({2e-16, 2e-16}, 3.2e9, 1e6) - one, 10 * std::log10(2.0), 1e-9);
+    CHECK_NEAR(oscillator_noise_dbc({1e-16, 4e-16, 2e-16}, 3.2e9, 1e6),
+               oscillator_noise_dbc({4e-16, 2e-16, 1e-16}, 3.2e9, 1e6), 1e-12);
+    // twice the offset is 6.02 dB down; twice the carrier 6.02 dB up
+    CHECK_NEAR(oscillator_noise_dbc({1e-15}, 3.2e9, 2e6) - oscillator_noise_dbc({1e-15}, 3.2e9, 1e6),
+               -20 * std::log10(2.0), 1e-9);
+    CHECK_NEAR(oscillator_noise_dbc({1e-15}, 6.4e9, 1e6) - oscillator_noise_dbc({1e-15}, 3.2e9, 1e6),
+               20 * std::log10(2.0), 1e-9);
+}
+
+TEST(oscillator_noise_refuses_missing_or_garbled_densities) {
+    CHECK_THROWS(oscillator_noise_dbc({}, 3.2e9, 1e6));
+    CHECK_THROWS(oscillator_noise_dbc({1e-15, 0.0}, 3.2e9, 1e6));
+    CHECK_THROWS(oscillator_noise_dbc({1e-15, -1e-16}, 3.2e9, 1e6));
+    CHECK_THROWS(oscillator_noise_dbc({std::nan("")}, 3.2e9, 1e6));
+    CHECK_THROWS(oscillator_noise_dbc({1e-15}, 0.0, 1e6));
+}
