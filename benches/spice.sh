@@ -39,15 +39,17 @@ header_at() {
 # whole core needs that at slow and fast, where its plain operating point fails even at 27 C.
 # START, a file of .nodeset lines, is where Newton starts at 27 C. Where the first Newton
 # iteration meets a NaN inside npn13G2 and gmin stepping cannot recover, the point is solved
-# once more without that iteration (option noopiter), straight into gmin stepping; each log is
-# kept.
+# once more without that iteration (option noopiter), straight into gmin stepping, and where that
+# fails too, once more with 1 Tohm from every node to ground (option rshunt=1e12), which the ring's
+# high-impedance swing filter and replica amplifier need at some bands; the nodesets it gives serve
+# the deck without the shunts. Each log is kept.
 start_at_27c() {
     local name=$1 analysis=op start=${3:-} skip
     if [ "${2:-op}" = ic ]; then analysis="tran 1p 2p"; fi
     [ -f "$name.cir" ] || { echo "start_at_27c: $name.cir is missing" >&2; exit 1; }
     [ -z "$start" ] || [ -f "$start" ] || { echo "start_at_27c: $start is missing" >&2; exit 1; }
     header_at 27 header_27c.spice
-    for skip in "" "option noopiter"; do
+    for skip in "" "option noopiter" "option rshunt=1e12"; do
         cat > "${name}_27c.sp" <<DECK
 $name at 27 C
 .include header_27c.spice
@@ -68,10 +70,10 @@ DECK
             sed -n 's/^\.ic /.nodeset /p' "${name}_27c.ic" > "$name.ns"
             return 0
         fi
-        cp "${name}_27c.log" "${name}_27c${skip:+_noopiter}.failed.log"
+        cp "${name}_27c.log" "${name}_27c${skip:+_${skip#option }}.failed.log"
     done
     cat "${name}_27c.err" >&2
-    echo "start_at_27c: ${name}_27c.sp found no operating point, with or without the first Newton iteration" >&2
+    echo "start_at_27c: ${name}_27c.sp found no operating point, with or without the first Newton iteration or node shunts" >&2
     exit 1
 }
 

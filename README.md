@@ -76,7 +76,7 @@ make lock     # build the measurement tools and run the loop at N = 32 at the ty
 make check    # unit tests, then signoff run on every configuration, then the open items
 ```
 
-The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make, Verilator 5, Icarus Verilog, Yosys with read_slang and `signoff`; `.ci/run` installs what is missing from Debian's packages, builds the measurement tools, the model and the logic from source and runs `make check`. `make lock-full` runs the 2.5 us loop on transistors alone (about 100 minutes of CPU at tt, outside CI; its figures are under Loop runs), and `make plots` remakes the plots in `doc/plots/` from the last full run with gnuplot.
+The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make, Verilator 5, Icarus Verilog, Yosys with read_slang and `signoff`; `.ci/run` installs what is missing from Debian's packages, builds the measurement tools, the model and the logic from source and runs `make check`. `make lock-full` runs the 2.5 us loop on transistors alone (about 100 minutes of CPU at tt, outside CI; see Loop runs for its state), and `make plots` remakes the plots in `doc/plots/` from the last full run with gnuplot.
 
 ## Loop runs
 
@@ -86,19 +86,7 @@ A whole-core transistor run takes 2.6 s of CPU per simulated nanosecond at tt (m
 2. **Settling run, 2.5 us.** PFD, pump, loop filter, preset switch and the monitor's load on transistors; the oscillator with its V-to-I and the divider are one phase integrator fitted to the band curve of that corner. It starts with the reference 250 ps ahead. It gives `drift_ps`, `static_phase_error_ps` and `ref_spur_dbc` (from the control ripple at 100 MHz and the measured Kvco), and the sign check over the whole step (`settle_sign_errors`).
 3. **Ten reference cycles on transistors.** The whole `pll_core` starts in lock: vcp from the curve, corrected once from the ring frequency seen in a pre-run, and the reference 20 ps further ahead than the settled offset so that the first cycles show a correction. It gives `count_errors`, `sign_errors` and `power_mw`.
 
-The lock bench took 28.3, 31.2 and 26.9 minutes of CPU at tt, slow and fast. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around every reference edge and a charge tolerance of 0.1 fC. The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` (the 2.5 us run on transistors alone) was run at tt on commit 25e9a14, before the pump's gate buffers and the loop filter were changed for the loop's gain near lock (Loop model, below), and has not been run since: 99.1 minutes of CPU (92.3 in the 2.5 us deck, 2.22 s a simulated nanosecond).
-
-| Figure, tt, circuits of 25e9a14 | Whole core on transistors, 2.5 us (`make lock-full`) | Two-run form (`lock` bench, settling run and ten cycles) |
-|---|---|---|
-| static phase error | 2.8 ps | 3.7 ps |
-| drift over the last 10 cycles | 0.084 ps | 0.020 ps |
-| sign errors | 0 of 126 judged cycles | 0 of 10 |
-| count errors | 0 in 9 periods | 0 in 9 periods |
-| reference spur | -86.2 dBc | -88.2 dBc |
-| power | <= 40 mW | 26.8 | 24.5 | 30.6 | ten cycles on transistors | met (row at tt) |
-| fb edge at the PFD pin, rise / fall | 26.4 / 24.0 ps | stand-in matched to within 0.6 % (fb_edge_match) |
-
-The two forms agree on the static phase error within 0.9 ps, inside the 5 ps that the two-run form is held to; before fb's output stage was tapered, the whole-core run read -62.3 ps against the settling run's -15.5 ps (doc/failures.md). The transistors-alone run is not made at slow and fast, nor in CI.
+The lock bench took 28.3, 31.2 and 26.9 minutes of CPU at tt, slow and fast. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around every reference edge and a charge tolerance of 0.1 fC. The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` runs the 2.5 us whole `pll_core` on transistors alone, outside CI. No figure of it is given here for the present circuits: its last run recorded in this README was made on commit 25e9a14, before the pump's gate buffers, the loop filter and the oscillator changed, so its figures describe other circuits and are not offered for these. On the present pump and filter the transistors-alone run acquires more slowly than the settling run, because the charge gain near lock is several times Icp; that is open work on the loop's gain, and the transistors-alone run is to be repeated at tt, slow and fast after it.
 
 ![Settling run](doc/plots/lock_transient.png)
 ![Band curves](doc/plots/tuning_curves.png)
