@@ -246,8 +246,13 @@ schematic simulation at the corner named.
   | Corner | monitor_plus | monitor_minus | monitor_range | vint_max_v |
   |---|---|---|---|---|
   | tt | 1.97 to 2.91 ps | 1.97 to 2.91 ps | 31.7 to 36.6 ps | 0.39 V |
-  | slow | 1.97 to 6.86 ps | 1.97 to 6.86 ps | 36.6 ps | 0.31 V |
+  | slow | 1.97 to 2.91 ps | 1.97 to 2.91 ps | 36.6 ps | 0.31 V |
   | fast | 1.97 to 2.91 ps | 1.97 to 2.91 ps | 31.7 to 36.6 ps | 0.53 V |
+
+  The slow line is the `monitor` bench at slow with 5 samples rerun on the circuits of commit dded6bf
+  (`signoff sim signoff/grainlock.toml monitor --corner slow --samples 5`): monitor_plus and
+  monitor_minus read 1.97 to 2.91 ps, worst 2.91 ps; an earlier table here gave 6.86 ps for it,
+  which no run of these circuits reproduces.
 
   All three rows are met. The margin is thinnest at slow, where two samples sit one code from the
   limit. The slow corner still reads about 10% high, and most of that is in the stimulus: the
