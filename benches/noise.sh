@@ -11,7 +11,7 @@ noise_recovery=2    # cycles after a kick that the phase fits leave out
 noise_settle=2e-9   # the ring's start-up, s
 noise_calibration="8.6e-9 1e-15"  # time and charge of the kick that sizes the kicked node
 noise_ictl_step=5e-6  # A into the ring's input mirror
-noise_vref_step=5e-8  # A into the replica loop's swing reference: about 20 mV through its 400 kohm filter
+noise_vref_step=2e-6  # A into the replica loop's swing reference
 noise_points="dec 10 1k 100meg 1"  # the 1 lists each device's share
 
 noise_control() {

@@ -61,8 +61,7 @@ DECK
 # band_deck NAME BAND "MV ...": NAME_b<band>_v<mV>.txt for each control voltage, from the
 # circuit in NAME_b<band>.cir and its nodesets in NAME_b<band>.ns
 # The kick starts the ring within 0.5 ns and 2 ns of settling leave 4.5 ns, at least seven
-# cycles of band 0. The bands rise by about 11.5% each, so the step shrinks by 12.5% a band:
-# about 47 points a cycle at band 7's top at fast, the fastest curve.
+# cycles of band 0. The step gives 50 points a cycle 20% above the band's typical top.
 band_deck() {
     local name=$1 band=$2 volts=$3
     cat <<DECK
@@ -76,7 +75,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 option method=trap
-let step = 7.5e-12 / exp(0.118 * $band)
+let step = 7.5e-12 / exp(0.65 * ln(1 + 0.375 * $band))
 foreach mv $volts
   alterparam vcp_mv = \$mv
   reset

@@ -6,8 +6,8 @@ finding below was shown with a failing case; the table keeps the case, its sever
 the design does about it and the test or run that covers it. Findings 17 to 21 come from a
 second reading of the plan and the specification; they were not simulated when raised.
 Findings 22 to 26 come from a reading of the plan as built on the schematic, 27 from the
-whole loop run on transistors at tt, and 28 and 33 from a reading of the corners, the logic
-and the model.
+whole loop run on transistors at tt, and 28 to 31 and 33 from a reading of the corners, the
+logic and the model.
 
 Logic findings name the cases of the logic testbench (``logic`` bench, ``model/logic_bench.cpp``),
 which closes the loop through the C++ model around the Verilated logic on band curves from the
@@ -231,10 +231,40 @@ which closes the loop through the C++ model around the Verilated logic on band c
        can keep a band whose lock point lies up to 11.5% from the preset, with under 5% of
        tuning left on one side; some 40 K of drift then take vcp out of range.
      - serious
-     - Even bands, so that the search leaves at least 5% of tuning on both sides of every
-       lock point at every corner and N. The circuits do not have them yet.
+     - Even bands. A thermometer bank of a base level and seven levels about 20% apart gave
+       bands 10.5 to 12.2% apart at tt (commit 728e2aa), but was taken back with the quieter
+       replica loop of finding 29, which oscillates at band 0; the circuits keep the old bank.
      - ``model`` bench row ``band_room`` (the least room over every N at the band the logic
-       keeps) at every corner; the drift cases of case 24 on the slow and fast curves
+       keeps) at every corner (unmet at fast, signoff/pending); the drift cases of case 24 on
+       the slow and fast curves
+   * - 29
+     - The tail bank and replica loop give about two thirds of the jitter: the replica load's
+       flicker, the amplifier and the swing divider reach every ring load at once through
+       vgp, and the mirror's gate area on ictl and the band lines slows the control path.
+     - serious
+     - Tried: swing reference behind a current-free rhigh filter, replica load of sixteen
+       times the gate area, large degenerated amplifier devices off ictl and the band lines,
+       and the V-to-I at four times the current into a four-times mirror (commit 728e2aa).
+       Its replica loop oscillates at band 0, so it was not kept; open.
+     - ``model`` bench rows ``control_pole`` and ``oscillator_noise`` at every corner
+       (unmet, signoff/pending)
+   * - 30
+     - The ring slows about 20% from -40 to 125 C at a fixed current, against +-12% of
+       tuning, so a band chosen cold is left behind as the die warms.
+     - serious
+     - Tried: Rv and r0 mostly rhigh, so the whole V-to-I output rises with temperature,
+       and part of the base level's degeneration in rhigh for the low bands; 2.71% at tt
+       (commit 728e2aa), not kept with the replica loop of finding 29; open.
+     - ``vco_drift`` bench row ``band_drift`` at every corner; the logic testbench's
+       ``temperature_drift_*`` cases on the tt, slow and fast curves at both ends (listed
+       misses; both in signoff/pending)
+   * - 31
+     - Phase noise of the oscillator's own sources together, about -78 dBc/Hz at 1 MHz on
+       3.2 GHz, is what the jitter row cannot meet at any bandwidth the other rows allow.
+     - serious
+     - The quiet bias of finding 29 and the V-to-I's current gave -81.9 dBc/Hz at tt and were
+       not kept; open.
+     - ``model`` bench row ``oscillator_noise`` at every corner (unmet, signoff/pending)
    * - 33
      - After an accepted DIVIDER write while locked, STATUS reads locked with the new N and
        busy low for one reference cycle.

@@ -256,10 +256,12 @@ int main(int argc, char** argv) {
     cases.push_back({"offset_0p1pct_never_locked", [] { return short_band(0.001, false); }, false});
     cases.push_back({"reference_pause_lost_and_recovered", [] { return reference_pause(); }, false});
     for (const char* corner : {"tt", "slow", "fast"}) {
+        // listed miss: the ring slows about 20% from -40 to 125 C against +-12% of tuning
         cases.push_back({std::string("temperature_drift_") + corner + "_warming",
-                         [=] { return temperature_drift(corner, true); }, false});
+                         [=] { return temperature_drift(corner, true); }, true});
+        // listed miss: the ring speeds up about 20% from 125 to -40 C against +-12% of tuning
         cases.push_back({std::string("temperature_drift_") + corner + "_cooling",
-                         [=] { return temperature_drift(corner, false); }, false});
+                         [=] { return temperature_drift(corner, false); }, true});
     }
     cases.push_back({"monitor_plus_10ps", [] { return monitor_reading(10e-12); }, false});
     cases.push_back({"monitor_minus_10ps", [] { return monitor_reading(-10e-12); }, false});

@@ -116,6 +116,54 @@ schematic simulation at the corner named.
   above 2/32 cycle is planned and run once more with its own period. At tt the kicks of the
   old plan had left a gap of 0.18 cycle unnoticed.
 
+- **First bank step 23%.** The bank of 16 units plus binary legs of 6, 12 and 24 made the
+  first step 37.5% in current, 23% in frequency at fast against +-12% of tuning, so the band
+  search could keep a band with under 5% of tuning on one side. Fixed by a thermometer bank:
+  a base level and seven levels switched at their gate lines, each about 20% above the last
+  (32 to 114 half units), 10.5 to 12.2% apart in frequency at tt (`vco` bench).
+- **Thermometer lines on the tail nodes.** The decoder's lines were first named t1 to t7, and
+  t1 to t3 were already the three stages' tail nodes; the operating point then found a ring
+  with its tails shorted to logic levels. Renamed th1 to th7.
+- **Operating point of the quieter replica loop.** With the swing filter and the degenerated
+  amplifier the 27 C operating point failed at single bands (band 2 at tt; band 1 in another
+  variant), with or without the first Newton iteration. `start_at_27c` now makes a third try
+  with 1 Tohm from every node to ground, and its nodesets serve the deck without the shunts.
+- **Replica load four times as long.** The 1.8 um replica load needs more gate drive than the
+  0.45 um ring loads for the same drop, so vgp came about 0.1 V lower, the ring's swing fell to
+  two thirds (0.20 V against 0.30 V peak to peak at band 0, 0.3 V) and the ring ran about 20%
+  faster on the same current. The bank was centred again on the measured curves, and the
+  offset current lowered from 4 x 146 to 4 x 100 uA so that tuning rose from +-12% to +-15%.
+- **Temperature drift.** A constant V-to-I left the ring about 19% slower at 125 C than at
+  -40 C. Rv and r0 made mostly of rhigh, which falls with temperature, took the worst band's
+  move at fixed vcp to 3.8 to 4.0% at tt, but the move depended on the tail current: -3.9%
+  at band 0 and +2.2% at band 6, 0.9 V, because the ring slows less with temperature at high
+  current. A share of rhigh in the base level's degeneration raises the low bands'
+  compensation, and Rv takes less rhigh than r0; `vco_drift` at tt then reads 2.71% (band 5,
+  0.3 V), from -2.71 to +1.80%.
+- **Control path.** The `model` bench's vcp step gave a lowest pole of 8.2 MHz on the earlier
+  circuits (band 7: 57, 13 and 8.2 MHz at bands 0, 4 and 7 at tt), set by the input mirror on
+  ictl with the whole bank's gate area behind the pass gates. Attempt 1, the V-to-I at four
+  times the current into a mirror four times as wide and pass gates three times as wide:
+  13.8 MHz at band 7, tt. Attempt 2, the replica amplifier at four times its current: the
+  replica loop rang (the kicked ring's linearity check read 98% and the step's excess phase
+  led the step), so it was taken back. Attempt 3: the quieter replica loop with its long load
+  oscillates at band 0, where its tail current is least (rep moved between 1.70 and 2.19 V in
+  80 ns with vcp held, and the ring's frequency by +-8% over 20 ns windows), so the step fit
+  fails there at tt, slow and fast. Without the amplifier's degeneration, with a replica load
+  of 16u/0.9u, with three times Cc, or with the shorter load and three times Cc, it still
+  oscillates (tt, band 0). That redesign (commit 728e2aa) was therefore taken back whole: the
+  circuits are those of the earlier bank, V-to-I and replica loop, and band_drift,
+  control_pole, oscillator_noise and band_room stay in signoff/pending with these figures.
+- **Oscillator noise.** Phase noise at 1 MHz on 3.2 GHz from the `noise` part of the model
+  bench at tt (earlier circuits -84.9 ring, -86.1 V-to-I, -79.8 tail and replica loop, about
+  -78 dBc/Hz together). Attempt 1, a quiet bias (swing reference behind a 400 kohm rhigh filter,
+  replica load sixteen times the gate area, large degenerated amplifier) and the V-to-I at
+  four times the current: -83.2, -92.7 and -86.8 dBc/Hz, -81.9 together (band 5, 0.6 V, tt).
+  Attempt 2, the replica amplifier at four times its current, and attempt 3, a 0.75 V load drop
+  for a larger swing: both broke the kick run's linearity check at tt (98% and 403%), so
+  neither was kept and neither was run at slow or fast. The ring's own noise is now the
+  largest share; it falls only with its current.
+
 ## Divider
 
 - **No operating point for the whole chain.** Balanced CML inputs leave the TSPC counter half
