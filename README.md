@@ -43,9 +43,9 @@ Every figure is from the schematic (kit devices with junction areas and estimate
 | bandwidth_low | >= 1 MHz | 1.47 | 3.20 | 1.21 | `model` bench, model | met |
 | bandwidth_high | <= 4 MHz | 1.95 | 3.96 | 1.52 | `model` bench, model | met |
 | phase_margin | >= 55 deg | 64.8 | 60.6 | 60.0 | `model` bench, model | met |
-| jitter | <= 8 ps | 12.5 | 8.7 | 15.5 | `model` bench, model estimate from .noise and the ring's impulse sensitivity | unmet, pending |
+| jitter | <= 8 ps | 13.4 | 11.0 | 15.5 | `model` bench, model estimate from .noise and the ring's impulse sensitivity; tt and slow from the clean-clone CI run of 45daa98 with the measured control pole in the open loop, fast from 5f9e173 | unmet, pending |
 | lock_time (stretch) | <= 8 us | 5.9 | 7.8 | 7.5 | model, cold starts through the logic | met |
-| logic_bench | 0 failures | 0 of 37 cases, 1 listed miss | | | `logic` bench, testbench around the model | met |
+| logic_bench | 0 failures | 0 of 43 cases, 6 listed misses (temperature drift) | | | `logic` bench, testbench around the model | met |
 | logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | OpenROAD flow | open: not run yet |
 
@@ -58,6 +58,10 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 | fb_edge | <= 50 ps | 32.8 | 44.5 | 24.2 | `fb_edge` bench, divider at N = 32 with route and PFD load |
 | fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench |
 | fb_edge_match | <= 10 % | 0.29 | 0.46 | 9.05 | lock bench, stand-in against transistors |
+| band_drift | <= 3 % | 23.0 | 22.5 | not read yet | `vco_drift` bench (clean-clone CI run of 45daa98, tt and slow read before the run ended; fast not read); unmet, pending |
+| control_pole | >= 35 MHz | 8.19 | 4.11 | not read yet | `model` bench, vcp step at bands 0, 4, 7; unmet, pending |
+| oscillator_noise | <= -86 dBc/Hz | -77.9 | -78.3 | not read yet | `model` bench, estimate from .noise and the ring's impulse sensitivity; unmet, pending |
+| band_room | >= 5 % | 7.87 | 6.15 | not read yet | `model` bench, cold starts through the logic; unmet at fast (estimate 4.7%), pending |
 | pump_mismatch_nominal | <= 2 % | 0.0027 | 0.0042 | 0.0021 | `pump` bench, nominal devices (CI run of e46919b) |
 | pump_charge | <= 1 fC | 0.48 | 0.68 | 0.61 | `pump` bench, nominal devices, vcp 0.3/0.6/0.9 V (CI run of e46919b; 0.25, 0.16 and 0.50 before the stronger gate buffers) |
 
