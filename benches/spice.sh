@@ -40,9 +40,9 @@ header_at() {
 # START, a file of .nodeset lines, is where Newton starts at 27 C. Where the first Newton
 # iteration meets a NaN inside npn13G2 and gmin stepping cannot recover, the point is solved
 # once more without that iteration (option noopiter), straight into gmin stepping, and where that
-# fails too, once more with 1 Tohm from every node to ground (option rshunt=1e12), which the ring's
-# high-impedance swing filter and replica amplifier need at some bands; the nodesets it gives serve
-# the deck without the shunts. Each log is kept.
+# fails too, once more with 1 Tohm from every node to ground (option rshunt=1e12), which a ring with
+# a high-impedance swing filter and replica amplifier needed at some bands (commit 728e2aa); the
+# nodesets it gives serve the deck without the shunts. Each log is kept.
 start_at_27c() {
     local name=$1 analysis=op start=${3:-} skip
     if [ "${2:-op}" = ic ]; then analysis="tran 1p 2p"; fi

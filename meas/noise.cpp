@@ -874,18 +874,19 @@ int noise_command(const std::vector<std::string>&) {
     print_figure("noise_f0_ghz", f0 / 1e9);
     print_figure("noise_alpha", alpha);
     print_figure("noise_beta_per_v", beta);
-    print_figure("noise_ring_dbc_1mhz", dbc(ring.y_white * (1 + ring.y_corner / 1e6), f0, 1e6));
-    print_figure("noise_v2i_dbc_1mhz", dbc(alpha * alpha * v2i_fit.white * (1 + v2i_fit.corner / 1e6), f0, 1e6));
-    print_figure("noise_tail_dbc_1mhz", dbc(alpha * alpha * tail_fit.white * (1 + tail_fit.corner / 1e6), f0, 1e6));
+    // each source's relative frequency noise at 1 MHz
+    double ring_y = ring.y_white * (1 + ring.y_corner / 1e6);
+    double v2i_y = alpha * alpha * v2i_fit.white * (1 + v2i_fit.corner / 1e6);
+    double tail_y = alpha * alpha * tail_fit.white * (1 + tail_fit.corner / 1e6);
+    print_figure("noise_ring_dbc_1mhz", dbc(ring_y, f0, 1e6));
+    print_figure("noise_v2i_dbc_1mhz", dbc(v2i_y, f0, 1e6));
+    print_figure("noise_tail_dbc_1mhz", dbc(tail_y, f0, 1e6));
     double tail_squared = tail_current * tail_current;
     print_figure("noise_tail_bias_dbc_1mhz", dbc(alpha * alpha * common[megahertz] / tail_squared, f0, 1e6));
     print_figure("noise_tail_own_dbc_1mhz", dbc(alpha * alpha * own[megahertz] / 3 / tail_squared, f0, 1e6));
     print_figure("noise_tail_replica_dbc_1mhz", dbc(beta * beta * gate[megahertz], f0, 1e6));
     // All the oscillator's own sources together (ring, V-to-I, tail and replica loop), as phase
     // noise on a 3.2 GHz carrier: the oscillator_noise row.
-    double ring_y = ring.y_white * (1 + ring.y_corner / 1e6);
-    double v2i_y = alpha * alpha * v2i_fit.white * (1 + v2i_fit.corner / 1e6);
-    double tail_y = alpha * alpha * tail_fit.white * (1 + tail_fit.corner / 1e6);
     print_figure("oscillator_noise_dbc", oscillator_noise_dbc({ring_y, v2i_y, tail_y}, 3.2e9, 1e6));
     print_figure("noise_v2i_fit_error_pct", 100 * v2i_fit.worst_error);
     print_figure("noise_tail_fit_error_pct", 100 * tail_fit.worst_error);
