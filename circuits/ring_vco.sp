@@ -41,18 +41,29 @@ xrb vref vss vss rppd w=1u l=146u   ; divider bottom, 50 uA
 xcr vref vddh cap_cmim w=50u l=50u   ; 3.7 pF, filters divider noise out of the swing
 
 * REPLICA-BIAS AMPLIFIER
-xrbias vddh nb vss rppd w=0.5u l=158u   ; about 20 uA into the amplifier bias
-xnb nb nb vss vss sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; bias diode
-xnt at nb vss vss sg13_hv_nmos w=4u l=2u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; 20 uA tail
-xna ad1 rep at vss sg13_hv_nmos w=8u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; input, replica side
-xnb2 ad2 vref at vss sg13_hv_nmos w=8u l=1u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; input, reference side
-xp1 ad1 ad1 vddh vddh sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; load diode
-xp2 ad2 ad2 vddh vddh sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; load diode
-xp3 vgp ad1 vddh vddh sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; pushes the output up
-xp4 an1 ad2 vddh vddh sg13_hv_pmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; feeds the lower mirror
-xn1 an1 an1 vss vss sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; lower mirror diode
-xn2 vgp an1 vss vss sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pulls the output down
-xcc vgp vddh cap_cmim w=30u l=30u   ; 1.35 pF dominant pole of the replica loop
+* Its tail is a copy of the ring's tail bank, so that its gm rises with the band and vcp
+* where the load's gain falls. With the resistors beside the loads, the loop's crossover stays
+* within 39 to 300 MHz at 62 degrees or more at bands 0, 3, 4 and 7, vcp 0.3 to 0.9 V and the
+* three corners (AC loop gain); a fixed 20 uA tail and bare loads gave 4 to 135 MHz at tt and
+* slow, with 27 degrees at band 0.
+xat at vcas ta vss sg13_hv_nmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u   ; cascode, holds the legs' drains near ictl as in the ring
+xta0 ta ictl sa0 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; base, 2 units, about 46 uA at band 0
+xra0 sa0 vss vss rppd w=2u l=20u   ; 2 units of degeneration
+xta1 ta g0 sa1 vss sg13_lv_nmos w=1.5u l=1u as=0.45p ad=0.45p ps=2.1u pd=2.1u   ; band bit 0, 0.375 unit, the ring's 6 to 16
+xra1 sa1 vss vss rppd w=0.5u l=26.7u   ; 0.375 unit
+xta2 ta g1 sa2 vss sg13_lv_nmos w=3u l=1u as=0.9p ad=0.9p ps=3.6u pd=3.6u   ; band bit 1, 0.75 unit
+xra2 sa2 vss vss rppd w=0.75u l=20u   ; 0.75 unit
+xta3 ta g2 sa3 vss sg13_lv_nmos w=6u l=1u as=1.8p ad=1.8p ps=6.6u pd=6.6u   ; band bit 2, 1.5 units
+xra3 sa3 vss vss rppd w=1.5u l=20u   ; 1.5 units
+xna ad1 rep at vss sg13_hv_nmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u   ; input, replica side; short, so that rep stays a fast node
+xnb2 ad2 vref at vss sg13_hv_nmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u   ; input, reference side
+xp1 ad1 ad1 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; load diode, short: its pole sits above the loop's crossover
+xp2 ad2 ad2 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; load diode
+xp3 vgp ad1 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; pushes the output up
+xp4 an1 ad2 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; feeds the lower mirror
+xn1 an1 an1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; lower mirror diode, short as the pmos mirrors
+xn2 vgp an1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pulls the output down
+xcc vgp vddh cap_cmim w=18u l=18u   ; 0.5 pF, with the load gates the dominant pole; phase margin 62 degrees or more at every band and corner
 cvgp vgp vss 40f   ; load gate route
 
 * REPLICA STAGE
@@ -60,6 +71,7 @@ cvgp vgp vss 40f   ; load gate route
 * whole drop, does not saturate.
 xqr rep vbr er vss npn13G2 Nx=1   ; half the ring device at a quarter of its current
 xplr rep vgp vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.4p ad=2.4p ps=8.6u pd=8.6u   ; quarter of a ring load
+xhr rep vddh vss rppd w=0.5u l=28.8u   ; quarter of a ring load's resistor, 15 kOhm
 xcr1 er vcas tr vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6p ad=6p ps=21.2u pd=21.2u   ; quarter of a ring cascode
 xtr0 tr ictl sr0 vss sg13_lv_nmos w=16u l=1u ng=8 as=4.8p ad=4.8p ps=20.8u pd=20.8u   ; base, 8 half units
 xrr0 sr0 vss vss rppd w=4u l=20u   ; 8 half units
@@ -75,7 +87,9 @@ xrr3 sr3 vss vss rppd w=6u l=20u   ; 12 half units
 xq1a s1n ring_n e1 vss npn13G2 Nx=2   ; Nx=2 keeps 1.6 mA below the knee current
 xq1b s1p ring_p e1 vss npn13G2 Nx=2   ; Nx=2 keeps 1.6 mA below the knee current
 xl1p s1p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; 0.4 to 2 kohm over the bands and vcp
+xh1p s1p vddh vss rppd w=2u l=28.8u   ; 3.8 kOhm beside the load takes about 60% of band 0's least current, so the load device no longer works as a current source at band 0, where it gave the replica loop 9 times band 7's gain
 xl1n s1n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; 0.4 to 2 kohm over the bands and vcp
+xh1n s1n vddh vss rppd w=2u l=28.8u   ; as xh1p
 xc1p s1p vddh cap_cmim w=10u l=10u   ; delay capacitance, sets f against the tail current
 xc1n s1n vddh cap_cmim w=10u l=10u   ; delay capacitance, sets f against the tail current
 cw1p s1p vss 10f   ; ring node route
@@ -94,7 +108,9 @@ xr1d u1d vss vss rppd w=24u l=20u   ; 24 units
 xq2a s2n s1p e2 vss npn13G2 Nx=2   ; as stage 1
 xq2b s2p s1n e2 vss npn13G2 Nx=2   ; as stage 1
 xl2p s2p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
+xh2p s2p vddh vss rppd w=2u l=28.8u   ; as stage 1
 xl2n s2n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
+xh2n s2n vddh vss rppd w=2u l=28.8u   ; as stage 1
 xc2p s2p vddh cap_cmim w=10u l=10u   ; as stage 1
 xc2n s2n vddh cap_cmim w=10u l=10u   ; as stage 1
 cw2p s2p vss 10f   ; ring node route
@@ -113,7 +129,9 @@ xr2d u2d vss vss rppd w=24u l=20u   ; 24 units
 xq3a ring_n s2p e3 vss npn13G2 Nx=2   ; as stage 1
 xq3b ring_p s2n e3 vss npn13G2 Nx=2   ; as stage 1
 xl3p ring_p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
+xh3p ring_p vddh vss rppd w=2u l=28.8u   ; as stage 1
 xl3n ring_n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
+xh3n ring_n vddh vss rppd w=2u l=28.8u   ; as stage 1
 xc3p ring_p vddh cap_cmim w=10u l=10u   ; as stage 1
 xc3n ring_n vddh cap_cmim w=10u l=10u   ; as stage 1
 cw3p ring_p vss 10f   ; ring node route

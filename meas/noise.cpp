@@ -677,11 +677,11 @@ int noise_coverage_command(const std::vector<std::string>&) {
 enum class Group { stage, own_tail, other_tail, common_tail, replica, v2i, fixture };
 
 Group group_of(const std::string& instance) {
-    static const std::regex stage("xvco\\.x[qlc][123][abpn]");
+    static const std::regex stage("xvco\\.x[qlch][123][abpn]");
     static const std::regex own("xvco\\.x(k1|t1[a-d]|r1[a-d])");
     static const std::regex other("xvco\\.x(k[23]|t[23][a-d]|r[23][a-d])");
     static const std::regex common("xvco\\.x(md|rd|i[012][np]|t[012][np]|z[012]|rc|mc1|mc2|rc3)");
-    static const std::regex replica("xvco\\.x(rt1|rt2|rb|cr|rbias|nb|nt|na|nb2|p[1-4]|n[12]|cc|qr|plr|cr1|tr[0-3]|rr[0-3])");
+    static const std::regex replica("xvco\\.x(rt1|rt2|rb|cr|at|ta[0-3]|ra[0-3]|na|nb2|p[1-4]|n[12]|cc|qr|plr|hr|cr1|tr[0-3]|rr[0-3])");
     if (std::regex_match(instance, stage)) return Group::stage;
     if (std::regex_match(instance, own)) return Group::own_tail;
     if (std::regex_match(instance, other)) return Group::other_tail;
