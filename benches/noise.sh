@@ -132,12 +132,10 @@ noise_ring_path() {
     fi
 }
 
-# At slow a kick run of commit 643034b stopped on "Timestep too small" at the start of one kick, with
-# trap and with gear alike, and ran through with that kick 0.3 ps later. Where a kick run stops
-# so, every kick moves 0.3 ps later (a thousandth of the shortest period, far below the plan's
-# 1/32 cycle) and the run is made once more; the first log is kept.
-noise_kick_shift=0.3e-12
-
+# At slow a kick run of commit 643034b stopped on "Timestep too small" at the start of its seventh
+# kick, with trap and with gear alike, and again with every kick 0.3 ps later; with half the
+# time step it ran through, with the kicks as planned or moved. Where a kick run stops so, it is
+# made once more with half the step; the first log is kept.
 noise_kick_run() {
     local stop step
     stop=$(noise_plan_value stop_s) || exit 1
@@ -145,11 +143,8 @@ noise_kick_run() {
     noise_path_deck noise_isf "$stop" "$step" noise_kicks.txt
     if ( run_spice noise_isf.sp ) 2> noise_isf.err; then return 0; fi
     grep -q 'Timestep too small' noise_isf.log || { cat noise_isf.err >&2; exit 1; }
-    cp noise_isf.log noise_isf_unshifted.failed.log
-    awk -v shift="$noise_kick_shift" 'NF == 3 { printf "%.9e %s %s\n", $1 + shift, $2, $3; next }
-        { print "bad kick line: " $0 > "/dev/stderr"; exit 1 }' noise_kicks.txt > noise_kicks_shifted.txt
-    mv noise_kicks.txt noise_kicks_unshifted.txt
-    mv noise_kicks_shifted.txt noise_kicks.txt
+    cp noise_isf.log noise_isf_full_step.failed.log
+    step=$(awk -v step="$step" 'BEGIN { printf "%.4g", step / 2 }')
     noise_path_deck noise_isf "$stop" "$step" noise_kicks.txt
     run_spice noise_isf.sp
 }

@@ -154,6 +154,31 @@ schematic simulation at the corner named.
   oscillates (tt, band 0). That redesign (commit 728e2aa) was therefore taken back whole: the
   circuits are those of the earlier bank, V-to-I and replica loop, and band_drift,
   control_pole, oscillator_noise and band_room stay in signoff/pending with these figures.
+- **Replica loop gain nine times larger at band 0.** On the earlier circuits the model
+  bench's vcp step read 4.1 MHz at slow (band 7), which took phase_margin to 35.2 degrees at
+  slow, and the step fit at fast, band 0 failed (its last quarter gave 7.26 ns where the
+  last half gave less), so the CI run of 45daa98 failed. An AC deck with the replica loop broken
+  at the amplifier's replica input showed the cause: with a fixed 20 uA amplifier tail and bare
+  pmos loads the loop crossed at 131 MHz with 27 degrees at band 0 and at 16 MHz at band 7
+  (tt, 0.6 V), and at 3.6 MHz at slow, band 7, 0.9 V, where vgp was down to 0.26 V. At band 0
+  the load device works as a current source, and rep/vgp was 19 there against 2 at band 7.
+  Fixed by a resistor beside every load (3.8 kOhm in the ring, 15 kOhm in the replica), which
+  takes about 60% of band 0's least current; an amplifier tail copied from the tail bank (2
+  units, then 0.375, 0.75 and 1.5); short amplifier mirrors and 16u/0.5u inputs; Cc from 1.35
+  to 0.5 pF. The AC loop then crosses at 39 to 300 MHz with 62 degrees or more at bands 0, 3,
+  4 and 7, vcp 0.3 to 0.9 V, at tt, slow and fast. The model bench's step (commit 643034b,
+  `signoff sim`) reads 40.1, 24.3 and 20.4 MHz at bands 0, 4 and 7 at tt and 68.2, 39.4 and
+  31.3 MHz at fast, and phase_margin 61.3 and 61.5 degrees. The step's tau stays about twice
+  the replica loop's closed-loop time constant, for a reason not yet found (slow, band 7: vgp
+  follows vcp with 23 MHz in AC, the step gives 11.8 MHz), so control_pole stays under 35 MHz.
+  Band 0 now tunes from 0.93 to 1.58 GHz at tt (1.49 GHz at 0.3 V before) and band_high at
+  slow falls from 3.40 to 3.31 GHz (`vco` bench).
+- **A kick run that stops.** On these circuits the noise bench's kick run at slow stopped on
+  "Timestep too small" at the start of its seventh kick (20.45 ns), with trap and with gear
+  alike; a copy with that one kick 0.3 ps later ran through, but a retry with every kick 0.3 ps
+  later stopped again at the same kick. With half the time step (0.75 ps) the run went through
+  with the kicks as planned and as moved. A kick run that stops so is now made once more with
+  half the step, and the first log is kept.
 - **Oscillator noise.** Phase noise at 1 MHz on 3.2 GHz from the `noise` part of the model
   bench at tt (earlier circuits -84.9 ring, -86.1 V-to-I, -79.8 tail and replica loop, about
   -78 dBc/Hz together). Attempt 1, a quiet bias (swing reference behind a 400 kohm rhigh filter,
