@@ -272,3 +272,16 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - The restarting write clears lock at its own edge, and the registered restart pulse
        raises busy.
      - ``logic`` bench: ``divider_write_while_locked_n30``
+   * - 34
+     - Seen in an AC deck with the replica loop broken at the amplifier's replica input, not by
+       reading: with a fixed 20 uA amplifier tail and bare pmos loads the loop's gain is about
+       nine times larger at band 0 than at band 7, because band 0's load device works as a
+       current source. The loop crossed at 131 MHz with 27 degrees at band 0 and at 3.6 MHz at
+       slow, band 7, 0.9 V; the vcp step's pole was 4.1 MHz at slow, and phase_margin 35.2
+       degrees there.
+     - serious
+     - A resistor beside every load takes about 60% of band 0's least current; the amplifier's
+       tail copies the tail bank; short amplifier mirrors and a 0.5 pF Cc. The AC loop crosses
+       at 39 to 300 MHz with 62 degrees or more at bands 0, 3, 4 and 7, vcp 0.3 to 0.9 V and the
+       three corners (commit 643034b). The step's pole stays under 35 MHz (finding 29).
+     - ``model`` bench rows ``phase_margin`` and ``control_pole`` at every corner
