@@ -90,8 +90,8 @@ xl1p s1p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u 
 xh1p s1p vddh vss rppd w=2u l=28.8u   ; 3.8 kOhm beside the load takes about 60% of band 0's least current, so the load device no longer works as a current source at band 0, where it gave the replica loop 9 times band 7's gain
 xl1n s1n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; 0.4 to 2 kohm over the bands and vcp
 xh1n s1n vddh vss rppd w=2u l=28.8u   ; as xh1p
-xc1p s1p vddh cap_cmim w=9.5u l=9.5u   ; delay capacitance, sets f against the tail current; 9.5 um keeps band 7 at slow above 3.4 GHz with the resistors beside the loads
-xc1n s1n vddh cap_cmim w=9.5u l=9.5u   ; delay capacitance, sets f against the tail current; 9.5 um keeps band 7 at slow above 3.4 GHz with the resistors beside the loads
+xc1p s1p vddh cap_cmim w=9.5u l=9.5u   ; delay capacitance, sets f against the tail current; 9.5 um: band 7 at slow reaches 3.57 GHz at 0.9 V with the resistors beside the loads (3.31 with 10 um)
+xc1n s1n vddh cap_cmim w=9.5u l=9.5u   ; delay capacitance, sets f against the tail current; 9.5 um: band 7 at slow reaches 3.57 GHz at 0.9 V with the resistors beside the loads (3.31 with 10 um)
 cw1p s1p vss 10f   ; ring node route
 cw1n s1n vss 10f   ; ring node route
 xk1 e1 vcas t1 vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=84.8u pd=84.8u   ; keeps lv tails below 1 V
