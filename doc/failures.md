@@ -172,7 +172,18 @@ schematic simulation at the corner named.
   the replica loop's closed-loop time constant, for a reason not yet found (slow, band 7: vgp
   follows vcp with 23 MHz in AC, the step gives 11.8 MHz), so control_pole stays under 35 MHz.
   Band 0 now tunes from 0.93 to 1.58 GHz at tt (1.49 GHz at 0.3 V before) and band_high at
-  slow falls from 3.40 to 3.31 GHz (`vco` bench).
+  slow fell from 3.40 to 3.31 GHz (`vco` bench), which left band 7 3.4% of room at slow
+  (band_room), put the lock bench's slow lock point near vcp 0.9 V, where the pump's packet
+  memory (1.09 ps) failed its settling check, and gave a slow model bench with phase_margin
+  48.7 degrees and bandwidth_high 4.58 MHz. The ring's delay capacitors went from 10 um to
+  9.5 um: band_high 4.88 / 3.57 / 6.56 GHz, band_low 1.01 / 0.78 / 1.32 GHz (commit 9a95371),
+  band_room 10.2% at tt and 11.4% at slow. The slow corner still misses: phase_margin 48.5
+  degrees and bandwidth_high 4.62 MHz (model bench, slow, commit 9a95371), rows met on the
+  earlier circuits (60.6 and 3.96 with a model that left out the control path; 35.2 with
+  it). Each band now tunes about twice as far as before (band 0 -26% from 0.6 to 0.3 V at tt),
+  so the loop's gain at slow rises, and the 11.8 MHz control pole takes about 21 degrees at
+  its 4.6 MHz crossover. Not mended here: it needs the loop's gain held over the bands and
+  corners (Icp or the V-to-I's gain) or a control path near 40 MHz at slow.
 - **A kick run that stops.** On these circuits the noise bench's kick run at slow stopped on
   "Timestep too small" at the start of its seventh kick (20.45 ns), with trap and with gear
   alike; a copy with that one kick 0.3 ps later ran through, but a retry with every kick 0.3 ps
