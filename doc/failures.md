@@ -180,8 +180,8 @@ schematic simulation at the corner named.
   band_room 10.2% at tt and 11.4% at slow. The slow corner still misses: phase_margin 48.5
   degrees and bandwidth_high 4.62 MHz (model bench, slow, commit 9a95371), rows met on the
   earlier circuits (60.6 and 3.96 with a model that left out the control path; 35.2 with
-  it). Each band now tunes about twice as far as before (band 0 -26% from 0.6 to 0.3 V at tt),
-  so the loop's gain at slow rises, and the 11.8 MHz control pole takes about 21 degrees at
+  it). The low bands now tune further (band 0 -26% from 0.6 to 0.3 V at tt against about -13%
+  before), the loop's gain at slow rises with them, and the 11.8 MHz control pole takes about 21 degrees at
   its 4.6 MHz crossover. Not mended here: it needs the loop's gain held over the bands and
   corners (Icp or the V-to-I's gain) or a control path near 40 MHz at slow.
 - **A kick run that stops.** On these circuits the noise bench's kick run at slow stopped on
