@@ -19,13 +19,13 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `signoff run signoff/grainlock.toml` on a clean clone of commit e46919b with an empty HOME ran every one of them again at every corner (report in `build/signoff/grainlock/report.json`) and ended SIGNOFF OPEN, exit 0, in 64 minutes on 8 cores, against the aim of 60: every row met except those in `signoff/pending`, and the three planted faults caught. The loop, model and logic figures below are those of that run, which equal the `signoff sim` runs on commit 5f9e173 (the same circuits); the oscillator, divider and monitor figures, on circuits that changed before, equal those of the CI run of 549c302. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `signoff run signoff/grainlock.toml` on a clean clone of commit e46919b with an empty HOME ran every one of them again at every corner (report in `build/signoff/grainlock/report.json`) and ended SIGNOFF OPEN, exit 0, in 64 minutes on 8 cores, against the aim of 60: every row met except those in `signoff/pending`, and the three planted faults caught. The loop, model and logic figures below are those of that run, which equal the `signoff sim` runs on commit 5f9e173 (the same circuits); the oscillator, divider and monitor figures, on circuits that changed before, equal those of the CI run of 549c302. The oscillator rows and the model bench's rows are not from that run: they come from `signoff sim` runs on the oscillator whose replica loop was redesigned after it (commit 9a95371; doc/failures.md, Oscillator), as their Run column says, and no CI run has been made on that oscillator yet. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.4 GHz | 1.49 | 1.05 | 2.09 | `vco` bench | met |
-| band_high | >= 3.2 GHz | 4.63 | 3.40 | 6.26 | `vco` bench | met |
-| band_overlap | >= 20 % | 27.5 | 32.6 | 23.8 | `vco` bench | met |
+| band_low | <= 2.4 GHz | 1.01 | 0.78 | 1.32 | `vco` bench, `signoff sim` at commit 9a95371 | met |
+| band_high | >= 3.2 GHz | 4.88 | 3.57 | 6.56 | `vco` bench, `signoff sim` at commit 9a95371 | met |
+| band_overlap | >= 20 % | 26.8 | 31.6 | 23.9 | `vco` bench, `signoff sim` at commit 9a95371 | met |
 | divider_ratio | 0 errors | 0 | 0 | 0 | `divider` bench, 11 cases; the ring cases at band 7 and vcp = vdd run 5.97 / 3.61 / 9.21 GHz | met; the ring case's start mended after the CI run of 2206fd9 (doc/failures.md) |
 | pump_mismatch | <= 2 % | 0.15 to 0.80 | 0.13 to 0.67 | 0.16 to 0.92 | `pump` bench, 10 samples each | met |
 | lock_typical | <= 5 ps | 0.062 | | | settling run | met |
@@ -40,11 +40,11 @@ Every figure is from the schematic (kit devices with junction areas and estimate
 | monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each | met |
 | model_agreement | <= 20 % | 9.8 | 33.5 | 7.2 | `lock` bench, model against the settling run | unmet at slow, pending |
 | spur_agreement (stretch) | <= 6 dB | 1.8 | 2.5 | 23.2 | `lock` bench | met at tt and slow |
-| bandwidth_low | >= 1 MHz | 1.47 | 3.20 | 1.21 | `model` bench, model | met |
-| bandwidth_high | <= 4 MHz | 1.95 | 3.96 | 1.52 | `model` bench, model | met |
-| phase_margin | >= 55 deg | 64.8 | 60.6 | 60.0 | `model` bench, model | met |
-| jitter | <= 8 ps | 13.4 | 11.0 | 15.5 | `model` bench, model estimate from .noise and the ring's impulse sensitivity; tt and slow from the clean-clone CI run of 45daa98 with the measured control pole in the open loop, fast from 5f9e173 | unmet, pending |
-| lock_time (stretch) | <= 8 us | 5.9 | 7.8 | 7.5 | model, cold starts through the logic | met |
+| bandwidth_low | >= 1 MHz | 1.88 | 3.71 | 1.75 | `model` bench, model; `signoff sim` at commit 9a95371 | met |
+| bandwidth_high | <= 4 MHz | 2.80 | 4.62 | 2.55 | `model` bench, model; `signoff sim` at commit 9a95371 | missed at slow (3.96 on the earlier oscillator); not in signoff/pending, so CI fails |
+| phase_margin | >= 55 deg | 60.9 | 48.5 | 61.6 | `model` bench, model; `signoff sim` at commit 9a95371, with the measured control pole in the open loop | missed at slow (60.6 on the earlier oscillator without the control pole, 35.2 with it); not in signoff/pending, so CI fails |
+| jitter | <= 8 ps | 13.4 | 10.1 | 15.6 | `model` bench, model; `signoff sim` at commit 9a95371; estimate from .noise and the ring's impulse sensitivity | unmet, pending |
+| lock_time (stretch) | <= 8 us | 4.72 | 4.74 | 4.63 | model, cold starts through the logic; `signoff sim` at commit 9a95371 | met |
 | logic_bench | 0 failures | 0 of 43 cases, 6 listed misses (temperature drift) | | | `logic` bench, testbench around the model | met |
 | logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | OpenROAD flow | open: not run yet |
@@ -59,9 +59,9 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 | fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench |
 | fb_edge_match | <= 10 % | 0.29 | 0.46 | 9.05 | lock bench, stand-in against transistors |
 | band_drift | <= 3 % | 23.0 | 22.5 | not read yet | `vco_drift` bench (clean-clone CI run of 45daa98, tt and slow read before the run ended; fast not read); unmet, pending |
-| control_pole | >= 35 MHz | 8.19 | 4.11 | not read yet | `model` bench, vcp step at bands 0, 4, 7; unmet, pending |
-| oscillator_noise | <= -86 dBc/Hz | -77.9 | -78.3 | not read yet | `model` bench, estimate from .noise and the ring's impulse sensitivity; unmet, pending |
-| band_room | >= 5 % | 7.87 | 6.15 | not read yet | `model` bench, cold starts through the logic; unmet at fast (estimate 4.7%), pending |
+| control_pole | >= 35 MHz | 20.4 | 11.8 | 31.3 | `model` bench, vcp step at bands 0, 4, 7 (tt: 40.9 / 24.4 / 20.4); same runs as the model rows; unmet, pending |
+| oscillator_noise | <= -86 dBc/Hz | -77.1 | -78.0 | -76.0 | `model` bench, estimate from .noise and the ring's impulse sensitivity; same runs as the model rows; unmet, pending |
+| band_room | >= 5 % | 10.2 | 11.4 | 8.2 | `model` bench, cold starts through the logic; same runs as the model rows |
 | pump_mismatch_nominal | <= 2 % | 0.0027 | 0.0042 | 0.0021 | `pump` bench, nominal devices (CI run of e46919b) |
 | pump_charge | <= 1 fC | 0.48 | 0.68 | 0.61 | `pump` bench, nominal devices, vcp 0.3/0.6/0.9 V (CI run of e46919b; 0.25, 0.16 and 0.50 before the stronger gate buffers) |
 
