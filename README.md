@@ -58,7 +58,7 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 | fb_edge | <= 50 ps | 32.8 | 44.5 | 24.2 | `fb_edge` bench, divider at N = 32 with route and PFD load |
 | fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench |
 | fb_edge_match | <= 10 % | 0.29 | 0.46 | 9.05 | lock bench, stand-in against transistors |
-| band_drift | <= 3 % | 23.0 | 22.5 | not read yet | `vco_drift` bench (clean-clone CI run of 45daa98, tt and slow read before the run ended; fast not read); unmet, pending |
+| band_drift | <= 3 % | 18.2 | not run | not run | `vco_drift` bench, `signoff sim` at commit 9a95371, tt only; unmet, pending |
 | control_pole | >= 35 MHz | 20.4 | 11.8 | 31.3 | `model` bench, vcp step at bands 0, 4, 7 (tt: 40.9 / 24.4 / 20.4); same runs as the model rows; unmet, pending |
 | oscillator_noise | <= -86 dBc/Hz | -77.1 | -78.0 | -76.0 | `model` bench, estimate from .noise and the ring's impulse sensitivity; same runs as the model rows; unmet, pending |
 | band_room | >= 5 % | 10.2 | 11.4 | 8.2 | `model` bench, cold starts through the logic; same runs as the model rows |
