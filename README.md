@@ -38,7 +38,7 @@ Every figure is from the schematic (kit devices with junction areas and estimate
 | monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each | met |
 | monitor_minus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each | met |
 | monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each | met |
-| model_agreement | <= 20 % | 9.8 | 33.5 | 7.2 | `lock` bench, model against the settling run | unmet at slow, pending |
+| model_agreement | <= 20 % | 14.5 | 25.1 | 6.0 | `lock` bench, model against the settling run; `signoff sim` at 9a95371 (slow) and 643034b (tt, fast; 10 um delay capacitors) | unmet at slow, pending |
 | spur_agreement (stretch) | <= 6 dB | 1.8 | 2.5 | 23.2 | `lock` bench | met at tt and slow |
 | bandwidth_low | >= 1 MHz | 1.88 | 3.71 | 1.75 | `model` bench, model; `signoff sim` at commit 9a95371 | met |
 | bandwidth_high | <= 4 MHz | 2.80 | 4.62 | 2.55 | `model` bench, model; `signoff sim` at commit 9a95371 | missed at slow (3.96 on the earlier oscillator); not in signoff/pending, so CI fails |
