@@ -47,7 +47,7 @@ xcr vref vddh cap_cmim w=50u l=50u   ; 3.7 pF, filters divider noise out of the 
 * three corners (AC loop gain); a fixed 20 uA tail and bare loads gave 4 to 135 MHz at tt and
 * slow, with 27 degrees at band 0.
 xat at vcas ta vss sg13_hv_nmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u   ; cascode, holds the legs' drains near ictl as in the ring
-xta0 ta ictl sa0 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; base, 2 units, about 46 uA at band 0
+xta0 ta ictl sa0 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; base, 2 units, about 46 uA at band 0 and vcp 0.6 V
 xra0 sa0 vss vss rppd w=2u l=20u   ; 2 units of degeneration
 xta1 ta g0 sa1 vss sg13_lv_nmos w=1.5u l=1u as=0.45p ad=0.45p ps=2.1u pd=2.1u   ; band bit 0, 0.375 unit, the ring's 6 to 16
 xra1 sa1 vss vss rppd w=0.5u l=26.7u   ; 0.375 unit
@@ -63,7 +63,7 @@ xp3 vgp ad1 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u  
 xp4 an1 ad2 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; feeds the lower mirror
 xn1 an1 an1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; lower mirror diode, short as the pmos mirrors
 xn2 vgp an1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pulls the output down
-xcc vgp vddh cap_cmim w=18u l=18u   ; 0.5 pF, with the load gates the dominant pole; phase margin 62 degrees or more at every band and corner
+xcc vgp vddh cap_cmim w=18u l=18u   ; 0.5 pF, with the load gates the dominant pole; 62 degrees or more at bands 0, 3, 4 and 7 at every corner
 cvgp vgp vss 40f   ; load gate route
 
 * REPLICA STAGE
@@ -86,9 +86,9 @@ xrr3 sr3 vss vss rppd w=6u l=20u   ; 12 half units
 * Inputs are crossed here and only here, the one inversion of the ring.
 xq1a s1n ring_n e1 vss npn13G2 Nx=2   ; Nx=2 keeps 1.6 mA below the knee current
 xq1b s1p ring_p e1 vss npn13G2 Nx=2   ; Nx=2 keeps 1.6 mA below the knee current
-xl1p s1p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; 0.4 to 2 kohm over the bands and vcp
+xl1p s1p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; with xh1p it drops 0.6 V at the stage's whole current, as the replica loop sets
 xh1p s1p vddh vss rppd w=2u l=28.8u   ; 3.8 kOhm beside the load takes about 60% of band 0's least current, so the load device no longer works as a current source at band 0, where it gave the replica loop 9 times band 7's gain
-xl1n s1n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; 0.4 to 2 kohm over the bands and vcp
+xl1n s1n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as xl1p
 xh1n s1n vddh vss rppd w=2u l=28.8u   ; as xh1p
 xc1p s1p vddh cap_cmim w=9.5u l=9.5u   ; delay capacitance, sets f against the tail current; 9.5 um: band 7 at slow reaches 3.57 GHz at 0.9 V with the resistors beside the loads (3.31 with 10 um)
 xc1n s1n vddh cap_cmim w=9.5u l=9.5u   ; delay capacitance, sets f against the tail current; 9.5 um: band 7 at slow reaches 3.57 GHz at 0.9 V with the resistors beside the loads (3.31 with 10 um)
