@@ -184,6 +184,15 @@ schematic simulation at the corner named.
   before), the loop's gain at slow rises with them, and the 11.8 MHz control pole takes about 21 degrees at
   its 4.6 MHz crossover. Not mended here: it needs the loop's gain held over the bands and
   corners (Icp or the V-to-I's gain) or a control path near 40 MHz at slow.
+- **Where the control step's remaining lag sits (measured, nothing kept).** At slow, band 7,
+  0.6 V (`ctl` decks of the model bench's control step on the circuits of 9a95371): with the
+  ring loads' gates held at vgp's operating point by a source, the step moves the frequency by
+  -3.8 MHz with tau 11.4 ns, against +15.2 MHz with tau 13.5 ns in the whole path; so the
+  current path itself is slow there and pulls the wrong way, and the replica loop is not what
+  sets the 11.8 MHz. Band-line pass gates four times as wide took the AC vgp/vcp corner from
+  27 to 48 MHz but the step only from 11.8 to 14.4 MHz; not kept. Next places to look: the
+  tails' cascode bias vcas (17 kOhm into four cascode gates) and the V-to-I's loop, whose gate
+  node peaks 1.5 times at 40 MHz at slow.
 - **A kick run that stops.** On these circuits the noise bench's kick run at slow stopped on
   "Timestep too small" at the start of its seventh kick (20.45 ns), with trap and with gear
   alike; a copy with that one kick 0.3 ps later ran through, but a retry with every kick 0.3 ps
