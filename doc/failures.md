@@ -185,7 +185,7 @@ schematic simulation at the corner named.
   its 4.6 MHz crossover. Not mended here: it needs the loop's gain held over the bands and
   corners (Icp or the V-to-I's gain) or a control path near 40 MHz at slow.
 - **Where the control step's remaining lag sits (measured, nothing kept).** At slow, band 7,
-  0.6 V (`ctl` decks of the model bench's control step on the circuits of 9a95371): with the
+  0.6 V (the model bench's control-step decks, run by hand on the circuits of 9a95371): with the
   ring loads' gates held at vgp's operating point by a source, the step moves the frequency by
   -3.8 MHz with tau 11.4 ns, against +15.2 MHz with tau 13.5 ns in the whole path; so the
   current path itself is slow there and pulls the wrong way, and the replica loop is not what
