@@ -190,9 +190,11 @@ schematic simulation at the corner named.
   -3.8 MHz with tau 11.4 ns, against +15.2 MHz with tau 13.5 ns in the whole path; so the
   current path itself is slow there and pulls the wrong way, and the replica loop is not what
   sets the 11.8 MHz. Band-line pass gates four times as wide took the AC vgp/vcp corner from
-  27 to 48 MHz but the step only from 11.8 to 14.4 MHz; not kept. Next places to look: the
-  tails' cascode bias vcas (17 kOhm into four cascode gates) and the V-to-I's loop, whose gate
-  node peaks 1.5 times at 40 MHz at slow.
+  27 to 48 MHz but the step only from 11.8 to 14.4 MHz; not kept. Holding vcas as well left
+  tau at 11.2 ns, so the cascode bias is not it. In the same run ictl itself takes about 10 ns
+  to reach its new level (0.67 mV of 1.8 mV at 4 ns after the step) and then rings with a
+  period of about 16 ns, settling by 30 ns: the V-to-I and the ictl node are where the lag
+  sits, with the V-to-I's gate node peaking 1.5 times near 40 MHz in AC at slow.
 - **A kick run that stops.** On these circuits the noise bench's kick run at slow stopped on
   "Timestep too small" at the start of its seventh kick (20.45 ns), with trap and with gear
   alike; a copy with that one kick 0.3 ps later ran through, but a retry with every kick 0.3 ps
