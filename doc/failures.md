@@ -192,7 +192,7 @@ schematic simulation at the corner named.
   sets the 11.8 MHz. Band-line pass gates four times as wide took the AC vgp/vcp corner from
   27 to 48 MHz but the step only from 11.8 to 14.4 MHz; not kept. Holding vcas as well left
   tau at 11.2 ns, so the cascode bias is not it. In the same run ictl itself takes about 10 ns
-  to reach its new level (0.67 mV of 1.8 mV at 4 ns after the step) and then rings with a
+  to reach its new level (0.67 mV of 1.8 mV on average from 4 to 6 ns after the step), rings with a
   period of about 16 ns, settling by 30 ns: the V-to-I and the ictl node are where the lag
   sits, with the V-to-I's gate node peaking 1.5 times near 40 MHz in AC at slow.
 - **A kick run that stops.** On these circuits the noise bench's kick run at slow stopped on
