@@ -19,7 +19,7 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `signoff run signoff/grainlock.toml` on a clean clone of commit e46919b with an empty HOME ran every one of them again at every corner (report in `build/signoff/grainlock/report.json`) and ended SIGNOFF OPEN, exit 0, in 64 minutes on 8 cores, against the aim of 60: every row met except those in `signoff/pending`, and the three planted faults caught. The loop, model and logic figures below are those of that run, which equal the `signoff sim` runs on commit 5f9e173 (the same circuits); the oscillator, divider and monitor figures, on circuits that changed before, equal those of the CI run of 549c302. The oscillator rows and the model bench's rows are not from that run: they come from `signoff sim` runs on the oscillator whose replica loop was redesigned after it (commit 9a95371; doc/failures.md, Oscillator), as their Run column says, and no CI run has been made on that oscillator yet. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `signoff run signoff/grainlock.toml` on a clean clone of commit e46919b with an empty HOME ran every one of them again at every corner (report in `build/signoff/grainlock/report.json`) and ended SIGNOFF OPEN, exit 0, in 64 minutes on 8 cores, against the aim of 60: every row met except those in `signoff/pending`, and the three planted faults caught. The loop, model and logic figures below are those of that run, which equal the `signoff sim` runs on commit 5f9e173 (the same circuits); the oscillator, divider and monitor figures, on circuits that changed before, equal those of the CI run of 549c302. The oscillator rows and the model bench's rows are not from that run: they come from `signoff sim` runs on the oscillator whose replica loop was redesigned after it (commit 9a95371; doc/failures.md, Oscillator), as their Run column says, and no CI run has been made on that oscillator yet. The lock, divider, pump, monitor, power and fb-edge rows and the plots below are of the earlier commits named here, on the earlier oscillator, and may no longer hold on this one: the lock bench on it met every lock row at slow (`signoff sim` at 9a95371, schematic) and at tt and fast (643034b, the same oscillator with 10 um delay capacitors), except model_agreement at slow (25.1 %, pending) and the stretch row spur_agreement at fast (6.8 dB); the divider, pump, monitor and fb-edge benches were not run again. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
