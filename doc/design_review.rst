@@ -170,9 +170,11 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - Judge an end band against the tuning its own curve has beyond the preset (about 13%
        for band 7 at slow, down to about 55 counts), and start counting only once the
        preset has settled.
-     - ``logic`` bench: ``search_waits_for_preset_slow_n32`` (starts from vcp = 0 V, so a
-       count before the preset settles would keep another band); planted fault
-       ``preset_wait_short``
+     - ``logic`` bench: ``search_waits_for_preset_slow_n32`` and the cold starts at every N
+       (each starts from vcp = 0 V and must keep the band nearest the target at the preset
+       wherever one band is nearest by 2% in ln f or more, so a count before the preset
+       settles keeps another band); planted fault ``preset_wait_short``, which on the band
+       tables of commit 9a95371 turns 12 cold starts at tt, slow and fast into failures
    * - 23
      - A count difference held within +-1 over 512 cycles passes a 0.1% frequency error
        (0.51 counts), so lock is declared near 5 us and lost only near 20 us, and the

@@ -117,7 +117,7 @@ The PFD and pump give 3 to 6 times Icp of charge per picosecond within 10 ps of 
 
 The figures come from `signoff sim signoff/grainlock.toml model --corner C` on commit 5f9e173 (the present circuits), except the lock times, which `build/bin/loop_model sweep` gave on the same runs' blocks after the sequencer's preset hold was lengthened to 2048 cycles (commit 3859c65); the runs themselves, with the 256-cycle hold, failed to lock two slow cold starts (N = 31, 32), whose searches counted before the preset had settled on the larger filter. The band room was added later and run at tt alone, where the model bench gives 7.9% (N = 30 in band 3, lock point at 0.720 V, room above), with the bandwidth, margin, jitter and lock time as in the table. The slow and fast model benches have not been run with it; on the vco bench's fast curves the logic testbench's cold starts keep band 1 for N = 32 at 0.783 V, which leaves about 4.7% above, under the row's 5%.
 
-The logic testbench (`model/logic_bench.cpp`, bench `logic`) closes the loop through the model with the loop measured at tt (`tests/cases/loop_blocks_tt.txt`) and the band curves of the `vco` bench (`tests/cases/bands_*.txt`, made by `tools/band_tables.sh`, whose `-j` bounds the vco runs at once). Its 43 cases are cold starts at every N on the tt, slow and fast curves, N = 25 at fast and N = 32 at slow from vcp = 0 V, N = 23 and 33 refused without a restart, DIVIDER written while locked (STATUS must read busy and not locked on the next two reference cycles, then lock again at the new N), a band 3% short (time-out, a second search, the fault), a band 0.1% short that is never called locked, a 1 us reference pause (lost, then locked again without a search), monitor readings of +-10 ps offsets, and the temperature drift of review cases 19 and 24. A drift case locks at every N on one corner's curves at one temperature end (`bands_<corner>_cold.txt` at -40 C, `bands_<corner>_hot.txt` at 125 C), then moves the curves to the other end over 2 ms, and lock must hold with vcp inside 0.3 to 0.9 V and no second search. We run it warming and cooling on the tt, slow and fast curves. All six fail and are listed (signoff/pending), because the ring runs about 20% slower at 125 C than at -40 C in a fixed band against +-12% of tuning. The Icarus reset test (`tests/rtl/reset_test.sv`) checks every output bit for X and Z before, during and after reset.
+The logic testbench (`model/logic_bench.cpp`, bench `logic`) closes the loop through the model with the loop measured at tt (`tests/cases/loop_blocks_tt.txt`) and the band curves of the `vco` bench (`tests/cases/bands_*.txt`, made by `tools/band_tables.sh`, whose `-j` bounds the vco runs at once). Its 43 cases are cold starts at every N on the tt, slow and fast curves (each must keep the band nearest the target at the preset wherever one band is nearest by 2% in ln f or more; slow N = 25 and 30 and fast N = 29 are not, on the present tables), N = 25 at fast and N = 32 at slow from vcp = 0 V, N = 23 and 33 refused without a restart, DIVIDER written while locked (STATUS must read busy and not locked on the next two reference cycles, then lock again at the new N), a band 3% short (time-out, a second search, the fault), a band 0.1% short that is never called locked, a 1 us reference pause (lost, then locked again without a search), monitor readings of +-10 ps offsets, and the temperature drift of review cases 19 and 24. A drift case locks at every N on one corner's curves at one temperature end (`bands_<corner>_cold.txt` at -40 C, `bands_<corner>_hot.txt` at 125 C), then moves the curves to the other end over 2 ms, and lock must hold with vcp inside 0.3 to 0.9 V and no second search. We run it warming and cooling on the tt, slow and fast curves. All six fail and are listed (signoff/pending), because the ring runs about 20% slower at 125 C than at -40 C in a fixed band against +-12% of tuning. The Icarus reset test (`tests/rtl/reset_test.sv`) checks every output bit for X and Z before, during and after reset.
 
 ## Blocks
 
