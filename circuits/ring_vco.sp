@@ -1,7 +1,7 @@
 .subckt ring_vco ictl b0 b1 b2 ring_p ring_n vdd vddh vss
 
 * INPUT MIRROR
-xmd ictl ictl sd vss sg13_lv_nmos w=44u l=1u ng=11 as=13.2p ad=13.2p ps=50.6u pd=50.6u   ; 11 units of 4u/1u, about 23 uA each at vcp 0.6
+xmd ictl ictl sd vss sg13_lv_nmos w=22u l=0.5u ng=11 as=6.6p ad=6.6p ps=28.6u pd=28.6u   ; 11 units of 2u/0.5u, about 23 uA each at vcp 0.6; a unit of 2u/0.5u has a quarter of the gate area of 4u/1u, so ictl and the band lines settle four times as fast (at 1u they set a 20 to 40 MHz pole at band 7), and the tails' flicker stays well under the replica loop's
 xrd sd vss vss rppd w=11u l=20u   ; 11 units, 0.12 V of degeneration keeps ictl near 0.56 V
 cictl ictl vss 40f   ; gate line to four tail groups
 
@@ -10,18 +10,18 @@ cictl ictl vss 40f   ; gate line to four tail groups
 * off legs keep their cascode node; every gate line stays below vdd.
 xi0p b0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; static inverter
 xi0n b0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; static inverter
-xt0n ictl b0 g0 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pass gate, gate line has no DC load
-xt0p ictl b0n g0 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate, helps near 0.6 V
+xt0n ictl b0 g0 vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate, gate line has no DC load; twice the first width, so the band line's RC sits near 100 MHz at slow, band 7
+xt0p ictl b0n g0 vdd sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; pass gate, helps near 0.6 V; twice the first width, as xt0n
 xz0 g0 b0n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; holds an off leg at zero
 xi1p b1n b1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; static inverter
 xi1n b1n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; static inverter
-xt1n ictl b1 g1 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pass gate
-xt1p ictl b1n g1 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate
+xt1n ictl b1 g1 vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate
+xt1p ictl b1n g1 vdd sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; pass gate
 xz1 g1 b1n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; holds an off leg at zero
 xi2p b2n b2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; static inverter
 xi2n b2n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; static inverter
-xt2n ictl b2 g2 vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pass gate
-xt2p ictl b2n g2 vdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate
+xt2n ictl b2 g2 vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate
+xt2p ictl b2n g2 vdd sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; pass gate
 xz2 g2 b2n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; holds an off leg at zero
 cg0 g0 vss 40f   ; gate line route
 cg1 g1 vss 40f   ; gate line route
@@ -30,7 +30,7 @@ cg2 g2 vss 40f   ; gate line route
 * CASCODE BIAS
 xrc vddh vcas vss rppd w=0.5u l=67u   ; about 29 uA, near one unit's current
 xmc1 vcas vcas mc2 vss sg13_hv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; cascode current density at band 4
-xmc2 mc2 mc2 mc3 vss sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; one tail unit, puts the tail drains near ictl
+xmc2 mc2 mc2 mc3 vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=2.6u pd=2.6u   ; one tail unit, puts the tail drains near ictl
 xrc3 mc3 vss vss rppd w=1u l=20u   ; one unit of degeneration
 ccas vcas vss 40f   ; route to four cascodes
 
@@ -47,13 +47,13 @@ xcr vref vddh cap_cmim w=50u l=50u   ; 3.7 pF, filters divider noise out of the 
 * three corners (AC loop gain); a fixed 20 uA tail and bare loads gave 4 to 135 MHz at tt and
 * slow, with 27 degrees at band 0.
 xat at vcas ta vss sg13_hv_nmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u   ; cascode, holds the legs' drains near ictl as in the ring
-xta0 ta ictl sa0 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; base, 2 units, about 46 uA at band 0 and vcp 0.6 V
+xta0 ta ictl sa0 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; base, 2 units, about 46 uA at band 0 and vcp 0.6 V
 xra0 sa0 vss vss rppd w=2u l=20u   ; 2 units of degeneration
-xta1 ta g0 sa1 vss sg13_lv_nmos w=1.5u l=1u as=0.45p ad=0.45p ps=2.1u pd=2.1u   ; band bit 0, 0.375 unit, the ring's 6 to 16
+xta1 ta g0 sa1 vss sg13_lv_nmos w=0.75u l=0.5u as=0.225p ad=0.225p ps=1.35u pd=1.35u   ; band bit 0, 0.375 unit, the ring's 6 to 16
 xra1 sa1 vss vss rppd w=0.5u l=26.7u   ; 0.375 unit
-xta2 ta g1 sa2 vss sg13_lv_nmos w=3u l=1u as=0.9p ad=0.9p ps=3.6u pd=3.6u   ; band bit 1, 0.75 unit
+xta2 ta g1 sa2 vss sg13_lv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=2.1u pd=2.1u   ; band bit 1, 0.75 unit
 xra2 sa2 vss vss rppd w=0.75u l=20u   ; 0.75 unit
-xta3 ta g2 sa3 vss sg13_lv_nmos w=6u l=1u as=1.8p ad=1.8p ps=6.6u pd=6.6u   ; band bit 2, 1.5 units
+xta3 ta g2 sa3 vss sg13_lv_nmos w=3u l=0.5u as=0.9p ad=0.9p ps=3.6u pd=3.6u   ; band bit 2, 1.5 units
 xra3 sa3 vss vss rppd w=1.5u l=20u   ; 1.5 units
 xna ad1 rep at vss sg13_hv_nmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u   ; input, replica side; short, so that rep stays a fast node
 xnb2 ad2 vref at vss sg13_hv_nmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u   ; input, reference side
@@ -73,13 +73,13 @@ xqr rep vbr er vss npn13G2 Nx=1   ; half the ring device at a quarter of its cur
 xplr rep vgp vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.4p ad=2.4p ps=8.6u pd=8.6u   ; quarter of a ring load
 xhr rep vddh vss rppd w=0.5u l=28.8u   ; quarter of a ring load's resistor, 15 kOhm
 xcr1 er vcas tr vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6p ad=6p ps=21.2u pd=21.2u   ; quarter of a ring cascode
-xtr0 tr ictl sr0 vss sg13_lv_nmos w=16u l=1u ng=8 as=4.8p ad=4.8p ps=20.8u pd=20.8u   ; base, 8 half units
+xtr0 tr ictl sr0 vss sg13_lv_nmos w=8u l=0.5u ng=8 as=2.4p ad=2.4p ps=12.8u pd=12.8u   ; base, 8 half units
 xrr0 sr0 vss vss rppd w=4u l=20u   ; 8 half units
-xtr1 tr g0 sr1 vss sg13_lv_nmos w=6u l=1u ng=3 as=1.8p ad=1.8p ps=7.8u pd=7.8u   ; band bit 0, 3 half units
+xtr1 tr g0 sr1 vss sg13_lv_nmos w=3u l=0.5u ng=3 as=0.9p ad=0.9p ps=4.8u pd=4.8u   ; band bit 0, 3 half units
 xrr1 sr1 vss vss rppd w=1.5u l=20u   ; 3 half units
-xtr2 tr g1 sr2 vss sg13_lv_nmos w=12u l=1u ng=6 as=3.6p ad=3.6p ps=15.6u pd=15.6u   ; band bit 1, 6 half units
+xtr2 tr g1 sr2 vss sg13_lv_nmos w=6u l=0.5u ng=6 as=1.8p ad=1.8p ps=9.6u pd=9.6u   ; band bit 1, 6 half units
 xrr2 sr2 vss vss rppd w=3u l=20u   ; 6 half units
-xtr3 tr g2 sr3 vss sg13_lv_nmos w=24u l=1u ng=12 as=7.2p ad=7.2p ps=31.2u pd=31.2u   ; band bit 2, 12 half units
+xtr3 tr g2 sr3 vss sg13_lv_nmos w=12u l=0.5u ng=12 as=3.6p ad=3.6p ps=19.2u pd=19.2u   ; band bit 2, 12 half units
 xrr3 sr3 vss vss rppd w=6u l=20u   ; 12 half units
 
 * STAGE 1
@@ -95,13 +95,13 @@ xc1n s1n vddh cap_cmim w=9.5u l=9.5u   ; delay capacitance, sets f against the t
 cw1p s1p vss 10f   ; ring node route
 cw1n s1n vss 10f   ; ring node route
 xk1 e1 vcas t1 vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=84.8u pd=84.8u   ; keeps lv tails below 1 V
-xt1a t1 ictl u1a vss sg13_lv_nmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=73.6u pd=73.6u   ; base, 16 units
+xt1a t1 ictl u1a vss sg13_lv_nmos w=32u l=0.5u ng=16 as=9.6p ad=9.6p ps=41.6u pd=41.6u   ; base, 16 units
 xr1a u1a vss vss rppd w=16u l=20u   ; 16 units
-xt1b t1 g0 u1b vss sg13_lv_nmos w=24u l=1u ng=6 as=7.2p ad=7.2p ps=27.6u pd=27.6u   ; band bit 0, 6 units
+xt1b t1 g0 u1b vss sg13_lv_nmos w=12u l=0.5u ng=6 as=3.6p ad=3.6p ps=15.6u pd=15.6u   ; band bit 0, 6 units
 xr1b u1b vss vss rppd w=6u l=20u   ; 6 units
-xt1c t1 g1 u1c vss sg13_lv_nmos w=48u l=1u ng=12 as=14.4p ad=14.4p ps=55.2u pd=55.2u   ; band bit 1, 12 units
+xt1c t1 g1 u1c vss sg13_lv_nmos w=24u l=0.5u ng=12 as=7.2p ad=7.2p ps=31.2u pd=31.2u   ; band bit 1, 12 units
 xr1c u1c vss vss rppd w=12u l=20u   ; 12 units
-xt1d t1 g2 u1d vss sg13_lv_nmos w=96u l=1u ng=24 as=28.8p ad=28.8p ps=110.4u pd=110.4u   ; band bit 2, 24 units
+xt1d t1 g2 u1d vss sg13_lv_nmos w=48u l=0.5u ng=24 as=14.4p ad=14.4p ps=62.4u pd=62.4u   ; band bit 2, 24 units
 xr1d u1d vss vss rppd w=24u l=20u   ; 24 units
 
 * STAGE 2
@@ -116,13 +116,13 @@ xc2n s2n vddh cap_cmim w=9.5u l=9.5u   ; as stage 1
 cw2p s2p vss 10f   ; ring node route
 cw2n s2n vss 10f   ; ring node route
 xk2 e2 vcas t2 vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=84.8u pd=84.8u   ; as stage 1
-xt2a t2 ictl u2a vss sg13_lv_nmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=73.6u pd=73.6u   ; base, 16 units
+xt2a t2 ictl u2a vss sg13_lv_nmos w=32u l=0.5u ng=16 as=9.6p ad=9.6p ps=41.6u pd=41.6u   ; base, 16 units
 xr2a u2a vss vss rppd w=16u l=20u   ; 16 units
-xt2b t2 g0 u2b vss sg13_lv_nmos w=24u l=1u ng=6 as=7.2p ad=7.2p ps=27.6u pd=27.6u   ; band bit 0, 6 units
+xt2b t2 g0 u2b vss sg13_lv_nmos w=12u l=0.5u ng=6 as=3.6p ad=3.6p ps=15.6u pd=15.6u   ; band bit 0, 6 units
 xr2b u2b vss vss rppd w=6u l=20u   ; 6 units
-xt2c t2 g1 u2c vss sg13_lv_nmos w=48u l=1u ng=12 as=14.4p ad=14.4p ps=55.2u pd=55.2u   ; band bit 1, 12 units
+xt2c t2 g1 u2c vss sg13_lv_nmos w=24u l=0.5u ng=12 as=7.2p ad=7.2p ps=31.2u pd=31.2u   ; band bit 1, 12 units
 xr2c u2c vss vss rppd w=12u l=20u   ; 12 units
-xt2d t2 g2 u2d vss sg13_lv_nmos w=96u l=1u ng=24 as=28.8p ad=28.8p ps=110.4u pd=110.4u   ; band bit 2, 24 units
+xt2d t2 g2 u2d vss sg13_lv_nmos w=48u l=0.5u ng=24 as=14.4p ad=14.4p ps=62.4u pd=62.4u   ; band bit 2, 24 units
 xr2d u2d vss vss rppd w=24u l=20u   ; 24 units
 
 * STAGE 3
@@ -137,13 +137,13 @@ xc3n ring_n vddh cap_cmim w=9.5u l=9.5u   ; as stage 1
 cw3p ring_p vss 10f   ; ring node route
 cw3n ring_n vss 10f   ; ring node route
 xk3 e3 vcas t3 vss sg13_hv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=84.8u pd=84.8u   ; as stage 1
-xt3a t3 ictl u3a vss sg13_lv_nmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=73.6u pd=73.6u   ; base, 16 units
+xt3a t3 ictl u3a vss sg13_lv_nmos w=32u l=0.5u ng=16 as=9.6p ad=9.6p ps=41.6u pd=41.6u   ; base, 16 units
 xr3a u3a vss vss rppd w=16u l=20u   ; 16 units
-xt3b t3 g0 u3b vss sg13_lv_nmos w=24u l=1u ng=6 as=7.2p ad=7.2p ps=27.6u pd=27.6u   ; band bit 0, 6 units
+xt3b t3 g0 u3b vss sg13_lv_nmos w=12u l=0.5u ng=6 as=3.6p ad=3.6p ps=15.6u pd=15.6u   ; band bit 0, 6 units
 xr3b u3b vss vss rppd w=6u l=20u   ; 6 units
-xt3c t3 g1 u3c vss sg13_lv_nmos w=48u l=1u ng=12 as=14.4p ad=14.4p ps=55.2u pd=55.2u   ; band bit 1, 12 units
+xt3c t3 g1 u3c vss sg13_lv_nmos w=24u l=0.5u ng=12 as=7.2p ad=7.2p ps=31.2u pd=31.2u   ; band bit 1, 12 units
 xr3c u3c vss vss rppd w=12u l=20u   ; 12 units
-xt3d t3 g2 u3d vss sg13_lv_nmos w=96u l=1u ng=24 as=28.8p ad=28.8p ps=110.4u pd=110.4u   ; band bit 2, 24 units
+xt3d t3 g2 u3d vss sg13_lv_nmos w=48u l=0.5u ng=24 as=14.4p ad=14.4p ps=62.4u pd=62.4u   ; band bit 2, 24 units
 xr3d u3d vss vss rppd w=24u l=20u   ; 24 units
 
 .ends ring_vco
