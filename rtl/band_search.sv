@@ -19,8 +19,8 @@ module band_search (
   localparam int unsigned BAND_SETTLE  = 8;       // ring settling and the Gray crossing lag
   localparam int unsigned WINDOW       = 64;      // reference cycles a count
   localparam logic [9:0]  TARGET       = 10'd64;  // fb runs at the reference in lock, for every N
-  localparam logic [9:0]  END_LOW_MAX  = 10'd72;  // band 0 tunes 22 to 29% below its preset point (tests/cases/bands_*.txt)
-  localparam logic [9:0]  END_HIGH_MIN = 10'd55;  // band 7 tunes 13.7 to 15.6% above it
+  localparam logic [9:0]  END_LOW_MAX  = 10'd72;  // band 0 tunes 22 to 28% below its preset point (tests/cases/bands_*.txt)
+  localparam logic [9:0]  END_HIGH_MIN = 10'd55;  // band 7 tunes 12.0 to 16.5% above it
 
   typedef enum logic [1:0] {
     StIdle,

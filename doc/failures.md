@@ -195,6 +195,46 @@ schematic simulation at the corner named.
   to reach its new level (0.67 mV of 1.8 mV on average from 4 to 6 ns after the step), rings with a
   period of about 16 ns, settling by 30 ns: the V-to-I and the ictl node are where the lag
   sits, with the V-to-I's gate node peaking 1.5 times near 40 MHz in AC at slow.
+- **Control path at slow, mended in the tail bank.** An AC deck (vcp through 50 ohm, as the
+  step decks drive it) gave the phase of each node against vcp at slow, band 7, 0.6 V on the
+  circuits of 9a95371: at 3.16 MHz the V-to-I's xa lagged 4 degrees, ictl 7.9, the band line g2
+  14.5 and vgp 14.6, which matches the step's 11.8 MHz. So the tails' gate area (about 800 um2
+  on ictl and the band lines at band 7, behind the diode's 1.2 mS and the pass gates) was most
+  of the lag. Tail units of 2u/0.5u in place of 4u/1u (same current density, the diode and the
+  amplifier's tail copy alike) and pass gates twice as wide took vgp to 7.8 degrees at 3.16 MHz.
+  The model bench then reads control_pole 38.0 / 21.5 / 67.2 MHz at tt / slow / fast
+  (`signoff sim` at commit cf2a5c4), met at tt and fast. The cost is flicker: the tails' own
+  share went from about -101 to -98.0 dBc/Hz and the input mirror's to -87.1 at tt, and the
+  tail and replica group from -79.0 to -78.4. band_overlap at fast fell from 23.9 to 20.4%
+  (`vco` bench), which still meets 20%. What is left at slow is the V-to-I (4.3 of the 7.8
+  degrees) and the replica loop.
+- **Bandwidth at slow.** With the faster control path phase_margin at slow came to 53.8 degrees
+  and bandwidth_high stayed at 4.48 MHz (model bench, slow, cf2a5c4 with the earlier filter),
+  because the PFD and pump's charge gain near lock is twice as high at slow as at tt and fast.
+  The loop model on that run's blocks gave 3.79 MHz and 56.9 degrees with R scaled by 0.85 and
+  both capacitors by 1/0.85 (same zero and pole), and the filter is now 1.04 kOhm, 509 pF (76
+  plates) and 18.4 pF. The model bench at cf2a5c4 reads bandwidth 1.50 to 2.08, 2.90 to 3.79
+  and 1.40 to 2.04 MHz and phase_margin 63.1, 56.9 and 60.9 degrees at tt, slow and fast. The
+  lower loop leaves more of the oscillator's noise: jitter 15.4 / 10.6 / 18.8 ps against 13.4 /
+  10.1 / 15.6 before. The fix of the spread itself is the PFD's gain (Loop, below).
+- **V-to-I for the control path (tried, not kept).** A V-to-I whose drive carries four times
+  the copy's current into Rv/4 (260u/0.5u drive against a 120u/1u copy), one tail steered
+  between the input pairs, a weak-inversion multiplier bias with a start-up device, 0.2 pF at
+  ga and a bypass across the copy's degeneration. In the AC deck at band 7 it removed the
+  present V-to-I's peaking (ga and xa up to 15.4 dB at fast, 0.6 V, and 4 to 9 dB at tt)
+  and lowered its noise at 10 kHz from 251 to 194 ppb/sqrt(Hz) (`v2i_noise`, tt), with ictl
+  within 0.9% at 0.3 / 0.6 / 0.9 V. The lag at 3.16 MHz went only from 4.3 to 3.6 degrees at
+  slow, 0.6 V and from 11.6 to 6.3 at slow, 0.9 V; tt 0.3 V and fast lagged slightly more.
+  The 4:1 ratio rests on devices of different length, so it moves with process and
+  temperature, and it was not run through the vco, model and lock benches; not kept. Tried on
+  the way: a 1.2 or 2.4 kOhm zero resistor with the 1.9 pF (fast peak 12.7 and 22.9 dB), a 1:1
+  undegenerated drive (fast peak 18 dB, noise at 1 MHz 41.0 against 31.9), a 480u/1u drive
+  (slow 0.9 V lag 16.7 to 22 degrees), three times the amplifier's current (fold devices in
+  triode), and Miller compensation from ga to xa (ictl peaked 2 to 3 times near 100 MHz).
+  With Rv in rhigh as well, band_drift at tt fell from 19.4 to 11.5% (`vco_drift`), band 0
+  moving up by up to 5.1% and band 4 down by up to 10.9%, so a V-to-I factor alone cannot
+  cancel a drift whose sign changes with the band; the 728e2aa split of rhigh gave 45.4% on
+  this ring.
 - **A kick run that stops.** On these circuits the noise bench's kick run at slow stopped on
   "Timestep too small" at the start of its seventh kick (20.45 ns), with trap and with gear
   alike; a copy with that one kick 0.3 ps later ran through, but a retry with every kick 0.3 ps
@@ -381,7 +421,9 @@ schematic simulation at the corner named.
   60 degrees there but 5.2 to 6.0 MHz and 46.9 degrees at slow. The filter is now 1.2 kOhm,
   434 pF (65 plates) and 15.6 pF: 1.5 to 1.9 MHz and 64.8 degrees at tt, 3.2 to 4.0 MHz and
   60.6 at slow, 1.2 to 1.5 MHz and 60.0 at fast, for 0.30 mm2 of cap_cmim against 0.056 before.
-  The PFD itself is the proper fix and stays open.
+  The PFD itself is the proper fix and stays open. With the oscillator's control path in the
+  open loop the filter was later scaled to 1.04 kOhm, 509 pF and 18.4 pF (Oscillator,
+  bandwidth at slow), about 0.35 mm2 of cap_cmim.
 - **Model against the settling run, 33.5% at slow.** On the 250 ps step the model leaves the
   slewing part about 80 ns before the transistors do at slow (9.8% at tt, 7.2% at fast; lock
   bench on commit 5f9e173). The charge table is measured one packet at a time after 150 ns of
