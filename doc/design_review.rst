@@ -247,7 +247,10 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - Tried: swing reference behind a current-free rhigh filter, replica load of sixteen
        times the gate area, large degenerated amplifier devices off ictl and the band lines,
        and the V-to-I at four times the current into a four-times mirror (commit 728e2aa).
-       Its replica loop oscillates at band 0, so it was not kept; open.
+       Its replica loop oscillates at band 0, so it was not kept. Kept: tail units of
+       2u/0.5u with pass gates twice as wide, a quarter of the gate area on ictl and the band
+       lines, which takes the step's pole to 38.0 / 21.5 / 67.2 MHz at tt / slow / fast
+       (commit cf2a5c4); slow and the noise stay open.
      - ``model`` bench rows ``control_pole`` and ``oscillator_noise`` at every corner
        (unmet, signoff/pending)
    * - 30
@@ -285,5 +288,7 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - A resistor beside every load takes about 60% of band 0's least current; the amplifier's
        tail copies the tail bank; short amplifier mirrors and a 0.5 pF Cc. The AC loop crosses
        at 39 to 300 MHz with 62 degrees or more at bands 0, 3, 4 and 7, vcp 0.3 to 0.9 V and the
-       three corners (commit 643034b). The step's pole stays under 35 MHz (finding 29).
+       three corners (commit 643034b). The step's pole stays under 35 MHz at slow (finding
+       29), and the loop filter is scaled by 0.85 so that slow's crossover stays under 4 MHz:
+       phase_margin 63.1 / 56.9 / 60.9 degrees (commit cf2a5c4).
      - ``model`` bench rows ``phase_margin`` and ``control_pole`` at every corner
