@@ -28,18 +28,18 @@ Every figure is from the schematic (kit devices with junction areas and estimate
 | band_overlap | >= 20 % | 24.5 | 29.7 | 20.4 | `vco` bench, `signoff sim` at commit cf2a5c4 | met |
 | divider_ratio | 0 errors | 0 | 0 | 0 | `divider` bench, 11 cases; the ring cases at band 7 and vcp = vdd run 5.97 / 3.61 / 9.21 GHz | met; the ring case's start mended after the CI run of 2206fd9 (doc/failures.md) |
 | pump_mismatch | <= 2 % | 0.15 to 0.80 | 0.13 to 0.67 | 0.16 to 0.92 | `pump` bench, 10 samples each | met |
-| lock_typical | <= 5 ps | 0.062 | | | settling run | met |
-| lock_every_corner | <= 5 ps | 0.062 | 0.200 | 1.063 | settling run | met |
-| divide_count | 0 | 0 (9 periods) | 0 (9) | 0 (9) | ten cycles on transistors | met |
-| correction_sign | 0 | 0 (10 judged) | 0 (10) | 0 (9) | ten cycles on transistors | met |
-| static_phase_error | <= 25 ps | 3.8 | 10.6 | 0.4 | settling run | met |
-| reference_spur | <= -35 dBc | -96.2 | -90.8 | -78.3 | settling run | met |
-| power | <= 40 mW | 26.8 | 24.5 | 30.6 | ten cycles on transistors | met (row at tt) |
+| lock_typical | <= 5 ps | 0.007 | | | settling run, `lock` bench at commit cf2a5c4 | met |
+| lock_every_corner | <= 5 ps | 0.007 | 0.198 | 0.272 | settling run, `lock` bench at commit cf2a5c4 | met |
+| divide_count | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench at commit cf2a5c4 | met |
+| correction_sign | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench at commit cf2a5c4 | met |
+| static_phase_error | <= 25 ps | 0.25 | 9.59 | 1.38 | settling run, `lock` bench at commit cf2a5c4 | met |
+| reference_spur | <= -35 dBc | -100.4 | -90.7 | -98.1 | settling run, `lock` bench at commit cf2a5c4 | met |
+| power | <= 40 mW | 26.7 | 24.0 | 31.0 | ten cycles on transistors, `lock` bench at commit cf2a5c4 | met (row at tt) |
 | monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each | met |
 | monitor_minus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each | met |
 | monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each | met |
-| model_agreement | <= 20 % | 14.5 | 25.1 | 6.0 | `lock` bench, model against the settling run; `signoff sim` at 9a95371 (slow) and 643034b (tt, fast; 10 um delay capacitors) | unmet at slow, pending |
-| spur_agreement (stretch) | <= 6 dB | 1.8 | 2.5 | 23.2 | `lock` bench | met at tt and slow |
+| model_agreement | <= 20 % | 13.3 | 25.7 | 9.8 | `lock` bench, model against the settling run, at commit cf2a5c4 | unmet at slow, pending |
+| spur_agreement (stretch) | <= 6 dB | 2.3 | 6.1 | 4.7 | `lock` bench at commit cf2a5c4 | met at tt and fast |
 | bandwidth_low | >= 1 MHz | 1.50 | 2.90 | 1.40 | `model` bench, model; `signoff sim` at commit cf2a5c4 | met |
 | bandwidth_high | <= 4 MHz | 2.08 | 3.79 | 2.04 | `model` bench, model; `signoff sim` at commit cf2a5c4 | met (4.62 at slow on commit 9a95371, before the filter was scaled) |
 | phase_margin | >= 55 deg | 63.1 | 56.9 | 60.9 | `model` bench, model; `signoff sim` at commit cf2a5c4, with the measured control pole in the open loop | met (48.5 at slow on commit 9a95371) |
@@ -57,7 +57,7 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 | pfd_skew | <= 2 ps | 0.24 | 0.33 | 0.16 | `pfd` bench |
 | fb_edge | <= 50 ps | 32.8 | 44.5 | 24.2 | `fb_edge` bench, divider at N = 32 with route and PFD load |
 | fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench |
-| fb_edge_match | <= 10 % | 0.29 | 0.46 | 9.05 | lock bench, stand-in against transistors |
+| fb_edge_match | <= 10 % | 0.25 | 0.37 | 0.53 | lock bench at commit cf2a5c4, stand-in against transistors |
 | band_drift | <= 3 % | 18.3 | not run | not run | `vco_drift` bench, `signoff sim` at commit cf2a5c4, tt only; unmet, pending |
 | control_pole | >= 35 MHz | 38.0 | 21.5 | 67.2 | `model` bench, vcp step at bands 0, 4, 7 (tt: 55.7 / 50.2 / 38.0); same runs as the model rows; unmet at slow, pending |
 | oscillator_noise | <= -86 dBc/Hz | -76.8 | -77.8 | -75.4 | `model` bench, estimate from .noise and the ring's impulse sensitivity; same runs as the model rows; unmet, pending |
