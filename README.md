@@ -19,7 +19,7 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The oscillator, model, lock and logic rows come from `signoff sim` runs on commit cf2a5c4, which holds the present oscillator (tail units of 2u/0.5u) and loop filter (1.04 kOhm, 509 pF, 18.4 pF), and the logic bench from its tables remade on it (commit 743cc7f). The divider, pump, monitor and fb-edge rows are of earlier commits, as named: those blocks have not changed since, but the benches were not run again on the present oscillator. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit af0e3d9 with an empty HOME ran every row again at every corner and ended SIGNOFF OPEN, exit 0, in 98 minutes on 8 cores (54 for the rows, 42 for the three planted faults, all three caught): every row met except those in `signoff/pending`. Its figures equal those below. The oscillator, model, lock and logic rows were first made by `signoff sim` runs on commit cf2a5c4, which holds the present oscillator (tail units of 2u/0.5u) and loop filter (1.04 kOhm, 509 pF, 18.4 pF), with the logic bench's tables remade on it (commit 743cc7f), as the Run column says. The divider, pump, monitor and fb-edge rows name earlier commits; those blocks have not changed since, and the CI run of af0e3d9 gave the same figures. The plots are from that CI run. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 | fb_edge | <= 50 ps | 32.8 | 44.5 | 24.2 | `fb_edge` bench, divider at N = 32 with route and PFD load |
 | fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench |
 | fb_edge_match | <= 10 % | 0.25 | 0.37 | 0.53 | lock bench at commit cf2a5c4, stand-in against transistors |
-| band_drift | <= 3 % | 18.3 | not run | not run | `vco_drift` bench, `signoff sim` at commit cf2a5c4, tt only; unmet, pending |
+| band_drift | <= 3 % | 18.3 | 17.4 | 19.2 | `vco_drift` bench, `signoff sim` at commit cf2a5c4 (tt) and the CI run of af0e3d9; unmet, pending |
 | control_pole | >= 35 MHz | 38.0 | 21.5 | 67.2 | `model` bench, vcp step at bands 0, 4, 7 (tt: 55.7 / 50.2 / 38.0); same runs as the model rows; unmet at slow, pending |
 | oscillator_noise | <= -86 dBc/Hz | -76.8 | -77.8 | -75.4 | `model` bench, estimate from .noise and the ring's impulse sensitivity; same runs as the model rows; unmet, pending |
 | band_room | >= 5 % | 8.5 | 10.9 | 7.0 | `model` bench, cold starts through the logic; same runs as the model rows |
@@ -174,4 +174,4 @@ The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on t
 - `doc/failures.md`: design failures met, with cause and fix.
 - `doc/plots/`: band curves and the settling run, made by `tools/plots.sh` (gnuplot) from a signoff run.
 
-A whole CI run (every bench at three corners, the mismatch samples, the model and logic benches and the three planted faults) took 64 minutes on 8 cores for commit e46919b, against the aim of 60 and the specification's aim of 30: 48 minutes for the rows, in which the lock bench takes 35 to 39 minutes of CPU a corner (about 18 of them in the 2.5 us settling run), and 15 minutes for the faults, of which the filter fault reruns the model bench at three corners (8 to 10 minutes each).
+A whole CI run (every bench at three corners, the mismatch samples, the model and logic benches and the three planted faults) took 98 minutes on 8 cores for commit af0e3d9, against the aim of 60 and the specification's aim of 30: 54 minutes for the rows, in which the lock bench takes about 45 minutes a corner under load, and 42 minutes for the faults, of which the filter fault reruns the model bench at three corners.
