@@ -54,19 +54,9 @@ std::string describe(ClosedLoop& loop) {
     return text;
 }
 
-// How much nearer, in ln f at the preset, the searched band is than the next nearest. The search
-// counts whole windows, so where two bands sit within a window's resolution of the target either
-// may be kept; a margin of 2% asks for the searched band only where one band is clearly nearest.
-double search_margin(const BandCurves& c, double preset_v, int ratio) {
-    double target = ratio * reference_hz, best = 1e9, next = 1e9;
-    for (int band = 0; band < 8; ++band) {
-        double miss = std::fabs(std::log(c.frequency(band, preset_v) / target));
-        if (miss < best) next = best, best = miss;
-        else if (miss < next) next = miss;
-    }
-    return next - best;
-}
-
+// The search counts whole windows, so where two bands sit within a window's resolution of the
+// target either may be kept; a margin of 2% in ln f asks for the searched band only where one band
+// is clearly nearest.
 const double clear_margin = 0.02;
 
 // COLD START: locks with one search, in a band where vcp lies inside 0.3 to 0.9 V; where one band
@@ -84,8 +74,9 @@ Outcome cold_start(const std::string& curve_name, int ratio, bool check_band) {
         double v = loop.loop.state().vcp;
         done = loop.logic.locked() && v > 0.3 && v < 0.9 && !loop.logic.fault();
     }
-    bool clear = search_margin(c, blocks.preset.v, ratio) >= clear_margin;
-    int searched = searched_band(c, blocks.preset.v, ratio);
+    double margin;
+    int searched = searched_band(c, blocks.preset.v, ratio, &margin);
+    bool clear = margin >= clear_margin;
     if (done && (check_band || clear)) done = loop.loop.controls().band == searched;
     char text[80];
     std::snprintf(text, sizeof text, ", searched band %d%s", searched, clear ? "" : " (not clearly nearest)");

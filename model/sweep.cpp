@@ -10,13 +10,15 @@
 
 namespace grain {
 
-int searched_band(const BandCurves& curves, double preset_v, int ratio) {
-    double target = ratio * reference_hz, best = std::numeric_limits<double>::infinity();
+int searched_band(const BandCurves& curves, double preset_v, int ratio, double* margin) {
+    double target = ratio * reference_hz, best = std::numeric_limits<double>::infinity(), next = best;
     int chosen = -1;
     for (int band = 0; band < 8; ++band) {
         double miss = std::fabs(std::log(curves.frequency(band, preset_v) / target));
-        if (miss < best) best = miss, chosen = band;
+        if (miss < best) next = best, best = miss, chosen = band;
+        else if (miss < next) next = miss;
     }
+    if (margin) *margin = next - best;
     return chosen;
 }
 

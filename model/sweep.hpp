@@ -38,8 +38,9 @@ struct ModelFigures {
 
 const double reference_hz = 100e6;
 
-// the band whose frequency at the preset voltage lies nearest N x 100 MHz, as the search keeps it
-int searched_band(const BandCurves& curves, double preset_v, int ratio);
+// the band whose frequency at the preset voltage lies nearest N x 100 MHz, as the search keeps it;
+// margin, if asked, is how much nearer it is in ln f than the next nearest band
+int searched_band(const BandCurves& curves, double preset_v, int ratio, double* margin = nullptr);
 
 // the band the search keeps for N and the vcp where it makes N x 100 MHz; where that band cannot,
 // the band that can with its vcp nearest the preset. False when no band makes it.
