@@ -1,7 +1,7 @@
 .subckt ring_vco ictl b0 b1 b2 ring_p ring_n vdd vddh vss
 
 * INPUT MIRROR
-xmd ictl ictl sd vss sg13_lv_nmos w=22u l=0.5u ng=11 as=6.6p ad=6.6p ps=28.6u pd=28.6u   ; 11 units of 2u/0.5u, about 23 uA each at vcp 0.6; a unit of 2u/0.5u has a quarter of the gate area of 4u/1u, so ictl and the band lines settle four times as fast (at 1u they set a 20 to 40 MHz pole at band 7), and the tails' flicker stays well under the replica loop's
+xmd ictl ictl sd vss sg13_lv_nmos w=22u l=0.5u ng=11 as=6.6p ad=6.6p ps=28.6u pd=28.6u   ; 11 units of 2u/0.5u, about 23 uA each at vcp 0.6; a quarter of the gate area of 4u/1u units on ictl and the band lines took the control step's pole at slow, band 7 from 11.8 to 21.5 MHz with the wider pass gates
 xrd sd vss vss rppd w=11u l=20u   ; 11 units, 0.12 V of degeneration keeps ictl near 0.56 V
 cictl ictl vss 40f   ; gate line to four tail groups
 
@@ -10,7 +10,7 @@ cictl ictl vss 40f   ; gate line to four tail groups
 * off legs keep their cascode node; every gate line stays below vdd.
 xi0p b0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; static inverter
 xi0n b0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; static inverter
-xt0n ictl b0 g0 vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate, gate line has no DC load; twice the first width, so the band line's RC sits near 100 MHz at slow, band 7
+xt0n ictl b0 g0 vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate, gate line has no DC load; twice the first width, the band line then lags ictl by under 1 degree at 3.16 MHz at slow, band 7
 xt0p ictl b0n g0 vdd sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; pass gate, helps near 0.6 V; twice the first width, as xt0n
 xz0 g0 b0n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; holds an off leg at zero
 xi1p b1n b1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; static inverter
