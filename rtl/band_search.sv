@@ -42,22 +42,32 @@ module band_search (
   logic [9:0] window;
   logic       slow;
   logic       upper_half;
-  logic [9:0] window_distance, last_distance;
+  logic [9:0] window_high, window_low, last_high, last_low;
 
   assign window     = count_i - start_count_q;
   assign slow       = (window < TARGET);
   assign upper_half = band_q[2];
 
-  assign window_distance = (window > TARGET) ? window - TARGET : TARGET - window;
-  assign last_distance   = (last_count_q > TARGET) ? last_count_q - TARGET : TARGET - last_count_q;
+  // A count c lies |ln(c / TARGET)| from the target in frequency, so of two counts the nearer
+  // has the smaller ratio of the larger to the smaller of count and target. The ratios are
+  // compared cross-multiplied, since a linear distance leans toward the lower band.
+  assign window_high = (window > TARGET) ? window : TARGET;
+  assign window_low  = (window > TARGET) ? TARGET : window;
+  assign last_high   = (last_count_q > TARGET) ? last_count_q : TARGET;
+  assign last_low    = (last_count_q > TARGET) ? TARGET : last_count_q;
+
+  logic [19:0] window_spread, last_spread;
+
+  assign window_spread = window_high * last_low;
+  assign last_spread   = last_high * window_low;
 
   // choice between the last binary step and its neighbour, the lower band on a tie
   logic       take_neighbour;
   logic [2:0] chosen_band;
   logic [9:0] chosen_count;
 
-  assign take_neighbour = (window_distance < last_distance) ||
-                          ((window_distance == last_distance) && (band_q < last_band_q));
+  assign take_neighbour = (window_spread < last_spread) ||
+                          ((window_spread == last_spread) && (band_q < last_band_q));
   assign chosen_band    = take_neighbour ? band_q : last_band_q;
   assign chosen_count   = take_neighbour ? window : last_count_q;
 
