@@ -9,7 +9,7 @@ TEST_OBJ := $(TEST_SRC:%.cpp=$(BUILD)/obj/%.o)
 
 # loop model: the parts without the logic are unit-tested beside the measurements
 MODEL_CORE := model/curve.cpp model/params.cpp model/filter.cpp model/loop.cpp model/linear.cpp model/step.cpp \
-              model/band_room.cpp
+              model/band_room.cpp model/margins.cpp
 MODEL_CORE_OBJ := $(MODEL_CORE:%.cpp=$(BUILD)/obj/%.o)
 MODEL_LOGIC := model/logic_core.cpp model/closed_loop.cpp model/sweep.cpp
 MODEL_LOGIC_OBJ := $(MODEL_LOGIC:%.cpp=$(BUILD)/obj/%.o)
@@ -26,7 +26,7 @@ BENCHES  := pfd preset vco v2i_noise divider fb_edge pump pump_rails pump_loop m
 CORNER   ?= tt
 SAMPLES  ?= 0
 
-.PHONY: all help measure model unit check signoff lock lock-full model-bench logic-bench plots clean $(BENCHES)
+.PHONY: all help measure model unit filter-check check signoff lock lock-full model-bench logic-bench plots clean $(BENCHES)
 
 all: measure model logic
 
@@ -36,6 +36,7 @@ help:
 	@echo "make logic         the logic's Icarus reset test and its testbench around the model"
 	@echo "make rtl-lint      Verilator lint and a Yosys read of the logic"
 	@echo "make unit          unit tests of the measurement code and the model"
+	@echo "make filter-check  the loop filter at tt in the loop model, against the margin and bandwidth rows"
 	@echo "make check         unit tests, signoff run on every configuration, then the open items"
 	@echo "make lock          the loop at N = 32 in the two-run form at CORNER (default tt)"
 	@echo "make model-bench   the loop model over every band and N at CORNER"
@@ -84,6 +85,11 @@ $(BUILD)/bin/loop_model: $(BUILD)/obj/model/main.o $(MODEL_LOGIC_OBJ) $(MODEL_CO
 unit: $(BUILD)/bin/unit_tests
 	$(BUILD)/bin/unit_tests
 
+# the filter on the kit's devices with the model bench's committed tt blocks; the planted fault
+# filter_resistor_wide is caught here
+filter-check: measure model
+	bash tests/filter_check.sh
+
 # sign-off of every configuration, whole
 signoff: measure model logic
 	@for config in $(SIGNOFF_CONFIGS); do \
@@ -113,7 +119,7 @@ lock-full: measure
 plots:
 	tools/plots.sh
 
-check: unit rtl-lint logic signoff
+check: unit rtl-lint logic filter-check signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:

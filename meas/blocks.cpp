@@ -139,6 +139,27 @@ double worst_fit_error(const FilterFit& fit, const std::vector<double>& frequenc
     return worst;
 }
 
+FilterRun fit_filter_run(const Table& ac) {
+    const double limit = 0.01;
+    std::vector<double> fit_f, check_f;
+    std::vector<std::complex<double>> fit_y, check_y;
+    for (size_t k = 0; k < ac.rows(); ++k) {
+        std::complex<double> y(ac.col("y_real")[k], ac.col("y_imag")[k]);
+        (k % 2 ? check_f : fit_f).push_back(ac.col("frequency")[k]);
+        (k % 2 ? check_y : fit_y).push_back(y);
+    }
+    FilterRun run;
+    run.fit = fit_filter(fit_f, fit_y);
+    run.error = worst_fit_error(run.fit, check_f, check_y);
+    if (run.error > limit)
+        throw std::runtime_error("filter fit misses the AC run by " + format_number(100 * run.error) + "%");
+    run.fitted = fit_f.size();
+    run.checked = check_f.size();
+    run.from_hz = fit_f.front();
+    run.to_hz = fit_f.back();
+    return run;
+}
+
 // THEVENIN SOURCE
 
 Thevenin thevenin(double v1, double i1, double v2, double i2) {
@@ -232,6 +253,24 @@ const std::vector<std::string>& divider_keys() {
 const std::vector<std::string>& control_keys() {
     static const std::vector<std::string> keys = {"control_pole_hz"};
     return keys;
+}
+
+std::vector<std::string> block_keys() {
+    std::vector<std::string> keys = loop_keys();
+    keys.insert(keys.end(), curve_keys().begin(), curve_keys().end());
+    keys.insert(keys.end(), divider_keys().begin(), divider_keys().end());
+    keys.insert(keys.end(), control_keys().begin(), control_keys().end());
+    return keys;
+}
+
+void replace_filter(ParameterSet& set, const FilterFit& fit) {
+    const std::vector<std::pair<std::string, double>> values = {
+        {"filter_r_ohm", fit.r}, {"filter_c1_f", fit.c1}, {"filter_c2_f", fit.c2}};
+    for (const auto& [key, value] : values) {
+        auto entry = std::find_if(set.entries.begin(), set.entries.end(), [&](const Parameter& p) { return p.key == key; });
+        if (entry == set.entries.end()) throw std::runtime_error("no key " + key + " to replace");
+        entry->values.assign(1, value);
+    }
 }
 
 const std::vector<double>& ParameterSet::at(const std::string& key) const {
@@ -437,13 +476,18 @@ namespace {
 
 const double window_before = 2e-9;  // packet window around each reference edge, s
 const double window_after = 8e-9;
-const double filter_limit = 0.01;   // worst |Y_fit / Y - 1| on the points left out of the fit
 const double repeat_limit = 1e-12;  // repeated packet against the first, as a time at the pump current, s
 const double offset_resolution = 1e-14;  // s
 const double band_settle = 2e-9;    // as the vco bench
 const double divider_settle = 3e-9; // counter supply ramp and first reload
 
 std::string part_path(const std::string& name) { return run_dir() + "/" + name; }
+
+std::string filter_comment(const FilterRun& ac) {
+    return "# filter fit on " + std::to_string(ac.fitted) + " AC points from " + brief(ac.from_hz) + " to " +
+           brief(ac.to_hz) + " Hz, worst error " + brief(100 * ac.error) + "% on the " + std::to_string(ac.checked) +
+           " points between them";
+}
 
 // measure blocks-loop CORNER VCP
 int loop_command(const std::vector<std::string>& args) {
@@ -453,18 +497,8 @@ int loop_command(const std::vector<std::string>& args) {
     const double vcp = parse_number(args[1]);
 
     // FILTER
-    Table ac = read_table(part_path("filter_ac.txt"));
-    std::vector<double> fit_f, check_f;
-    std::vector<std::complex<double>> fit_y, check_y;
-    for (size_t k = 0; k < ac.rows(); ++k) {
-        std::complex<double> y(ac.col("y_real")[k], ac.col("y_imag")[k]);
-        (k % 2 ? check_f : fit_f).push_back(ac.col("frequency")[k]);
-        (k % 2 ? check_y : fit_y).push_back(y);
-    }
-    FilterFit filter = fit_filter(fit_f, fit_y);
-    double fit_error = worst_fit_error(filter, check_f, check_y);
-    if (fit_error > filter_limit)
-        throw std::runtime_error("filter fit misses the AC run by " + format_number(100 * fit_error) + "%");
+    FilterRun ac = fit_filter_run(read_table(part_path("filter_ac.txt")));
+    const FilterFit& filter = ac.fit;
 
     // PUMP
     Table pump = read_table(part_path("pump_dc.txt"));
@@ -504,9 +538,7 @@ int loop_command(const std::vector<std::string>& args) {
     ParameterSet set;
     set.corner = corner;
     set.comments = {
-        "# filter fit on " + std::to_string(fit_f.size()) + " AC points from " + brief(fit_f.front()) + " to " +
-            brief(fit_f.back()) + " Hz, worst error " + brief(100 * fit_error) + "% on the " +
-            std::to_string(check_f.size()) + " points between them",
+        filter_comment(ac),
         "# aligned packet " + brief(aligned.charge) + " C, " + brief(run.repeat.charge) +
             " C when repeated after the largest packet",
         "# quiescent current " + brief(run.quiescent_current) + " A into vcp, taken off every packet window",
@@ -577,12 +609,23 @@ int merge_command(const std::vector<std::string>& args) {
         whole.comments.insert(whole.comments.end(), part.comments.begin(), part.comments.end());
         whole.entries.insert(whole.entries.end(), part.entries.begin(), part.entries.end());
     }
-    std::vector<std::string> keys = loop_keys();
-    keys.insert(keys.end(), curve_keys().begin(), curve_keys().end());
-    keys.insert(keys.end(), divider_keys().begin(), divider_keys().end());
-    keys.insert(keys.end(), control_keys().begin(), control_keys().end());
-    check_parameters(whole, keys);
+    check_parameters(whole, block_keys());
     write_parameters(part_path("blocks.txt"), whole);
+    return 0;
+}
+
+// measure blocks-filter BLOCKS: blocks.txt, the whole set BLOCKS with the filter fitted to filter_ac.txt
+int filter_command(const std::vector<std::string>& args) {
+    if (args.size() != 1) throw std::runtime_error("usage: measure blocks-filter BLOCKS");
+    ParameterSet whole = read_parameters(args[0], block_keys());
+    FilterRun ac = fit_filter_run(read_table(part_path("filter_ac.txt")));
+    replace_filter(whole, ac.fit);
+    whole.comments.insert(whole.comments.begin(), {"# " + args[0] + " with the filter of this run", filter_comment(ac)});
+    check_parameters(whole, block_keys());
+    write_parameters(part_path("blocks.txt"), whole);
+    print_figure("filter_r_ohm", ac.fit.r);
+    print_figure("filter_c1_pf", ac.fit.c1 * 1e12);
+    print_figure("filter_c2_pf", ac.fit.c2 * 1e12);
     return 0;
 }
 
@@ -592,5 +635,6 @@ GRAIN_COMMAND("blocks-loop", loop_command);
 GRAIN_COMMAND("blocks-curves", curves_command);
 GRAIN_COMMAND("blocks-divider", divider_command);
 GRAIN_COMMAND("blocks", merge_command);
+GRAIN_COMMAND("blocks-filter", filter_command);
 
 }  // namespace grain

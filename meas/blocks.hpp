@@ -26,6 +26,20 @@ FilterFit fit_filter(const std::vector<double>& frequency, const std::vector<std
 double worst_fit_error(const FilterFit& fit, const std::vector<double>& frequency,
                        const std::vector<std::complex<double>>& admittance);
 
+// An AC run of the filter (columns frequency, y_real, y_imag) fitted on its even points and
+// checked on the odd ones
+struct FilterRun {
+    FilterFit fit;
+    double error;     // worst |Y_fit / Y - 1| on the checked points
+    size_t fitted;
+    size_t checked;
+    double from_hz;   // first and last fitted point
+    double to_hz;
+};
+
+// throws when the checked points miss the fit by more than 1%
+FilterRun fit_filter_run(const Table& ac);
+
 // THEVENIN SOURCE
 struct Thevenin {
     double v;  // V
@@ -110,6 +124,12 @@ ParameterSet read_parameters(const std::string& path, const std::vector<std::str
 void check_parameters(const ParameterSet& set, const std::vector<std::string>& keys);
 
 void write_parameters(const std::string& path, const ParameterSet& set);
+
+// every key of blocks.txt, the loop part first
+std::vector<std::string> block_keys();
+
+// the filter's three entries of a set, replaced by a fit; throws when the set lacks one
+void replace_filter(ParameterSet& set, const FilterFit& fit);
 
 // DIVIDER
 struct DividerDelay {

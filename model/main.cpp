@@ -15,6 +15,7 @@ namespace {
 int usage() {
     std::fprintf(stderr,
                  "usage: loop_model sweep BLOCKS NOISE [POINTS]\n"
+                 "       loop_model margin BLOCKS\n"
                  "       loop_model point BLOCKS F_HZ   (F_HZ a whole multiple of 100 MHz)\n"
                  "       loop_model step LOOP_BLOCKS SETTLE TARGET_HZ KVCO CURVATURE VLOCK VDD SPUR_DBC [TRACE]\n");
     return 2;
@@ -37,6 +38,17 @@ int sweep(const std::vector<std::string>& args) {
     grain::print_figure("cold_starts_unlocked", figures.unlocked);
     grain::print_figure("band_room_pct", figures.band_room_pct);
     grain::print_figure("operating_points", double(figures.points.size()));
+    return 0;
+}
+
+// bandwidth and phase margin alone, over every band and N that locks
+int margin(const std::vector<std::string>& args) {
+    if (args.size() != 1) return usage();
+    grain::LoopMargins margins = grain::loop_margins(grain::blocks_from(grain::KeyFile::read(args[0])));
+    grain::print_figure("bw_min_mhz", margins.bw_min_mhz);
+    grain::print_figure("bw_max_mhz", margins.bw_max_mhz);
+    grain::print_figure("pm_min_deg", margins.pm_min_deg);
+    grain::print_figure("operating_points", double(margins.points.size()));
     return 0;
 }
 
@@ -91,6 +103,7 @@ int main(int argc, char** argv) {
         if (command == "sweep") return sweep(args);
         if (command == "step") return step(args);
         if (command == "point") return point(args);
+        if (command == "margin") return margin(args);
         return usage();
     } catch (const std::exception& error) {
         std::fprintf(stderr, "loop_model %s: %s\n", command.c_str(), error.what());

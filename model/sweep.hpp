@@ -6,18 +6,10 @@
 
 #include "band_room.hpp"
 #include "linear.hpp"
+#include "margins.hpp"
 #include "params.hpp"
 
 namespace grain {
-
-struct OperatingPoint {
-    int band;
-    int ratio;
-    double vcp;      // V where the band makes N x 100 MHz
-    double kvco;     // Hz/V
-    double bandwidth_hz;
-    double margin_deg;
-};
 
 struct JitterPoint {
     int ratio;
@@ -36,8 +28,6 @@ struct ModelFigures {
     double band_room_pct;
 };
 
-const double reference_hz = 100e6;
-
 // the band whose frequency at the preset voltage lies nearest N x 100 MHz, as the search keeps it;
 // margin, if asked, is how much nearer it is in ln f than the next nearest band
 int searched_band(const BandCurves& curves, double preset_v, int ratio, double* margin = nullptr);
@@ -45,10 +35,6 @@ int searched_band(const BandCurves& curves, double preset_v, int ratio, double* 
 // the band the search keeps for N and the vcp where it makes N x 100 MHz; where that band cannot,
 // the band that can with its vcp nearest the preset. False when no band makes it.
 bool kept_point(const BandCurves& curves, double preset_v, int ratio, int& band, double& vcp);
-
-// control_pole in Hz; infinity leaves the oscillator's control path out
-LinearLoop linear_at(const LoopBlocks& loop, double kvco, double vcp, int ratio, double divider_delay,
-                     double control_pole);
 
 ModelFigures model_figures(const Blocks& blocks, const NoiseSources& noise, bool cold_starts);
 

@@ -193,6 +193,71 @@ TEST(blocks_filter_fit_refuses_bad_data) {
     CHECK_THROWS(fit_filter(f3, capacitor));
 }
 
+TEST(blocks_filter_run_fits_even_points_and_checks_odd_ones) {
+    std::vector<double> f;
+    std::vector<std::complex<double>> y;
+    filter_points({1044, 508e-12, 18.4e-12}, f, y);
+    Table ac;
+    ac.names = {"frequency", "y_real", "y_imag"};
+    ac.columns.resize(3);
+    for (size_t k = 0; k < f.size(); ++k) {
+        ac.columns[0].push_back(f[k]);
+        ac.columns[1].push_back(y[k].real());
+        ac.columns[2].push_back(y[k].imag());
+    }
+    FilterRun run = fit_filter_run(ac);
+    CHECK_NEAR(run.fit.r, 1044, 1044 * 1e-6);
+    CHECK_NEAR(run.fit.c1, 508e-12, 508e-12 * 1e-6);
+    CHECK_NEAR(run.fit.c2, 18.4e-12, 18.4e-12 * 1e-6);
+    CHECK(run.fitted == 26 && run.checked == 25);
+    CHECK(run.from_hz == 1e3 && run.to_hz == f.back());
+    // 2% off on a checked point
+    ac.columns[2][7] *= 1.02;
+    CHECK_THROWS(fit_filter_run(ac));
+}
+
+TEST(blocks_filter_replaced_in_a_whole_set) {
+    ParameterSet whole = read_parameters("tests/cases/blocks_good.txt", block_keys());
+    ParameterSet before = whole;
+    replace_filter(whole, {105, 500e-12, 18e-12});
+    CHECK(whole.one("filter_r_ohm") == 105 && whole.one("filter_c1_f") == 500e-12 && whole.one("filter_c2_f") == 18e-12);
+    for (size_t k = 0; k < whole.entries.size(); ++k)
+        if (whole.entries[k].key.rfind("filter_", 0) != 0) CHECK(whole.entries[k].values == before.entries[k].values);
+    ParameterSet curves = read_parameters("tests/cases/blocks_curves.txt", curve_keys());
+    CHECK_THROWS(replace_filter(curves, {105, 500e-12, 18e-12}));
+}
+
+TEST(blocks_filter_command_writes_the_whole_set) {
+    std::string dir = scratch_folder();
+    std::vector<double> f;
+    std::vector<std::complex<double>> y;
+    filter_points({105, 500e-12, 18e-12}, f, y);
+    {
+        std::ofstream ac(dir + "/filter_ac.txt");
+        ac << "frequency y_real y_imag\n";
+        ac.precision(12);
+        for (size_t k = 0; k < f.size(); ++k) ac << f[k] << ' ' << y[k].real() << ' ' << y[k].imag() << '\n';
+    }
+    const char* before = std::getenv("SIGNOFF_DIR");
+    std::string saved = before ? before : "";
+    setenv("SIGNOFF_DIR", dir.c_str(), 1);
+    int status = -1;
+    try {
+        status = commands()["blocks-filter"]({"tests/cases/blocks_good.txt"});
+    } catch (...) {
+    }
+    before ? setenv("SIGNOFF_DIR", saved.c_str(), 1) : unsetenv("SIGNOFF_DIR");
+    CHECK(status == 0);
+    ParameterSet whole = read_parameters(dir + "/blocks.txt", block_keys());
+    ParameterSet good = read_parameters("tests/cases/blocks_good.txt", block_keys());
+    CHECK_NEAR(whole.one("filter_r_ohm"), 105, 105 * 1e-5);
+    CHECK(whole.at("packet_charge_c") == good.at("packet_charge_c"));
+    CHECK(whole.at("band_hz_7") == good.at("band_hz_7"));
+    CHECK(whole.one("control_pole_hz") == good.one("control_pole_hz"));
+    for (const char* name : {"filter_ac.txt", "blocks.txt"}) std::remove((dir + "/" + name).c_str());
+    rmdir(dir.c_str());
+}
+
 // THEVENIN SOURCE
 
 TEST(blocks_thevenin_from_two_points_in_either_order) {

@@ -6,6 +6,7 @@
 #include "../../model/filter.hpp"
 #include "../../model/linear.hpp"
 #include "../../model/loop.hpp"
+#include "../../model/margins.hpp"
 #include "../../model/params.hpp"
 #include "../../model/step.hpp"
 #include "check.hpp"
@@ -205,6 +206,36 @@ TEST(parameter_file_missing_or_garbled_fails) {
     CHECK(blocks_from(KeyFile::read(budget_blocks)).curves.frequency(4, 0.6) > 3e9);
     CHECK_NEAR(blocks_from(KeyFile::read(budget_blocks)).control_pole, 35e6, 1);
     CHECK_THROWS(blocks_from(KeyFile::read("tests/cases/model_blocks_no_pole.txt")));
+}
+
+// BANDWIDTH AND MARGIN
+
+TEST(margins_cover_every_locking_band_and_keep_the_extremes) {
+    Blocks blocks = blocks_from(KeyFile::read(budget_blocks));
+    LoopMargins margins = loop_margins(blocks);
+    CHECK(margins.points.size() == 16);
+    double least = INFINITY, most = 0, margin = INFINITY;
+    for (const auto& p : margins.points) {
+        CHECK(p.ratio >= 24 && p.ratio <= 32);
+        least = std::min(least, p.bandwidth_hz / 1e6);
+        most = std::max(most, p.bandwidth_hz / 1e6);
+        margin = std::min(margin, p.margin_deg);
+    }
+    CHECK(margins.bw_min_mhz == least && margins.bw_max_mhz == most && margins.pm_min_deg == margin);
+    // the model bench's figures on the budget loop before the margins had a function of their own
+    CHECK_NEAR(margins.bw_min_mhz, 2.27439, 1e-5);
+    CHECK_NEAR(margins.bw_max_mhz, 2.94812, 1e-5);
+    CHECK_NEAR(margins.pm_min_deg, 58.7291, 1e-4);
+}
+
+TEST(margins_fall_with_a_tenth_of_the_resistor_and_need_every_ratio) {
+    Blocks blocks = blocks_from(KeyFile::read(budget_blocks));
+    double wide = loop_margins(blocks).pm_min_deg;
+    blocks.loop.filter.r /= 10;
+    CHECK(loop_margins(blocks).pm_min_deg < wide - 20);
+    // no band reaches 2.4 GHz
+    blocks.curves = flat_bands(2.5e9, 2.9e9, 3.3e9);
+    CHECK_THROWS(loop_margins(blocks));
 }
 
 // STEP COMPARISON

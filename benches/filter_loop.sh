@@ -1,0 +1,40 @@
+#!/usr/bin/env bash
+# The loop filter on the kit's devices at this corner, fitted as the model bench fits it and put
+# into the loop model with every other block as the model bench measured it at this corner
+# (tests/cases/model_blocks_CORNER.txt). Prints the filter and the loop's bandwidth and margin.
+set -euo pipefail
+
+source benches/spice.sh
+bench_setup filter_loop
+blocks="$root/tests/cases/model_blocks_$SIGNOFF_CORNER.txt"
+loop_model="$root/build/bin/loop_model"
+[ -f "$blocks" ] || { echo "filter_loop: no committed model blocks at $SIGNOFF_CORNER ($blocks)" >&2; exit 1; }
+[ -x "$loop_model" ] || { echo "filter_loop: $loop_model is missing; run make model" >&2; exit 1; }
+
+# AC DECK at the packet run's vcp, as the model bench's static deck
+vcp=$(awk '$1 == "packet_vcp_v" { print $2 }' "$blocks")
+[ -n "$vcp" ] || { echo "filter_loop: $blocks holds no packet_vcp_v" >&2; exit 1; }
+cat > filter_ac.sp <<DECK
+filter alone from an AC source at vcp = $vcp
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+vac filter_in 0 dc $vcp ac 1
+xlf filter_in 0 loop_filter
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+ac dec 10 1k 100meg
+let y = -i(vac)
+let y_real = real(y)
+let y_imag = imag(y)
+wrdata filter_ac.txt y_real y_imag
+.endc
+.end
+DECK
+rm -f filter_ac.txt blocks.txt
+run_spice filter_ac.sp
+
+# LOOP MODEL
+"$measure" blocks-filter "$blocks"
+"$loop_model" margin blocks.txt
