@@ -4,6 +4,7 @@ target=3.2e9
 counters_up=3e-9  # end of the counter supply ramp, s
 wake_stop=8e-9    # end of the wake run, s
 resume_settle=1e-9  # edges and periods of a resumed deck are taken after this, s
+side_jobs=2         # ngspice runs side by side within the bench, one thread each
 
 # The counter supply rises after the operating point, over 3 ns. supplies off leaves the
 # counters unpowered, supplies resumed holds them at vdd.
@@ -87,46 +88,76 @@ ckick kick ring_p 5f
 DECK
 }
 
-# curve_band PREFIX BAND "MV ..." writes PREFIX_b<band>_v<mV>.dat, one ring waveform a point
+# curve_band PREFIX BAND "MV ..." writes PREFIX_b<band>_v<mV>.dat, one ring waveform a point. Each
+# point is a deck of its own, and the points run side by side. A point or an operating point that
+# the coarse search already ran on the same circuit is copied from it: alterparam and reset start
+# every point afresh, so the run is the same.
 curve_band() {
-    local prefix=$1 band=$2 volts=$3 name="${1}_b${2}"
+    local prefix=$1 band=$2 volts=$3 name="${1}_b${2}" mv coarse="coarse_b${2}" ran=""
+    local -a decks=()
     curve_circuit "$band" > "$name.cir"
-    start_at_27c "$name"
-    {
-        echo "lock band curve, band $band"
-        echo ".include $SIGNOFF_HEADER"
-        echo ".include $SIGNOFF_NETLIST"
-        echo ".include $name.cir"
-        echo ".include $name.ns"
-        echo ".control"
-        run_control
-        echo "save v(ring_p) v(ring_n)"
-        for mv in $volts; do
-            cat <<DECK
+    if [ "$prefix" != coarse ] && [ -f "$coarse.ns" ] && cmp -s "$coarse.cir" "$name.cir"; then
+        ran=$coarse
+        cp "$coarse.ns" "$name.ns"
+    else
+        start_at_27c "$name"
+    fi
+    for mv in $volts; do
+        if [ -n "$ran" ] && [ -f "${ran}_v${mv}.dat" ]; then
+            cp "${ran}_v${mv}.dat" "${name}_v${mv}.dat"
+            continue
+        fi
+        cat > "${name}_v${mv}.sp" <<DECK
+lock band curve, band $band, vcp $mv mV
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $name.cir
+.include $name.ns
+.control
+$(run_control)
+save v(ring_p) v(ring_n)
 alterparam vcp_mv = $mv
 reset
 tran 6p 12n 0 6p
 let ring = v(ring_p) - v(ring_n)
-wrdata ${prefix}_b${band}_v${mv}.dat ring
+wrdata ${name}_v${mv}.dat ring
+.endc
+.end
 DECK
-        done
-        echo ".endc"
-        echo ".end"
-    } > "$name.sp"
-    run_spice "$name.sp"
+        decks+=("${name}_v${mv}.sp")
+    done
+    run_spice_each "$side_jobs" "${decks[@]}"
 }
 
 # band_curve: sets band, vcp_lock, kvco and curvature for the target at this corner
 # Bands are measured upward from band 0 and the search stops at the first band above the target,
 # because the nearest band by ratio cannot lie beyond it. Bands 6 and 7 at fast have no
 # operating point in ngspice even at 27 C, and the loop never needs them there.
+# Two bands run side by side, the next one ahead of need. Its run may fail, as bands 6 and 7 do
+# at fast, and it fails the bench only where the search reaches it.
 band_curve() {
-    local last=0
+    local last=0 ahead ahead_job ahead_ok
     while :; do
+        ahead=$(( last + 1 ))
+        ahead_job=""
+        if [ "$ahead" -le 7 ]; then
+            ( curve_band coarse "$ahead" 600 ) > "coarse_b${ahead}.out" 2>&1 &
+            ahead_job=$!
+        fi
         curve_band coarse "$last" 600
+        ahead_ok=no
+        if [ -n "$ahead_job" ] && wait "$ahead_job"; then ahead_ok=yes; fi
         band=$("$measure" lock-band coarse "$target" "$last")
         [ "$band" = next ] || break
-        last=$(( last + 1 ))
+        [ -n "$ahead_job" ] || { echo "lock: no band reaches $target Hz at 600 mV" >&2; exit 1; }
+        if [ "$ahead_ok" = no ]; then
+            cat "coarse_b${ahead}.out" >&2
+            echo "lock: the band curve at band $ahead failed" >&2
+            exit 1
+        fi
+        band=$("$measure" lock-band coarse "$target" "$ahead")
+        [ "$band" = next ] || break
+        last=$(( ahead + 1 ))
     done
     curve_band fine "$band" "300 400 500 600 700 800 900"
     local preset
@@ -179,7 +210,8 @@ DECK
 # reset through start-up, so the wake run holds it too. The preset also pulls vcp towards vdd/2,
 # so a resumed deck keeps only the PFD, the divider chain and the ring's stage nodes of that
 # state and solves the rest, the V-to-I and the ring's bias among them, at its own vcp. The PFD
-# then leaves reset as it does when the preset is released, also with fb high.
+# then leaves reset as it does when the preset is released, also with fb high. Decks given as
+# arguments run beside the wake run; they may include core.ns, but not resume.ic.
 core_start() {
     {
         core_circuit "vref refs 0 0"
@@ -203,7 +235,7 @@ wrnodev wake_end.ic
 .endc
 .end
 DECK
-    run_spice wake.sp
+    run_spice_each "$side_jobs" wake.sp "$@"
     grep -q '^\.ic v(xpll.vcp) ' wake_end.ic || { echo "lock: the wake run wrote no state" >&2; exit 1; }
     if grep '^\.ic ' wake_end.ic | grep -Eiq 'nan|inf'; then
         echo "lock: the wake run's state holds a value that is not a number" >&2

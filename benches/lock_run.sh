@@ -1,25 +1,28 @@
 # Source after benches/spice.sh and benches/lock_decks.sh; call in the run folder.
-# two_run_lock: the loop at N = 32 in the two-run form. The band curve on transistors at this
-# corner, a 2.5 us settling run from a 250 ps lead with the oscillator and divider fitted to that
-# curve, then ten reference cycles of the whole core on transistors, started in lock. It leaves
-# band, vcp_lock, kvco, curvature, first_ref and settle.dat for the model's comparison.
-# The body keeps column 0 for the here-documents of its decks.
-two_run_lock() {
-stop=2.5e-6
+# The loop at N = 32 in the two-run form, after band_curve: lock_start, then two_run_lock. A 2.5 us
+# settling run from a 250 ps lead with the oscillator and divider fitted to the band curve, then
+# ten reference cycles of the whole core on transistors, started in lock. They leave first_ref and
+# settle.dat for the model's comparison. The bodies keep column 0 for the here-documents of
+# their decks.
 
-band_curve
-core_start
-
-# PRE-RUNS ON TRANSISTORS
+# lock_start: the whole core's nodesets and wake state, and vcp_hold from the pre-run
+lock_start() {
+# PRE-RUN ON TRANSISTORS
 # The ring's frequency at vcp_lock with the counters unpowered, so that fb stays low and the PFD
 # leaves vcp alone for 12 ns, moves vcp onto 3.2 GHz once. With S = 0 the prescaler divides by 4
-# throughout, as it does with mc held low, so the ring sees its loads in lock.
+# throughout, as it does with mc held low, so the ring sees its loads in lock. It starts from an
+# operating point, so it runs beside the wake run.
 core_deck trial "vref refs 0 0" 15n "$vcp_lock" off
-run_spice trial.sp
+core_start trial.sp
 trial_frequency=$("$measure" window-frequency trial.dat ring "$counters_up" 15e-9)
 vcp_hold=$(awk -v v="$vcp_lock" -v f="$trial_frequency" -v t="$target" -v k="$kvco" 'BEGIN { printf "%.6f", v - (f - t) / k }')
 echo "preset_error_mhz = $(awk -v f="$trial_frequency" -v t="$target" 'BEGIN { print (f - t) / 1e6 }')"
 echo "hold_vcp_v = $vcp_hold"
+}
+
+# two_run_lock: after lock_start
+two_run_lock() {
+stop=2.5e-6
 
 # The divided clock resumed from the wake run, reference held low: its first period of 32 cycles
 # and its edges at the PFD's fb pin.

@@ -33,12 +33,19 @@ model)
     print_cpu_minutes model_cpu_minutes
     ;;
 lock)
+    band_curve
+    lock_start
+
+    # The loop's blocks at the lock vcp need only the band curve, so they run beside the loop
+    # runs. Two ngspice runs go at a time, as in band_curve and lock_start.
+    ( measure_loop_blocks "$vcp_lock" ) &
+    blocks_job=$!
     two_run_lock
+    wait "$blocks_job" || { echo "lock: the loop's blocks at vcp $vcp_lock V failed" >&2; exit 1; }
 
     # MODEL AGAINST THE SETTLING RUN
     # The model takes the settling run's own oscillator fit, and the loop's blocks measured at
     # its lock vcp.
-    measure_loop_blocks "$vcp_lock"
     spur=$(awk '$1 == "ref_spur_dbc" { print $3 }' settle.txt)
     [ -n "$spur" ] || { echo "lock: the settling run gave no spur" >&2; exit 1; }
     "$loop_model" step loop_blocks.txt settle.dat "$target" "$kvco" "$curvature" "$vcp_lock" "$SIGNOFF_VDD" "$spur" step_compare.txt

@@ -21,6 +21,34 @@ run_spice() {
     fi
 }
 
+# SIDE BY SIDE
+# run_each JOBS FUNCTION ARG...: FUNCTION ARG for every ARG, each in a subshell of its own, at
+# most JOBS at a time. Any that fails voids the bench once the others have ended.
+run_each() {
+    local jobs=$1 function=$2 arg pid ended failed=0
+    local -a running=() left=()
+    shift 2
+    for arg in "$@"; do
+        if [ "${#running[@]}" -ge "$jobs" ]; then
+            wait -n -p ended "${running[@]}" || failed=1
+            left=()
+            for pid in "${running[@]}"; do [ "$pid" = "$ended" ] || left+=("$pid"); done
+            running=("${left[@]}")
+        fi
+        ( "$function" "$arg" ) &
+        running+=("$!")
+    done
+    for pid in "${running[@]}"; do
+        wait "$pid" || failed=1
+    done
+    [ "$failed" = 0 ] || { echo "$function failed on one of: $*" >&2; exit 1; }
+}
+
+# run_spice_each JOBS DECK...: the decks as run_spice, side by side, one ngspice thread each
+run_spice_each() {
+    run_each "$1" run_spice "${@:2}"
+}
+
 # header_at TEMP FILE: the corner's header with its .temp line set to TEMP
 header_at() {
     grep -q '^\.temp ' "$SIGNOFF_HEADER" || { echo "header_at: no .temp line in $SIGNOFF_HEADER" >&2; exit 1; }
@@ -48,7 +76,9 @@ start_at_27c() {
     if [ "${2:-op}" = ic ]; then analysis="tran 1p 2p"; fi
     [ -f "$name.cir" ] || { echo "start_at_27c: $name.cir is missing" >&2; exit 1; }
     [ -z "$start" ] || [ -f "$start" ] || { echo "start_at_27c: $start is missing" >&2; exit 1; }
-    header_at 27 header_27c.spice
+    # renamed into place, since decks side by side may write it at once
+    header_at 27 "header_27c.$BASHPID"
+    mv -f "header_27c.$BASHPID" header_27c.spice
     for skip in "" "option noopiter" "option rshunt=1e12"; do
         cat > "${name}_27c.sp" <<DECK
 $name at 27 C
