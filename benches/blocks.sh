@@ -257,25 +257,29 @@ control_time_step() {
         }' band_curves.txt
 }
 
-# measure_control_pole: after measure_band_curves, control_pole.txt from bands 0, 4 and 7
-measure_control_pole() {
-    local band step span stop need
-    [ -f band_curves.txt ] || { echo "control: band_curves.txt is missing" >&2; exit 1; }
-    for band in $control_bands; do
-        control_circuit "$band" "$control_step_at" > "control_b$band.cir"
-        start_at_27c "control_b$band"
-        step=$(control_time_step "$band")
-        span=$control_span
-        for _ in 1 2 3; do
-            stop=$(awk -v at="$control_step_at" -v span="$span" 'BEGIN { printf "%.4e", at + span }')
-            control_deck control "$band" "$control_step_mv" "$stop" "$step" > "control_b$band.sp"
-            rm -f "control_b${band}_still.txt" "control_b${band}_step.txt"
-            run_spice "control_b$band.sp"
-            need=$("$measure" control-span "$band")
-            awk -v need="$need" -v span="$span" 'BEGIN { exit !(need > 1.01 * span) }' || break
-            span=$need
-        done
+# control_band BAND: control_b<band>_still.txt and _step.txt, the record as long as the path needs
+control_band() {
+    local band=$1 step span stop need
+    control_circuit "$band" "$control_step_at" > "control_b$band.cir"
+    start_at_27c "control_b$band"
+    step=$(control_time_step "$band")
+    span=$control_span
+    for _ in 1 2 3; do
+        stop=$(awk -v at="$control_step_at" -v span="$span" 'BEGIN { printf "%.4e", at + span }')
+        control_deck control "$band" "$control_step_mv" "$stop" "$step" > "control_b$band.sp"
+        rm -f "control_b${band}_still.txt" "control_b${band}_step.txt"
+        run_spice "control_b$band.sp"
+        need=$("$measure" control-span "$band")
+        awk -v need="$need" -v span="$span" 'BEGIN { exit !(need > 1.01 * span) }' || break
+        span=$need
     done
+}
+
+# measure_control_pole: after measure_band_curves, control_pole.txt from bands 0, 4 and 7, whose
+# runs go side by side
+measure_control_pole() {
+    [ -f band_curves.txt ] || { echo "control: band_curves.txt is missing" >&2; exit 1; }
+    run_each "$side_jobs" control_band $control_bands
     rm -f control_pole.txt
     "$measure" control-pole $control_bands
 }

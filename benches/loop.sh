@@ -15,11 +15,13 @@ loop_model="$root/build/bin/loop_model"
 
 case $mode in
 model)
-    # BLOCKS
-    measure_loop_blocks 0.6
+    # BLOCKS, two ngspice runs at a time: the loop's blocks and the divider beside the band
+    # curves, then the control path's bands
+    ( measure_loop_blocks 0.6; measure_divider_delay ) &
+    blocks_job=$!
     measure_band_curves
+    wait "$blocks_job" || { echo "model: the loop's blocks or the divider delay failed" >&2; exit 1; }
     measure_control_pole
-    measure_divider_delay
     merge_blocks
 
     # NOISE at the band and vcp that make 3.2 GHz, nearest the preset

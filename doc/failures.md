@@ -507,3 +507,9 @@ schematic simulation at the corner named.
   `option noopiter`, straight into gmin stepping. The circuits are unchanged. divider_ratio
   is 0 at tt, slow and fast again (``signoff sim ... divider``, 11.1 / 11.1 / 14.4 CPU
   minutes).
+- **KLU for the lock bench's decks, not kept.** We tried KLU to shorten the lock bench's wall
+  time (tt, lock bench run folder of commit 7acb205). On the resumed whole-core deck of the
+  first divided period ngspice stopped at once, because KLU cannot add the matrix elements
+  that the deck's ``.nodeset`` lines need. On the settling run's circuit it gave no gain: 25 ns
+  of the stand-in trial took 17.4 s of CPU with KLU and 17.1 s without. The decks keep the
+  default solver, and the bench runs its independent decks side by side instead.
