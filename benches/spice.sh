@@ -69,8 +69,10 @@ header_at() {
 # iteration meets a NaN inside npn13G2 and gmin stepping cannot recover, the point is solved
 # once more without that iteration (option noopiter), straight into gmin stepping, and where that
 # fails too, once more with 1 Tohm from every node to ground (option rshunt=1e12), which a ring with
-# a high-impedance swing filter and replica amplifier needed at some bands (commit 728e2aa); the
-# nodesets it gives serve the deck without the shunts. Each log is kept.
+# a high-impedance swing filter and replica amplifier needed at some bands (commit 728e2aa), and
+# last with gmin raised a hundredfold to 1e-10 S, which the multiplier-biased V-to-I with rhigh in
+# its resistors needed at band 0, tt; the nodesets either gives serve the deck without the shunts
+# or the raised gmin. Each log is kept.
 start_at_27c() {
     local name=$1 analysis=op start=${3:-} skip
     if [ "${2:-op}" = ic ]; then analysis="tran 1p 2p"; fi
@@ -79,7 +81,7 @@ start_at_27c() {
     # renamed into place, since decks side by side may write it at once
     header_at 27 "header_27c.$BASHPID"
     mv -f "header_27c.$BASHPID" header_27c.spice
-    for skip in "" "option noopiter" "option rshunt=1e12"; do
+    for skip in "" "option noopiter" "option rshunt=1e12" "option gmin=1e-10"; do
         cat > "${name}_27c.sp" <<DECK
 $name at 27 C
 .include header_27c.spice
@@ -103,7 +105,7 @@ DECK
         cp "${name}_27c.log" "${name}_27c${skip:+_${skip#option }}.failed.log"
     done
     cat "${name}_27c.err" >&2
-    echo "start_at_27c: ${name}_27c.sp found no operating point, with or without the first Newton iteration or node shunts" >&2
+    echo "start_at_27c: ${name}_27c.sp found no operating point, with or without the first Newton iteration, node shunts or a raised gmin" >&2
     exit 1
 }
 
