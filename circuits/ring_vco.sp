@@ -1,8 +1,8 @@
 .subckt ring_vco ictl b0 b1 b2 ring_p ring_n vdd vddh vss
 
 * INPUT MIRROR
-xmd ictl ictl sd vss sg13_lv_nmos w=22u l=0.5u ng=11 as=6.6p ad=6.6p ps=28.6u pd=28.6u   ; 11 units of 2u/0.5u, about 23 uA each at vcp 0.6; a quarter of the gate area of 4u/1u units on ictl and the band lines took the control step's pole at slow, band 7 from 11.8 to 21.5 MHz with the wider pass gates
-xrd sd vss vss rppd w=11u l=20u   ; 11 units, 0.12 V of degeneration keeps ictl near 0.56 V
+xmd ictl ictl sd vss sg13_lv_nmos w=66u l=0.5u ng=33 as=19.8p ad=19.8p ps=85.8u pd=85.8u   ; 33 units of 2u/0.5u, about 23 uA each at vcp 0.6; three times the units for the V-to-I's threefold copy, so ictl's level holds and its impedance falls to a third
+xrd sd vss vss rppd w=33u l=20u   ; 33 units, 0.12 V of degeneration keeps ictl near 0.56 V
 cictl ictl vss 40f   ; gate line to four tail groups
 
 * BAND BITS
@@ -10,18 +10,18 @@ cictl ictl vss 40f   ; gate line to four tail groups
 * off legs keep their cascode node; every gate line stays below vdd.
 xi0p b0n b0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; static inverter
 xi0n b0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; static inverter
-xt0n ictl b0 g0 vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate, gate line has no DC load; twice the first width, the band line then lags ictl by under 1 degree at 3.16 MHz at slow, band 7
-xt0p ictl b0n g0 vdd sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; pass gate, helps near 0.6 V; twice the first width, as xt0n
+xt0n ictl b0 g0 vss sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; pass gate, gate line has no DC load; four times the first width, the band line then lags ictl by about 0.5 degree at 3.16 MHz at slow, band 7
+xt0p ictl b0n g0 vdd sg13_lv_pmos w=16u l=0.13u as=4.8p ad=4.8p ps=17.2u pd=17.2u   ; pass gate, helps near 0.6 V; four times the first width, as xt0n
 xz0 g0 b0n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; holds an off leg at zero
 xi1p b1n b1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; static inverter
 xi1n b1n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; static inverter
-xt1n ictl b1 g1 vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate
-xt1p ictl b1n g1 vdd sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; pass gate
+xt1n ictl b1 g1 vss sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; pass gate
+xt1p ictl b1n g1 vdd sg13_lv_pmos w=16u l=0.13u as=4.8p ad=4.8p ps=17.2u pd=17.2u   ; pass gate
 xz1 g1 b1n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; holds an off leg at zero
 xi2p b2n b2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; static inverter
 xi2n b2n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; static inverter
-xt2n ictl b2 g2 vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; pass gate
-xt2p ictl b2n g2 vdd sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; pass gate
+xt2n ictl b2 g2 vss sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=9.2u pd=9.2u   ; pass gate
+xt2p ictl b2n g2 vdd sg13_lv_pmos w=16u l=0.13u as=4.8p ad=4.8p ps=17.2u pd=17.2u   ; pass gate
 xz2 g2 b2n vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u   ; holds an off leg at zero
 cg0 g0 vss 40f   ; gate line route
 cg1 g1 vss 40f   ; gate line route
@@ -63,7 +63,7 @@ xp3 vgp ad1 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u  
 xp4 an1 ad2 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; feeds the lower mirror
 xn1 an1 an1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; lower mirror diode, short as the pmos mirrors
 xn2 vgp an1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pulls the output down
-xcc vgp vddh cap_cmim w=18u l=18u   ; 0.5 pF, with the load gates the dominant pole; 62 degrees or more at bands 0, 3, 4 and 7 at every corner
+xcc vgp vddh cap_cmim w=9u l=9u   ; 0.13 pF, with the load gates the dominant pole; a quarter of the first 0.5 pF speeds the loop at slow, band 7 from 58 to 94 MHz and leaves 51 degrees at fast, band 0, 0.9 V
 cvgp vgp vss 40f   ; load gate route
 
 * REPLICA STAGE

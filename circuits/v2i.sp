@@ -1,10 +1,14 @@
 .subckt v2i vcp ictl vdd vss
 
 * BIAS
-xrb vdd nb vss rppd w=0.5u l=163u   ; about 10 uA reference
+* A multiplier bias, so that the input pairs' gm, and with it the loop's crossover, moves
+* 1.9 times from slow to fast in place of 2.8 times with a resistor from vdd.
 xnb nb nb vss vss sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; reference diode, long for matching
-xnp pb nb vss vss sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; 10 uA into the pmos bias diode
+xnk pb nb sk vss sg13_lv_nmos w=16u l=2u ng=4 as=4.8p ad=4.8p ps=18.4u pd=18.4u   ; four reference units
+xrk sk vss vss rppd w=1u l=40u   ; sets 11 to 13 uA over the corners
 xpb pb pb vdd vdd sg13_lv_pmos w=10u l=1u as=3p ad=3p ps=10.6u pd=10.6u   ; pmos bias diode
+xpr nb pb vdd vdd sg13_lv_pmos w=10u l=1u as=3p ad=3p ps=10.6u pd=10.6u   ; closes the multiplier
+xrs vdd nb vss rhigh w=0.5u l=300u   ; start-up leak, under 1 uA
 xnq pc nb vss vss sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; 10 uA into the pmos cascode bias
 xpc pc pc vdd vdd sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=2.6u pd=2.6u   ; narrow diode, about 0.2 V above the cascode's own vsg
 xpn nc pb vdd vdd sg13_lv_pmos w=10u l=1u as=3p ad=3p ps=10.6u pd=10.6u   ; 10 uA into the nmos cascode bias
@@ -28,18 +32,18 @@ xnc1 o1 nc f1n vss sg13_lv_nmos w=10u l=0.5u as=3p ad=3p ps=10.6u pd=10.6u   ; f
 xnc2 ga nc f2n vss sg13_lv_nmos w=10u l=0.5u as=3p ad=3p ps=10.6u pd=10.6u   ; fold cascode
 xns1 f1n o1 vss vss sg13_lv_nmos w=10u l=1u as=3p ad=3p ps=10.6u pd=10.6u   ; wide-swing mirror, gate from the cascoded side
 xns2 f2n o1 vss vss sg13_lv_nmos w=10u l=1u as=3p ad=3p ps=10.6u pd=10.6u   ; wide-swing mirror
-xcg ga vdd cap_cmim w=36u l=36u   ; 1.9 pF dominant pole, keeps the loop clear of the pole at xa
+xcg ga vdd cap_cmim w=24u l=24u   ; 0.85 pF, with the copy's gate the dominant pole; keeps the loop clear of the pole at xa
 cga ga vss 20f   ; gate route
 
 * VCP BRANCH
 * The drive device has only vdd - vcp (0.24 V at vcp 0.9, vdd 1.14), so its
-* degeneration is light; the copy matches it exactly.
+* degeneration is light; the copy is three drive devices and degenerations side by side.
 xra sa1 vdd vss rppd w=4u l=6u   ; 400 ohm, 60 mV at 150 uA
 xpa1 xa ga sa1 vdd sg13_lv_pmos w=120u l=1u ng=12 as=36p ad=36p ps=127.2u pd=127.2u   ; stays saturated with 0.15 V at 150 uA
 xrv xa vss vss rppd w=1u l=22.8u   ; Rv = 6 kohm, the loop filter's resistor type
 cxa xa vss 20f   ; resistor route
-xrac sa2 vdd vss rppd w=4u l=6u   ; copy of the drive degeneration
-xpa2 ictl ga sa2 vdd sg13_lv_pmos w=120u l=1u ng=12 as=36p ad=36p ps=127.2u pd=127.2u   ; 1:1 copy into the ring
+xrac sa2 vdd vss rppd w=12u l=6u   ; three drive degenerations
+xpa2 ictl ga sa2 vdd sg13_lv_pmos w=360u l=1u ng=36 as=108p ad=108p ps=381.6u pd=381.6u   ; 3:1 copy into the ring, three times the diode there lowers ictl's impedance
 
 * OFFSET BRANCH
 xr1 vdd vh vss rppd w=0.5u l=96u   ; 50 kohm, half of vdd
@@ -62,7 +66,7 @@ xr0 xb vss vss rppd w=0.5u l=31.3u   ; 16.4 kohm, 37 uA at 0.6 V
 * divider and drive noise stay below 100 kHz; only the copy's own noise reaches the ring.
 xrf gb0 gb vss rppd w=0.5u l=190u   ; 100 kohm filter resistor, no dc current
 xcf gb vdd cap_cmim w=115u l=115u   ; 20 pF, 80 kHz corner
-xrbc sb2 vdd vss rppd w=2u l=9.6u   ; four units of degeneration
-xpbc ictl gb sb2 vdd sg13_lv_pmos w=80u l=1u ng=8 as=24p ad=24p ps=84.8u pd=84.8u   ; four units, 146 uA into the ring
+xrbc sb2 vdd vss rppd w=6u l=9.6u   ; twelve units of degeneration
+xpbc ictl gb sb2 vdd sg13_lv_pmos w=240u l=1u ng=24 as=72p ad=72p ps=254.4u pd=254.4u   ; twelve units, three times the offset current as the vcp copy
 
 .ends v2i
