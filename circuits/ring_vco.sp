@@ -1,8 +1,8 @@
 .subckt ring_vco ictl b0 b1 b2 ring_p ring_n vdd vddh vss
 
 * INPUT MIRROR
-xmd ictl ictl sd vss sg13_lv_nmos w=66u l=0.5u ng=33 as=19.8p ad=19.8p ps=85.8u pd=85.8u   ; 33 units of 2u/0.5u, about 23 uA each at vcp 0.6; three times the units for the V-to-I's threefold copy, so ictl's level holds and its impedance falls to a third
-xrd sd vss vss rppd w=33u l=20u   ; 33 units, 0.12 V of degeneration keeps ictl near 0.56 V
+xmd ictl ictl sd vss sg13_lv_nmos w=88u l=0.5u ng=44 as=26.4p ad=26.4p ps=114.4u pd=114.4u   ; 44 units of 2u/0.5u, about 23 uA each at vcp 0.6; four times the units for the V-to-I's fourfold copy, so ictl's level holds and its impedance falls to a quarter
+xrd sd vss vss rppd w=44u l=20u   ; 44 units, 0.12 V of degeneration keeps ictl near 0.56 V
 cictl ictl vss 40f   ; gate line to four tail groups
 
 * BAND BITS
@@ -42,10 +42,11 @@ xcr vref vddh cap_cmim w=50u l=50u   ; 3.7 pF, filters divider noise out of the 
 
 * REPLICA-BIAS AMPLIFIER
 * Its tail is a copy of the ring's tail bank, so that its gm rises with the band and vcp
-* where the load's gain falls. With the resistors beside the loads, the loop's crossover stays
-* within 39 to 300 MHz at 62 degrees or more at bands 0, 3, 4 and 7, vcp 0.3 to 0.9 V and the
-* three corners (AC loop gain); a fixed 20 uA tail and bare loads gave 4 to 135 MHz at tt and
-* slow, with 27 degrees at band 0.
+* where the load's gain falls. With the resistors beside the loads and 0.5 pF of Cc, the loop
+* crossed within 39 to 300 MHz at 62 degrees or more at bands 0, 3, 4 and 7, vcp 0.3 to 0.9 V
+* and the three corners (AC loop gain); a fixed 20 uA tail and bare loads gave 4 to 135 MHz at
+* tt and slow, with 27 degrees at band 0. Without Cc it crosses at 120 MHz at slow, band 7,
+* 0.6 V and keeps 45 degrees at fast, band 0, 0.9 V, the least of the cases run.
 xat at vcas ta vss sg13_hv_nmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u   ; cascode, holds the legs' drains near ictl as in the ring
 xta0 ta ictl sa0 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; base, 2 units, about 46 uA at band 0 and vcp 0.6 V
 xra0 sa0 vss vss rppd w=2u l=20u   ; 2 units of degeneration
@@ -63,8 +64,7 @@ xp3 vgp ad1 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u  
 xp4 an1 ad2 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; feeds the lower mirror
 xn1 an1 an1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; lower mirror diode, short as the pmos mirrors
 xn2 vgp an1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pulls the output down
-xcc vgp vddh cap_cmim w=9u l=9u   ; 0.13 pF, with the load gates the dominant pole; a quarter of the first 0.5 pF speeds the loop at slow, band 7 from 58 to 94 MHz and leaves 51 degrees at fast, band 0, 0.9 V
-cvgp vgp vss 40f   ; load gate route
+cvgp vgp vss 40f   ; load gate route; the load gates alone set the dominant pole
 
 * REPLICA STAGE
 * The replica base sits 0.3 V below vddh so that the replica device, which carries the

@@ -1,8 +1,8 @@
 .subckt v2i vcp ictl vdd vss
 
 * BIAS
-* A multiplier bias, so that the input pairs' gm, and with it the loop's crossover, moves
-* 1.9 times from slow to fast in place of 2.8 times with a resistor from vdd.
+* A multiplier bias, so that the loop's crossover moves 1.7 times from slow to fast in
+* place of 2.8 times with a resistor from vdd.
 xnb nb nb vss vss sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; reference diode, long for matching
 xnk pb nb sk vss sg13_lv_nmos w=16u l=2u ng=4 as=4.8p ad=4.8p ps=18.4u pd=18.4u   ; four reference units
 xrk sk vss vss rppd w=1u l=40u   ; sets 11 to 13 uA over the corners
@@ -19,11 +19,11 @@ cbias nb vss 20f   ; bias routes
 * Complementary input pairs and a folded cascode, so that vcp from 0.3 to 0.9 V is
 * taken at vdd = 1.14 V; the n pair carries the top of the range, the p pair the bottom.
 xnt ns nb vss vss sg13_lv_nmos w=8u l=2u as=2.4p ad=2.4p ps=8.6u pd=8.6u   ; n pair tail, 20 uA
-xn1 f1p xa ns vss sg13_lv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=21.2u pd=21.2u   ; weak inversion, takes vcp down to 0.35 V
-xn2 f2p vcp ns vss sg13_lv_nmos w=20u l=1u ng=2 as=6p ad=6p ps=21.2u pd=21.2u   ; weak inversion, takes vcp down to 0.35 V
+xn1 f1p xa ns vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3p ad=3p ps=11.2u pd=11.2u   ; weak inversion, takes vcp down to 0.35 V; a quarter of the first gate area on xa, whose pole limits the loop
+xn2 f2p vcp ns vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3p ad=3p ps=11.2u pd=11.2u   ; as xn1
 xpt ps pb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=21.2u pd=21.2u   ; p pair tail, 20 uA
-xp1 f1n xa ps vdd sg13_lv_pmos w=40u l=1u ng=4 as=12p ad=12p ps=42.4u pd=42.4u   ; weak inversion, takes vcp up to 0.6 V
-xp2 f2n vcp ps vdd sg13_lv_pmos w=40u l=1u ng=4 as=12p ad=12p ps=42.4u pd=42.4u   ; weak inversion, takes vcp up to 0.6 V
+xp1 f1n xa ps vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=22.4u pd=22.4u   ; weak inversion, takes vcp up to 0.6 V; a quarter of the first gate area, as xn1
+xp2 f2n vcp ps vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=22.4u pd=22.4u   ; as xp1
 xps1 f1p pb vdd vdd sg13_lv_pmos w=30u l=1u ng=3 as=9p ad=9p ps=31.8u pd=31.8u   ; 30 uA fold source
 xps2 f2p pb vdd vdd sg13_lv_pmos w=30u l=1u ng=3 as=9p ad=9p ps=31.8u pd=31.8u   ; 30 uA fold source
 xpc1 o1 pc f1p vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6p ad=6p ps=21.2u pd=21.2u   ; fold cascode
@@ -32,18 +32,18 @@ xnc1 o1 nc f1n vss sg13_lv_nmos w=10u l=0.5u as=3p ad=3p ps=10.6u pd=10.6u   ; f
 xnc2 ga nc f2n vss sg13_lv_nmos w=10u l=0.5u as=3p ad=3p ps=10.6u pd=10.6u   ; fold cascode
 xns1 f1n o1 vss vss sg13_lv_nmos w=10u l=1u as=3p ad=3p ps=10.6u pd=10.6u   ; wide-swing mirror, gate from the cascoded side
 xns2 f2n o1 vss vss sg13_lv_nmos w=10u l=1u as=3p ad=3p ps=10.6u pd=10.6u   ; wide-swing mirror
-xcg ga vdd cap_cmim w=24u l=24u   ; 0.85 pF, with the copy's gate the dominant pole; keeps the loop clear of the pole at xa
+xcg ga vdd cap_cmim w=12u l=12u   ; 0.22 pF; with the drive and copy gates the dominant pole, sized so the V-to-I peaks under 4 dB at fast
 cga ga vss 20f   ; gate route
 
 * VCP BRANCH
 * The drive device has only vdd - vcp (0.24 V at vcp 0.9, vdd 1.14), so its
-* degeneration is light; the copy is three drive devices and degenerations side by side.
+* degeneration is light; the copy is four drive devices and degenerations side by side.
 xra sa1 vdd vss rppd w=4u l=6u   ; 400 ohm, 60 mV at 150 uA
 xpa1 xa ga sa1 vdd sg13_lv_pmos w=120u l=1u ng=12 as=36p ad=36p ps=127.2u pd=127.2u   ; stays saturated with 0.15 V at 150 uA
 xrv xa vss vss rppd w=1u l=22.8u   ; Rv = 6 kohm, the loop filter's resistor type
 cxa xa vss 20f   ; resistor route
-xrac sa2 vdd vss rppd w=12u l=6u   ; three drive degenerations
-xpa2 ictl ga sa2 vdd sg13_lv_pmos w=360u l=1u ng=36 as=108p ad=108p ps=381.6u pd=381.6u   ; 3:1 copy into the ring, three times the diode there lowers ictl's impedance
+xrac sa2 vdd vss rppd w=16u l=6u   ; four drive degenerations
+xpa2 ictl ga sa2 vdd sg13_lv_pmos w=480u l=1u ng=48 as=144p ad=144p ps=508.8u pd=508.8u   ; 4:1 copy into the ring, four times the diode there lowers ictl's impedance
 
 * OFFSET BRANCH
 xr1 vdd vh vss rppd w=0.5u l=96u   ; 50 kohm, half of vdd
@@ -66,7 +66,7 @@ xr0 xb vss vss rppd w=0.5u l=31.3u   ; 16.4 kohm, 37 uA at 0.6 V
 * divider and drive noise stay below 100 kHz; only the copy's own noise reaches the ring.
 xrf gb0 gb vss rppd w=0.5u l=190u   ; 100 kohm filter resistor, no dc current
 xcf gb vdd cap_cmim w=115u l=115u   ; 20 pF, 80 kHz corner
-xrbc sb2 vdd vss rppd w=6u l=9.6u   ; twelve units of degeneration
-xpbc ictl gb sb2 vdd sg13_lv_pmos w=240u l=1u ng=24 as=72p ad=72p ps=254.4u pd=254.4u   ; twelve units, three times the offset current as the vcp copy
+xrbc sb2 vdd vss rppd w=8u l=9.6u   ; sixteen units of degeneration
+xpbc ictl gb sb2 vdd sg13_lv_pmos w=320u l=1u ng=32 as=96p ad=96p ps=339.2u pd=339.2u   ; sixteen units, four times the offset current as the vcp copy
 
 .ends v2i
