@@ -45,8 +45,9 @@ xcr vref vddh cap_cmim w=50u l=50u   ; 3.7 pF, filters divider noise out of the 
 * where the load's gain falls. With the resistors beside the loads and 0.5 pF of Cc, the loop
 * crossed within 39 to 300 MHz at 62 degrees or more at bands 0, 3, 4 and 7, vcp 0.3 to 0.9 V
 * and the three corners (AC loop gain); a fixed 20 uA tail and bare loads gave 4 to 135 MHz at
-* tt and slow, with 27 degrees at band 0. Without Cc it crosses at 120 MHz at slow, band 7,
-* 0.6 V and keeps 45 degrees at fast, band 0, 0.9 V, the least of the cases run.
+* tt and slow, with 27 degrees at band 0. Without Cc it crosses within 83 to 500 MHz at 43
+* degrees or more at bands 0, 3, 4 and 7, vcp 0.3 and 0.9 V and the three corners, least at
+* fast (120 MHz at slow, band 7, 0.6 V).
 xat at vcas ta vss sg13_hv_nmos w=16u l=0.5u ng=2 as=4.8p ad=4.8p ps=17.2u pd=17.2u   ; cascode, holds the legs' drains near ictl as in the ring
 xta0 ta ictl sa0 vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.2p ad=1.2p ps=5.2u pd=5.2u   ; base, 2 units, about 46 uA at band 0 and vcp 0.6 V
 xra0 sa0 vss vss rppd w=2u l=20u   ; 2 units of degeneration

@@ -2,7 +2,8 @@
 
 * BIAS
 * A multiplier bias, so that the loop's crossover moves 1.7 times from slow to fast in
-* place of 2.8 times with a resistor from vdd.
+* place of 2.8 times with a resistor from vdd; the reference is 11.4 uA at tt where the
+* currents below were set for 10 uA.
 xnb nb nb vss vss sg13_lv_nmos w=4u l=2u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; reference diode, long for matching
 xnk pb nb sk vss sg13_lv_nmos w=16u l=2u ng=4 as=4.8p ad=4.8p ps=18.4u pd=18.4u   ; four reference units
 xrk sk vss vss rppd w=1u l=40u   ; sets 11 to 13 uA over the corners
@@ -32,7 +33,7 @@ xnc1 o1 nc f1n vss sg13_lv_nmos w=10u l=0.5u as=3p ad=3p ps=10.6u pd=10.6u   ; f
 xnc2 ga nc f2n vss sg13_lv_nmos w=10u l=0.5u as=3p ad=3p ps=10.6u pd=10.6u   ; fold cascode
 xns1 f1n o1 vss vss sg13_lv_nmos w=10u l=1u as=3p ad=3p ps=10.6u pd=10.6u   ; wide-swing mirror, gate from the cascoded side
 xns2 f2n o1 vss vss sg13_lv_nmos w=10u l=1u as=3p ad=3p ps=10.6u pd=10.6u   ; wide-swing mirror
-xcg ga vdd cap_cmim w=12u l=12u   ; 0.22 pF; with the drive and copy gates the dominant pole, sized so the V-to-I peaks under 4 dB at fast
+xcg ga vdd cap_cmim w=12u l=12u   ; 0.22 pF; with the drive and copy gates the dominant pole, sized so the V-to-I's current peaks by about 4 dB at fast
 cga ga vss 20f   ; gate route
 
 * VCP BRANCH
@@ -67,6 +68,6 @@ xr0 xb vss vss rppd w=0.5u l=31.3u   ; 16.4 kohm, 37 uA at 0.6 V
 xrf gb0 gb vss rppd w=0.5u l=190u   ; 100 kohm filter resistor, no dc current
 xcf gb vdd cap_cmim w=115u l=115u   ; 20 pF, 80 kHz corner
 xrbc sb2 vdd vss rppd w=8u l=9.6u   ; sixteen units of degeneration
-xpbc ictl gb sb2 vdd sg13_lv_pmos w=320u l=1u ng=32 as=96p ad=96p ps=339.2u pd=339.2u   ; sixteen units, four times the offset current as the vcp copy
+xpbc ictl gb sb2 vdd sg13_lv_pmos w=320u l=1u ng=32 as=96p ad=96p ps=339.2u pd=339.2u   ; sixteen units, four times the former offset current, as the vcp copy
 
 .ends v2i

@@ -235,6 +235,68 @@ schematic simulation at the corner named.
   moving up by up to 5.1% and band 4 down by up to 10.9%, so a V-to-I factor alone cannot
   cancel a drift whose sign changes with the band; the 728e2aa split of rhigh gave 45.4% on
   this ring.
+- **Control path at slow, mended in the V-to-I and the replica loop.** In the AC deck (vcp
+  through 50 ohm; phase at 3.16 MHz against that at 100 kHz) the circuits of 7acb205 lagged
+  at slow, band 7, 0.6 V by 7.6 degrees at vgp: 1.6 in the V-to-I's current (ga), 2.5 in
+  ictl's node, 0.9 in the band line and 2.5 in the replica loop. The V-to-I's loop also
+  crossed 2.8 times higher at fast than at slow (44 and 123 MHz, 56 and 29 degrees, loop
+  broken at the input pairs' gates), so vgp peaked by 13.1 dB at fast, band 7, 0.6 V, 6.5 dB
+  at tt and 4.2 dB at slow, band 0. The pole that limits that loop is xa's (Rv with the input
+  pairs' gates and the drive's drain), and the copy carries xa's capacitive current as a
+  lead, so the current peaks wherever the loop's crossover nears that pole. What we kept:
+  - a multiplier bias in place of the resistor from vdd (11 to 13 uA over the corners), which
+    takes the crossover's spread from slow to fast from 2.8 to 1.7 times;
+  - input pairs at a quarter of their gate area (same W/L), which takes most of the
+    capacitance off xa (fast peaking from 10.5 to 4.1 dB, slow lag from 4.2 to 5.0 degrees);
+  - the copy at four drive units into a diode of 44 units in the ring, so that ictl keeps
+    its level (within 0.14% at 0.3, 0.6 and 0.9 V at tt, slow and fast; the current is 3.99
+    times the former) and its impedance falls to a quarter; 0.22 pF at ga;
+  - no Cc on the replica amplifier (slow, band 7 crossing from 58 to 120 MHz; at least 43
+    degrees at bands 0, 3, 4 and 7, 0.3 and 0.9 V, at the three corners, least at fast,
+    band 3, 0.3 V; fast, band 3, 0.9 V found no operating point in that deck);
+  - band-line pass gates twice as wide again (the band line then lags ictl by 0.5 degree).
+
+  At slow, band 7, 0.6 V vgp now lags 4.5 degrees at 3.16 MHz (ga 1.6, ictl's node 1.2,
+  band line 0.5, replica loop 1.2), at 0.3 V 6.0 (8.7 before) and at 0.9 V 10.5 (15.6). The
+  step's tau follows the band line's delay plus 1.25 times the replica loop's, because at a
+  held vgp more tail current slows the ring, plus about 0.2 ns. The model bench at slow
+  (commit a19c38d, `signoff sim`) reads control_pole 35.9 MHz (bands 0, 4, 7: 44.0, 41.7,
+  35.9), phase_margin 59.0 degrees, bandwidth 2.82 to 3.68 MHz and jitter 9.54 ps; at tt
+  54.8 MHz, 63.6 degrees and 14.4 ps, at fast 76.0 MHz, 61.0 degrees and 17.9 ps. The vco
+  bench reads band_low 1.05 / 0.80 / 1.39 GHz, band_high 4.90 / 3.56 / 6.65 GHz and
+  band_overlap 24.6 / 30.0 / 20.5% at tt / slow / fast. v2i_noise at tt reads 240, 72.9 and 25.5 ppb/sqrt(Hz) at 10 kHz, 100 kHz and 1 MHz
+  (251, 79.9 and 31.9 before). The V-to-I draws 0.75 mA more at tt, 0.6 V. AC peaking of
+  vgp at 0.6 V is now 0.9 to 2.1 dB at slow, 2.3 to 3.3 at tt and 3.7 to 4.6 at fast over
+  bands 0, 4 and 7 (4.2, 9.1 and 15.9 dB at most before), so it stays above 3 dB at fast and
+  at tt, band 0. Below that, slow misses 35 MHz with every V-to-I we tried, because its
+  crossover still moves 1.7 times between the corners.
+- **Band room at fast on a tie of the band search.** The same model run at fast reads
+  band_room 3.4% (7.0% at cf2a5c4): at N = 31 the cold start keeps band 1, at vcp 0.84 V,
+  where band 2 is nearer at the preset. Band 1 counts about 57 and band 2 about 71 against
+  64 in the search's window, so the two distances tie near 7 and the search takes the lower
+  band on a tie. Run through the loop model on that run's blocks, band 2's curve scaled by
+  0.995 or 0.985 gives band 2 and 6.8%, and scaled by 0.99 gives band 1 and 3.4%; the
+  control pole (50 to 90 MHz) does not move it. The choice rests on one count, so a
+  shift of the curves by a fraction of a percent, from any block, turns it.
+- **Control path, V-to-I variants (tried, not kept).** Each in the AC deck at band 7, 0.6 V;
+  lag at slow and vgp's peaking at fast.
+  - Copy at three units, 0.85 pF at ga and 0.13 pF of replica Cc with the full-size input
+    pairs (commit f36a84e): 4.2 degrees and control_pole 38.1 MHz at slow (model bench), but
+    10.5 dB at fast.
+  - An RC filter at the copy's gate to cancel xa's lead (150 to 800 ohm): 800 ohm took fast
+    to 2.8 dB but slow to 7.3 degrees; 300 ohm gave 5.0 degrees and 6.7 dB.
+  - Input pairs at half of the kept W/L: their gm fell and slow lagged 6.1 degrees.
+  - The bias's nmos ten times as wide at half the length, nearer weak inversion: the crossover still moved 1.68
+    times from slow to fast, since the drive's gain and the input pairs' gm both rise at
+    fast. A larger multiplier resistor (70 um) left it at 1.72.
+  - A drive of 60u or 90u at 1u with the copy still four drive units: the same trade of
+    slow lag against fast peaking (60u: 3.7 degrees at 5.9 dB), and with 60u ictl's current
+    at slow, 0.9 V rose 3.4% as the drive neared triode.
+  - The copy at six units, with and without twice the amplifier's current: the same trade
+    (4.2 degrees at 4.3 dB; 4.8 degrees at 3.0 dB, which would give about 34 MHz).
+  - 0.13 pF of replica Cc in place of none: 51 degrees at fast, band 0, 0.9 V against 45, but
+    the slow crossing at 94 against 120 MHz, which by the step's relation above costs about
+    2 MHz of control_pole at slow.
 - **A kick run that stops.** On these circuits the noise bench's kick run at slow stopped on
   "Timestep too small" at the start of its seventh kick (20.45 ns), with trap and with gear
   alike; a copy with that one kick 0.3 ps later ran through, but a retry with every kick 0.3 ps
