@@ -71,7 +71,7 @@ cvgp vgp vss 40f   ; load gate route
 * whole drop, does not saturate.
 xqr rep vbr er vss npn13G2 Nx=1   ; half the ring device at a quarter of its current
 xplr rep vgp vddh vddh sg13_hv_pmos w=8u l=0.45u as=2.4p ad=2.4p ps=8.6u pd=8.6u   ; quarter of a ring load
-xhr rep vddh vss rppd w=0.5u l=28.8u   ; quarter of a ring load's resistor, 15 kOhm
+xhr rep vddh vss rhigh w=0.5u l=4.45u   ; quarter of a ring load's resistor at 27 C, 14.7 kOhm; all rhigh, so that when hot it leaves the ring's loads a larger drop, and the low bands, whose loads are mostly resistor, slow as much as the high bands
 xcr1 er vcas tr vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6p ad=6p ps=21.2u pd=21.2u   ; quarter of a ring cascode
 xtr0 tr ictl sr0 vss sg13_lv_nmos w=8u l=0.5u ng=8 as=2.4p ad=2.4p ps=12.8u pd=12.8u   ; base, 8 half units
 xrr0 sr0 vss vss rppd w=4u l=20u   ; 8 half units
@@ -87,9 +87,11 @@ xrr3 sr3 vss vss rppd w=6u l=20u   ; 12 half units
 xq1a s1n ring_n e1 vss npn13G2 Nx=2   ; Nx=2 keeps 1.6 mA below the knee current
 xq1b s1p ring_p e1 vss npn13G2 Nx=2   ; Nx=2 keeps 1.6 mA below the knee current
 xl1p s1p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; with xh1p it drops 0.6 V at the stage's whole current, as the replica loop sets
-xh1p s1p vddh vss rppd w=2u l=28.8u   ; 3.8 kOhm beside the load takes about 60% of band 0's least current, so the load device no longer works as a current source at band 0, where it gave the replica loop 9 times band 7's gain
+xh1p s1p h1p vss rppd w=2u l=18.7u   ; with xg1p 3.76 kOhm at 27 C beside the load, which takes about 60% of band 0's least current, so the load device no longer works as a current source at band 0, where it gave the replica loop 9 times band 7's gain
+xg1p h1p vddh vss rhigh w=2u l=1.74u   ; a third of the resistor in rhigh, whose fall with temperature against the replica's all-rhigh xhr sets how far the low bands slow
 xl1n s1n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as xl1p
-xh1n s1n vddh vss rppd w=2u l=28.8u   ; as xh1p
+xh1n s1n h1n vss rppd w=2u l=18.7u   ; as xh1p
+xg1n h1n vddh vss rhigh w=2u l=1.74u   ; as xg1p
 xc1p s1p vddh cap_cmim w=9.5u l=9.5u   ; delay capacitance, sets f against the tail current; 9.5 um: band 7 at slow reaches 3.57 GHz at 0.9 V with the resistors beside the loads (3.31 with 10 um)
 xc1n s1n vddh cap_cmim w=9.5u l=9.5u   ; delay capacitance, sets f against the tail current; 9.5 um: band 7 at slow reaches 3.57 GHz at 0.9 V with the resistors beside the loads (3.31 with 10 um)
 cw1p s1p vss 10f   ; ring node route
@@ -108,9 +110,11 @@ xr1d u1d vss vss rppd w=24u l=20u   ; 24 units
 xq2a s2n s1p e2 vss npn13G2 Nx=2   ; as stage 1
 xq2b s2p s1n e2 vss npn13G2 Nx=2   ; as stage 1
 xl2p s2p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
-xh2p s2p vddh vss rppd w=2u l=28.8u   ; as stage 1
+xh2p s2p h2p vss rppd w=2u l=18.7u   ; as stage 1
+xg2p h2p vddh vss rhigh w=2u l=1.74u   ; as stage 1
 xl2n s2n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
-xh2n s2n vddh vss rppd w=2u l=28.8u   ; as stage 1
+xh2n s2n h2n vss rppd w=2u l=18.7u   ; as stage 1
+xg2n h2n vddh vss rhigh w=2u l=1.74u   ; as stage 1
 xc2p s2p vddh cap_cmim w=9.5u l=9.5u   ; as stage 1
 xc2n s2n vddh cap_cmim w=9.5u l=9.5u   ; as stage 1
 cw2p s2p vss 10f   ; ring node route
@@ -129,9 +133,11 @@ xr2d u2d vss vss rppd w=24u l=20u   ; 24 units
 xq3a ring_n s2p e3 vss npn13G2 Nx=2   ; as stage 1
 xq3b ring_p s2n e3 vss npn13G2 Nx=2   ; as stage 1
 xl3p ring_p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
-xh3p ring_p vddh vss rppd w=2u l=28.8u   ; as stage 1
+xh3p ring_p h3p vss rppd w=2u l=18.7u   ; as stage 1
+xg3p h3p vddh vss rhigh w=2u l=1.74u   ; as stage 1
 xl3n ring_n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
-xh3n ring_n vddh vss rppd w=2u l=28.8u   ; as stage 1
+xh3n ring_n h3n vss rppd w=2u l=18.7u   ; as stage 1
+xg3n h3n vddh vss rhigh w=2u l=1.74u   ; as stage 1
 xc3p ring_p vddh cap_cmim w=9.5u l=9.5u   ; as stage 1
 xc3n ring_n vddh cap_cmim w=9.5u l=9.5u   ; as stage 1
 cw3p ring_p vss 10f   ; ring node route

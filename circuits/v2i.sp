@@ -36,7 +36,8 @@ cga ga vss 20f   ; gate route
 * degeneration is light; the copy matches it exactly.
 xra sa1 vdd vss rppd w=4u l=6u   ; 400 ohm, 60 mV at 150 uA
 xpa1 xa ga sa1 vdd sg13_lv_pmos w=120u l=1u ng=12 as=36p ad=36p ps=127.2u pd=127.2u   ; stays saturated with 0.15 V at 150 uA
-xrv xa vss vss rppd w=1u l=22.8u   ; Rv = 6 kohm, the loop filter's resistor type
+xrv xa rvm vss rhigh w=2u l=7.6u   ; with xrvp Rv = 5.93 kohm at 27 C; 92% rhigh, whose fall with temperature raises the ring's current as the ring slows
+xrvp rvm vss vss rppd w=2u l=3.35u   ; rppd share of Rv
 cxa xa vss 20f   ; resistor route
 xrac sa2 vdd vss rppd w=4u l=6u   ; copy of the drive degeneration
 xpa2 ictl ga sa2 vdd sg13_lv_pmos w=120u l=1u ng=12 as=36p ad=36p ps=127.2u pd=127.2u   ; 1:1 copy into the ring
@@ -57,7 +58,8 @@ xnb4 gb0 bn1 vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; 
 xcb0 gb0 vdd cap_cmim w=30u l=30u   ; 1.35 pF dominant pole
 xrb1 sb1 vdd vss rppd w=0.5u l=9.6u   ; one unit, 0.2 V at 40 uA
 xpbd xb gb0 sb1 vdd sg13_lv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=21.2u pd=21.2u   ; one unit, a quarter of the offset current
-xr0 xb vss vss rppd w=0.5u l=31.3u   ; 16.4 kohm, 37 uA at 0.6 V
+xr0 xb r0m vss rhigh w=1u l=8.32u   ; with xr0p 16.0 kohm at 27 C, 37 uA at 0.6 V; 79% rhigh, less than Rv, since the bands' drift at 0.3 V needs less correction
+xr0p r0m vss vss rppd w=0.5u l=6.7u   ; rppd share of r0
 * The copy's gate is taken through a low-pass filter outside the loop, so the amplifier,
 * divider and drive noise stay below 100 kHz; only the copy's own noise reaches the ring.
 xrf gb0 gb vss rppd w=0.5u l=190u   ; 100 kohm filter resistor, no dc current
