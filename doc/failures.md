@@ -140,6 +140,46 @@ schematic simulation at the corner named.
   current. A share of rhigh in the base level's degeneration raises the low bands'
   compensation, and Rv takes less rhigh than r0; `vco_drift` at tt then reads 2.71% (band 5,
   0.3 V), from -2.71 to +1.80%.
+- **Band drift on the ring with resistors beside the loads.** The ring of commit 7acb205 read
+  18.3 / 17.4 / 19.2% at tt / slow / fast (`vco_drift`). We ran its decks by hand, four bands
+  or all eight at a time, and fed some of them from an ideal ictl current in place of the
+  V-to-I to part the ring's own drift from the current's.
+  - Fixed current, rppd loads (tt): band 0 moves -4.5 to -13.5% and bands 2 and 4 -14 to -17%.
+    Ideal load resistors with TC1 +3000 ppm/K made band 0 faster when hot (+11.7% at 0.3 V,
+    and +18.2% at 0.6 V with +6000), so the low bands' small drift does not come from a delay near
+    R*C. With -2000 ppm/K every band moved -17.4 to -21.0%, with -4000 band 0 reached -29%.
+  - Ring loads and replica resistor in the same rppd and rhigh mix (55, 70 and 100% rhigh),
+    V-to-I current scaled by a rhigh mix: not kept. Band 0 gains frequency about twice as fast
+    with current as band 7 (exponent 1.0 to 1.3 against 0.55 to 0.7 at tt), so one current
+    factor that holds band 7 over-corrects band 0. The best fit over bands 0, 2, 4 and 7 left
+    4.6% at tt (all-rhigh loads, r0 and Rv with different mixes).
+  - The replica resistor all rhigh while the ring's keep rppd: when hot the replica loop
+    then leaves the ring's loads a larger drop, which slows the resistor-loaded low bands
+    more than the high bands. A fit over bands 0, 2, 4 and 7 at tt gave 2.4% with rppd loads
+    and 1.8% with 55% rhigh in the loads.
+  - Loads 55% rhigh, replica all rhigh, Rv all rhigh, r0 72% rhigh (8 bands): 3.22% at tt
+    (band 0, 0.3 V), 7.90% at slow (band 0, 0.3 V), 6.46% at fast (band 7, 0.9 V). The `vco`
+    bench at fast on that uncommitted tree read band_overlap 20.75% and band_high 6.77 GHz. Not kept: band 0
+    over-corrected at slow.
+  - Loads 35% rhigh, same V-to-I (bands 0, 1, 4, 7): 3.79% at tt (band 1, 0.3 V), 2.00% at
+    slow, 7.25% at fast (band 7, 0.9 V). With r0 and Rv both 85% rhigh: 2.89 / 4.12 / 7.51%.
+    With r0 78% and Rv 92% rhigh (8 bands): 2.98 / 2.40 / 7.41%. Kept with r0 79% rhigh,
+    which moves every band up by about 0.3%: `vco_drift` reads 2.76% at tt (band 1, 0.6 V,
+    from -2.76 to -0.24%), 2.71% at slow (band 0, 0.3 V, from -0.19 to +2.71%) and 7.36% at
+    fast (band 7, 0.9 V, from -7.37 to -2.48%), `signoff sim` at commit cbd690f. The `vco`
+    bench on the same commit reads band_low 1.06 / 0.82 / 1.40 GHz, band_high 4.93 / 3.74 /
+    6.74 GHz and band_overlap 24.4 / 31.2 / 20.5% at tt / slow / fast. The V-to-I's noise
+    at tt rose from 251 ppb/sqrt(Hz) at 10 kHz (the same deck run by hand on the circuits of
+    7acb205) to 265 (`v2i_noise`, cbd690f), which we take to be rhigh's flicker noise.
+  - Where the corners part (loads 35% rhigh, r0 and Rv 85%): the bcs resistors alone at tt
+    transistors move band 0 by -3.1 to -3.3% against tt, the wcs resistors by +1.1 to +1.8%;
+    ss transistors at 1.14 V move bands 0 and 4 by +0.8 to +1.8%, ff at 1.26 V by -0.9 to
+    -1.4%. The rhigh in r0 and Rv also makes the V-to-I's current follow rhigh's 25% spread:
+    at fast it gives 354 uA at -40 C and 476 uA at 125 C at 0.9 V (268 and 366 uA at tt),
+    with xa within 3.1 mV of vcp, so the V-to-I stays linear. Band 7 at 0.9 V then runs near
+    2.5 mA a stage when hot and its frequency flattens: fed the tt level of current, scaled
+    alike, it moves -1.0% at fast; fed by the V-to-I, -7.4%. That point and the low bands at
+    fast (-5 to -6%) are what is left of band_drift at fast.
 - **Control path.** The `model` bench's vcp step gave a lowest pole of 8.2 MHz on the earlier
   circuits (band 7: 57, 13 and 8.2 MHz at bands 0, 4 and 7 at tt), set by the input mirror on
   ictl with the whole bank's gate area behind the pass gates. Attempt 1, the V-to-I at four
