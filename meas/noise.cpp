@@ -677,7 +677,7 @@ int noise_coverage_command(const std::vector<std::string>&) {
 enum class Group { stage, own_tail, other_tail, common_tail, replica, v2i, fixture };
 
 Group group_of(const std::string& instance) {
-    static const std::regex stage("xvco\\.x[qlch][123][abpn]");
+    static const std::regex stage("xvco\\.x[qlchg][123][abpn]");
     static const std::regex own("xvco\\.x(k1|t1[a-d]|r1[a-d])");
     static const std::regex other("xvco\\.x(k[23]|t[23][a-d]|r[23][a-d])");
     static const std::regex common("xvco\\.x(md|rd|i[012][np]|t[012][np]|z[012]|rc|mc1|mc2|rc3)");
