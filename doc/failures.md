@@ -171,6 +171,9 @@ schematic simulation at the corner named.
     6.74 GHz and band_overlap 24.4 / 31.2 / 20.5% at tt / slow / fast. The V-to-I's noise
     at tt rose from 251 ppb/sqrt(Hz) at 10 kHz (the same deck run by hand on the circuits of
     7acb205) to 265 (`v2i_noise`, cbd690f), which we take to be rhigh's flicker noise.
+  - The `model` bench on cbd690f stopped at every corner because the noise measurement found
+    the new ring instances xg1p to xg3n in no noise group. They now count with the stage
+    devices, as the rppd beside them does.
   - Where the corners part (loads 35% rhigh, r0 and Rv 85%): the bcs resistors alone at tt
     transistors move band 0 by -3.1 to -3.3% against tt, the wcs resistors by +1.1 to +1.8%;
     ss transistors at 1.14 V move bands 0 and 4 by +0.8 to +1.8%, ff at 1.26 V by -0.9 to
