@@ -174,6 +174,9 @@ schematic simulation at the corner named.
   - The `model` bench on cbd690f stopped at every corner because the noise measurement found
     the new ring instances xg1p to xg3n in no noise group. They now count with the stage
     devices, as the rppd beside them does.
+    On bd733fe the model bench reads band_room 7.8 / 10.5 / 4.6% (4.6 misses 5 at fast),
+    bandwidth_high 4.04 MHz at slow (misses 4), phase_margin 55.3 degrees at slow, control_pole
+    37.9 / 19.3 / 66.0 MHz and oscillator_noise -76.6 / -77.6 / -75.1 dBc/Hz at tt / slow / fast.
   - Where the corners part (loads 35% rhigh, r0 and Rv 85%): the bcs resistors alone at tt
     transistors move band 0 by -3.1 to -3.3% against tt, the wcs resistors by +1.1 to +1.8%;
     ss transistors at 1.14 V move bands 0 and 4 by +0.8 to +1.8%, ff at 1.26 V by -0.9 to
