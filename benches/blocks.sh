@@ -136,7 +136,7 @@ card() {
 pulse_source() {
     awk -v name="$1" -v node="$2" -v shifted="$3" 'NR > 1 && $3 != 3 {
         edge = $1 + shifted * $2
-        corners = corners sprintf(" %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0", edge, edge + 30e-12, edge + 5e-9, edge + 5.03e-9)
+        corners = corners sprintf(" %.7e 0 %.7e {vdd} %.7e {vdd} %.7e 0", edge, edge + 30e-12, edge + 5e-9, edge + 5.03e-9)
     }
     END { print name " " node " 0 pwl(0 0" corners ")" }' packet_plan.txt | card
 }
@@ -147,7 +147,7 @@ packet_steps() {
     awk 'NR > 1 && $3 != 3 {
         early = $1 + ($2 < 0 ? $2 : 0) - 100e-12
         late = $1 + ($2 > 0 ? $2 : 0) + 600e-12
-        for (t = early; t <= late + 1e-15; t += 5e-12) { level = 1 - level; steps = steps sprintf(" %.5e %d", t, level) }
+        for (t = early; t <= late + 1e-15; t += 5e-12) { level = 1 - level; steps = steps sprintf(" %.7e %d", t, level) }
     }
     END { print "vstep step 0 pwl(0 0" steps ")" }' packet_plan.txt | card
     echo "rstep step 0 1k"

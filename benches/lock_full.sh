@@ -21,7 +21,7 @@ run_spice full_first.sp
 divider=$("$measure" divider-start full_first.dat "$SIGNOFF_VDD" "$resume_settle")
 read -r first_edge early_edges <<< "$divider"
 # The 250 ps lead is taken at vdd/2, half way up the reference's 30 ps edge.
-ref_delay=$(awk -v t="$first_edge" -v m="$early_edges" 'BEGIN { printf "%.5e", t - 250e-12 - 15e-12 - m * 10e-9 }')
+ref_delay=$(awk -v t="$first_edge" -v m="$early_edges" 'BEGIN { printf "%.7e", t - 250e-12 - 15e-12 - m * 10e-9 }')
 
 # WHOLE CORE FROM THE PRESET
 core_deck full "vref refs 0 pulse(0 {vdd} $ref_delay 30p 30p 4.97n 10n)" "$stop" "$vcp_lock"

@@ -55,7 +55,7 @@ edge_steps() {
         for (edge = first; edge < stop; edge += 5e-9)
             for (t = edge - 100e-12; t <= edge + 350e-12 + 1e-15; t += 4e-12) {
                 level = 1 - level
-                printf "\n+ %.5e %d", t, level
+                printf "\n+ %.7e %d", t, level
             }
         printf ")\n"
     }'
@@ -152,7 +152,7 @@ settled_ps=$(awk '$1 == "settle_offset_ps" { print $3 }' settle.txt)
 ref_crossing=$("$measure" first-edge settle.dat 0 ref "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')")
 ref_lag=$(awk -v c="$ref_crossing" -v r="$first_ref" 'BEGIN { printf "%.4e", c - r }')
 ref_delay=$(awk -v t="$first_edge" -v s="$settled_ps" -v m="$early_edges" -v l="$ref_lag" \
-    'BEGIN { printf "%.5e", t - (s + 20) * 1e-12 - m * 10e-9 - l }')
+    'BEGIN { printf "%.7e", t - (s + 20) * 1e-12 - m * 10e-9 - l }')
 hold_stop=$(awk -v d="$ref_delay" -v m="$early_edges" 'BEGIN { printf "%.4e", d + (m + 10.5) * 10e-9 }')
 core_deck hold "vref refs 0 pulse(0 {vdd} $ref_delay 30p 30p 4.97n 10n)" "$hold_stop" "$vcp_hold"
 run_spice hold.sp
