@@ -186,6 +186,13 @@ schematic simulation at the corner named.
     2.5 mA a stage when hot and its frequency flattens: fed the tt level of current, scaled
     alike, it moves -1.0% at fast; fed by the V-to-I, -7.4%. That point and the low bands at
     fast (-5 to -6%) are what is left of band_drift at fast.
+- **No operating point at band 0, tt, with both changes.** The faster control path (multiplier
+  bias, fourfold copy) and the partly rhigh resistors each found their 27 C operating point
+  alone, but together `start_at_27c` failed at band 0, tt in the `vco_drift` bench: gmin and
+  source stepping failed with and without the first iteration and with node shunts, and the
+  node file held NaN. The same deck solved with gmin raised to 1e-10 S (itl1 1000, 100 gmin or
+  source steps and gear did not), so `start_at_27c` makes that its fourth try. Its nodesets
+  serve the deck at the default gmin.
 - **Control path.** The `model` bench's vcp step gave a lowest pole of 8.2 MHz on the earlier
   circuits (band 7: 57, 13 and 8.2 MHz at bands 0, 4 and 7 at tt), set by the input mirror on
   ictl with the whole bank's gate area behind the pass gates. Attempt 1, the V-to-I at four
@@ -621,3 +628,10 @@ schematic simulation at the corner named.
   that the deck's ``.nodeset`` lines need. On the settling run's circuit it gave no gain: 25 ns
   of the stand-in trial took 17.4 s of CPU with KLU and 17.1 s without. The decks keep the
   default solver, and the bench runs its independent decks side by side instead.
+- **Forced steps lost past 1 us.** The settling run's forced steps (4 ps around every reference
+  edge), the packet deck's (5 ps) and the hold run's reference delay were printed with `%.5e`,
+  which resolves only 10 ps past 1 us. ngspice then warned of non-increasing PWL points 20,100
+  times in the settling run and 1,180 times in the packet deck, the settling run's measured
+  window near 2.4 us ran on steps of about 10 ps, and the hold run's reference lead was rounded
+  to 10 ps. All three are printed with `%.7e` since commit 8da5564, and the lock rows
+  of the README come from runs after that change.
