@@ -14,7 +14,8 @@ int searched_band(const BandCurves& curves, double preset_v, int ratio, double* 
     double target = ratio * reference_hz, best = std::numeric_limits<double>::infinity(), next = best;
     int chosen = -1;
     for (int band = 0; band < 8; ++band) {
-        double miss = std::fabs(std::log(curves.frequency(band, preset_v) / target));
+        double log_ratio = std::log(curves.frequency(band, preset_v) / target);
+        double miss = log_ratio > 0 ? log_ratio - upper_band_favour : -log_ratio;
         if (miss < best) next = best, best = miss, chosen = band;
         else if (miss < next) next = miss;
     }

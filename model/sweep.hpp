@@ -28,8 +28,12 @@ struct ModelFigures {
     double band_room_pct;
 };
 
+// ln f the band search allows a band above the target over one below it (UPPER_PRODUCT)
+constexpr double upper_band_favour = 0.03;
+
 // the band whose frequency at the preset voltage lies nearest N x 100 MHz, as the search keeps it;
 // margin, if asked, is how much nearer it is in ln f than the next nearest band
+
 int searched_band(const BandCurves& curves, double preset_v, int ratio, double* margin = nullptr);
 
 // the band the search keeps for N and the vcp where it makes N x 100 MHz; where that band cannot,

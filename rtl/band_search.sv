@@ -21,6 +21,7 @@ module band_search (
   localparam logic [9:0]  TARGET       = 10'd64;  // fb runs at the reference in lock, for every N
   localparam logic [9:0]  END_LOW_MAX  = 10'd72;  // band 0 tunes 22 to 28% below its preset point (tests/cases/bands_*.txt)
   localparam logic [9:0]  END_HIGH_MIN = 10'd55;  // band 7 tunes 12.0 to 16.5% above it
+  localparam logic [19:0] UPPER_PRODUCT = 20'd4221;  // TARGET^2 * exp(0.03)
 
   typedef enum logic [1:0] {
     StIdle,
@@ -42,32 +43,29 @@ module band_search (
   logic [9:0] window;
   logic       slow;
   logic       upper_half;
-  logic [9:0] window_high, window_low, last_high, last_low;
+  logic [9:0] lower_count, upper_count;
+  logic       opposite;
 
   assign window     = count_i - start_count_q;
   assign slow       = (window < TARGET);
   assign upper_half = band_q[2];
 
-  // A count c lies |ln(c / TARGET)| from the target in frequency, so of two counts the nearer
-  // has the smaller ratio of the larger to the smaller of count and target. The ratios are
-  // compared cross-multiplied, since a linear distance leans toward the lower band.
-  assign window_high = (window > TARGET) ? window : TARGET;
-  assign window_low  = (window > TARGET) ? TARGET : window;
-  assign last_high   = (last_count_q > TARGET) ? last_count_q : TARGET;
-  assign last_low    = (last_count_q > TARGET) ? TARGET : last_count_q;
-
-  logic [19:0] window_spread, last_spread;
-
-  assign window_spread = window_high * last_low;
-  assign last_spread   = last_high * window_low;
-
-  // choice between the last binary step and its neighbour, the lower band on a tie
+  // choice between the last binary step and its neighbour
   logic       take_neighbour;
+  logic       take_upper;
   logic [2:0] chosen_band;
   logic [9:0] chosen_count;
 
-  assign take_neighbour = (window_spread < last_spread) ||
-                          ((window_spread == last_spread) && (band_q < last_band_q));
+  assign lower_count = (band_q < last_band_q) ? window : last_count_q;
+  assign upper_count = (band_q < last_band_q) ? last_count_q : window;
+  assign opposite    = (lower_count < TARGET) && (upper_count > TARGET);
+
+  // At tt and fast a band tunes 3 to 10% less far up from the preset than down, so of two bands
+  // on either side of the target the upper one is kept unless it misses by 3% more in frequency:
+  // the product of the counts is held against TARGET^2 * exp(0.03). On one side the nearer wins.
+  assign take_upper     = opposite ? (20'(lower_count) * 20'(upper_count) < UPPER_PRODUCT)
+                                   : (upper_count <= TARGET);
+  assign take_neighbour = take_upper == (band_q > last_band_q);
   assign chosen_band    = take_neighbour ? band_q : last_band_q;
   assign chosen_count   = take_neighbour ? window : last_count_q;
 
