@@ -19,13 +19,13 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit af0e3d9 with an empty HOME ran every row again at every corner and ended SIGNOFF OPEN, exit 0, in 98 minutes on 8 cores (54 for the rows, 42 for the three planted faults, all three caught): every row met except those in `signoff/pending`. Its figures equal those below. The oscillator, model, lock and logic rows were first made by `signoff sim` runs on commit cf2a5c4, which holds the present oscillator (tail units of 2u/0.5u) and loop filter (1.04 kOhm, 509 pF, 18.4 pF), with the logic bench's tables remade on it (commit 743cc7f), as the Run column says. The divider, pump, monitor and fb-edge rows name earlier commits; those blocks have not changed since, and the CI run of af0e3d9 gave the same figures. The plots are from that CI run. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit af0e3d9 with an empty HOME ran every row again at every corner and ended SIGNOFF OPEN, exit 0, in 98 minutes on 8 cores (54 for the rows, 42 for the three planted faults, all three caught): every row met except those in `signoff/pending`. Its figures equal those below. The oscillator, model, lock and logic rows were first made by `signoff sim` runs on commit cf2a5c4, which holds the present oscillator (tail units of 2u/0.5u) and loop filter (1.04 kOhm, 509 pF, 18.4 pF), with the logic bench's tables remade on it (commit 743cc7f), as the Run column says. The divider, pump, monitor and fb-edge rows name earlier commits; those blocks have not changed since, and the CI run of af0e3d9 gave the same figures. The plots are from that CI run. After that CI run the oscillator changed: a multiplier-biased V-to-I with a fourfold copy into a fourfold input diode, no replica compensation capacitor and wider band pass gates for the control path, and partly rhigh load, replica, Rv and r0 resistors for temperature drift; the band search now keeps the upper of two bands unless it misses by 3% more. The vco, vco_drift, model and logic rows above were run again on those circuits as their Run column says. The lock, divider, pump, monitor and fb-edge rows were not run again on them before this commit: their figures are of the earlier oscillator, and the next CI run is the first of the lock bench on the present one. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.4 GHz | 1.05 | 0.80 | 1.39 | `vco` bench, `signoff sim` at commit cf2a5c4 | met |
-| band_high | >= 3.2 GHz | 4.91 | 3.57 | 6.66 | `vco` bench, `signoff sim` at commit cf2a5c4 | met |
-| band_overlap | >= 20 % | 24.5 | 29.7 | 20.4 | `vco` bench, `signoff sim` at commit cf2a5c4 | met |
+| band_low | <= 2.4 GHz | 1.05 | 0.82 | 1.39 | `vco` bench, `signoff sim` at commit 2b2a059 | met |
+| band_high | >= 3.2 GHz | 4.93 | 3.74 | 6.74 | `vco` bench, `signoff sim` at commit 2b2a059 | met |
+| band_overlap | >= 20 % | 24.5 | 31.6 | 20.6 | `vco` bench, `signoff sim` at commit 2b2a059 | met |
 | divider_ratio | 0 errors | 0 | 0 | 0 | `divider` bench, 11 cases; the ring cases at band 7 and vcp = vdd run 5.97 / 3.61 / 9.21 GHz | met; the ring case's start mended after the CI run of 2206fd9 (doc/failures.md) |
 | pump_mismatch | <= 2 % | 0.15 to 0.80 | 0.13 to 0.67 | 0.16 to 0.92 | `pump` bench, 10 samples each | met |
 | lock_typical | <= 5 ps | 0.007 | | | settling run, `lock` bench at commit cf2a5c4 | met |
@@ -40,12 +40,12 @@ Every figure is from the schematic (kit devices with junction areas and estimate
 | monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each | met |
 | model_agreement | <= 20 % | 13.3 | 25.7 | 9.8 | `lock` bench, model against the settling run, at commit cf2a5c4 | unmet at slow, pending |
 | spur_agreement (stretch) | <= 6 dB | 2.3 | 6.1 | 4.7 | `lock` bench at commit cf2a5c4 | met at tt and fast |
-| bandwidth_low | >= 1 MHz | 1.50 | 2.90 | 1.40 | `model` bench, model; `signoff sim` at commit cf2a5c4 | met |
-| bandwidth_high | <= 4 MHz | 2.08 | 3.79 | 2.04 | `model` bench, model; `signoff sim` at commit cf2a5c4 | met (4.62 at slow on commit 9a95371, before the filter was scaled) |
-| phase_margin | >= 55 deg | 63.1 | 56.9 | 60.9 | `model` bench, model; `signoff sim` at commit cf2a5c4, with the measured control pole in the open loop | met (48.5 at slow on commit 9a95371) |
-| jitter | <= 8 ps | 15.4 | 10.6 | 18.8 | `model` bench, model; `signoff sim` at commit cf2a5c4; estimate from .noise and the ring's impulse sensitivity | unmet, pending |
-| lock_time (stretch) | <= 8 us | 6.33 | 6.27 | 5.87 | model, cold starts through the logic; `signoff sim` at commit cf2a5c4 | met |
-| logic_bench | 0 failures | 0 of 43 cases, 6 listed misses (temperature drift) | | | `logic` bench, testbench around the model, tables of commit 743cc7f | met |
+| bandwidth_low | >= 1 MHz | 1.50 | 2.95 | 1.43 | `model` bench, model; `signoff sim` at commit 8da5564 | met |
+| bandwidth_high | <= 4 MHz | 2.06 | 3.93 | 2.09 | `model` bench, model; `signoff sim` at commit 8da5564 | met |
+| phase_margin | >= 55 deg | 63.6 | 57.8 | 61.2 | `model` bench, model; `signoff sim` at commit 8da5564, with the measured control pole in the open loop | met |
+| jitter | <= 8 ps | 14.6 | 10.0 | 18.6 | `model` bench, model; `signoff sim` at commit 8da5564; estimate from .noise and the ring's impulse sensitivity | unmet, pending |
+| lock_time (stretch) | <= 8 us | 5.46 | 5.01 | 6.56 | model, cold starts through the logic; `signoff sim` at commit 8da5564 | met |
+| logic_bench | 0 failures | 0 of 43 cases, no listed misses (the six temperature-drift cases pass) | | | `logic` bench, testbench around the model, tables remade at commit 2b2a059, logic of a9585ec | met |
 | logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | OpenROAD flow | open: not run yet |
 
@@ -58,10 +58,10 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 | fb_edge | <= 50 ps | 32.8 | 44.5 | 24.2 | `fb_edge` bench, divider at N = 32 with route and PFD load |
 | fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench |
 | fb_edge_match | <= 10 % | 0.25 | 0.37 | 0.53 | lock bench at commit cf2a5c4, stand-in against transistors |
-| band_drift | <= 3 % | 18.3 | 17.4 | 19.2 | `vco_drift` bench, `signoff sim` at commit cf2a5c4 (tt) and the CI run of af0e3d9; unmet, pending |
-| control_pole | >= 35 MHz | 38.0 | 21.5 | 67.2 | `model` bench, vcp step at bands 0, 4, 7 (tt: 55.7 / 50.2 / 38.0); same runs as the model rows; unmet at slow, pending |
-| oscillator_noise | <= -86 dBc/Hz | -76.8 | -77.8 | -75.4 | `model` bench, estimate from .noise and the ring's impulse sensitivity; same runs as the model rows; unmet, pending |
-| band_room | >= 5 % | 8.5 | 10.9 | 7.0 | `model` bench, cold starts through the logic; same runs as the model rows |
+| band_drift | <= 3 % | 2.90 | 2.64 | 7.32 | `vco_drift` bench, `signoff sim` at commit 2b2a059 (tt) and on the same circuits in a merge tree (061f889, slow and fast); unmet at fast, pending |
+| control_pole | >= 35 MHz | 54.8 | 32.2 | 74.7 | `model` bench, vcp step at bands 0, 4, 7; same runs as the model rows; unmet at slow, pending |
+| oscillator_noise | <= -86 dBc/Hz | -77.2 | -78.3 | -75.5 | `model` bench, estimate from .noise and the ring's impulse sensitivity; same runs as the model rows; unmet, pending |
+| band_room | >= 5 % | 10.2 | 7.7 | 8.0 | `loop_model sweep` at commit a9585ec on the blocks of the model runs at 8da5564, cold starts through the logic |
 | pump_mismatch_nominal | <= 2 % | 0.0027 | 0.0042 | 0.0021 | `pump` bench, nominal devices (CI run of e46919b) |
 | pump_charge | <= 1 fC | 0.48 | 0.68 | 0.61 | `pump` bench, nominal devices, vcp 0.3/0.6/0.9 V (CI run of e46919b; 0.25, 0.16 and 0.50 before the stronger gate buffers) |
 
@@ -90,7 +90,7 @@ A whole-core transistor run takes 2.6 s of CPU per simulated nanosecond at tt (m
 2. **Settling run, 2.5 us.** PFD, pump, loop filter, preset switch and the monitor's load on transistors; the oscillator with its V-to-I and the divider are one phase integrator fitted to the band curve of that corner. It starts with the reference 250 ps ahead. It gives `drift_ps`, `static_phase_error_ps` and `ref_spur_dbc` (from the control ripple at 100 MHz and the measured Kvco), and the sign check over the whole step (`settle_sign_errors`).
 3. **Ten reference cycles on transistors.** The whole `pll_core` starts in lock: vcp from the curve, corrected once from the ring frequency seen in a pre-run, and the reference 20 ps further ahead than the settled offset so that the first cycles show a correction. It gives `count_errors`, `sign_errors` and `power_mw`.
 
-The lock bench took 28.3, 31.2 and 26.9 minutes of CPU at tt, slow and fast. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around every reference edge and a charge tolerance of 0.1 fC. The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` runs the 2.5 us whole `pll_core` on transistors alone, outside CI. No figure of it is given here for the present circuits: its last run recorded in this README was made on commit 25e9a14, before the pump's gate buffers, the loop filter and the oscillator changed, so its figures describe other circuits and are not offered for these. On the present pump and filter the transistors-alone run acquires more slowly than the settling run, because the charge gain near lock is several times Icp; that is open work on the loop's gain, and the transistors-alone run is to be repeated at tt, slow and fast after it.
+The lock bench took 28.3, 31.2 and 26.9 minutes of CPU at tt, slow and fast. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around every reference edge and a charge tolerance of 0.1 fC. Until commit 8da5564 those steps were printed with five digits and fell to about 10 ps past 1 us, so the lock rows of earlier runs were measured on 10 ps steps (doc/failures.md, Loop). The lock bench now runs two ngspice decks at a time (33.5 minutes wall at tt under a full machine, 41.0 before), the model bench likewise (8.1 minutes wall at tt, 17.8 before), and the planted filter fault is caught in seconds by `make filter-check`, the loop filter at tt in the loop model on the model bench's committed tt blocks (tests/cases/model_blocks_tt.txt, to be remade whenever the pump, PFD, oscillator or divider changes). The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` runs the 2.5 us whole `pll_core` on transistors alone, outside CI. No figure of it is given here for the present circuits: its last run recorded in this README was made on commit 25e9a14, before the pump's gate buffers, the loop filter and the oscillator changed, so its figures describe other circuits and are not offered for these. On the present pump and filter the transistors-alone run acquires more slowly than the settling run, because the charge gain near lock is several times Icp; that is open work on the loop's gain, and the transistors-alone run is to be repeated at tt, slow and fast after it.
 
 ![Settling run](doc/plots/lock_transient.png)
 ![Band curves](doc/plots/tuning_curves.png)
