@@ -193,6 +193,15 @@ schematic simulation at the corner named.
   node file held NaN. The same deck solved with gmin raised to 1e-10 S (itl1 1000, 100 gmin or
   source steps and gear did not), so `start_at_27c` makes that its fourth try. Its nodesets
   serve the deck at the default gmin.
+- **Band room at fast on the search's choice.** With both oscillator changes the model bench
+  at fast (commit 8da5564) read band_room 4.48%: at N = 31 the search kept band 1 at vcp
+  0.82 V, where bands 1 and 2 lie 11.5 and 11.6% from the target at the preset. At fast a band
+  tunes 13 to 16% up from the preset and 18 to 29% down, at tt 3 to 7% less far up than down,
+  at slow about evenly. A comparison by frequency ratio in place of count distance (commit
+  a9dc1cb) did not part the tie. The search now keeps the upper of two bands on either side of
+  the target unless it misses by 3% more (the product of the counts against 64^2 * exp(0.03)).
+  `loop_model sweep` on the blocks of the same model runs then reads band_room 10.2 / 7.7 /
+  8.0% at tt / slow / fast, and the logic bench passes all 43 cases.
 - **Control path.** The `model` bench's vcp step gave a lowest pole of 8.2 MHz on the earlier
   circuits (band 7: 57, 13 and 8.2 MHz at bands 0, 4 and 7 at tt), set by the input mirror on
   ictl with the whole bank's gate area behind the pass gates. Attempt 1, the V-to-I at four
