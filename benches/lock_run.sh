@@ -27,7 +27,7 @@ stop=2.5e-6
 # The divided clock resumed from the wake run, reference held low: its first period of 32 cycles
 # and its edges at the PFD's fb pin.
 core_deck first "vref refs 0 0" 35n "$vcp_hold"
-run_spice first.sp
+run_core_spice first.sp
 divider=$("$measure" divider-start first.dat "$SIGNOFF_VDD" "$resume_settle")
 read -r first_edge early_edges <<< "$divider"
 fb_edges=$("$measure" edges first.dat fb "$SIGNOFF_VDD" "$resume_settle")
@@ -155,6 +155,6 @@ ref_delay=$(awk -v t="$first_edge" -v s="$settled_ps" -v m="$early_edges" -v l="
     'BEGIN { printf "%.7e", t - (s + 20) * 1e-12 - m * 10e-9 - l }')
 hold_stop=$(awk -v d="$ref_delay" -v m="$early_edges" 'BEGIN { printf "%.4e", d + (m + 10.5) * 10e-9 }')
 core_deck hold "vref refs 0 pulse(0 {vdd} $ref_delay 30p 30p 4.97n 10n)" "$hold_stop" "$vcp_hold"
-run_spice hold.sp
+run_core_spice hold.sp
 "$measure" hold hold.dat "$(awk -v s="$settled_ps" 'BEGIN { print s * 1e-12 }')" "$SIGNOFF_VDD" "$SIGNOFF_VDDH"
 }

@@ -49,6 +49,22 @@ run_spice_each() {
     run_each "$1" run_spice "${@:2}"
 }
 
+# run_core_spice DECK: a resumed whole-core deck whose initial operating point fails is run once
+# more with gmin raised to 1e-10 S, which the whole core at tt needed after the multiplier-biased
+# V-to-I (0.1 nA at 1 V, some 1e-18 C a reference cycle). The first log is kept.
+run_core_spice() {
+    local deck=$1 log=${1%.sp}.log
+    if ( run_spice "$deck" ) 2> "${deck%.sp}.err"; then return 0; fi
+    if ! grep -Eq 'Transient op failed|initial timepoint' "$log"; then
+        cat "${deck%.sp}.err" >&2
+        exit 1
+    fi
+    cp "$log" "${deck%.sp}.failed.log"
+    sed -i 's/^\.control$/.control\noption gmin=1e-10/' "$deck"
+    grep -q '^option gmin=1e-10$' "$deck" || { echo "run_core_spice: $deck has no .control line" >&2; exit 1; }
+    run_spice "$deck"
+}
+
 # header_at TEMP FILE: the corner's header with its .temp line set to TEMP
 header_at() {
     grep -q '^\.temp ' "$SIGNOFF_HEADER" || { echo "header_at: no .temp line in $SIGNOFF_HEADER" >&2; exit 1; }

@@ -19,7 +19,7 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit af0e3d9 with an empty HOME ran every row again at every corner and ended SIGNOFF OPEN, exit 0, in 98 minutes on 8 cores (54 for the rows, 42 for the three planted faults, all three caught): every row met except those in `signoff/pending`. Its figures equal those below. The oscillator, model, lock and logic rows were first made by `signoff sim` runs on commit cf2a5c4, which holds the present oscillator (tail units of 2u/0.5u) and loop filter (1.04 kOhm, 509 pF, 18.4 pF), with the logic bench's tables remade on it (commit 743cc7f), as the Run column says. The divider, pump, monitor and fb-edge rows name earlier commits; those blocks have not changed since, and the CI run of af0e3d9 gave the same figures. The plots are from that CI run. After that CI run the oscillator changed: a multiplier-biased V-to-I with a fourfold copy into a fourfold input diode, no replica compensation capacitor and wider band pass gates for the control path, and partly rhigh load, replica, Rv and r0 resistors for temperature drift; the band search now keeps the upper of two bands unless it misses by 3% more. The vco, vco_drift, model and logic rows above were run again on those circuits as their Run column says. The lock, divider, pump, monitor and fb-edge rows were not run again on them before this commit: their figures are of the earlier oscillator, and the next CI run is the first of the lock bench on the present one. The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit af0e3d9 with an empty HOME ran every row again at every corner and ended SIGNOFF OPEN, exit 0, in 98 minutes on 8 cores (54 for the rows, 42 for the three planted faults, all three caught): every row met except those in `signoff/pending`. Its figures equal those below. The oscillator, model, lock and logic rows were first made by `signoff sim` runs on commit cf2a5c4, which holds the present oscillator (tail units of 2u/0.5u) and loop filter (1.04 kOhm, 509 pF, 18.4 pF), with the logic bench's tables remade on it (commit 743cc7f), as the Run column says. The divider, pump, monitor and fb-edge rows name earlier commits; those blocks have not changed since, and the CI run of af0e3d9 gave the same figures. The plots are from that CI run. After that CI run the oscillator changed: a multiplier-biased V-to-I with a fourfold copy into a fourfold input diode, no replica compensation capacitor and wider band pass gates for the control path, and partly rhigh load, replica, Rv and r0 resistors for temperature drift; the band search now keeps the upper of two bands unless it misses by 3% more. The vco, vco_drift, model and logic rows above were run again on those circuits as their Run column says. The lock, divider, pump, monitor and fb-edge rows were not run again on them before this commit: their figures are of the earlier oscillator, and the next CI run is the first of the lock bench on the present one. A run of the lock bench at tt on these circuits stopped in its first whole-core deck, whose operating point needed gmin at 1e-10 S; the resumed whole-core decks now retry with it (doc/failures.md, Loop). The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|

@@ -637,6 +637,15 @@ schematic simulation at the corner named.
   that the deck's ``.nodeset`` lines need. On the settling run's circuit it gave no gain: 25 ns
   of the stand-in trial took 17.4 s of CPU with KLU and 17.1 s without. The decks keep the
   default solver, and the bench runs its independent decks side by side instead.
+- **Whole core without an initial operating point at tt on the faster control path.** On the
+  circuits of commit 2aacbed the lock bench's first resumed deck (the divided clock's first
+  period) stopped at tt with "Transient op failed" and "initial timepoint: trouble with
+  xpll.xvco.xqr": gmin and source stepping failed, and so did gear, a 1 ps first step and
+  itl4 = 100. The same deck with gmin raised to 1e-10 S solved its operating point. At slow and
+  fast the deck ran as it was. The resumed whole-core decks (`first`, `hold`) now run once more
+  with that gmin where the first try fails so, and keep the first log; 1e-10 S at 1 V is 0.1 nA,
+  some 1e-18 C a reference cycle against the 0.1 fC charge tolerance. The lock bench with this
+  fallback had not been run at tt when this was written.
 - **Forced steps lost past 1 us.** The settling run's forced steps (4 ps around every reference
   edge), the packet deck's (5 ps) and the hold run's reference delay were printed with `%.5e`,
   which resolves only 10 ps past 1 us. ngspice then warned of non-increasing PWL points 20,100
