@@ -89,11 +89,7 @@ foreach point 0.5 0.7
   op
   echo \$point \$&i(vhold) >> preset_dc.txt
 end
-ac dec 10 1k 100meg
-let y = -i(vac)
-let y_real = real(y)
-let y_imag = imag(y)
-wrdata filter_ac.txt y_real y_imag
+$(filter_ac_lines)
 .endc
 .end
 DECK

@@ -24,11 +24,7 @@ xlf filter_in 0 loop_filter
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-ac dec 10 1k 100meg
-let y = -i(vac)
-let y_real = real(y)
-let y_imag = imag(y)
-wrdata filter_ac.txt y_real y_imag
+$(filter_ac_lines)
 .endc
 .end
 DECK

@@ -65,6 +65,17 @@ run_core_spice() {
     run_spice "$deck"
 }
 
+# The loop filter's input admittance from 1 kHz to 100 MHz, for the filter fit (measure blocks-filter).
+filter_ac_lines() {
+    cat <<'LINES'
+ac dec 10 1k 100meg
+let y = -i(vac)
+let y_real = real(y)
+let y_imag = imag(y)
+wrdata filter_ac.txt y_real y_imag
+LINES
+}
+
 # header_at TEMP FILE: the corner's header with its .temp line set to TEMP
 header_at() {
     grep -q '^\.temp ' "$SIGNOFF_HEADER" || { echo "header_at: no .temp line in $SIGNOFF_HEADER" >&2; exit 1; }
