@@ -47,6 +47,13 @@ cxa xa vss 20f   ; resistor route
 xrac sa2 vdd vss rppd w=16u l=6u   ; four drive degenerations
 xpa2 ictl ga sa2 vdd sg13_lv_pmos w=480u l=1u ng=48 as=144p ad=144p ps=508.8u pd=508.8u   ; 4:1 copy into the ring, four times the diode there lowers ictl's impedance
 
+* LEAD
+* The capacitor carries C*dvcp/dt into ictl past the amplifier's loop, so the step reaches the
+* ring about 1.1 ns sooner at slow, band 7. Without the resistor its current passed straight to
+* the ring above 200 MHz, where vgp peaked by 6.3 dB at fast, band 0 with 0.6 pF.
+xrlead vcp lead vss rppd w=2u l=7.5u   ; 1 kohm, ends the lead near 185 MHz
+xclead lead ictl cap_cmim w=24u l=24u   ; 0.87 pF, control_pole at slow 41 MHz against 38 with 0.6 pF; bottom plate on ictl, the low-impedance side
+
 * OFFSET BRANCH
 xr1 vdd vh vss rppd w=0.5u l=96u   ; 50 kohm, half of vdd
 xr2 vh vss vss rppd w=0.5u l=96u   ; 50 kohm
