@@ -359,6 +359,39 @@ schematic simulation at the corner named.
   - 0.13 pF of replica Cc in place of none: 51 degrees at fast, band 0, 0.9 V against 45, but
     the slow crossing at 94 against 120 MHz, which by the step's relation above costs about
     2 MHz of control_pole at slow.
+- **Control path at slow, mended with a lead into ictl.** With the partly rhigh Rv the model
+  bench at slow read control_pole 32.2 MHz (tau 3.97 / 4.21 / 4.94 ns at bands 0 / 4 / 7,
+  commit 8da5564), because at 125 C the V-to-I carries more current. A capacitor from vcp into
+  ictl carries C*dvcp/dt past the V-to-I's loop, a zero that takes about C*Rv/4 off the step's
+  delay. We ran the model bench's control decks by hand (circuits of daf3e9f with the lead,
+  schematic) and the AC deck for vgp's peaking at fast.
+  - 0.44 pF alone: band 7 at slow 4.38 ns, control_pole 36.3 MHz at slow and 93.0 at fast;
+    at fast, band 0, 0.6 V vgp peaked by 4.0 dB at 316 MHz. Not kept, for its small margin at
+    slow.
+  - 0.6 pF alone: 4.17 ns, control_pole 38.1 / 72.8 / 102.5 MHz at slow / tt / fast, but vgp
+    peaked by 6.3 dB at 316 MHz at fast, band 0, where the capacitor's current passes straight
+    into the ring. Not kept.
+  - 0.6 pF through 600 ohm: 3.5 dB at 316 MHz; through 1 kohm: 2.4 dB at 100 MHz, with the
+    same lag at slow as without the resistor, which ends the lead near 265 MHz.
+  - Kept (commit 99d9f41): 0.87 pF through 1 kohm of rppd, bottom plate on ictl. At slow, band 7,
+    0.6 V vgp now lags 3.8 degrees at 3.16 MHz (5.0 before). At fast vgp peaks by 3.2 dB at most
+    over bands 0, 4 and 7 and vcp 0.3, 0.6 and 0.9 V (band 0, 0.9 V, near 400 MHz), against
+    4.3 dB before (band 0, 0.6 V, 100 MHz), and at 100 MHz, the reference frequency, ictl and
+    vgp follow vcp 2.3 to 7.8 dB less than before at each of those points. The step's peak
+    (eight cycles' frequency against the final step) is 1.07 to 1.10 at slow, 1.16 to 1.21 at tt
+    and 1.23 to 1.28 at fast, against 1.08 to 1.10, 1.16 to 1.22 and 1.23 to 1.30 before. At slow, band 7, 0.9 V the lead helps little
+    (vgp lags 12.9 against 13.1 degrees), since there the V-to-I's own lag holds.
+  - The model bench reads control_pole 84.0 / 41.2 / 120.1 MHz at tt / slow / fast (bands 0,
+    4 and 7 at slow: 54.9, 50.8 and 41.2), phase_margin 64.0 / 58.6 / 61.4 degrees and bandwidth
+    1.49 to 2.04 / 2.91 to 3.88 / 1.42 to 2.08 MHz (`signoff sim` at commit 99d9f41, schematic).
+    The vco bench on the same commit reads band_low 1.05 / 0.82 / 1.39 GHz, band_high 4.93 /
+    3.74 / 6.74 GHz and band_overlap 24.5 / 31.6 / 20.6%, as at commit 2b2a059, since the lead
+    carries no DC, and `vco_drift` reads band_drift 2.90 / 2.64 / 7.32% (met at tt and slow,
+    missed at fast as before).
+  - The lead puts 0.87 pF on vcp beside the filter's 18.4 pF C2. The model bench measures the
+    filter alone, so its rows do not see it. With 0.87 pF added to each run's filter admittance
+    the loop model gives phase_margin 63.7 / 58.0 / 61.2 degrees and bandwidth 1.49 to 2.05 /
+    2.92 to 3.88 / 1.42 to 2.08 MHz at tt / slow / fast.
 - **A kick run that stops.** On these circuits the noise bench's kick run at slow stopped on
   "Timestep too small" at the start of its seventh kick (20.45 ns), with trap and with gear
   alike; a copy with that one kick 0.3 ps later ran through, but a retry with every kick 0.3 ps
