@@ -387,7 +387,8 @@ schematic simulation at the corner named.
     The vco bench on the same commit reads band_low 1.05 / 0.82 / 1.39 GHz, band_high 4.93 /
     3.74 / 6.74 GHz and band_overlap 24.5 / 31.6 / 20.6%, as at commit 2b2a059, since the lead
     carries no DC, and `vco_drift` reads band_drift 2.90 / 2.64 / 7.32% (met at tt and slow,
-    missed at fast as before).
+    missed at fast as before). `v2i_noise` at tt reads 254.7, 76.1 and 26.1 ppb/sqrt(Hz) at 10 kHz,
+    100 kHz and 1 MHz, the same to four digits as its deck with the lead taken out.
   - The lead puts 0.87 pF on vcp beside the filter's 18.4 pF C2. The model bench measures the
     filter alone, so its rows do not see it. With 0.87 pF added to each run's filter admittance
     the loop model gives phase_margin 63.7 / 58.0 / 61.2 degrees and bandwidth 1.49 to 2.05 /
