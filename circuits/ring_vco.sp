@@ -29,7 +29,7 @@ cg2 g2 vss 40f   ; gate line route
 
 * CASCODE BIAS
 xrc vddh vcas vss rppd w=0.5u l=67u   ; about 29 uA, near one unit's current
-xmc1 vcas vcas mc2 vss sg13_hv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; cascode current density at band 4
+xmc1 vcas vcas mc2 vss sg13_hv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=2.1u pd=2.1u   ; narrow, sets vcas about 0.1 V above the cascodes' need at band 4, so that band 7's tails stay saturated at 2.6 mA a stage when hot at fast
 xmc2 mc2 mc2 mc3 vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=2.6u pd=2.6u   ; one tail unit, puts the tail drains near ictl
 xrc3 mc3 vss vss rppd w=1u l=20u   ; one unit of degeneration
 ccas vcas vss 40f   ; route to four cascodes
@@ -63,8 +63,8 @@ xp1 ad1 ad1 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u  
 xp2 ad2 ad2 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; load diode
 xp3 vgp ad1 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; pushes the output up
 xp4 an1 ad2 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; feeds the lower mirror
-xn1 an1 an1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; lower mirror diode, short as the pmos mirrors
-xn2 vgp an1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pulls the output down
+xn1 an1 an1 vss vss sg13_hv_nmos w=6u l=0.5u as=1.8p ad=1.8p ps=6.6u pd=6.6u   ; lower mirror diode, short as the pmos mirrors; wide as xn2
+xn2 vgp an1 vss vss sg13_hv_nmos w=6u l=0.5u as=1.8p ad=1.8p ps=6.6u pd=6.6u   ; pulls the output down; wide, so that vgp reaches 0.34 V and the loads carry band 7's current when hot at fast
 cvgp vgp vss 40f   ; load gate route; the load gates alone set the dominant pole
 
 * REPLICA STAGE
