@@ -29,7 +29,7 @@ cg2 g2 vss 40f   ; gate line route
 
 * CASCODE BIAS
 xrc vddh vcas vss rppd w=0.5u l=67u   ; about 29 uA, near one unit's current
-xmc1 vcas vcas mc2 vss sg13_hv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=2.1u pd=2.1u   ; narrow, sets vcas about 0.1 V above the cascodes' need at band 4, so that band 7's tails stay saturated at 2.6 mA a stage when hot at fast
+xmc1 vcas vcas mc2 vss sg13_hv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=2.1u pd=2.1u   ; narrow, so that vcas sits 60 to 110 mV above the 4u diode's level at fast and band 7's tails stay saturated at 2.6 mA a stage when hot
 xmc2 mc2 mc2 mc3 vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=2.6u pd=2.6u   ; one tail unit, puts the tail drains near ictl
 xrc3 mc3 vss vss rppd w=1u l=20u   ; one unit of degeneration
 ccas vcas vss 40f   ; route to four cascodes

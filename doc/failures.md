@@ -374,6 +374,36 @@ schematic simulation at the corner named.
   for a larger swing: both broke the kick run's linearity check at tt (98% and 403%), so
   neither was kept and neither was run at slow or fast. The ring's own noise is now the
   largest share; it falls only with its current.
+- **Band drift at fast.** On the circuits of daf3e9f `vco_drift` read 2.90 / 2.64 / 7.32% at
+  tt / slow / fast (schematic, `signoff sim`), every band slower when hot at fast (-2.6 to -6.2%)
+  and band 7 at 0.9 V worst. We ran the fast decks by hand (scratch copies of that run, the
+  frequency from two or three periods after 2.5 ns, so within a few tenths of a percent of the
+  bench's figures).
+  - Band 7 at 0.9 V, hot, at fast runs near 2.6 mA a stage. The replica amplifier's output sat
+    at its floor (vgp 0.43 V) and rep stayed 70 mV below vref, so the swing grew, and the tails'
+    drains fell to 0.41 V, near triode. A narrower cascode bias diode (xmc1 1.5u in place of 4u,
+    vcas about 0.1 V higher) took that point from -7.32 to -5.68%, a lower mirror three times as
+    wide in the replica amplifier (xn1, xn2) to -4.95%, and both to -2.99%.
+  - The low bands at fast follow the resistors' corner. Band 0 at 0.3 V with fast transistors
+    read -2.82% with tt resistors, -7.29% with only rhigh at its fast corner and -1.55% with only
+    rppd there. With the V-to-I's rhigh scaled to its tt value and the ring's left at fast it
+    read -0.71%, and the other way round -5.21%. So the V-to-I's current, whose level and slope
+    both follow rhigh's sheet resistance, sets most of it. No resistor network can part that
+    level from rhigh's slope, but a share of rhigh taken in conductance (rhigh and rppd side by
+    side) grows where rhigh is low and shrinks where it is high, the reverse of a share in series.
+  - First try (commit 7c98421): r0 side by side at 81% rhigh conductance, with the cascode bias
+    and the replica amplifier's mirror as above. `vco_drift` read 1.63 / 3.70 / 3.14% (tt, band 1
+    at 0.6 V / slow, band 0 at 0.3 V / fast, band 0 at 0.9 V). Not kept, since slow now missed.
+    By hand on those slow decks the wider amplifier mirror alone raised slow's drift by 1.1%
+    at band 0, 0.3 V and by 1.2% at band 6, 0.9 V, and r0 at 79% lowered band 0, 0.3 V by 0.9%.
+    Rv side by side as well (91.3% rhigh conductance) moved fast, band 0, 0.9 V from -3.16 to
+    -2.71% and slow, band 6, 0.9 V from 3.23 to 2.88%. We left Rv in series, so that the vcp
+    branch and its pole at xa stay as they are.
+  - Kept (commit 4c07003): the ring loads' rhigh and rppd also side by side (11.4 and 5.85 kOhm,
+    3.86 kOhm together, a third of the conductance in rhigh), and r0 at 79%. By hand this moved
+    band 0 at fast by +2.7% at 0.3 V and +1.4% at 0.9 V, and at slow by -1.4% at 0.3 V.
+    `vco_drift` reads 1.64% at tt (band 1, 0.6 V, from -1.64 to +1.34%), 2.63% at slow (band 6,
+    0.9 V, from -0.64 to +2.63%) and 2.38% at fast (band 7, 0.9 V, from -2.38 to +1.08%).
 
 ## Divider
 
