@@ -399,11 +399,20 @@ schematic simulation at the corner named.
     Rv side by side as well (91.3% rhigh conductance) moved fast, band 0, 0.9 V from -3.16 to
     -2.71% and slow, band 6, 0.9 V from 3.23 to 2.88%. We left Rv in series, so that the vcp
     branch and its pole at xa stay as they are.
-  - Kept (commit 4c07003): the ring loads' rhigh and rppd also side by side (11.4 and 5.85 kOhm,
-    3.86 kOhm together, a third of the conductance in rhigh), and r0 at 79%. By hand this moved
-    band 0 at fast by +2.7% at 0.3 V and +1.4% at 0.9 V, and at slow by -1.4% at 0.3 V.
-    `vco_drift` reads 1.64% at tt (band 1, 0.6 V, from -1.64 to +1.34%), 2.63% at slow (band 6,
-    0.9 V, from -0.64 to +2.63%) and 2.38% at fast (band 7, 0.9 V, from -2.38 to +1.08%).
+  - Second try (commit 4c07003), not kept: the ring loads' rhigh and rppd also side by side
+    (11.4 and 5.85 kOhm, 3.86 kOhm together, a third of the conductance in rhigh), and r0 at
+    79%. By hand this moved band 0 at fast by +2.7% at 0.3 V and +1.4% at 0.9 V, and at slow by
+    -1.4% at 0.3 V. `vco_drift` reads 1.64% at tt (band 1, 0.6 V, from -1.64 to +1.34%), 2.63% at
+    slow (band 6, 0.9 V, from -0.64 to +2.63%) and 2.38% at fast (band 7, 0.9 V, from -2.38 to
+    +1.08%). The `vco` bench reads band_low 1.06 / 0.83 / 1.41 GHz, band_high 4.98 / 3.85 /
+    6.80 GHz and band_overlap 24.0 / 31.0 / 19.9965% at tt / slow / fast. The overlap at fast
+    misses 20% between bands 0 and 1 (20.6% at commit 2b2a059), so the change was taken back. The `model`
+    bench on the same commit reads at slow / fast bandwidth 3.06 to 3.98 and 1.42 to 2.09 MHz,
+    phase_margin 57.6 and 61.1 degrees, control_pole 32.0 and 74.5 MHz (32.2 and 74.7 at commit 8da5564),
+    band_room 9.7 and 8.6%, oscillator_noise -78.0 and -75.5 dBc/Hz (-78.3 and -75.5 at
+    8da5564) and jitter 9.9 and 18.1 ps. What is left is the overlap of bands 0 and 1 at fast,
+    short by 0.0035 points, and the slow control pole, 0.2 MHz lower, which we did not trace to
+    one of the changes.
 
 ## Divider
 
