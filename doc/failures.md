@@ -410,7 +410,9 @@ schematic simulation at the corner named.
     bench on the same commit reads at slow / fast bandwidth 3.06 to 3.98 and 1.42 to 2.09 MHz,
     phase_margin 57.6 and 61.1 degrees, control_pole 32.0 and 74.5 MHz (32.2 and 74.7 at commit 8da5564),
     band_room 9.7 and 8.6%, oscillator_noise -78.0 and -75.5 dBc/Hz (-78.3 and -75.5 at
-    8da5564) and jitter 9.9 and 18.1 ps. What is left is the overlap of bands 0 and 1 at fast,
+    8da5564) and jitter 9.9 and 18.1 ps. At tt it reads bandwidth 1.51 to 2.07 MHz, phase_margin
+    63.7 degrees, control_pole 54.4 MHz (54.8 at 8da5564), band_room 9.3%, oscillator_noise
+    -77.2 dBc/Hz and jitter 14.5 ps. What is left is the overlap of bands 0 and 1 at fast,
     short by 0.0035 points, and the slow control pole, 0.2 MHz lower, which we did not trace to
     one of the changes.
 
