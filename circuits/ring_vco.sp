@@ -29,7 +29,7 @@ cg2 g2 vss 40f   ; gate line route
 
 * CASCODE BIAS
 xrc vddh vcas vss rppd w=0.5u l=67u   ; about 29 uA, near one unit's current
-xmc1 vcas vcas mc2 vss sg13_hv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; cascode current density at band 4
+xmc1 vcas vcas mc2 vss sg13_hv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=2.1u pd=2.1u   ; narrow, sets vcas about 0.1 V above the cascodes' need at band 4, so that band 7's tails stay saturated at 2.6 mA a stage when hot at fast
 xmc2 mc2 mc2 mc3 vss sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=2.6u pd=2.6u   ; one tail unit, puts the tail drains near ictl
 xrc3 mc3 vss vss rppd w=1u l=20u   ; one unit of degeneration
 ccas vcas vss 40f   ; route to four cascodes
@@ -63,8 +63,8 @@ xp1 ad1 ad1 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u  
 xp2 ad2 ad2 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; load diode
 xp3 vgp ad1 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; pushes the output up
 xp4 an1 ad2 vddh vddh sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=4.6u pd=4.6u   ; feeds the lower mirror
-xn1 an1 an1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; lower mirror diode, short as the pmos mirrors
-xn2 vgp an1 vss vss sg13_hv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pulls the output down
+xn1 an1 an1 vss vss sg13_hv_nmos w=6u l=0.5u as=1.8p ad=1.8p ps=6.6u pd=6.6u   ; lower mirror diode, short as the pmos mirrors; wide as xn2
+xn2 vgp an1 vss vss sg13_hv_nmos w=6u l=0.5u as=1.8p ad=1.8p ps=6.6u pd=6.6u   ; pulls the output down; wide, so that vgp reaches 0.34 V and the loads carry band 7's current when hot at fast
 cvgp vgp vss 40f   ; load gate route; the load gates alone set the dominant pole
 
 * REPLICA STAGE
@@ -88,11 +88,11 @@ xrr3 sr3 vss vss rppd w=6u l=20u   ; 12 half units
 xq1a s1n ring_n e1 vss npn13G2 Nx=2   ; Nx=2 keeps 1.6 mA below the knee current
 xq1b s1p ring_p e1 vss npn13G2 Nx=2   ; Nx=2 keeps 1.6 mA below the knee current
 xl1p s1p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; with xh1p it drops 0.6 V at the stage's whole current, as the replica loop sets
-xh1p s1p h1p vss rppd w=2u l=18.7u   ; with xg1p 3.76 kOhm at 27 C beside the load, which takes about 60% of band 0's least current, so the load device no longer works as a current source at band 0, where it gave the replica loop 9 times band 7's gain
-xg1p h1p vddh vss rhigh w=2u l=1.74u   ; a third of the resistor in rhigh, whose fall with temperature against the replica's all-rhigh xhr sets how far the low bands slow
+xh1p s1p vddh vss rppd w=1u l=22.4u   ; 5.85 kOhm, with xg1p beside it 3.86 kOhm at 27 C beside the load, which takes about 60% of band 0's least current, so the load device no longer works as a current source at band 0, where it gave the replica loop 9 times band 7's gain
+xg1p s1p vddh vss rhigh w=1u l=7.57u   ; 11.4 kOhm, a third of the load resistor's conductance in rhigh, whose fall with temperature against the replica's all-rhigh xhr sets how far the low bands slow; side by side with xh1p rather than in series, so that rhigh's share rises where its sheet resistance is low (fast) and the low bands slow less there, and falls at slow
 xl1n s1n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as xl1p
-xh1n s1n h1n vss rppd w=2u l=18.7u   ; as xh1p
-xg1n h1n vddh vss rhigh w=2u l=1.74u   ; as xg1p
+xh1n s1n vddh vss rppd w=1u l=22.4u   ; as xh1p
+xg1n s1n vddh vss rhigh w=1u l=7.57u   ; as xg1p
 xc1p s1p vddh cap_cmim w=9.5u l=9.5u   ; delay capacitance, sets f against the tail current; 9.5 um: band 7 at slow reaches 3.57 GHz at 0.9 V with the resistors beside the loads (3.31 with 10 um)
 xc1n s1n vddh cap_cmim w=9.5u l=9.5u   ; delay capacitance, sets f against the tail current; 9.5 um: band 7 at slow reaches 3.57 GHz at 0.9 V with the resistors beside the loads (3.31 with 10 um)
 cw1p s1p vss 10f   ; ring node route
@@ -111,11 +111,11 @@ xr1d u1d vss vss rppd w=24u l=20u   ; 24 units
 xq2a s2n s1p e2 vss npn13G2 Nx=2   ; as stage 1
 xq2b s2p s1n e2 vss npn13G2 Nx=2   ; as stage 1
 xl2p s2p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
-xh2p s2p h2p vss rppd w=2u l=18.7u   ; as stage 1
-xg2p h2p vddh vss rhigh w=2u l=1.74u   ; as stage 1
+xh2p s2p vddh vss rppd w=1u l=22.4u   ; as stage 1
+xg2p s2p vddh vss rhigh w=1u l=7.57u   ; as stage 1
 xl2n s2n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
-xh2n s2n h2n vss rppd w=2u l=18.7u   ; as stage 1
-xg2n h2n vddh vss rhigh w=2u l=1.74u   ; as stage 1
+xh2n s2n vddh vss rppd w=1u l=22.4u   ; as stage 1
+xg2n s2n vddh vss rhigh w=1u l=7.57u   ; as stage 1
 xc2p s2p vddh cap_cmim w=9.5u l=9.5u   ; as stage 1
 xc2n s2n vddh cap_cmim w=9.5u l=9.5u   ; as stage 1
 cw2p s2p vss 10f   ; ring node route
@@ -134,11 +134,11 @@ xr2d u2d vss vss rppd w=24u l=20u   ; 24 units
 xq3a ring_n s2p e3 vss npn13G2 Nx=2   ; as stage 1
 xq3b ring_p s2n e3 vss npn13G2 Nx=2   ; as stage 1
 xl3p ring_p vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
-xh3p ring_p h3p vss rppd w=2u l=18.7u   ; as stage 1
-xg3p h3p vddh vss rhigh w=2u l=1.74u   ; as stage 1
+xh3p ring_p vddh vss rppd w=1u l=22.4u   ; as stage 1
+xg3p ring_p vddh vss rhigh w=1u l=7.57u   ; as stage 1
 xl3n ring_n vgp vddh vddh sg13_hv_pmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=34.4u pd=34.4u   ; as stage 1
-xh3n ring_n h3n vss rppd w=2u l=18.7u   ; as stage 1
-xg3n h3n vddh vss rhigh w=2u l=1.74u   ; as stage 1
+xh3n ring_n vddh vss rppd w=1u l=22.4u   ; as stage 1
+xg3n ring_n vddh vss rhigh w=1u l=7.57u   ; as stage 1
 xc3p ring_p vddh cap_cmim w=9.5u l=9.5u   ; as stage 1
 xc3n ring_n vddh cap_cmim w=9.5u l=9.5u   ; as stage 1
 cw3p ring_p vss 10f   ; ring node route

@@ -433,22 +433,23 @@ schematic simulation at the corner named.
     Rv side by side as well (91.3% rhigh conductance) moved fast, band 0, 0.9 V from -3.16 to
     -2.71% and slow, band 6, 0.9 V from 3.23 to 2.88%. We left Rv in series, so that the vcp
     branch and its pole at xa stay as they are.
-  - Second try (commit 4c07003), not kept: the ring loads' rhigh and rppd also side by side
-    (11.4 and 5.85 kOhm, 3.86 kOhm together, a third of the conductance in rhigh), and r0 at
-    79%. By hand this moved band 0 at fast by +2.7% at 0.3 V and +1.4% at 0.9 V, and at slow by
-    -1.4% at 0.3 V. `vco_drift` reads 1.64% at tt (band 1, 0.6 V, from -1.64 to +1.34%), 2.63% at
-    slow (band 6, 0.9 V, from -0.64 to +2.63%) and 2.38% at fast (band 7, 0.9 V, from -2.38 to
-    +1.08%). The `vco` bench reads band_low 1.06 / 0.83 / 1.41 GHz, band_high 4.98 / 3.85 /
-    6.80 GHz and band_overlap 24.0 / 31.0 / 19.9965% at tt / slow / fast. The overlap at fast
-    misses 20% between bands 0 and 1 (20.6% at commit 2b2a059), so the change was taken back. The `model`
-    bench on the same commit reads at slow / fast bandwidth 3.06 to 3.98 and 1.42 to 2.09 MHz,
-    phase_margin 57.6 and 61.1 degrees, control_pole 32.0 and 74.5 MHz (32.2 and 74.7 at commit 8da5564),
-    band_room 9.7 and 8.6%, oscillator_noise -78.0 and -75.5 dBc/Hz (-78.3 and -75.5 at
-    8da5564) and jitter 9.9 and 18.1 ps. At tt it reads bandwidth 1.51 to 2.07 MHz, phase_margin
-    63.7 degrees, control_pole 54.4 MHz (54.8 at 8da5564), band_room 9.3%, oscillator_noise
-    -77.2 dBc/Hz and jitter 14.5 ps. What is left is the overlap of bands 0 and 1 at fast,
-    short by 0.0035 points, and the slow control pole, 0.2 MHz lower, which we did not trace to
-    one of the changes.
+  - Second try (commit 4c07003): the ring loads' rhigh and rppd also side by side (11.4 and
+    5.85 kOhm, 3.86 kOhm together, a third of the conductance in rhigh), and r0 at 79%. By hand
+    this moved band 0 at fast by +2.7% at 0.3 V and +1.4% at 0.9 V, and at slow by -1.4% at
+    0.3 V. `vco_drift` read 1.64% at tt (band 1, 0.6 V, from -1.64 to +1.34%), 2.63% at slow
+    (band 6, 0.9 V, from -0.64 to +2.63%) and 2.38% at fast (band 7, 0.9 V, from -2.38 to
+    +1.08%). The `vco` bench read band_low 1.06 / 0.83 / 1.41 GHz, band_high 4.98 / 3.85 /
+    6.80 GHz and band_overlap 24.0 / 31.0 / 19.9965% at tt / slow / fast, so the overlap of bands
+    0 and 1 at fast missed 20% (20.6% at commit 2b2a059). The `model` bench on that commit read
+    bandwidth 1.51 to 2.07 / 3.06 to 3.98 / 1.42 to 2.09 MHz, phase_margin 63.7 / 57.6 / 61.1
+    degrees, control_pole 54.4 / 32.0 / 74.5 MHz, band_room 9.3 / 9.7 / 8.6%, oscillator_noise
+    -77.2 / -78.0 / -75.5 dBc/Hz and jitter 14.5 / 9.9 / 18.1 ps.
+  - Kept: the second try with r0 3% higher (16.5 kOhm, the same 79% of its conductance in
+    rhigh), with the lead of the control path beside it. Less offset current moves band 1's
+    bottom down by more than band 0's top, so the overlap widens. `vco` reads band_low 1.03 /
+    0.81 / 1.37 GHz, band_high 4.93 / 3.83 / 6.73 GHz and band_overlap 25.6 / 32.5 / 21.6%, and
+    `vco_drift` reads 1.51 / 2.81 / 2.10% at tt / slow / fast (schematic, `signoff sim` on the
+    merged circuits before their commit).
 
 ## Divider
 
