@@ -51,17 +51,29 @@ run_spice_each() {
 
 # run_core_spice DECK: a resumed whole-core deck whose initial operating point fails is run once
 # more with gmin raised to 1e-10 S, which the whole core at tt needed after the multiplier-biased
-# V-to-I (0.1 nA at 1 V, some 1e-18 C a reference cycle). The first log is kept.
+# V-to-I (0.1 nA at 1 V, some 1e-18 C a reference cycle). The first log is kept. Once a deck of
+# the bench has needed it, the later decks take it from the start, since they resume from the
+# same core and each failed try costs minutes.
+core_gmin=no
+core_gmin_deck() {
+    sed -i 's/^\.control$/.control\noption gmin=1e-10/' "$1"
+    grep -q '^option gmin=1e-10$' "$1" || { echo "run_core_spice: $1 has no .control line" >&2; exit 1; }
+}
 run_core_spice() {
     local deck=$1 log=${1%.sp}.log
+    if [ "$core_gmin" = yes ]; then
+        core_gmin_deck "$deck"
+        run_spice "$deck"
+        return 0
+    fi
     if ( run_spice "$deck" ) 2> "${deck%.sp}.err"; then return 0; fi
     if ! grep -Eq 'Transient op failed|initial timepoint' "$log"; then
         cat "${deck%.sp}.err" >&2
         exit 1
     fi
     cp "$log" "${deck%.sp}.failed.log"
-    sed -i 's/^\.control$/.control\noption gmin=1e-10/' "$deck"
-    grep -q '^option gmin=1e-10$' "$deck" || { echo "run_core_spice: $deck has no .control line" >&2; exit 1; }
+    core_gmin=yes
+    core_gmin_deck "$deck"
     run_spice "$deck"
 }
 
