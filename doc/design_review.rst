@@ -235,10 +235,15 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - serious
      - Even bands. A thermometer bank of a base level and seven levels about 20% apart gave
        bands 10.5 to 12.2% apart at tt (commit 728e2aa), but was taken back with the quieter
-       replica loop of finding 29, which oscillates at band 0; the circuits keep the old bank.
+       replica loop of finding 29, which oscillates at band 0. The circuits keep the bank of
+       a base and three binary legs with steps of 6 units, so its first step is still about
+       50% in frequency at 0.3 V and only the steps from band 4 up are 13% or less. Each band
+       tunes by 33 to 72% across vcp, the low bands most. The band search keeps the upper of two
+       bands on either side of the target unless it misses by 3% more, and band_room reads
+       10.9 / 9.6 / 7.6% at tt / slow / fast (model bench on the circuits of commit bafda29).
      - ``model`` bench row ``band_room`` (the least room over every N at the band the logic
-       keeps) at every corner (unmet at fast, signoff/pending); the drift cases of case 24 on
-       the slow and fast curves
+       keeps) at every corner (met); the drift cases of case 24 on the tt, slow and fast
+       curves (pass)
    * - 29
      - The tail bank and replica loop give about two thirds of the jitter: the replica load's
        flicker, the amplifier and the swing divider reach every ring load at once through
@@ -249,20 +254,26 @@ which closes the loop through the C++ model around the Verilated logic on band c
        and the V-to-I at four times the current into a four-times mirror (commit 728e2aa).
        Its replica loop oscillates at band 0, so it was not kept. Kept: tail units of
        2u/0.5u with pass gates twice as wide, a quarter of the gate area on ictl and the band
-       lines, which takes the step's pole to 38.0 / 21.5 / 67.2 MHz at tt / slow / fast
-       (commit cf2a5c4); slow and the noise stay open.
-     - ``model`` bench rows ``control_pole`` and ``oscillator_noise`` at every corner
-       (unmet, signoff/pending)
+       lines (commit cf2a5c4), then a multiplier-biased V-to-I with a fourfold copy, no
+       replica compensation capacitor, and a lead of 0.87 pF through 1 kOhm from vcp into
+       ictl. The step's pole reads 83.8 / 41.2 / 119.6 MHz at tt / slow / fast (model bench on
+       the circuits of commit bafda29). The noise stays open.
+     - ``model`` bench rows ``control_pole`` (met) and ``oscillator_noise`` (unmet,
+       signoff/pending) at every corner
    * - 30
      - The ring slows about 20% from -40 to 125 C at a fixed current, against +-12% of
        tuning, so a band chosen cold is left behind as the die warms.
      - serious
      - Tried: Rv and r0 mostly rhigh, so the whole V-to-I output rises with temperature,
        and part of the base level's degeneration in rhigh for the low bands; 2.71% at tt
-       (commit 728e2aa), not kept with the replica loop of finding 29; open.
-     - ``vco_drift`` bench row ``band_drift`` at every corner; the logic testbench's
-       ``temperature_drift_*`` cases on the tt, slow and fast curves at both ends (listed
-       misses; both in signoff/pending)
+       (commit 728e2aa), not kept with the replica loop of finding 29. Kept: Rv 92% and r0
+       79% rhigh, a replica resistor all in rhigh and ring loads with a third of their
+       conductance in rhigh, rhigh and rppd side by side in the loads and in r0 so that the
+       correction follows rhigh's sheet resistance less, a higher cascode bias and a wider
+       replica mirror for band 7 when hot at fast. band_drift reads 1.51 / 2.81 / 2.10% at
+       tt / slow / fast (vco_drift bench on the circuits of commit bafda29).
+     - ``vco_drift`` bench row ``band_drift`` at every corner (met); the logic testbench's
+       ``temperature_drift_*`` cases on the tt, slow and fast curves at both ends (pass)
    * - 31
      - Phase noise of the oscillator's own sources together, about -78 dBc/Hz at 1 MHz on
        3.2 GHz, is what the jitter row cannot meet at any bandwidth the other rows allow.

@@ -19,34 +19,34 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit af0e3d9 with an empty HOME ran every row again at every corner and ended SIGNOFF OPEN, exit 0, in 98 minutes on 8 cores (54 for the rows, 42 for the three planted faults, all three caught): every row met except those in `signoff/pending`. Its figures equal those below. The oscillator, model, lock and logic rows were first made by `signoff sim` runs on commit cf2a5c4, which holds the present oscillator (tail units of 2u/0.5u) and loop filter (1.04 kOhm, 509 pF, 18.4 pF), with the logic bench's tables remade on it (commit 743cc7f), as the Run column says. The divider, pump, monitor and fb-edge rows name earlier commits; those blocks have not changed since, and the CI run of af0e3d9 gave the same figures. The plots are from that CI run. After that CI run the oscillator changed: a multiplier-biased V-to-I with a fourfold copy into a fourfold input diode, no replica compensation capacitor and wider band pass gates for the control path, and partly rhigh load, replica, Rv and r0 resistors for temperature drift; the band search now keeps the upper of two bands unless it misses by 3% more. The vco, vco_drift, model and logic rows above were run again on those circuits as their Run column says. The lock, divider, pump, monitor and fb-edge rows were not run again on them before this commit: their figures are of the earlier oscillator, and the next CI run is the first of the lock bench on the present one. A run of the lock bench at tt on these circuits stopped in its first whole-core deck, whose operating point needed gmin at 1e-10 S; the resumed whole-core decks now retry with it (doc/failures.md, Loop). The loop runs use the specification's two-run form at every corner (see Loop runs below), and each loop figure names its run. Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit 9336f79 with an empty HOME ran every row at every corner and ended SIGNOFF OPEN, exit 0, in 78 minutes on 8 cores (75 for the rows, 2.3 for the three planted faults, all three caught): every row met except those in `signoff/pending`. That is past the 60 minutes CI should take, because the lock bench now takes 54 to 67 CPU minutes a corner (see Loop runs). The figures below are that run's, unless the Run column names another. The oscillator is that of commit bafda29: a multiplier-biased V-to-I with a fourfold copy, a lead of 0.87 pF through 1 kOhm from vcp into ictl, no replica compensation capacitor, and rhigh beside rppd in the ring loads and r0 for temperature drift. The logic bench's band tables were remade on it. The loop runs use the specification's two-run form at every corner (see Loop runs below). Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.4 GHz | 1.05 | 0.82 | 1.39 | `vco` bench, `signoff sim` at commit 2b2a059 | met |
-| band_high | >= 3.2 GHz | 4.93 | 3.74 | 6.74 | `vco` bench, `signoff sim` at commit 2b2a059 | met |
-| band_overlap | >= 20 % | 24.5 | 31.6 | 20.6 | `vco` bench, `signoff sim` at commit 2b2a059 | met |
-| divider_ratio | 0 errors | 0 | 0 | 0 | `divider` bench, 11 cases; the ring cases at band 7 and vcp = vdd run 5.97 / 3.61 / 9.21 GHz | met; the ring case's start mended after the CI run of 2206fd9 (doc/failures.md) |
+| band_low | <= 2.4 GHz | 1.03 | 0.81 | 1.37 | `vco` bench, CI run of 9336f79 | met |
+| band_high | >= 3.2 GHz | 4.93 | 3.83 | 6.73 | `vco` bench, CI run of 9336f79 | met |
+| band_overlap | >= 20 % | 25.6 | 32.5 | 21.6 | `vco` bench, CI run of 9336f79 | met |
+| divider_ratio | 0 errors | 0 | 0 | 0 | `divider` bench, 11 cases; the ring cases at band 7 and vcp = vdd run 6.40 / 4.03 / 9.69 GHz (CI run of 9336f79) | met; the ring case's start mended after the CI run of 2206fd9 (doc/failures.md) |
 | pump_mismatch | <= 2 % | 0.15 to 0.80 | 0.13 to 0.67 | 0.16 to 0.92 | `pump` bench, 10 samples each | met |
-| lock_typical | <= 5 ps | 0.007 | | | settling run, `lock` bench at commit cf2a5c4 | met |
-| lock_every_corner | <= 5 ps | 0.007 | 0.198 | 0.272 | settling run, `lock` bench at commit cf2a5c4 | met |
-| divide_count | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench at commit cf2a5c4 | met |
-| correction_sign | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench at commit cf2a5c4 | met |
-| static_phase_error | <= 25 ps | 0.25 | 9.59 | 1.38 | settling run, `lock` bench at commit cf2a5c4 | met |
-| reference_spur | <= -35 dBc | -100.4 | -90.7 | -98.1 | settling run, `lock` bench at commit cf2a5c4 | met |
-| power | <= 40 mW | 26.7 | 24.0 | 31.0 | ten cycles on transistors, `lock` bench at commit cf2a5c4 | met (row at tt) |
+| lock_typical | <= 5 ps | 0.022 | | | settling run, `lock` bench, CI run of 9336f79 | met |
+| lock_every_corner | <= 5 ps | 0.022 | 0.183 | 0.198 | settling run, `lock` bench, CI run of 9336f79 | met |
+| divide_count | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of 9336f79 | met |
+| correction_sign | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of 9336f79 | met |
+| static_phase_error | <= 25 ps | 0.11 | 3.97 | 1.14 | settling run, `lock` bench, CI run of 9336f79 | met |
+| reference_spur | <= -35 dBc | -100.2 | -91.0 | -99.4 | settling run, `lock` bench, CI run of 9336f79 | met |
+| power | <= 40 mW | 27.5 | 24.9 | 31.9 | ten cycles on transistors, `lock` bench, CI run of 9336f79 | met (row at tt) |
 | monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each | met |
 | monitor_minus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each | met |
 | monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each | met |
-| model_agreement | <= 20 % | 13.3 | 25.7 | 9.8 | `lock` bench, model against the settling run, at commit cf2a5c4 | unmet at slow, pending |
-| spur_agreement (stretch) | <= 6 dB | 2.3 | 6.1 | 4.7 | `lock` bench at commit cf2a5c4 | met at tt and fast |
-| bandwidth_low | >= 1 MHz | 1.50 | 2.95 | 1.43 | `model` bench, model; `signoff sim` at commit 8da5564 | met |
-| bandwidth_high | <= 4 MHz | 2.06 | 3.93 | 2.09 | `model` bench, model; `signoff sim` at commit 8da5564 | met |
-| phase_margin | >= 55 deg | 63.6 | 57.8 | 61.2 | `model` bench, model; `signoff sim` at commit 8da5564, with the measured control pole in the open loop | met |
-| jitter | <= 8 ps | 14.6 | 10.0 | 18.6 | `model` bench, model; `signoff sim` at commit 8da5564; estimate from .noise and the ring's impulse sensitivity | unmet, pending |
-| lock_time (stretch) | <= 8 us | 5.46 | 5.01 | 6.56 | model, cold starts through the logic; `signoff sim` at commit 8da5564 | met |
-| logic_bench | 0 failures | 0 of 43 cases, no listed misses (the six temperature-drift cases pass) | | | `logic` bench, testbench around the model, tables remade at commit 2b2a059, logic of a9585ec | met |
-| logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus | met |
+| model_agreement | <= 20 % | 13.3 | 30.9 | 9.9 | `lock` bench, model against the settling run, CI run of 9336f79 | unmet at slow, pending |
+| spur_agreement (stretch) | <= 6 dB | 1.9 | 10.3 | 5.8 | `lock` bench, CI run of 9336f79 | met at tt and fast |
+| bandwidth_low | >= 1 MHz | 1.51 | 3.10 | 1.44 | `model` bench, model, CI run of 9336f79 | met |
+| bandwidth_high | <= 4 MHz | 2.08 | 3.97 | 2.10 | `model` bench, model, CI run of 9336f79 | met |
+| phase_margin | >= 55 deg | 64.1 | 58.3 | 61.6 | `model` bench, model, CI run of 9336f79, with the measured control pole in the open loop | met |
+| jitter | <= 8 ps | 14.4 | 9.5 | 18.0 | `model` bench, model, CI run of 9336f79; estimate from .noise and the ring's impulse sensitivity | unmet, pending |
+| lock_time (stretch) | <= 8 us | 5.35 | 4.84 | 5.79 | model, cold starts through the logic, CI run of 9336f79 | met |
+| logic_bench | 0 failures | 0 of 43 cases, no listed misses (the six temperature-drift cases pass) | | | `logic` bench, testbench around the model, tables remade on the circuits of bafda29, CI run of 9336f79 | met |
+| logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus, CI run of 9336f79 | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | OpenROAD flow | open: not run yet |
 
 Rows of the project's own configuration (`signoff/grainlock.toml`), gated at every corner:
@@ -57,17 +57,17 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 | pfd_skew | <= 2 ps | 0.24 | 0.33 | 0.16 | `pfd` bench |
 | fb_edge | <= 50 ps | 32.8 | 44.5 | 24.2 | `fb_edge` bench, divider at N = 32 with route and PFD load |
 | fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench |
-| fb_edge_match | <= 10 % | 0.25 | 0.37 | 0.53 | lock bench at commit cf2a5c4, stand-in against transistors |
-| band_drift | <= 3 % | 2.90 | 2.64 | 7.32 | `vco_drift` bench, `signoff sim` at commit 2b2a059 (tt) and on the same circuits in a merge tree (061f889, slow and fast); unmet at fast, pending |
-| control_pole | >= 35 MHz | 54.8 | 32.2 | 74.7 | `model` bench, vcp step at bands 0, 4, 7; same runs as the model rows; unmet at slow, pending |
-| oscillator_noise | <= -86 dBc/Hz | -77.2 | -78.3 | -75.5 | `model` bench, estimate from .noise and the ring's impulse sensitivity; same runs as the model rows; unmet, pending |
-| band_room | >= 5 % | 10.2 | 7.7 | 8.0 | `loop_model sweep` at commit a9585ec on the blocks of the model runs at 8da5564, cold starts through the logic |
+| fb_edge_match | <= 10 % | 0.05 | 0.03 | 0.18 | lock bench, stand-in against transistors, CI run of 9336f79 |
+| band_drift | <= 3 % | 1.51 | 2.81 | 2.10 | `vco_drift` bench, CI run of 9336f79 |
+| control_pole | >= 35 MHz | 83.8 | 41.2 | 119.6 | `model` bench, vcp step at bands 0, 4, 7, CI run of 9336f79 |
+| oscillator_noise | <= -86 dBc/Hz | -77.2 | -78.0 | -75.5 | `model` bench, estimate from .noise and the ring's impulse sensitivity, CI run of 9336f79; unmet, pending |
+| band_room | >= 5 % | 10.9 | 9.6 | 7.6 | `model` bench, cold starts through the logic, CI run of 9336f79 |
 | pump_mismatch_nominal | <= 2 % | 0.0027 | 0.0042 | 0.0021 | `pump` bench, nominal devices (CI run of e46919b) |
 | pump_charge | <= 1 fC | 0.48 | 0.68 | 0.61 | `pump` bench, nominal devices, vcp 0.3/0.6/0.9 V (CI run of e46919b; 0.25, 0.16 and 0.50 before the stronger gate buffers) |
 
 Before the pump's gate buffers were made stronger, the pump's net charge per locked cycle at tt was -0.18, +0.25 and +0.17 fC at vcp 0.3, 0.6 and 0.9 V; a run at half the step moved it by at most 0.013 fC. With 10 mismatch samples the largest net charge is 1.00 fC at tt, 0.80 at slow and 1.12 at fast (printed, not gated: the pump_charge row is read at nominal devices). The 15.5 ps of static phase error of an earlier tt run matched about 0.5 fC; it came mostly from the monitor's load on up and dn, where the PFD of that time left runt pulses (+1.24 fC in the pump bench); gate buffers in the pump and the NAND PFD's output stages cut that load's share to near zero, and the settling run now reads 3.7 ps at tt.
 
-Bench minutes of CPU at tt / slow / fast (`signoff sim`, one ngspice thread each): vco 4.3 / 6.4 / 5.9, divider 11.1 / 11.1 / 14.4, lock 28.3 / 31.2 / 26.9. The other benches are single decks of a few minutes or less each; the pump bench takes about 1 minute at tt, since its rail cases (`pump_rails`: UP 17.2 uA and DN 38.4 uA with vcp 50 mV from a rail at tt) and its closed-loop case (`pump_loop`: vcp ripple 0.15 mV, replica swing 1.06 mV at tt) run as decks of their own, outside the mismatch samples; no row reads those two, so CI does not run them, and their figures come from `signoff sim` at tt.
+Bench minutes of CPU at tt / slow / fast (`signoff sim`, one ngspice thread each): vco 7.5 / 12.0 / 9.9, divider 23.1 / 16.9 / 18.4, lock 67.2 / 59.4 / 54.4 (CI run of 9336f79, eight benches at once). The other benches are single decks of a few minutes or less each; the pump bench takes about 1 minute at tt, since its rail cases (`pump_rails`: UP 17.2 uA and DN 38.4 uA with vcp 50 mV from a rail at tt) and its closed-loop case (`pump_loop`: vcp ripple 0.15 mV, replica swing 1.06 mV at tt) run as decks of their own, outside the mismatch samples; no row reads those two, so CI does not run them, and their figures come from `signoff sim` at tt.
 
 Every bench that needs it starts from the operating point of a 27 C pre-run at the corner's process and supplies (`start_at_27c` in `benches/spice.sh`), read back as nodesets; at -40 C and at fast the oscillator path has no direct operating point. The planted fault `pump_dn_fixed_length` is caught by pump_mismatch_nominal (5.61 % at fast), three nominal runs.
 
@@ -90,7 +90,9 @@ A whole-core transistor run takes 2.6 s of CPU per simulated nanosecond at tt (m
 2. **Settling run, 2.5 us.** PFD, pump, loop filter, preset switch and the monitor's load on transistors; the oscillator with its V-to-I and the divider are one phase integrator fitted to the band curve of that corner. It starts with the reference 250 ps ahead. It gives `drift_ps`, `static_phase_error_ps` and `ref_spur_dbc` (from the control ripple at 100 MHz and the measured Kvco), and the sign check over the whole step (`settle_sign_errors`).
 3. **Ten reference cycles on transistors.** The whole `pll_core` starts in lock: vcp from the curve, corrected once from the ring frequency seen in a pre-run, and the reference 20 ps further ahead than the settled offset so that the first cycles show a correction. It gives `count_errors`, `sign_errors` and `power_mw`.
 
-The lock bench took 28.3, 31.2 and 26.9 minutes of CPU at tt, slow and fast. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around every reference edge and a charge tolerance of 0.1 fC. Until commit 8da5564 those steps were printed with five digits and fell to about 10 ps past 1 us, so the lock rows of earlier runs were measured on 10 ps steps (doc/failures.md, Loop). The lock bench now runs two ngspice decks at a time (33.5 minutes wall at tt under a full machine, 41.0 before), the model bench likewise (8.1 minutes wall at tt, 17.8 before), and the planted filter fault is caught in seconds by `make filter-check`, the loop filter at tt in the loop model on the model bench's committed tt blocks (tests/cases/model_blocks_tt.txt, to be remade whenever the pump, PFD, oscillator or divider changes). The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` runs the 2.5 us whole `pll_core` on transistors alone, outside CI. No figure of it is given here for the present circuits: its last run recorded in this README was made on commit 25e9a14, before the pump's gate buffers, the loop filter and the oscillator changed, so its figures describe other circuits and are not offered for these. On the present pump and filter the transistors-alone run acquires more slowly than the settling run, because the charge gain near lock is several times Icp; that is open work on the loop's gain, and the transistors-alone run is to be repeated at tt, slow and fast after it.
+The lock bench took 67.2, 59.4 and 54.4 minutes of CPU at tt, slow and fast in the CI run of 9336f79, against 28.3, 31.2 and 26.9 before its settling run's steps were printed with seven digits (see below), and it is the longest part of CI: that run started it 15 minutes in and it ended an hour later. At tt its band curve also spent some 8 minutes on 27 C operating points that needed node shunts after two failed tries at each band. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around every reference edge and a charge tolerance of 0.1 fC. Until commit 8da5564 those steps were printed with five digits and fell to about 10 ps past 1 us, so the lock rows of earlier runs were measured on 10 ps steps (doc/failures.md, Loop). The lock bench runs two ngspice decks at a time, the model bench likewise, and the planted filter fault is caught in seconds by `make filter-check`, the loop filter at tt in the loop model on the model bench's committed tt blocks (tests/cases/model_blocks_tt.txt, to be remade whenever the pump, PFD, oscillator or divider changes). The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` runs the 2.5 us whole `pll_core` on transistors alone, outside CI. No figure of it is given here for the present circuits: its last run recorded in this README was made on commit 25e9a14, before the pump's gate buffers, the loop filter and the oscillator changed, so its figures describe other circuits and are not offered for these. On the present pump and filter the transistors-alone run acquires more slowly than the settling run, because the charge gain near lock is several times Icp; that is open work on the loop's gain, and the transistors-alone run is to be repeated at tt, slow and fast after it.
+
+The two plots below are from the CI run of 9336f79 (schematic).
 
 ![Settling run](doc/plots/lock_transient.png)
 ![Band curves](doc/plots/tuning_curves.png)
@@ -105,22 +107,24 @@ The PFD and pump give 3 to 6 times Icp of charge per picosecond within 10 ps of 
 
 | Figure (model) | tt | slow | fast |
 |---|---|---|---|
-| bandwidth over every band and N, MHz | 1.50 to 2.08 | 2.90 to 3.79 | 1.40 to 2.04 |
-| least phase margin, degrees | 63.1 | 56.9 | 60.9 |
-| control path's lowest pole (bands 0, 4, 7), MHz | 38.0 | 21.5 | 67.2 |
-| jitter estimate, worst N, ps rms | 15.4 (N = 26) | 10.6 (N = 27) | 18.8 (N = 30) |
-| of it, ring / V-to-I / tail bank and replica loop | 13 / 16 / 71% | 15 / 23 / 62% | 12 / 12 / 76% |
-| of it, pump, filter and divider together | 0.09% | 0.18% | 0.05% |
-| ring alone at 1 MHz, 3.2 GHz, dBc/Hz | -84.6 | -85.9 | -83.5 |
-| V-to-I alone at 1 MHz, dBc/Hz | -84.8 | -84.6 | -84.8 |
-| tail bank and replica loop at 1 MHz, dBc/Hz | -78.4 | -79.8 | -76.8 |
-| of it, replica loop / input mirror and bias / tails' own | -79.4 / -87.1 / -98.0 | -80.9 / -87.4 / -99.9 | -77.5 / -87.7 / -96.5 |
-| lock time from the preset's release, worst N, us | 6.3 | 6.3 | 5.9 |
-| CPU minutes of the model bench | 14.0 | 17.2 | 22.3 |
+| bandwidth over every band and N, MHz | 1.51 to 2.08 | 3.10 to 3.97 | 1.44 to 2.10 |
+| least phase margin, degrees | 64.1 | 58.3 | 61.6 |
+| control path's lowest pole (bands 0, 4, 7), MHz | 83.8 | 41.2 | 119.6 |
+| jitter estimate, worst N, ps rms | 14.4 (N = 26) | 9.5 (N = 25) | 18.0 (N = 30) |
+| of it, ring / V-to-I / tail bank and replica loop | 13.9 / 12.9 / 73.1% | 15.8 / 18.8 / 65.1% | 12.5 / 9.0 / 78.4% |
+| of it, pump, filter and divider together | 0.10% | 0.25% | 0.06% |
+| ring alone at 1 MHz, 3.2 GHz, dBc/Hz | -84.7 | -85.9 | -83.7 |
+| V-to-I alone at 1 MHz, dBc/Hz | -86.2 | -85.6 | -86.1 |
+| tail bank and replica loop at 1 MHz, dBc/Hz | -78.7 | -79.8 | -76.7 |
+| of it, replica loop / input mirror and bias / tails' own | -79.3 / -92.2 / -98.0 | -80.4 / -91.9 / -99.3 | -77.1 / -93.1 / -96.3 |
+| all oscillator sources at 1 MHz (oscillator_noise), dBc/Hz | -77.2 | -78.0 | -75.5 |
+| lock time from the preset's release, worst N, us | 5.35 | 4.84 | 5.79 |
+| band room, least over every N, % | 10.9 | 9.6 | 7.6 |
+| CPU minutes of the model bench | 19.4 | 18.7 | 18.6 |
 
-The figures come from `signoff sim signoff/grainlock.toml model --corner C` on commit cf2a5c4 (the present circuits). The control path's pole is fitted to the ring's excess phase after a 10 mV vcp step at bands 0, 4 and 7 and enters the open loop as one pole; at slow, band 7 it lags 7.8 degrees at 3.16 MHz in an AC deck of the same path, of which the V-to-I gives 4.3. The filter was scaled by 0.85 in R and 1/0.85 in both capacitors because slow's highest bandwidth was 4.48 MHz with the earlier filter, and the lower loop raised the jitter estimate from 13.4 / 10.1 / 15.6 ps (commit 9a95371, earlier tail bank and filter). doc/failures.md (Oscillator) has the runs.
+The figures are estimates of the loop model on blocks measured on the schematic, from `signoff sim signoff/grainlock.toml model --corner C` on the circuits of commit bafda29. The shares are of the jitter's variance at the worst N, integrated from 10 kHz to 50 MHz. The control path's pole is fitted to the ring's excess phase after a 10 mV vcp step at bands 0, 4 and 7 and enters the open loop as one pole. At slow, band 7 it was 32.2 MHz before a lead of 0.87 pF through 1 kOhm from vcp into ictl was added, which carries the step past the V-to-I's loop. The lead's 0.87 pF on vcp is not in the model's filter fit, which is made on the filter alone; added to the measured filter it moved the margin by at most 0.4 degrees and the bandwidth by at most 0.02 MHz (loop model on the same blocks). The tail bank and replica loop give two thirds to four fifths of the jitter at every corner, so the jitter row stays unmet (signoff/pending). doc/failures.md (Oscillator) has the runs.
 
-The logic testbench (`model/logic_bench.cpp`, bench `logic`) closes the loop through the model with the loop measured at tt (`tests/cases/loop_blocks_tt.txt`) and the band curves of the `vco` bench (`tests/cases/bands_*.txt`, made by `tools/band_tables.sh`, whose `-j` bounds the vco runs at once). Its 43 cases are cold starts at every N on the tt, slow and fast curves (each must keep the band nearest the target at the preset wherever one band is nearest by 2% in ln f or more; slow N = 25 and 30 and fast N = 29 are not, on the present tables), N = 25 at fast and N = 32 at slow from vcp = 0 V, N = 23 and 33 refused without a restart, DIVIDER written while locked (STATUS must read busy and not locked on the next two reference cycles, then lock again at the new N), a band 3% short (time-out, a second search, the fault), a band 0.1% short that is never called locked, a 1 us reference pause (lost, then locked again without a search), monitor readings of +-10 ps offsets, and the temperature drift of review cases 19 and 24. A drift case locks at every N on one corner's curves at one temperature end (`bands_<corner>_cold.txt` at -40 C, `bands_<corner>_hot.txt` at 125 C), then moves the curves to the other end over 2 ms, and lock must hold with vcp inside 0.3 to 0.9 V and no second search. We run it warming and cooling on the tt, slow and fast curves. All six fail and are listed (signoff/pending), because the ring runs about 20% slower at 125 C than at -40 C in a fixed band against +-12% of tuning. The Icarus reset test (`tests/rtl/reset_test.sv`) checks every output bit for X and Z before, during and after reset.
+The logic testbench (`model/logic_bench.cpp`, bench `logic`) closes the loop through the model with the loop measured at tt (`tests/cases/loop_blocks_tt.txt`) and the band curves of the `vco` bench (`tests/cases/bands_*.txt`, made by `tools/band_tables.sh`, whose `-j` bounds the vco runs at once). Its 43 cases are cold starts at every N on the tt, slow and fast curves (each must keep the band nearest the target at the preset wherever one band is nearest by 2% in ln f or more; slow N = 26 and 29 and fast N = 30 are not, on the present tables), N = 25 at fast and N = 32 at slow from vcp = 0 V, N = 23 and 33 refused without a restart, DIVIDER written while locked (STATUS must read busy and not locked on the next two reference cycles, then lock again at the new N), a band 3% short (time-out, a second search, the fault), a band 0.1% short that is never called locked, a 1 us reference pause (lost, then locked again without a search), monitor readings of +-10 ps offsets, and the temperature drift of review cases 19 and 24. A drift case locks at every N on one corner's curves at one temperature end (`bands_<corner>_cold.txt` at -40 C, `bands_<corner>_hot.txt` at 125 C), then moves the curves to the other end over 2 ms, and lock must hold with vcp inside 0.3 to 0.9 V and no second search. We run it warming and cooling on the tt, slow and fast curves, and all six pass: a band moves by at most 2.81% between -40 and 125 C at fixed vcp (`vco_drift`), within the tuning each lock point keeps. The tables are remade by `tools/band_tables.sh` whenever the oscillator changes; those in tests/cases are of the circuits of commit bafda29. The Icarus reset test (`tests/rtl/reset_test.sv`) checks every output bit for X and Z before, during and after reset.
 
 ## Blocks
 

@@ -729,3 +729,11 @@ schematic simulation at the corner named.
   window near 2.4 us ran on steps of about 10 ps, and the hold run's reference lead was rounded
   to 10 ps. All three are printed with `%.7e` since commit 8da5564, and the lock rows
   of the README come from runs after that change.
+- **CI past an hour.** The CI run of commit 9336f79 took 78 minutes on 8 cores, against 60
+  for the run of daf3e9f. The lock bench is the longest part: with the settling run's steps at
+  4 ps (since 8da5564) it takes 54 to 67 CPU minutes a corner, the settling run alone about
+  31 minutes of wall time, and signoff started it 15 minutes into the run, after the vco and
+  divider benches. On the circuits of bafda29 the band curve at tt also found no 27 C operating
+  point at bands 0 to 3 without node shunts, and each band spent about 4 minutes on the two
+  tries before them. Not yet mended; the order of the 27 C tries and the settling run's length
+  are where the time is.
