@@ -55,25 +55,19 @@ run_spice_each() {
 # the bench has needed it, the later decks take it from the start, since they resume from the
 # same core and each failed try costs minutes.
 core_gmin=no
-core_gmin_deck() {
-    sed -i 's/^\.control$/.control\noption gmin=1e-10/' "$1"
-    grep -q '^option gmin=1e-10$' "$1" || { echo "run_core_spice: $1 has no .control line" >&2; exit 1; }
-}
 run_core_spice() {
     local deck=$1 log=${1%.sp}.log
-    if [ "$core_gmin" = yes ]; then
-        core_gmin_deck "$deck"
-        run_spice "$deck"
-        return 0
+    if [ "$core_gmin" = no ]; then
+        if ( run_spice "$deck" ) 2> "${deck%.sp}.err"; then return 0; fi
+        if ! grep -Eq 'Transient op failed|initial timepoint' "$log"; then
+            cat "${deck%.sp}.err" >&2
+            exit 1
+        fi
+        cp "$log" "${deck%.sp}.failed.log"
+        core_gmin=yes
     fi
-    if ( run_spice "$deck" ) 2> "${deck%.sp}.err"; then return 0; fi
-    if ! grep -Eq 'Transient op failed|initial timepoint' "$log"; then
-        cat "${deck%.sp}.err" >&2
-        exit 1
-    fi
-    cp "$log" "${deck%.sp}.failed.log"
-    core_gmin=yes
-    core_gmin_deck "$deck"
+    sed -i 's/^\.control$/.control\noption gmin=1e-10/' "$deck"
+    grep -q '^option gmin=1e-10$' "$deck" || { echo "run_core_spice: $deck has no .control line" >&2; exit 1; }
     run_spice "$deck"
 }
 

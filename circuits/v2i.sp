@@ -70,7 +70,7 @@ xnb4 gb0 bn1 vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; 
 xcb0 gb0 vdd cap_cmim w=30u l=30u   ; 1.35 pF dominant pole
 xrb1 sb1 vdd vss rppd w=0.5u l=9.6u   ; one unit, 0.2 V at 40 uA
 xpbd xb gb0 sb1 vdd sg13_lv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=21.2u pd=21.2u   ; one unit, a quarter of the offset current
-xr0 xb vss vss rhigh w=1u l=14.0u   ; 20.9 kohm, with xr0p beside it 16.5 kohm at 27 C, 36 uA at 0.6 V; 79% of r0's conductance, less rhigh than Rv, since the bands' drift at 0.3 V needs less correction; 3% above 16.0 kohm, so that bands 0 and 1 overlap by 20% at fast
+xr0 xb vss vss rhigh w=1u l=14.0u   ; 20.9 kohm, with xr0p beside it 16.5 kohm at 27 C, 36 uA at 0.6 V; 79% of r0's conductance, less rhigh than Rv, since the bands' drift at 0.3 V needs less correction; 3% above 16.0 kohm, so that bands 0 and 1 overlap by more than 20% at fast (21.6%)
 xr0p xb vss vss rppd w=0.5u l=154.3u   ; 78 kohm; in parallel rather than in series, so that rhigh's share of the offset's slope rises where its sheet resistance is low (fast) and falls where it is high (slow)
 * The copy's gate is taken through a low-pass filter outside the loop, so the amplifier,
 * divider and drive noise stay below 100 kHz; only the copy's own noise reaches the ring.
