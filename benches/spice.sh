@@ -98,23 +98,25 @@ header_at() {
 # writes NAME.ns, the .nodeset lines for a deck that includes the same circuit at the corner. With
 # ic the point solved is a transient's first, so that the .ic lines in NAME.cir hold in it; the
 # whole core needs that at slow and fast, where its plain operating point fails even at 27 C.
-# START, a file of .nodeset lines, is where Newton starts at 27 C. Where the first Newton
-# iteration meets a NaN inside npn13G2 and gmin stepping cannot recover, the point is solved
-# once more without that iteration (option noopiter), straight into gmin stepping, and where that
-# fails too, once more with 1 Tohm from every node to ground (option rshunt=1e12), which a ring with
-# a high-impedance swing filter and replica amplifier needed at some bands (commit 728e2aa), and
+# START, a file of .nodeset lines, is where Newton starts at 27 C. The first try puts 1 Tohm from
+# every node to ground (option rshunt=1e12, 1 pA at 1 V): the oscillator path's points need it at
+# about half the bands on the circuits of bafda29, where a plain try and one without the first
+# Newton iteration each spent 30 to 60 s of CPU before failing, and with it every band of the vco
+# bench solved in about 1 s at tt, its nodes within 60 uV of the plain point where that solved.
+# Where it fails, the point is solved without the shunts, then without the first Newton iteration
+# (option noopiter, straight into gmin stepping, for a NaN inside npn13G2 on that iteration), and
 # last with gmin raised a hundredfold to 1e-10 S, which the multiplier-biased V-to-I with rhigh in
-# its resistors needed at band 0, tt; the nodesets either gives serve the deck without the shunts
-# or the raised gmin. Each log is kept.
+# its resistors needed at band 0, tt. The nodesets any of them gives serve the deck at the corner,
+# which has no shunts and the kit's gmin. Each failed log is kept.
 start_at_27c() {
-    local name=$1 analysis=op start=${3:-} skip
+    local name=$1 analysis=op start=${3:-} try
     if [ "${2:-op}" = ic ]; then analysis="tran 1p 2p"; fi
     [ -f "$name.cir" ] || { echo "start_at_27c: $name.cir is missing" >&2; exit 1; }
     [ -z "$start" ] || [ -f "$start" ] || { echo "start_at_27c: $start is missing" >&2; exit 1; }
     # renamed into place, since decks side by side may write it at once
     header_at 27 "header_27c.$BASHPID"
     mv -f "header_27c.$BASHPID" header_27c.spice
-    for skip in "" "option noopiter" "option rshunt=1e12" "option gmin=1e-10"; do
+    for try in "option rshunt=1e12" "" "option noopiter" "option gmin=1e-10"; do
         cat > "${name}_27c.sp" <<DECK
 $name at 27 C
 .include header_27c.spice
@@ -123,7 +125,7 @@ $name at 27 C
 ${start:+.include $start}
 .control
 set num_threads=1
-$skip
+$try
 $analysis
 wrnodev ${name}_27c.ic
 .endc
@@ -135,10 +137,10 @@ DECK
             sed -n 's/^\.ic /.nodeset /p' "${name}_27c.ic" > "$name.ns"
             return 0
         fi
-        cp "${name}_27c.log" "${name}_27c${skip:+_${skip#option }}.failed.log"
+        cp "${name}_27c.log" "${name}_27c${try:+_${try#option }}.failed.log"
     done
     cat "${name}_27c.err" >&2
-    echo "start_at_27c: ${name}_27c.sp found no operating point, with or without the first Newton iteration, node shunts or a raised gmin" >&2
+    echo "start_at_27c: ${name}_27c.sp found no operating point, with or without node shunts, the first Newton iteration or a raised gmin" >&2
     exit 1
 }
 
