@@ -44,19 +44,28 @@ first_ref=2e-9
 excess_start=$(awk -v t="$target" -v r="$first_ref" 'BEGIN { printf "%.6f", -(t / 32) * (r + 15e-12 + 250e-12) }')
 fdiv=$(awk -v t="$target" 'BEGIN { print t / 32 }')
 
-# Steps of 4 ps from 100 ps before to 350 ps after each reference edge, rising and falling, where
-# the divided edges and the pump pulses fall: corners of an unconnected source are breakpoints.
-# The stand-in's 20 to 40 ps edges are a function of the phase, which sets no breakpoint of its
-# own, and 20 ps steps replayed them up to 30% off from one cycle to the next.
+# Steps of 4 ps from 100 ps before to 350 ps after each rising reference edge, where the divided
+# edges and the pump pulses fall: corners of an unconnected source are breakpoints. The stand-in's
+# 20 to 40 ps edges are a function of the phase, which sets no breakpoint of its own, and 20 ps
+# steps replayed them up to 30% off from one cycle to the next. The falling edges act on no
+# pump pulse, so they get the same steps only over the last ten reference cycles, where the
+# stand-in's rise and fall are measured against the transistors'; elsewhere the steps are at most
+# 100 ps. Over the first 200 ns at tt (circuits of 974ad75) this took 55 s of CPU against 98 with
+# the falling edges stepped throughout and 20 ps at most, and moved the divided edges by at most
+# 0.015 ps and vcp by at most 1 uV.
+standin_window=100e-9
 edge_steps() {
-    awk -v first="$first_ref" -v stop="$1" 'BEGIN {
+    awk -v first="$first_ref" -v stop="$1" -v window="$standin_window" 'BEGIN {
         printf "vstep step 0 pwl(0 0"
         level = 0
-        for (edge = first; edge < stop; edge += 5e-9)
+        for (edge = first; edge < stop; edge += 5e-9) {
+            if (int((edge - first) / 5e-9 + 0.5) % 2 == 1 && edge < stop - window - 5e-9)
+                continue
             for (t = edge - 100e-12; t <= edge + 350e-12 + 1e-15; t += 4e-12) {
                 level = 1 - level
                 printf "\n+ %.7e %d", t, level
             }
+        }
         printf ")\n"
     }'
     echo "rstep step 0 1k"
@@ -101,7 +110,7 @@ $(run_control)
 * the default charge tolerance of 10 fC is larger than one pump pulse
 option chgtol=1e-16
 save v(ref) v(fb) v(vcp) v(xlf.z)
-tran 10p $stop_time 0 20p
+tran 10p $stop_time 0 100p
 let vc1 = v(xlf.z)
 wrdata $name.dat ref fb vcp vc1
 .endc
@@ -137,7 +146,7 @@ done
 
 settle_deck settle "$stop" "$rise_scale" "$fall_scale"
 run_spice settle.sp
-standin_edges=$("$measure" edges settle.dat fb "$SIGNOFF_VDD" 1e-9)
+standin_edges=$("$measure" edges settle.dat fb "$SIGNOFF_VDD" "$(awk -v s="$stop" -v w="$standin_window" 'BEGIN { print s - w }')")
 read -r standin_rise standin_fall <<< "$standin_edges"
 "$measure" edge-match "$fb_rise" "$fb_fall" "$standin_rise" "$standin_fall"
 "$measure" settle settle.dat "$kvco" "$SIGNOFF_VDD" | tee settle.txt

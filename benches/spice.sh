@@ -98,26 +98,33 @@ header_at() {
 # writes NAME.ns, the .nodeset lines for a deck that includes the same circuit at the corner. With
 # ic the point solved is a transient's first, so that the .ic lines in NAME.cir hold in it; the
 # whole core needs that at slow and fast, where its plain operating point fails even at 27 C.
-# START, a file of .nodeset lines, is where Newton starts at 27 C. The first try puts 1 Tohm from
-# every node to ground (option rshunt=1e12, 1 pA at 1 V): the oscillator path's points need it at
-# about half the bands on the circuits of bafda29, where a plain try and one without the first
-# Newton iteration each spent 30 to 60 s of CPU before failing, and with it every band of the vco
-# bench solved in about 1 s at tt, its nodes within 60 uV of the plain point where that solved.
-# Where it fails, the point is solved without the shunts, then without the first Newton iteration
-# (option noopiter, straight into gmin stepping, for a NaN inside npn13G2 on that iteration), and
-# last with gmin raised a hundredfold to 1e-10 S, which the multiplier-biased V-to-I with rhigh in
-# its resistors needed at band 0, tt. The nodesets any of them gives serve the deck at the corner,
-# which has no shunts and the kit's gmin. Each failed log is kept.
+# START, a file of .nodeset lines, is where Newton starts at 27 C.
+# Which try solves a point depends on the band and the corner: on the circuits of 974ad75 a plain
+# try failed at half the vco bench's bands at tt, and one with 1 Tohm from every node to ground
+# (option rshunt=1e12, 1 pA at 1 V, for a ring with a high-impedance swing filter and replica
+# amplifier, commit 728e2aa) at three of the seven bands at fast, while each solved every band the
+# other missed. A try that solves takes 1 to 3 s of CPU and one that fails 30 to 60 s, so these
+# two run side by side and the first to solve gives the nodesets, the other being stopped. Where
+# both solved, their nodes lay within 60 uV of each other and the vco bench's figures at tt were
+# the same to every printed digit. Where both fail, the point is solved without the first Newton
+# iteration (option noopiter, straight into gmin stepping, for a NaN inside npn13G2 on that
+# iteration), and last with gmin raised a hundredfold to 1e-10 S, which the multiplier-biased
+# V-to-I with rhigh in its resistors needed at band 0, tt. The deck at the corner has no shunts and
+# the kit's gmin. Each failed try's log is kept.
 start_at_27c() {
-    local name=$1 analysis=op start=${3:-} try
+    local name=$1 analysis=op start=${3:-} deck pid ended found=""
+    local -A running=()
     if [ "${2:-op}" = ic ]; then analysis="tran 1p 2p"; fi
     [ -f "$name.cir" ] || { echo "start_at_27c: $name.cir is missing" >&2; exit 1; }
     [ -z "$start" ] || [ -f "$start" ] || { echo "start_at_27c: $start is missing" >&2; exit 1; }
     # renamed into place, since decks side by side may write it at once
     header_at 27 "header_27c.$BASHPID"
     mv -f "header_27c.$BASHPID" header_27c.spice
-    for try in "option rshunt=1e12" "" "option noopiter" "option gmin=1e-10"; do
-        cat > "${name}_27c.sp" <<DECK
+
+    # deck_27c DECK OPTION: the circuit's 27 C point into DECK.ic
+    deck_27c() {
+        rm -f "$1.ic"
+        cat > "$1.sp" <<DECK
 $name at 27 C
 .include header_27c.spice
 .include $SIGNOFF_NETLIST
@@ -125,23 +132,55 @@ $name at 27 C
 ${start:+.include $start}
 .control
 set num_threads=1
-$try
+$2
 $analysis
-wrnodev ${name}_27c.ic
+wrnodev $1.ic
 .endc
 .end
 DECK
-        rm -f "${name}_27c.ic"
-        if ( run_spice "${name}_27c.sp" ) 2> "${name}_27c.err" && grep -q '^\.ic ' "${name}_27c.ic" 2>/dev/null &&
-           ! grep '^\.ic ' "${name}_27c.ic" | grep -Eiq '= *-?(nan|inf)'; then
-            sed -n 's/^\.ic /.nodeset /p' "${name}_27c.ic" > "$name.ns"
-            return 0
-        fi
-        cp "${name}_27c.log" "${name}_27c${try:+_${try#option }}.failed.log"
+    }
+    # solved_27c DECK: the try ran clean and wrote a point with no value that is not a number
+    solved_27c() {
+        grep -q '^\.ic ' "$1.ic" 2>/dev/null && ! grep '^\.ic ' "$1.ic" | grep -Eiq '= *-?(nan|inf)'
+    }
+
+    deck_27c "${name}_27c_rshunt" "option rshunt=1e12"
+    deck_27c "${name}_27c" ""
+    for deck in "${name}_27c_rshunt" "${name}_27c"; do
+        ( run_spice "$deck.sp" ) 2> "$deck.err" &
+        running[$!]=$deck
     done
-    cat "${name}_27c.err" >&2
-    echo "start_at_27c: ${name}_27c.sp found no operating point, with or without node shunts, the first Newton iteration or a raised gmin" >&2
-    exit 1
+    while [ -z "$found" ] && [ "${#running[@]}" -gt 0 ]; do
+        ended=""
+        wait -n -p ended "${!running[@]}" && solved_27c "${running[$ended]}" && found=${running[$ended]}
+        [ -n "$ended" ] || { echo "start_at_27c: lost a try of $name" >&2; exit 1; }
+        [ -n "$found" ] || cp "${running[$ended]}.log" "${running[$ended]}.failed.log"
+        unset "running[$ended]"
+    done
+    for pid in "${!running[@]}"; do
+        pkill -P "$pid" 2> /dev/null || true
+        wait "$pid" 2> /dev/null || true
+    done
+
+    if [ -z "$found" ]; then
+        for deck in noopiter gmin; do
+            case $deck in
+                noopiter) deck_27c "${name}_27c_noopiter" "option noopiter" ;;
+                gmin) deck_27c "${name}_27c_gmin" "option gmin=1e-10" ;;
+            esac
+            if ( run_spice "${name}_27c_$deck.sp" ) 2> "${name}_27c_$deck.err" && solved_27c "${name}_27c_$deck"; then
+                found=${name}_27c_$deck
+                break
+            fi
+            cp "${name}_27c_$deck.log" "${name}_27c_$deck.failed.log"
+        done
+    fi
+    if [ -z "$found" ]; then
+        cat "${name}_27c_gmin.err" >&2
+        echo "start_at_27c: $name found no operating point at 27 C, with or without node shunts, the first Newton iteration or a raised gmin" >&2
+        exit 1
+    fi
+    sed -n 's/^\.ic /.nodeset /p' "$found.ic" > "$name.ns"
 }
 
 # take_cpu_seconds: CPU seconds of every process this shell has waited for, into $cpu_seconds.

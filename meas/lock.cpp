@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <cstdlib>
 #include <stdexcept>
@@ -39,21 +40,28 @@ double tone_amplitude(const std::vector<double>& t, const std::vector<double>& v
     double to = from + periods / f;
     if (t.empty() || from < t.front() || to > t.back())
         throw std::runtime_error("tone window lies outside the waveform");
-    double re = 0, im = 0;
+    // The waveform is taken as the straight lines between its samples, and each line's product
+    // with exp(-jwt) is integrated exactly, so that the steps may be uneven: the trapezoid rule
+    // on v cos(wt) let a fraction of the 0.55 V level through on the settling run's 4 to 100 ps
+    // steps and read 10.7 uV of ripple where the lines hold 0.83 uV.
     const double w = 2 * M_PI * f;
-    size_t i = std::lower_bound(t.begin(), t.end(), from) - t.begin();
+    const std::complex<double> j(0, 1);
+    std::complex<double> sum = 0;
     double prev_t = from, prev_v = interpolate(t, v, from);
     auto add = [&](double t1, double v1) {
         double dt = t1 - prev_t;
-        re += 0.5 * (prev_v * std::cos(w * prev_t) + v1 * std::cos(w * t1)) * dt;
-        im += 0.5 * (prev_v * std::sin(w * prev_t) + v1 * std::sin(w * t1)) * dt;
+        if (!(dt > 0)) return;
+        double slope = (v1 - prev_v) / dt;
+        std::complex<double> e0 = std::exp(-j * (w * prev_t)), e1 = std::exp(-j * (w * t1));
+        // integral of (v0 + slope (t - t0)) exp(-jwt) from t0 to t1
+        sum += prev_v * j * (e1 - e0) / w + slope * (dt * j * e1 / w + (e1 - e0) / (w * w));
         prev_t = t1;
         prev_v = v1;
     };
-    for (; i < t.size() && t[i] < to; ++i)
+    for (size_t i = std::lower_bound(t.begin(), t.end(), from) - t.begin(); i < t.size() && t[i] < to; ++i)
         if (t[i] > from) add(t[i], v[i]);
     add(to, interpolate(t, v, to));
-    return 2 * std::hypot(re, im) / (to - from);
+    return 2 * std::abs(sum) / (to - from);
 }
 
 double spur_dbc(double kvco, double vm, double f) {

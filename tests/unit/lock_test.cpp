@@ -112,6 +112,32 @@ TEST(tone_amplitude_and_spur) {
     CHECK_THROWS(tone_amplitude(t, v, 100e6, 20e-9, 20));
 }
 
+// A 10 uV triangle on 0.55 V, period 10 ns, sampled at its corners on steps of 4 ps near each
+// corner and 100 ps between, as the settling run's: its fundamental is 8 A / pi^2, the DC level
+// must not leak in, and a window that starts off a corner reads the same.
+TEST(tone_amplitude_uneven_steps) {
+    const double a = 10e-6, period = 10e-9;
+    std::vector<double> t, v;
+    auto triangle = [&](double x) {
+        double phase = std::fmod(x, period) / period;
+        return 0.55 + a * (phase < 0.5 ? 4 * phase - 1 : 3 - 4 * phase);
+    };
+    for (double x = 0; x <= 120e-9 + 1e-15;) {
+        t.push_back(x);
+        v.push_back(triangle(x));
+        double phase = std::fmod(x + 1e-15, period / 2);
+        x += (phase < 400e-12 || phase > period / 2 - 400e-12) ? 4e-12 : 100e-12;
+        double corner = std::ceil((t.back() + 1e-15) / (period / 2)) * (period / 2);
+        if (x > corner) x = corner;
+    }
+    double fundamental = 8 * a / (pi * pi);
+    CHECK_NEAR(tone_amplitude(t, v, 100e6, 10e-9, 9), fundamental, 1e-3 * fundamental);
+    CHECK_NEAR(tone_amplitude(t, v, 100e6, 13.7e-9, 9), fundamental, 1e-3 * fundamental);
+    CHECK_NEAR(tone_amplitude(t, v, 200e6, 10e-9, 18), 0, 1e-3 * fundamental);
+    std::vector<double> level(t.size(), 0.55);
+    CHECK(tone_amplitude(t, level, 100e6, 10e-9, 9) < 1e-12);
+}
+
 TEST(locked_run_figures) {
     Table table = make_table(locked(3e-12));
     auto f = measure_phase(table, settings());
