@@ -735,5 +735,26 @@ schematic simulation at the corner named.
   31 minutes of wall time, and signoff started it 15 minutes into the run, after the vco and
   divider benches. On the circuits of bafda29 the band curve at tt also found no 27 C operating
   point at bands 0 to 3 without node shunts, and each band spent about 4 minutes on the two
-  tries before them. Not yet mended; the order of the 27 C tries and the settling run's length
-  are where the time is.
+  tries before them. Mended in three parts, each run with `signoff sim` on the circuits of
+  974ad75 beside seven other ngspice runs:
+  - The settling run stepped 4 ps around every rising and every falling reference edge and at
+    most 20 ps elsewhere. The falling edges act on no pump pulse, so they are now stepped only
+    over the last ten cycles, where the stand-in's rise and fall are measured, and the step
+    elsewhere may reach 100 ps. Over the first 200 ns at tt this took 55 s of CPU against 98,
+    with the divided edges within 0.015 ps and vcp within 1 uV of the old run. The whole lock
+    bench then took 26.9 / 28.3 / 27.1 CPU minutes at tt / slow / fast against 42.6 at tt
+    before, with drift, static phase error, the count, the sign check, power and
+    model_agreement as before to three digits.
+  - The spur read -80.7 dBc at tt on the new steps against -100.2 before, from a control
+    ripple of 10.7 uV against 1.1. The waveform had not changed: the trapezoid rule on
+    v cos(wt) let a share of the 0.55 V level through on uneven steps. `tone_amplitude` now
+    integrates the waveform's straight lines exactly, and both runs read 0.83 uV, -102.9 dBc,
+    at tt (-91.3 at slow, -99.4 at fast). A unit test with a triangle on 4 and 100 ps steps
+    holds it to 0.1% (the trapezoid rule read 222 uV at twice its frequency, where there is
+    none).
+  - The 27 C tries. A plain try failed at bands 2, 3, 5 and 7 of the vco bench at tt and the
+    node-shunt try at none, but the shunt try failed at bands 1, 4 and 6 at fast, where the
+    plain one solved every band. A try that fails spends 30 to 60 s in gmin and source
+    stepping, one that solves 1 to 3 s. Both now run side by side and the first to solve gives
+    the nodesets: the vco bench read the same figures to every printed digit at tt and fast,
+    in 4.3 and 5.3 CPU minutes against 6.6 and 7.0.
