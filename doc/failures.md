@@ -743,8 +743,11 @@ schematic simulation at the corner named.
     elsewhere may reach 100 ps. Over the first 200 ns at tt this took 55 s of CPU against 98,
     with the divided edges within 0.015 ps and vcp within 1 uV of the old run. The whole lock
     bench then took 26.9 / 28.3 / 27.1 CPU minutes at tt / slow / fast against 42.6 at tt
-    before, with drift, static phase error, the count, the sign check, power and
-    model_agreement as before to three digits.
+    before. At tt drift moved from 0.0221 to 0.0223 ps and static phase error from 0.1132 to
+    0.1129 ps, against the bench's run before the change; at slow and fast, against the CI run
+    of 9336f79, drift read 0.188 and 0.197 ps (0.183 and 0.198), static phase error 3.97 and
+    1.14 ps (the same) and model_agreement 31.0 and 9.9% (30.9 and 9.9). Count and sign
+    errors stayed 0 and power 27.46 mW at tt.
   - The spur read -80.7 dBc at tt on the new steps against -100.2 before, from a control
     ripple of 10.7 uV against 1.1. The waveform had not changed: the trapezoid rule on
     v cos(wt) let a share of the 0.55 V level through on uneven steps. `tone_amplitude` now
