@@ -229,6 +229,25 @@ double width_gain(const Packet& packet) {
     return (packet.up_width - packet.dn_width) / packet.offset;
 }
 
+ChargeGain charge_gain(const std::vector<double>& offsets, const std::vector<double>& charges) {
+    if (offsets.size() != charges.size() || offsets.size() < 5)
+        throw std::runtime_error("the packet table needs as many charges as offsets, five or more");
+    for (size_t k = 1; k < offsets.size(); ++k)
+        if (!(offsets[k] > offsets[k - 1])) throw std::runtime_error("packet offsets are not in rising order");
+    const double reach = 295e-12, near = 10e-12, far = 150e-12;
+    if (!(offsets.front() <= -reach && offsets.back() >= reach))
+        throw std::runtime_error("the packet table does not reach 295 ps on both sides");
+    auto charge = [&](double offset) { return interpolate(offsets, charges, offset); };
+    ChargeGain gain{};
+    gain.near = (charge(near) - charge(-near)) / (2 * near);
+    double plus = (charges.back() - charge(far)) / (offsets.back() - far);
+    double minus = (charge(-far) - charges.front()) / (-far - offsets.front());
+    gain.far = std::min(plus, minus);
+    if (!(gain.near > 0 && gain.far > 0)) throw std::runtime_error("the packet charge does not rise with the offset");
+    gain.ratio = gain.near / gain.far;
+    return gain;
+}
+
 // PARAMETER FILE
 
 const std::vector<std::string>& loop_keys() {
@@ -534,6 +553,11 @@ int loop_command(const std::vector<std::string>& args) {
         offsets.push_back(std::round(packet.offset / offset_resolution) * offset_resolution);
         charges.push_back(packet.charge);
     }
+
+    ChargeGain gain = charge_gain(offsets, charges);
+    print_figure("charge_gain_near_ua", gain.near * 1e6);
+    print_figure("charge_gain_far_ua", gain.far * 1e6);
+    print_figure("charge_gain_ratio", gain.ratio);
 
     ParameterSet set;
     set.corner = corner;

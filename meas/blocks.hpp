@@ -96,6 +96,17 @@ const Packet& packet_at(const PacketRun& run, double source_offset);
 // (UP width - DN width) / offset; the offset's sign picks which width leads
 double width_gain(const Packet& packet);
 
+// Charge per cycle against the offset, from a packet table in rising offset: the slope between
+// -10 and +10 ps, and the smaller of the slopes between 150 ps and the table's end on either
+// side, which must reach 295 ps. Throws on a table out of order, too short, or whose charge does
+// not rise with the offset.
+struct ChargeGain {
+    double near;   // A
+    double far;    // A
+    double ratio;  // near / far
+};
+ChargeGain charge_gain(const std::vector<double>& offsets, const std::vector<double>& charges);
+
 // PARAMETER FILE
 // One key a line with one or more numbers, '#' comments; the corner line holds a name.
 struct Parameter {

@@ -471,3 +471,61 @@ TEST(blocks_divider_delay_needs_its_edges) {
     missing.names[5] = "v(clk)";
     CHECK_THROWS(divider_delay(missing, 3e-9, 2));
 }
+
+// A pump of 40 uA beyond 20 ps and 160 uA within it, as a table on the packet bench's offsets.
+namespace {
+
+std::vector<double> packet_offsets() {
+    return {-300e-12, -150e-12, -80e-12, -40e-12, -20e-12, -10e-12, 0, 10e-12, 20e-12, 40e-12, 80e-12, 150e-12, 300e-12};
+}
+
+double steep_charge(double offset, double plus_far, double minus_far) {
+    const double knee = 20e-12, near = 160e-6;
+    if (std::fabs(offset) <= knee) return near * offset;
+    double far = offset > 0 ? plus_far : minus_far;
+    return (offset > 0 ? 1 : -1) * near * knee + far * (offset - (offset > 0 ? knee : -knee));
+}
+
+}  // namespace
+
+TEST(blocks_charge_gain_near_lock_against_far) {
+    auto offsets = packet_offsets();
+    std::vector<double> charges;
+    for (double o : offsets) charges.push_back(steep_charge(o, 40e-6, 40e-6));
+    ChargeGain gain = charge_gain(offsets, charges);
+    CHECK_NEAR(gain.near, 160e-6, 1e-9);
+    CHECK_NEAR(gain.far, 40e-6, 1e-9);
+    CHECK_NEAR(gain.ratio, 4.0, 1e-4);
+}
+
+TEST(blocks_charge_gain_takes_the_smaller_far_slope_in_either_order) {
+    auto offsets = packet_offsets();
+    std::vector<double> plus_low, minus_low;
+    for (double o : offsets) {
+        plus_low.push_back(steep_charge(o, 32e-6, 40e-6));
+        minus_low.push_back(steep_charge(o, 40e-6, 32e-6));
+    }
+    CHECK_NEAR(charge_gain(offsets, plus_low).far, 32e-6, 1e-9);
+    CHECK_NEAR(charge_gain(offsets, minus_low).far, 32e-6, 1e-9);
+    CHECK_NEAR(charge_gain(offsets, minus_low).ratio, 5.0, 1e-4);
+}
+
+TEST(blocks_charge_gain_refuses_bad_tables) {
+    auto offsets = packet_offsets();
+    std::vector<double> charges;
+    for (double o : offsets) charges.push_back(steep_charge(o, 40e-6, 40e-6));
+
+    std::vector<double> short_offsets(offsets.begin() + 1, offsets.end()), short_charges(charges.begin() + 1, charges.end());
+    CHECK_THROWS(charge_gain(short_offsets, short_charges));
+
+    auto swapped = offsets;
+    std::swap(swapped[5], swapped[7]);
+    CHECK_THROWS(charge_gain(swapped, charges));
+
+    std::vector<double> falling;
+    for (double q : charges) falling.push_back(-q);
+    CHECK_THROWS(charge_gain(offsets, falling));
+
+    charges.pop_back();
+    CHECK_THROWS(charge_gain(offsets, charges));
+}
