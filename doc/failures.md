@@ -760,4 +760,7 @@ schematic simulation at the corner named.
     plain one solved every band. A try that fails spends 30 to 60 s in gmin and source
     stepping, one that solves 1 to 3 s. Both now run side by side and the first to solve gives
     the nodesets: the vco bench read the same figures to every printed digit at tt and fast,
-    in 4.3 and 5.3 CPU minutes against 6.6 and 7.0.
+    in 4.3 and 5.3 CPU minutes against 6.6 and 7.0. At tt vco_drift took 5.7 CPU minutes
+    against 8.3 and the model bench 9.4 against 12.8; where a point now came from the other
+    try, a figure moved in its fifth digit (band 5's drift, control_pole 83.8492 to 83.8493 MHz)
+    and the divider comparator's noise by 1.3%, and every row read as before.
