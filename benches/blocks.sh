@@ -5,6 +5,7 @@ source "$(dirname "${BASH_SOURCE[0]}")/cml_source.sh"
 source "$(dirname "${BASH_SOURCE[0]}")/lock_decks.sh"
 
 packet_offsets_ps="-300 -150 -80 -40 -20 -10 0 10 20 40 80 150 300"
+packet_train_ps="200 -200"
 packet_period=10e-9
 packet_first=3e-9  # first reference edge, s
 packet_gap=150e-9  # quiet time between a packet and the next aligned cycle, s; 80 ns left 1.1 ps of
@@ -100,10 +101,12 @@ DECK
 # starts after a gap without edges and one aligned cycle that restores the locked pulses: the
 # first cycle after a gap runs a reset pulse about 1 ps longer. Two aligned cycles open the run,
 # the aligned cycle comes once more after the largest packet, and a cycle without edges at the
-# end gives the quiescent current. Columns: reference edge, fb source offset, kind (0 aligned,
-# 1 packet, 2 repeat, 3 quiet).
+# end gives the quiescent current. Two trains of eight equal packets, one each way, give the
+# pump's memory: in the settling run a packet repeated every cycle carried 12 to 16% less charge
+# than the same packet after a gap. Columns: reference edge, fb source offset, kind (0 aligned,
+# 1 packet, 2 repeat, 3 quiet, 4 train).
 packet_plan() {
-    local offset
+    local offset k
     {
         echo "0 0"
         echo "0 0"
@@ -113,6 +116,11 @@ packet_plan() {
             echo "0 0"
         done
         echo "0 2"
+        for offset in $packet_train_ps; do
+            echo "gap"
+            echo "0 0"
+            for k in 1 2 3 4 5 6 7 8; do echo "$offset 4"; done
+        done
         echo "gap"
         echo "0 3"
     } | awk -v first="$packet_first" -v period="$packet_period" -v gap="$packet_gap" '

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <limits>
 #include <sstream>
 #include <stdexcept>
 
@@ -177,7 +178,7 @@ std::vector<PlannedCycle> read_packet_plan(const std::string& path) {
     std::vector<PlannedCycle> plan;
     for (size_t k = 0; k < table.rows(); ++k) {
         double kind = table.col("kind")[k];
-        if (kind != 0 && kind != 1 && kind != 2 && kind != 3) throw std::runtime_error(path + ": unknown cycle kind");
+        if (kind != 0 && kind != 1 && kind != 2 && kind != 3 && kind != 4) throw std::runtime_error(path + ": unknown cycle kind");
         plan.push_back({table.col("edge")[k], table.col("offset")[k], static_cast<CycleKind>(static_cast<int>(kind))});
     }
     for (size_t k = 1; k < plan.size(); ++k)
@@ -197,8 +198,11 @@ PacketRun measure_packets(const PacketTraces& traces, double level, const std::v
     }
     if (quiet != 1) throw std::runtime_error("the packet plan needs exactly one quiet cycle");
 
+    const PlannedCycle* previous = nullptr;
     for (const auto& cycle : plan) {
-        if (cycle.kind != CycleKind::packet && cycle.kind != CycleKind::repeat) continue;
+        const PlannedCycle* last = previous;
+        previous = &cycle;
+        if (cycle.kind != CycleKind::packet && cycle.kind != CycleKind::repeat && cycle.kind != CycleKind::train) continue;
         const double from = cycle.edge - before, to = cycle.edge + after;
         Packet packet;
         packet.source_offset = cycle.source_offset;
@@ -206,7 +210,17 @@ PacketRun measure_packets(const PacketTraces& traces, double level, const std::v
         packet.up_width = only_width(t, traces.up, level, from, to, "UP");
         packet.dn_width = only_width(t, traces.dn, level, from, to, "DN");
         packet.charge = (average(t, traces.current, from, to) - run.quiescent_current) * (to - from);
-        if (cycle.kind == CycleKind::repeat) {
+        if (cycle.kind == CycleKind::train) {
+            if (last && last->kind == CycleKind::train) {
+                double period = cycle.edge - last->edge;
+                if (run.train_period == 0) run.train_period = period;
+                if (std::fabs(period - run.train_period) > 1e-6 * run.train_period)
+                    throw std::runtime_error("the packet trains do not run on one period");
+                run.trains.back().push_back(packet);
+            } else {
+                run.trains.push_back({packet});
+            }
+        } else if (cycle.kind == CycleKind::repeat) {
             run.repeat = packet;
             ++repeats;
         } else {
@@ -227,6 +241,45 @@ const Packet& packet_at(const PacketRun& run, double source_offset) {
 double width_gain(const Packet& packet) {
     if (!(std::fabs(packet.offset) > 1e-13)) throw std::runtime_error("width gain needs a packet off zero");
     return (packet.up_width - packet.dn_width) / packet.offset;
+}
+
+PumpMemory pump_memory(const std::vector<std::vector<Packet>>& trains, double period) {
+    if (trains.empty()) throw std::runtime_error("no packet train for the pump's memory");
+    if (!(period > 0)) throw std::runtime_error("the packet trains have no period");
+    // shortfall of each later packet on its train's first, and its shape for a given a
+    std::vector<double> shortfall;
+    std::vector<int> position;
+    for (const auto& train : trains) {
+        if (train.size() < 3) throw std::runtime_error("a packet train needs three packets or more");
+        const double first = train.front().charge;
+        if (!(std::fabs(first) > 0)) throw std::runtime_error("a packet train starts with no charge");
+        for (size_t k = 1; k < train.size(); ++k) {
+            shortfall.push_back(1 - train[k].charge / first);
+            position.push_back(static_cast<int>(k));
+        }
+    }
+    auto shape = [](double a, int k) { return a * (1 - std::pow(a, k)) / (1 - a); };
+
+    double best_a = 0, best_fraction = 0, best_error = std::numeric_limits<double>::infinity();
+    for (int step = 1; step <= 999; ++step) {
+        const double a = step / 1000.0;
+        double dot = 0, norm = 0;
+        for (size_t i = 0; i < shortfall.size(); ++i) {
+            double g = shape(a, position[i]);
+            dot += g * shortfall[i];
+            norm += g * g;
+        }
+        const double fraction = dot / norm;
+        double error = 0;
+        for (size_t i = 0; i < shortfall.size(); ++i) error += std::pow(shortfall[i] - fraction * shape(a, position[i]), 2);
+        if (error < best_error) best_error = error, best_a = a, best_fraction = fraction;
+    }
+    // a share below 1e-4 leaves the decay undefined, and is no memory
+    if (best_fraction >= 0 && best_fraction < 1e-4) return {0, period};
+    if (!(best_fraction >= 0 && best_fraction <= 0.5 && best_a >= 0.01 && best_a <= 0.99))
+        throw std::runtime_error("the pump's memory fit gives a share of " + format_number(best_fraction) +
+                                 " and a decay of " + format_number(best_a) + " a period, outside its bounds");
+    return {best_fraction, -period / std::log(best_a)};
 }
 
 ChargeGain charge_gain(const std::vector<double>& offsets, const std::vector<double>& charges) {
@@ -254,7 +307,7 @@ const std::vector<std::string>& loop_keys() {
     static const std::vector<std::string> keys = {
         "corner", "vdd_v", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "pump_vcp_v", "pump_up_a", "pump_dn_a",
         "pfd_reset_s", "monitor_width_gain_plus", "monitor_width_gain_minus", "packet_vcp_v", "packet_offset_s",
-        "packet_charge_c", "preset_v", "preset_r_ohm"};
+        "packet_charge_c", "pump_memory_fraction", "pump_memory_time_s", "preset_v", "preset_r_ohm"};
     return keys;
 }
 
@@ -554,6 +607,10 @@ int loop_command(const std::vector<std::string>& args) {
         charges.push_back(packet.charge);
     }
 
+    PumpMemory memory = pump_memory(run.trains, run.train_period);
+    print_figure("pump_memory_pct", 100 * memory.fraction);
+    print_figure("pump_memory_ns", memory.time * 1e9);
+
     ChargeGain gain = charge_gain(offsets, charges);
     print_figure("charge_gain_near_ua", gain.near * 1e6);
     print_figure("charge_gain_far_ua", gain.far * 1e6);
@@ -581,6 +638,8 @@ int loop_command(const std::vector<std::string>& args) {
         {"packet_vcp_v", {vcp}},
         {"packet_offset_s", offsets},
         {"packet_charge_c", charges},
+        {"pump_memory_fraction", {memory.fraction}},
+        {"pump_memory_time_s", {memory.time}},
         {"preset_v", {hold.v}},
         {"preset_r_ohm", {hold.r}},
     };

@@ -50,7 +50,7 @@ struct Thevenin {
 Thevenin thevenin(double v1, double i1, double v2, double i2);
 
 // CHARGE PACKETS
-enum class CycleKind { settling = 0, packet = 1, repeat = 2, quiet = 3 };
+enum class CycleKind { settling = 0, packet = 1, repeat = 2, quiet = 3, train = 4 };
 
 struct PlannedCycle {
     double edge;           // reference source edge, s
@@ -72,6 +72,8 @@ struct Packet {
 struct PacketRun {
     std::vector<Packet> packets;  // kind packet, in plan order
     Packet repeat;                // the repeated cycle
+    std::vector<std::vector<Packet>> trains;  // runs of consecutive train cycles, in plan order
+    double train_period = 0;                  // s, between the cycles of a train
     double quiescent_current;     // A into vcp, mean over the quiet window
 };
 
@@ -85,8 +87,9 @@ struct PacketTraces {
 };
 
 // Each cycle's window opens 'before' ahead of its reference edge and closes 'after' behind it.
-// Throws unless every packet and repeat cycle holds exactly one edge of ref and fb and one
-// UP and one DN pulse, and unless the plan has one repeat and one quiet cycle.
+// Throws unless every packet, repeat and train cycle holds exactly one edge of ref and fb and one
+// UP and one DN pulse, unless the plan has one repeat and one quiet cycle, and unless every train
+// runs on one period.
 PacketRun measure_packets(const PacketTraces& traces, double level, const std::vector<PlannedCycle>& plan,
                           double before, double after);
 
@@ -95,6 +98,18 @@ const Packet& packet_at(const PacketRun& run, double source_offset);
 
 // (UP width - DN width) / offset; the offset's sign picks which width leads
 double width_gain(const Packet& packet);
+
+// The pump's memory: every packet takes a share (fraction) of its own charge from the cycles
+// that follow, decaying by a factor a each period. In a train of equal packets q1, q2, ... the
+// k-th then falls short of the first by q1 fraction (a + a^2 + ... + a^(k-1)). Fitted to every
+// train, each on its own first packet, by least squares. Throws unless each train holds three
+// packets or more, or where the fit leaves fraction outside 0 to 0.5 or a outside 0.01 to 0.99.
+// A fraction below 1e-4 is given as 0, with the period as its time.
+struct PumpMemory {
+    double fraction;
+    double time;  // s, -period / ln a
+};
+PumpMemory pump_memory(const std::vector<std::vector<Packet>>& trains, double period);
 
 // Charge per cycle against the offset, from a packet table in rising offset: the slope between
 // -10 and +10 ps, and the smaller of the slopes between 150 ps and the table's end on either

@@ -204,6 +204,14 @@ void Loop::pfd_reset() {
     reset_at_ = never;
     double offset = dn_time_ - up_time_;
     double corr = correction(offset);
+
+    // the pump's memory: each packet costs the packets after it a share of its own charge
+    const PumpValues& p = blocks_.pump;
+    memory_ *= std::exp(-(time_ - memory_at_) / p.memory_time);
+    memory_at_ = time_;
+    corr -= memory_;
+    memory_ += p.memory_fraction * p.packet(std::clamp(offset, p.packet.x().front(), p.packet.x().back()));
+
     // the correction lands as charge on C2, the node the pump drives
     state_.vcp += corr / blocks_.filter.c2;
     pulse_charge_ += corr;

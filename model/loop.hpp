@@ -97,6 +97,7 @@ private:
     double up_time_ = 0, dn_time_ = 0;
     double reset_at_ = std::numeric_limits<double>::infinity();
     double pulse_charge_ = 0;
+    double memory_ = 0, memory_at_ = 0;  // C the next packets lose, and when it was last decayed
 
     double monitor_sum_ = 0, dac_sum_ = 0;  // s of UP minus DN width, and of DAC periods
     bool last_cmp_clk_ = false;

@@ -122,6 +122,10 @@ LoopBlocks loop_blocks_from(const KeyFile& file) {
     // more reference lead must give more charge into vcp: the loop's sign
     if (!(b.pump.packet(offsets.back()) > b.pump.packet(offsets.front())))
         throw std::runtime_error("packet charge does not rise with the reference's lead");
+    b.pump.memory_fraction = file.value("pump_memory_fraction");
+    if (!(b.pump.memory_fraction >= 0 && b.pump.memory_fraction <= 0.5))
+        throw std::runtime_error("pump_memory_fraction must lie within 0 to 0.5");
+    b.pump.memory_time = positive(file, "pump_memory_time_s");
 
     b.preset = {positive(file, "preset_v"), positive(file, "preset_r_ohm")};
     return b;

@@ -41,6 +41,8 @@ struct PumpValues {
     double width_gain_minus;  // same, feedback leading
     double packet_vcp;     // V
     Curve packet;          // C into vcp in one cycle against t(fb) - t(ref)
+    double memory_fraction;  // share of a packet's charge that the cycles after it lose
+    double memory_time;      // s, over which that loss decays
 };
 
 struct PresetValues {

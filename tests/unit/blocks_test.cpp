@@ -341,6 +341,64 @@ TEST(blocks_packets_refuse_a_cycle_with_two_edges_or_an_open_pulse) {
     CHECK_THROWS(run_synthetic(open));
 }
 
+TEST(blocks_packets_group_trains_on_one_period) {
+    Synthetic s = synthetic_packets({{0, CycleKind::settling}, {20e-12, CycleKind::packet},
+                                     {20e-12, CycleKind::repeat}, {0, CycleKind::settling},
+                                     {100e-12, CycleKind::train}, {100e-12, CycleKind::train},
+                                     {100e-12, CycleKind::train}, {0, CycleKind::settling},
+                                     {-100e-12, CycleKind::train}, {-100e-12, CycleKind::train},
+                                     {-100e-12, CycleKind::train}, {-100e-12, CycleKind::train},
+                                     {0, CycleKind::quiet}},
+                                    160e-12, 40e-6, 40e-6, 0);
+    PacketRun run = run_synthetic(s);
+    CHECK(run.packets.size() == 1);
+    CHECK(run.trains.size() == 2);
+    CHECK(run.trains[0].size() == 3);
+    CHECK(run.trains[1].size() == 4);
+    CHECK_NEAR(run.train_period, 10e-9, 1e-15);
+    CHECK_NEAR(run.trains[1][2].charge, -40e-6 * 100e-12, 1e-21);
+
+    Synthetic uneven = s;
+    uneven.plan[6].edge += 1e-9;
+    CHECK_THROWS(run_synthetic(uneven));
+}
+
+// Trains of eight packets that lose a share 0.05 of each earlier packet, decaying by 0.7 a
+// period: the fit must give both back, whichever train comes first.
+namespace {
+
+std::vector<Packet> memory_train(double first, double fraction, double a) {
+    std::vector<Packet> train;
+    for (int k = 0; k < 8; ++k) {
+        Packet packet{};
+        packet.charge = first * (1 - fraction * a * (1 - std::pow(a, k)) / (1 - a));
+        train.push_back(packet);
+    }
+    return train;
+}
+
+}  // namespace
+
+TEST(blocks_pump_memory_known_answer_in_either_order) {
+    auto up = memory_train(8e-15, 0.05, 0.7), down = memory_train(-9e-15, 0.05, 0.7);
+    for (const auto& trains : {std::vector<std::vector<Packet>>{up, down}, std::vector<std::vector<Packet>>{down, up}}) {
+        PumpMemory memory = pump_memory(trains, 10e-9);
+        CHECK_NEAR(memory.fraction, 0.05, 1e-4);
+        CHECK_NEAR(memory.time, -10e-9 / std::log(0.7), 0.1e-9);
+    }
+    PumpMemory none = pump_memory({memory_train(8e-15, 0, 0.7)}, 10e-9);
+    CHECK_NEAR(none.fraction, 0, 1e-9);
+}
+
+TEST(blocks_pump_memory_refuses_short_trains_and_a_gain) {
+    CHECK_THROWS(pump_memory({}, 10e-9));
+    auto up = memory_train(8e-15, 0.05, 0.7);
+    CHECK_THROWS(pump_memory({up}, 0));
+    CHECK_THROWS(pump_memory({std::vector<Packet>(up.begin(), up.begin() + 2)}, 10e-9));
+    CHECK_THROWS(pump_memory({memory_train(8e-15, -0.05, 0.7)}, 10e-9));
+    CHECK_THROWS(pump_memory({memory_train(0, 0.05, 0.7)}, 10e-9));
+}
+
 TEST(blocks_packet_plan_from_file) {
     auto plan = read_packet_plan("tests/cases/blocks_plan.txt");
     CHECK(plan.size() == 5);

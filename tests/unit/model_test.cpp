@@ -193,6 +193,31 @@ TEST(sign_chain_reference_leads_up_wider_vcp_up_frequency_up) {
     }
 }
 
+// A ring on exactly 3.2 GHz whatever vcp does repeats the same 100 ps lead every cycle, so the
+// second and third packets fall short of the first by the pump's memory alone.
+TEST(pump_memory_two_packets_known_answer) {
+    LoopBlocks blocks = budget_loop();
+    blocks.pump.memory_fraction = 0.1;
+    blocks.pump.memory_time = 20e-9;
+    Oscillator ring = [](int, double, double) { return 3.2e9; };
+    const double lead = 100e-12;
+    Loop loop(blocks, ring, 0);
+    Controls c;
+    c.ratio = 32;
+    loop.set_controls(c);
+    loop.set_state({0.6, 0.6});
+    loop.set_ring_phase(32 - 3.2e9 * (2e-9 + lead));
+    loop.set_next_divided_edge_cycles(32);
+    std::vector<Cycle> cycles;
+    loop.on_cycle = [&](const Cycle& cycle) { cycles.push_back(cycle); };
+    loop.run_until(27e-9);
+    CHECK(cycles.size() == 3);
+    const double q = blocks.pump.packet(lead), a = std::exp(-10e-9 / 20e-9);
+    CHECK_NEAR(cycles[0].charge, q, 1e-21);
+    CHECK_NEAR(cycles[1].charge, q - 0.1 * q * a, 1e-21);
+    CHECK_NEAR(cycles[2].charge, q - 0.1 * q * (a + a * a), 1e-21);
+}
+
 // PARAMETER FILES
 
 TEST(parameter_file_missing_or_garbled_fails) {
