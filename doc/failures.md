@@ -630,6 +630,17 @@ schematic simulation at the corner named.
   quiet, while after a large packet the pump carries about 5% of it into the following cycles
   (1.1 ps of memory after 80 ns at slow), so the memoryless model gives too much charge while
   the offset is large. Open: the model needs the pump's memory.
+
+  On the circuits of 974ad75 the settling run's charge per cycle, taken from the filter's
+  two capacitors, fell to 0.845 of the isolated packet's at slow once the same large lead had
+  come for a few cycles (0.88 at tt and fast), and model_agreement read 13.3 / 31.0 / 9.9% at
+  tt / slow / fast. The packet bench now adds two trains of eight equal packets (+200 and
+  -200 ps), and blocks-loop fits a memory to them: each packet costs the packets after it a
+  share of its own charge, decaying each period. The fit gives 5.5% and 23.7 ns at tt, 3.4%
+  and 41.7 ns at slow, 10.1% and 12.5 ns at fast (packet decks run in the lock bench's run
+  folders of those corners at vcp_lock, commit b83c75f). With it the model against the same
+  settling runs reads 2.8 / 10.5 / 3.0%. The linear model (bandwidth, margin, jitter) does not
+  take the memory.
 - **Search before the preset settled, with the larger filter.** The preset's 7 kOhm Thevenin
   source on 450 pF has a 3.2 us time constant, so after the 256 reference cycles the logic
   waited, vcp still sat near 0.45 V at tt and the logic testbench's slow N = 32 cold start
