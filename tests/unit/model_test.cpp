@@ -1,6 +1,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <utility>
 
 #include "../../model/band_room.hpp"
 #include "../../model/filter.hpp"
@@ -25,6 +26,18 @@ BandCurves flat_bands(double low, double mid, double high) {
     BandCurves curves;
     for (auto& band : curves.band) band = Curve({0.3, 0.6, 0.9}, {low, mid, high});
     return curves;
+}
+
+// a loop at N = 32 whose first divided edge comes 'lead' after the first reference edge at 2 ns
+Loop loop_with_lead(const LoopBlocks& blocks, Oscillator ring, double lead) {
+    Loop loop(blocks, std::move(ring), 0);
+    Controls c;
+    c.ratio = 32;
+    loop.set_controls(c);
+    loop.set_state({0.6, 0.6});
+    loop.set_ring_phase(32 - 3.2e9 * (2e-9 + lead));
+    loop.set_next_divided_edge_cycles(32);
+    return loop;
 }
 
 }  // namespace
@@ -165,13 +178,7 @@ TEST(sign_chain_reference_leads_up_wider_vcp_up_frequency_up) {
     LoopBlocks blocks = budget_loop();
     Oscillator ring = [](int, double v, double) { return 3.2e9 + 1.45e9 * (v - 0.6); };
     for (double lead : {50e-12, -50e-12}) {
-        Loop loop(blocks, ring, 0);
-        Controls c;
-        c.ratio = 32;
-        loop.set_controls(c);
-        loop.set_state({0.6, 0.6});
-        loop.set_ring_phase(32 - 3.2e9 * (2e-9 + lead));
-        loop.set_next_divided_edge_cycles(32);
+        Loop loop = loop_with_lead(blocks, ring, lead);
         double f_before = loop.ring_frequency();
         Cycle first{};
         bool seen = false;
@@ -201,13 +208,7 @@ TEST(pump_memory_two_packets_known_answer) {
     blocks.pump.memory_time = 20e-9;
     Oscillator ring = [](int, double, double) { return 3.2e9; };
     const double lead = 100e-12;
-    Loop loop(blocks, ring, 0);
-    Controls c;
-    c.ratio = 32;
-    loop.set_controls(c);
-    loop.set_state({0.6, 0.6});
-    loop.set_ring_phase(32 - 3.2e9 * (2e-9 + lead));
-    loop.set_next_divided_edge_cycles(32);
+    Loop loop = loop_with_lead(blocks, ring, lead);
     std::vector<Cycle> cycles;
     loop.on_cycle = [&](const Cycle& cycle) { cycles.push_back(cycle); };
     loop.run_until(27e-9);
