@@ -99,7 +99,9 @@ The two plots below are from the CI run of 9336f79 (schematic).
 
 ## Loop model
 
-The C++ model in `model/` runs the loop event by event around the Verilated logic: reference edges, divided edges and the PFD's pulse ends. Between events the filter advances by its exact two-state solution and the ring's phase follows the band curve of the band the logic drives. The pump delivers its UP and DN currents for the pulse widths the edges give, and at each pulse's end the difference between the charge measured on transistors for that offset and the charge of those ideal pulses. Every parameter comes from `benches/blocks.sh` and `benches/noise.sh`, run on the transistor netlists at the bench's corner: R, C1 and C2 from an AC fit of `loop_filter`, the pump's UP and DN currents from 0.05 V to vdd - 0.05 V, the charge per cycle of PFD and pump for offsets from -300 to +300 ps, the preset's Thevenin source, every band at vcp 0.3, 0.6 and 0.9 V, and the divider's delay.
+The C++ model in `model/` runs the loop event by event around the Verilated logic: reference edges, divided edges and the PFD's pulse ends. Between events the filter advances by its exact two-state solution and the ring's phase follows the band curve of the band the logic drives. The pump delivers its UP and DN currents for the pulse widths the edges give, and at each pulse's end the difference between the charge measured on transistors for that offset and the charge of those ideal pulses. Every parameter comes from `benches/blocks.sh` and `benches/noise.sh`, run on the transistor netlists at the bench's corner: R, C1 and C2 from an AC fit of `loop_filter`, the pump's UP and DN currents from 0.05 V to vdd - 0.05 V, the charge per cycle of PFD and pump for offsets from -300 to +300 ps, the pump's memory, the preset's Thevenin source, every band at vcp 0.3, 0.6 and 0.9 V, and the divider's delay.
+
+The charge table is measured one packet at a time after 150 ns of quiet, but a packet that comes every cycle carries less: in the settling run a repeated large lead delivered 0.85 to 0.88 of the isolated packet's charge after a few cycles. Two trains of eight equal packets (+200 and -200 ps) in the same deck give the pump's memory: each packet costs the packets after it a share of its own charge, decaying each period (5.2% and 23 ns at tt at vcp 0.6 V). The event model takes it at every PFD reset; the linearised loop below does not.
 
 Linearised at every band and N that locks, with half a reference period of sampling delay and the divider's delay, it gives the bandwidth and the phase margin. Phase noise is an estimate from simulated sensitivities and device noise, not a noise simulation: the ring's from 34 charge kicks in one transient (its impulse sensitivity) and `.noise` of its nodes held at eight points of the cycle, the V-to-I's and the tail bank's and replica loop's from `.noise` through the measured frequency sensitivity to tail current, and the pump's, the filter resistor's and the divider's from `.noise`. The jitter is integrated from 10 kHz to 50 MHz at the band the search keeps for each N (`model_points.txt` in the run folder lists each source's share). Lock time runs from the preset's release until the offset stays under 50 ps, in cold starts through the logic at every N. The same cold starts give the band room: for the band the logic keeps, the tuning left between the lock point and the band's frequency at vcp = 0.9 V and at 0.3 V, as a share of N x 100 MHz. The figure is the least of both over every N, and a cold start that does not lock counts as -100% on both sides (`model_points.txt` lists each N's band, vcp and both rooms).
 
