@@ -80,6 +80,34 @@ schematic simulation at the corner named.
   at slow, 118.8 ps at fast) and the slope to 69.7 uA. The resistor must carry most of the
   pulse again before such a change can be taken.
 
+  Four more attempts were measured against the row charge_gain_ratio (the slope within
+  +-10 ps over the smaller of the slopes between 150 and 300 ps, packet deck of
+  benches/blocks.sh at vcp 0.6 V, `signoff sim` in a clone of commit 330f840; pfd_reset and
+  pfd_skew from the `pfd` bench). On the present circuits the same deck reads 3.24 / 7.31 /
+  2.66 at tt / slow / fast.
+
+  | Attempt | ratio tt / slow / fast | pfd_reset_ps tt / slow / fast |
+  |---|---|---|
+  | qb pull-down stack 6u/6u/4u, edge pull-up 3u, qb pull-up 8u, reset NAND pull-down 5u, resistor 0.8 um wide, first gate-buffer stage 1.5u/3u | 2.19 / 3.40 / 1.99 | 159.3 / 183.5 / 131.0 |
+  | first output inverter 3u/6u, gate buffers 2u/4u into 4u/8u | 1.445 / 1.508 / 1.417 | 189.2 / 232.5 / 149.2 |
+  | first output inverter 6u/6u, resistor 0.85 um wide | 1.490 / 1.548 / 1.476 | 161.3 / 194.8 / 127.7 |
+  | qb stack 8u/8u/6u, edge pull-up 4u, first output inverter 8u/6u, resistor 1.05 um wide (about 1.5 kOhm) | 1.384 / 1.406 / 1.362 | 158.9 / 195.2 / 125.5 |
+
+  The fourth meets the row at every corner, with pfd_skew at most 0.012 ps, slopes of 55.2 /
+  47.2 / 61.0 uA within 10 ps against 39.9 / 33.6 / 44.8 uA beyond 150 ps, and
+  pump_mismatch_nominal and pump_charge as before (0.55 / 0.39 / 0.63 fC). Halving the packet
+  deck's forced steps moved the ratio by less than 0.01. It is not yet in the circuits. Its
+  gain near lock is 2 to 4 times lower, and scaling the model bench's bandwidths by that gain
+  puts them near 0.7 to 1.1 MHz with the present filter (an estimate; the model bench was not
+  run on it), so it must come with a filter sized for it. The model, lock and monitor benches
+  and the pump's mismatch samples have not been run on it.
+  Its pulse rests on gate delay, not on the resistor (26 to 29 ps of rstn to rstb): qb's
+  pulse spreads 1.68 times from fast to slow and the wide nmos of the first output inverter
+  trims that to 1.56 at the pins, about 5 ps inside the window at each end. At the
+  temperature crossings the pulse leaves the window, as it does on the present circuits
+  (`pfd` bench with `--at temp`): 225.1 ps at slow and -40 C and 111.5 ps at fast and 125 C
+  (239.9 and 108.8 on the present circuits).
+
 ## Oscillator
 
 - **Ring latched.** All three stages were wired non-inverting. Fixed by crossing the inputs of
