@@ -22,7 +22,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # one target a bench, each at one corner: make pump CORNER=slow, SAMPLES=5 for mismatch
-BENCHES  := pfd preset vco v2i_noise divider fb_edge pump pump_rails pump_loop monitor
+BENCHES  := pfd preset vco v2i_noise divider fb_edge pump pump_charge pump_rails pump_loop monitor
 CORNER   ?= tt
 SAMPLES  ?= 0
 

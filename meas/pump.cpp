@@ -125,9 +125,7 @@ Figures pump_figures(const std::string& dir) {
     Table up = read_table(dir + "/dc_up.dat");
     Table dn = read_table(dir + "/dc_dn.dat");
     Table both = read_table(dir + "/dc_both.dat");
-    Table pulses = read_table(dir + "/pulses.dat");
 
-    // DC MATCH
     const std::string current = "i(vcp_dc)";
     if (up.col("v-sweep") != dn.col("v-sweep") || up.col("v-sweep") != both.col("v-sweep"))
         throw std::runtime_error("DC sweeps cover different vcp points");
@@ -138,8 +136,17 @@ Figures pump_figures(const std::string& dir) {
     auto [low, high] = std::minmax_element(i_up.begin(), i_up.end());
     figures.emplace_back("icp_min_ua", 1e6 * *low);
     figures.emplace_back("icp_max_ua", 1e6 * *high);
+    return figures;
+}
 
-    // LOCKED PULSES
+Figures pump_charge_figures(const std::string& dir) {
+    Figures figures;
+    Table up = read_table(dir + "/dc_up.dat");
+    Table dn = read_table(dir + "/dc_dn.dat");
+    Table pulses = read_table(dir + "/pulses.dat");
+    const std::string current = "i(vcp_dc)";
+    if (up.col("v-sweep") != dn.col("v-sweep")) throw std::runtime_error("DC sweeps cover different vcp points");
+
     const auto& t = pulses.col("time");
     const auto& up_gate = pulses.col("v(up_300)");
     double level = 0.5 * *std::max_element(up_gate.begin(), up_gate.end());
@@ -159,7 +166,6 @@ Figures pump_figures(const std::string& dir) {
     figures.emplace_back("charge_max_fc", 1e15 * charge_max);
     figures.emplace_back("switch_charge_fc", 1e15 * switch_worst);
     figures.emplace_back("reverse_current_ua", 1e6 * reverse_worst);
-
     return figures;
 }
 
@@ -198,6 +204,7 @@ static int print_figures_of(Figures (*figures_of)(const std::string&), const std
 }
 
 GRAIN_COMMAND("pump", [](const std::vector<std::string>& args) { return print_figures_of(pump_figures, args); });
+GRAIN_COMMAND("pump-charge", [](const std::vector<std::string>& args) { return print_figures_of(pump_charge_figures, args); });
 GRAIN_COMMAND("pump-rails", [](const std::vector<std::string>& args) { return print_figures_of(pump_rails_figures, args); });
 GRAIN_COMMAND("pump-loop", [](const std::vector<std::string>& args) { return print_figures_of(pump_loop_figures, args); });
 

@@ -39,8 +39,11 @@ double tail_peak_to_peak(const std::vector<double>& t, const std::vector<double>
 
 using Figures = std::vector<std::pair<std::string, double>>;
 
-// every figure of the pump bench, from the wrdata files in dir
+// UP/DN match over vcp, the pump bench, from dc_up.dat, dc_dn.dat and dc_both.dat in dir
 Figures pump_figures(const std::string& dir);
+// charge per locked cycle, switch charge and reverse current, the pump_charge bench, from
+// dc_up.dat, dc_dn.dat and pulses.dat in dir
+Figures pump_charge_figures(const std::string& dir);
 
 // UP and DN current 50 mV from a rail, the pump rails bench, from rails.dat in dir
 Figures pump_rails_figures(const std::string& dir);

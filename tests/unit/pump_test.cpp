@@ -141,10 +141,13 @@ TEST(tail_swing_refuses_a_short_record) {
 // triangles of 0.4 mV and 3 mV over the last 100 ns.
 
 TEST(bench_figures_from_known_waveforms) {
-    auto f = figures_of(pump_figures("tests/cases/pump_good"));
-    CHECK_NEAR(f.at("mismatch_pct"), 0.4 / 40.2 * 100, 1e-6);
-    CHECK_NEAR(f.at("icp_min_ua"), 40.0, 1e-9);
-    CHECK_NEAR(f.at("icp_max_ua"), 40.4, 1e-9);
+    auto dc = figures_of(pump_figures("tests/cases/pump_good"));
+    CHECK_NEAR(dc.at("mismatch_pct"), 0.4 / 40.2 * 100, 1e-6);
+    CHECK_NEAR(dc.at("icp_min_ua"), 40.0, 1e-9);
+    CHECK_NEAR(dc.at("icp_max_ua"), 40.4, 1e-9);
+    CHECK(dc.count("charge_max_fc") == 0);
+    auto f = figures_of(pump_charge_figures("tests/cases/pump_good"));
+    CHECK(f.count("mismatch_pct") == 0);
     CHECK_NEAR(f.at("charge_300_fc"), 0.385 - 4e-9 * 4.99e-9 / 3 * 1e15, 1e-4);
     CHECK_NEAR(f.at("charge_600_fc"), -1.23, 1e-4);
     CHECK_NEAR(f.at("charge_900_fc"), -0.84 + 6e-9 * 4.99e-9 / 3 * 1e15, 1e-4);
@@ -162,9 +165,12 @@ TEST(bench_figures_from_known_waveforms) {
 }
 
 TEST(bench_refuses_missing_and_garbled_files) {
-    CHECK_THROWS(pump_figures("tests/cases/pump_missing"));
-    CHECK_THROWS(pump_figures("tests/cases/pump_garbled"));
+    CHECK_THROWS(pump_figures("tests/cases/pump_no_both"));
+    CHECK_THROWS(pump_figures("tests/cases/pump_garbled_dc"));
     CHECK_THROWS(pump_figures("tests/cases/no_such_folder"));
+    CHECK_THROWS(pump_charge_figures("tests/cases/pump_missing"));
+    CHECK_THROWS(pump_charge_figures("tests/cases/pump_garbled"));
+    CHECK_THROWS(pump_charge_figures("tests/cases/no_such_folder"));
     CHECK_THROWS(pump_rails_figures("tests/cases/pump_missing"));
     CHECK_THROWS(pump_rails_figures("tests/cases/no_such_folder"));
     CHECK_THROWS(pump_loop_figures("tests/cases/pump_no_closed"));
