@@ -303,3 +303,14 @@ which closes the loop through the C++ model around the Verilated logic on band c
        29), and the loop filter is scaled by 0.85 so that slow's crossover stays under 4 MHz:
        phase_margin 63.1 / 56.9 / 60.9 degrees (commit cf2a5c4).
      - ``model`` bench rows ``phase_margin`` and ``control_pole`` at every corner
+   * - 36
+     - CI took 563 CPU minutes and 78 to 92 minutes on 8 cores. The lock bench took 54 to 76
+       CPU minutes a corner and started some 15 minutes in, behind the pump's mismatch
+       samples.
+     - serious
+     - The settling run steps finely only where pulses and measured edges fall, the 27 C
+       operating points try their two first options side by side, and the pump's mismatch
+       samples run its DC sweeps alone (the locked pulses moved to the ``pump_charge`` bench).
+       The CI run of b8c1327 took 43 minutes and about 310 CPU minutes, the lock bench 30 to
+       35 CPU minutes a corner from 7 minutes in.
+     - the clean-clone ``.ci/run`` and each bench's CPU minutes in the README

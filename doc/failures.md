@@ -803,3 +803,12 @@ schematic simulation at the corner named.
     against 8.3 and the model bench 9.4 against 12.8; where a point now came from the other
     try, a figure moved in its fifth digit (band 5's drift, control_pole 83.8492 to 83.8493 MHz)
     and the divider comparator's noise by 1.3%, and every row read as before.
+  - A clean-clone `.ci/run` of commit f05c6bb with these three mends took 60.4
+    minutes, with three other ngspice runs beside it for its first 25 minutes. signoff starts
+    the benches in the order of the rows that read them, so the lock bench waited for the
+    pump's 30 mismatch samples, each of which also ran the locked-pulse transient (90 to 160 s
+    a sample under that load) though its row reads only the DC sweeps; the lock bench started
+    16 minutes in. The transient now runs in a bench of its own, `pump_charge`, at nominal
+    devices for the pump_charge row, and a sample takes about 3 s. The CI run of b8c1327 then
+    started the lock bench 7 minutes in and ended in 43 minutes, 40.5 for the rows and 1.9 for
+    the faults, about 310 CPU minutes in all.
