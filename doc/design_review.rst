@@ -6,8 +6,8 @@ finding below was shown with a failing case; the table keeps the case, its sever
 the design does about it and the test or run that covers it. Findings 17 to 21 come from a
 second reading of the plan and the specification; they were not simulated when raised.
 Findings 22 to 26 come from a reading of the plan as built on the schematic, 27 from the
-whole loop run on transistors at tt, and 28 to 31 and 33 from a reading of the corners, the
-logic and the model.
+whole loop run on transistors at tt, 28 to 31 and 33 from a reading of the corners, the
+logic and the model, and 36 from a clean-clone CI run of commit 974ad75.
 
 Logic findings name the cases of the logic testbench (``logic`` bench, ``model/logic_bench.cpp``),
 which closes the loop through the C++ model around the Verilated logic on band curves from the
