@@ -120,19 +120,26 @@ double tail_peak_to_peak(const std::vector<double>& t, const std::vector<double>
     return high - low;
 }
 
-Figures pump_figures(const std::string& dir) {
-    Figures figures;
+// UP alone and DN alone over vcp, on the same points
+static std::pair<Table, Table> up_and_down(const std::string& dir) {
     Table up = read_table(dir + "/dc_up.dat");
     Table dn = read_table(dir + "/dc_dn.dat");
-    Table both = read_table(dir + "/dc_both.dat");
+    if (up.col("v-sweep") != dn.col("v-sweep")) throw std::runtime_error("DC sweeps cover different vcp points");
+    return {std::move(up), std::move(dn)};
+}
 
-    const std::string current = "i(vcp_dc)";
-    if (up.col("v-sweep") != dn.col("v-sweep") || up.col("v-sweep") != both.col("v-sweep"))
-        throw std::runtime_error("DC sweeps cover different vcp points");
-    std::vector<double> i_dn(dn.col(current).size());
-    for (size_t k = 0; k < i_dn.size(); ++k) i_dn[k] = -dn.col(current)[k];
-    const auto& i_up = up.col(current);
-    figures.emplace_back("mismatch_pct", worst_mismatch_pct(i_up, i_dn, both.col(current)));
+static const std::string sweep_current = "i(vcp_dc)";
+
+Figures pump_figures(const std::string& dir) {
+    Figures figures;
+    auto [up, dn] = up_and_down(dir);
+    Table both = read_table(dir + "/dc_both.dat");
+    if (up.col("v-sweep") != both.col("v-sweep")) throw std::runtime_error("DC sweeps cover different vcp points");
+
+    std::vector<double> i_dn(dn.col(sweep_current).size());
+    for (size_t k = 0; k < i_dn.size(); ++k) i_dn[k] = -dn.col(sweep_current)[k];
+    const auto& i_up = up.col(sweep_current);
+    figures.emplace_back("mismatch_pct", worst_mismatch_pct(i_up, i_dn, both.col(sweep_current)));
     auto [low, high] = std::minmax_element(i_up.begin(), i_up.end());
     figures.emplace_back("icp_min_ua", 1e6 * *low);
     figures.emplace_back("icp_max_ua", 1e6 * *high);
@@ -141,11 +148,8 @@ Figures pump_figures(const std::string& dir) {
 
 Figures pump_charge_figures(const std::string& dir) {
     Figures figures;
-    Table up = read_table(dir + "/dc_up.dat");
-    Table dn = read_table(dir + "/dc_dn.dat");
+    auto [up, dn] = up_and_down(dir);
     Table pulses = read_table(dir + "/pulses.dat");
-    const std::string current = "i(vcp_dc)";
-    if (up.col("v-sweep") != dn.col("v-sweep")) throw std::runtime_error("DC sweeps cover different vcp points");
 
     const auto& t = pulses.col("time");
     const auto& up_gate = pulses.col("v(up_300)");
@@ -154,8 +158,8 @@ Figures pump_charge_figures(const std::string& dir) {
     double charge_max = 0, switch_worst = 0, reverse_worst = 0;
     for (std::string name : {"300", "600", "900"}) {
         double vcp = 1e-3 * std::stod(name);
-        double i_up_dc = interpolate_at(up, current, vcp);
-        double i_dn_dc = -interpolate_at(dn, current, vcp);
+        double i_up_dc = interpolate_at(up, sweep_current, vcp);
+        double i_dn_dc = -interpolate_at(dn, sweep_current, vcp);
         PulseFigures f = pulse_figures(t, pulses.col("i(vm_" + name + ")"), pulses.col("v(up_" + name + ")"),
                                        pulses.col("v(dn_" + name + ")"), level, train, i_up_dc, i_dn_dc);
         figures.emplace_back("charge_" + name + "_fc", 1e15 * f.net_charge);
