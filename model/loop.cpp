@@ -85,9 +85,14 @@ double Loop::ring_frequency() const { return frequency_at(state_.vcp, time_); }
 // mismatch of the reset pulse and the PFD's own gain near zero offset.
 double Loop::correction(double offset) const {
     const PumpValues& p = blocks_.pump;
-    double o = std::clamp(offset, p.packet.x().front(), p.packet.x().back());
+    double o = clamped_offset(offset);
     double ideal = p.up(p.packet_vcp) * (p.reset + std::max(o, 0.0)) - p.down(p.packet_vcp) * (p.reset + std::max(-o, 0.0));
     return p.packet(o) - ideal;
+}
+
+// offsets beyond the measured table take its end
+double Loop::clamped_offset(double offset) const {
+    return std::clamp(offset, blocks_.pump.packet.x().front(), blocks_.pump.packet.x().back());
 }
 
 // UP width less DN width at the monitor's pins: the PFD's gain holds up to 20 ps, beyond it the
@@ -210,7 +215,7 @@ void Loop::pfd_reset() {
     memory_ *= std::exp(-(time_ - memory_at_) / p.memory_time);
     memory_at_ = time_;
     corr -= memory_;
-    memory_ += p.memory_fraction * p.packet(std::clamp(offset, p.packet.x().front(), p.packet.x().back()));
+    memory_ += p.memory_fraction * p.packet(clamped_offset(offset));
 
     // the correction lands as charge on C2, the node the pump drives
     state_.vcp += corr / blocks_.filter.c2;

@@ -105,6 +105,7 @@ private:
     double pump_current(double vcp) const;
     double frequency_at(double vcp, double t) const;
     double correction(double offset) const;
+    double clamped_offset(double offset) const;
     double monitor_width(double offset) const;
     // filter and ring phase over [time_, time_ + h] at constant pump current
     void step(double h, double current, FilterState& x, double& phase) const;
