@@ -10,8 +10,8 @@ xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={
 xmpa rstn a p1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.085p ad=0.17p ps=0.84u pd=1.68u  ; release, not timed
 xmpb rstn b p1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.085p ad=0.17p ps=0.84u pd=1.68u
 xmph p1 hold vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.17p ps=2.68u pd=1.34u
-xmna rstn a n1 vss sg13_lv_nmos w=2u l=0.13u as=0.34p ad=0.68p ps=2.34u pd=4.68u
-xmnb n1 b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.34p ps=4.68u pd=2.34u
+xmna rstn a n1 vss sg13_lv_nmos w=5u l=0.13u as=0.85p ad=1.7p ps=5.34u pd=10.68u  ; rstn drives both wide qb stacks, so its fall stays a small part of the pulse
+xmnb n1 b vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=0.85p ps=10.68u pd=5.34u
 xmnh rstn hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 cwp1 p1 vss 1f
 .ends pfd_reset
@@ -25,7 +25,7 @@ cwp1 p1 vss 1f
 * there for that time instead of fighting the slow rstb edge.
 .subckt pfd_flop inb rstn rstb edge arm qb vdd vss
 * edge = nand(inb, qb)
-xepi edge inb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xepi edge inb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; drives the wide qb stack
 xepq edge qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; only holds edge while qb is low
 xeni edge inb e1 vss sg13_lv_nmos w=2u l=0.13u as=0.34p ad=0.68p ps=2.34u pd=4.68u
 xenq e1 qb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.17p ps=2.68u pd=1.34u  ; edge falls only when the flip-flop rearms
@@ -40,12 +40,12 @@ xbpa armb arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 xbnr armb rstn b1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.085p ad=0.17p ps=0.84u pd=1.68u
 xbna b1 arm vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.085p ps=1.68u pd=0.84u
 * qb = nand(edge, arm, rstb), with its pull-down cut by rstn
-xqpr qb rstb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; its rise on the slow rstb edge ends the pulse
+xqpr qb rstb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; its rise on the slow rstb edge ends the pulse; twice its old width, for the heavier qb
 xqpa qb arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xqpe qb edge vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xqne qb edge q1 vss sg13_lv_nmos w=3u l=0.13u as=0.51p ad=1.02p ps=3.34u pd=6.68u  ; set edge, later input on top
-xqna q1 arm q2 vss sg13_lv_nmos w=3u l=0.13u as=0.51p ad=0.51p ps=3.34u pd=3.34u
-xqnr q2 rstn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.34p ps=4.68u pd=2.34u
+xqne qb edge q1 vss sg13_lv_nmos w=8u l=0.13u as=1.36p ad=2.72p ps=8.34u pd=16.68u  ; set edge, later input on top; wide so qb settles low before rstn cuts it
+xqna q1 arm q2 vss sg13_lv_nmos w=8u l=0.13u as=1.36p ad=1.36p ps=8.34u pd=8.34u
+xqnr q2 rstn vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=1.02p ps=12.68u pd=6.34u
 cwedge edge vss 2f
 cwarm arm vss 2f
 cwarmb armb vss 1f
@@ -56,7 +56,10 @@ cwqb qb vss 2f
 * The complement path has an always-on pass gate where the true path has an inverter, so
 * out and outb switch together.
 .subckt pfd_outputs qb out outb vdd vss
-xbuf qb set vdd vss pfd_inv wn=1.5u wp=3u
+* xbuf's nmos is wider than its pmos. Its low threshold makes set rise late and fall early
+* on qb's slow edges, which shortens the pulse at the pins more at slow than at fast and so
+* narrows its spread over the corners.
+xbuf qb set vdd vss pfd_inv wn=8u wp=6u  ; set carries the pass gate and the outb driver, so a locked pulse must reach the rails here
 xinv set sb vdd vss pfd_inv wn=2u wp=4u
 xtn set vdd t vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; pass gate in place of one inverter delay
 xtp set vss t vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -79,13 +82,14 @@ xdn fbb rstn rstb edgedn armdn qbdn vdd vss pfd_flop
 
 * RESET
 * Reset starts only once both qb have crossed, so a late input still gives a full pulse.
-* Most of the pulse is the rhigh delay into the qb pull-ups, which moves less over the
-* corners than a gate because rhigh falls with temperature. hold forces reset, so the
-* pump stays off while the preset drives vcp.
+* The rhigh delay into the qb pull-ups is only about 30 ps of the pulse, and the rest is
+* gate delay, which spreads 1.7 times from fast to slow at qb. xbuf in the outputs trims
+* that to about 1.55 times at the pins, which leaves 5 ps of margin at each end of the
+* window. hold forces reset, so the pump stays off while the preset drives vcp.
 xsup qbup setup vdd vss pfd_inv wn=1u wp=2u
 xsdn qbdn setdn vdd vss pfd_inv wn=1u wp=2u
 xrst setup setdn hold rstn vdd vss pfd_reset
-xrdel rstn rstb vss rhigh w=0.6u l=0.96u  ; about 2.5 kOhm, with the gate load of rstb it sets the pulse
+xrdel rstn rstb vss rhigh w=1.05u l=0.96u  ; about 1.5 kOhm into the gate load of rstb, which delays the qb pull-ups
 
 xoup qbup up upb vdd vss pfd_outputs
 xodn qbdn dn dnb vdd vss pfd_outputs
