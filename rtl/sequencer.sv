@@ -27,7 +27,7 @@ module sequencer (
   output logic [1:0] fault_cause_o
 );
 
-  localparam int unsigned PRESET_SETTLE = 2048;  // 5.5 time constants of the preset (7 kOhm) on the filter (530 pF) at tt, 4.1 at slow
+  localparam int unsigned PRESET_SETTLE = 1024;  // 7.1 time constants of the preset (7 kOhm) on the filter (205 pF) at tt, 5.3 at slow
   localparam int unsigned TIMEOUT       = 2048;  // 32 windows of 64 cycles
 
   localparam logic [2:0] START_BAND = 3'd4;
