@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 #include "command.hpp"
@@ -95,6 +96,26 @@ PulseFigures pulse_figures(const std::vector<double>& t, const std::vector<doubl
     return {net_sum / paired, switch_worst, reverse_worst};
 }
 
+double offset_gain(const std::vector<double>& t, const std::vector<double>& i,
+                   const std::vector<double>& up, const std::vector<double>& dn, double level,
+                   double first_edge, double period, const std::vector<int>& signs) {
+    if (signs.empty()) throw std::runtime_error("no offset cycles");
+    double charge_sum = 0, width_sum = 0;
+    for (size_t k = 0; k < signs.size(); ++k) {
+        if (signs[k] != 1 && signs[k] != -1) throw std::runtime_error("an offset cycle's sign is not +1 or -1");
+        double from = first_edge + k * period - window_lead;
+        double to = from + period;
+        auto up_widths = widths(t, up, level, from, to);
+        auto dn_widths = widths(t, dn, level, from, to);
+        if (up_widths.size() != 1 || dn_widths.size() != 1) throw std::runtime_error("offset cycle without one UP and one DN pulse");
+        double difference = up_widths[0] - dn_widths[0];
+        if (!(signs[k] * difference > 1e-12)) throw std::runtime_error("offset cycle whose earlier pulse is not the one planned");
+        charge_sum += signs[k] * charge(t, i, from, to);
+        width_sum += signs[k] * difference;
+    }
+    return charge_sum / width_sum;
+}
+
 double last_pulse_current(const std::vector<double>& t, const std::vector<double>& i,
                           const std::vector<double>& gate, double level, double settle) {
     auto rises = crossings(t, gate, level, Edge::rise);
@@ -155,7 +176,11 @@ Figures pump_charge_figures(const std::string& dir) {
     const auto& up_gate = pulses.col("v(up_300)");
     double level = 0.5 * *std::max_element(up_gate.begin(), up_gate.end());
     PulseTrain train{2e-9, 10e-9, 10};
+    // cycles 12 to 15: UP ahead, DN ahead, DN ahead, UP ahead
+    const double offsets_first_edge = 122e-9;
+    const std::vector<int> offset_signs{1, -1, -1, 1};
     double charge_max = 0, switch_worst = 0, reverse_worst = 0;
+    double gain_least = std::numeric_limits<double>::infinity(), error_worst = 0;
     for (std::string name : {"300", "600", "900"}) {
         double vcp = 1e-3 * std::stod(name);
         double i_up_dc = interpolate_at(up, sweep_current, vcp);
@@ -164,12 +189,25 @@ Figures pump_charge_figures(const std::string& dir) {
                                        pulses.col("v(dn_" + name + ")"), level, train, i_up_dc, i_dn_dc);
         figures.emplace_back("charge_" + name + "_fc", 1e15 * f.net_charge);
         charge_max = std::max(charge_max, std::fabs(f.net_charge));
+        double gain = offset_gain(t, pulses.col("i(vm_" + name + ")"), pulses.col("v(up_" + name + ")"),
+                                  pulses.col("v(dn_" + name + ")"), level, offsets_first_edge, train.period,
+                                  offset_signs);
+        if (!(gain > 0)) throw std::runtime_error("charge gain near lock not positive at vcp " + name + " mV");
+        // In lock the offset's charge cancels the pairs' net charge q: the reference leads
+        // fb (UP ahead) by -q / gain, so a positive q leaves fb ahead.
+        double error = -f.net_charge / gain;
+        figures.emplace_back("gain_" + name + "_ua", 1e6 * gain);
+        figures.emplace_back("phase_error_" + name + "_ps", 1e12 * error);
+        gain_least = std::min(gain_least, gain);
+        error_worst = std::max(error_worst, std::fabs(error));
         switch_worst = std::max(switch_worst, f.switch_charge);
         reverse_worst = std::max(reverse_worst, f.reverse_current);
     }
     figures.emplace_back("charge_max_fc", 1e15 * charge_max);
     figures.emplace_back("switch_charge_fc", 1e15 * switch_worst);
     figures.emplace_back("reverse_current_ua", 1e6 * reverse_worst);
+    figures.emplace_back("gain_least_ua", 1e6 * gain_least);
+    figures.emplace_back("phase_error_max_ps", 1e12 * error_worst);
     return figures;
 }
 

@@ -30,6 +30,15 @@ PulseFigures pulse_figures(const std::vector<double>& t, const std::vector<doubl
                            const std::vector<double>& up, const std::vector<double>& dn,
                            double level, const PulseTrain& train, double i_up, double i_dn);
 
+// Charge gain near lock, A: cycle k opens window_lead before first_edge + k * period and
+// carries UP ahead (signs[k] = +1) or DN ahead (-1). The gain is sum(s_k Q_k) over
+// sum(s_k (w_up - w_dn)_k), with the widths measured on the gates, so a charge drifting
+// linearly over the cycles cancels where the signs' moments cancel (+ - - +). A cycle
+// whose width difference lacks its sign, or a missing pulse, is refused.
+double offset_gain(const std::vector<double>& t, const std::vector<double>& i,
+                   const std::vector<double>& up, const std::vector<double>& dn, double level,
+                   double first_edge, double period, const std::vector<int>& signs);
+
 // mean of i over the last gate pulse, from settle after its rising edge to its fall
 double last_pulse_current(const std::vector<double>& t, const std::vector<double>& i,
                           const std::vector<double>& gate, double level, double settle);
@@ -41,7 +50,8 @@ using Figures = std::vector<std::pair<std::string, double>>;
 
 // UP/DN match over vcp, the pump bench, from dc_up.dat, dc_dn.dat and dc_both.dat in dir
 Figures pump_figures(const std::string& dir);
-// charge per locked cycle, switch charge and reverse current, the pump_charge bench, from
+// charge per locked cycle, switch charge, reverse current, charge gain near lock and the
+// static phase error that the net charge gives at that gain, the pump_charge bench, from
 // dc_up.dat, dc_dn.dat and pulses.dat in dir
 Figures pump_charge_figures(const std::string& dir);
 

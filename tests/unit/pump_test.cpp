@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <map>
 #include <string>
@@ -102,6 +103,59 @@ TEST(pair_charge_is_the_mean_of_the_paired_cycles_after_the_first) {
     CHECK_NEAR(1e15 * f.net_charge, -0.2, 2e-3);
 }
 
+// CHARGE GAIN NEAR LOCK
+
+namespace {
+
+// four offset cycles of 10 ns from 2 ns, UP and DN pulses ending together at 160 ps, the
+// earlier one starting `lead` ahead; the current is gain times the lone part of the earlier
+// pulse, plus a charge `drift` * k per cycle at 3 ns as a 1 ns step
+void offset_cycles(std::vector<double>& t, std::vector<double>& up, std::vector<double>& dn,
+                   std::vector<double>& current, const std::vector<int>& signs, double lead,
+                   double gain, double drift) {
+    for (int n = 0; n <= 42000; ++n) {
+        double x = n * 1e-12;
+        int k = std::min(3, int((x + 1e-9) / 10e-9));
+        double edge = 2e-9 + k * 10e-9;
+        double u = 0, d = 0, i = 0;
+        double up_start = edge + (signs[k] > 0 ? 0 : lead), dn_start = edge + (signs[k] < 0 ? 0 : lead);
+        double end = edge + lead + 150e-12;
+        if (x >= up_start && x < end) u = 1;
+        if (x >= dn_start && x < end) d = 1;
+        if (u != d) i = u ? gain : -gain;
+        if (x >= edge + 3e-9 && x < edge + 4e-9) i += drift * k / 1e-9;
+        t.push_back(x);
+        up.push_back(u);
+        dn.push_back(d);
+        current.push_back(i);
+    }
+}
+
+}  // namespace
+
+TEST(offset_gain_is_charge_over_width_difference) {
+    std::vector<double> t, up, dn, current;
+    offset_cycles(t, up, dn, current, {1, -1, -1, 1}, 10e-12, 40e-6, 0);
+    CHECK_NEAR(offset_gain(t, current, up, dn, 0.5, 2e-9, 10e-9, {1, -1, -1, 1}), 40e-6, 0.2e-6);
+}
+
+TEST(offset_gain_cancels_a_linear_drift) {
+    // 0.3 fC more each cycle, as much as the 10 ps offset itself at 30 uA
+    std::vector<double> t, up, dn, current;
+    offset_cycles(t, up, dn, current, {1, -1, -1, 1}, 10e-12, 30e-6, 0.3e-15);
+    CHECK_NEAR(offset_gain(t, current, up, dn, 0.5, 2e-9, 10e-9, {1, -1, -1, 1}), 30e-6, 0.2e-6);
+}
+
+TEST(offset_gain_refuses_a_swapped_lead_and_a_missing_pulse) {
+    std::vector<double> t, up, dn, current;
+    offset_cycles(t, up, dn, current, {1, -1, -1, 1}, 10e-12, 40e-6, 0);
+    CHECK_THROWS(offset_gain(t, current, up, dn, 0.5, 2e-9, 10e-9, {-1, 1, 1, -1}));
+    CHECK_THROWS(offset_gain(t, current, dn, up, 0.5, 2e-9, 10e-9, {1, -1, -1, 1}));
+    std::vector<double> none(t.size(), 0.0);
+    CHECK_THROWS(offset_gain(t, current, up, none, 0.5, 2e-9, 10e-9, {1, -1, -1, 1}));
+    CHECK_THROWS(offset_gain(t, current, up, dn, 0.5, 2e-9, 10e-9, {}));
+}
+
 // CLOSED LOOP
 
 TEST(tail_swing_ignores_what_came_before_the_window) {
@@ -137,6 +191,11 @@ TEST(tail_swing_refuses_a_short_record) {
 // and -0.84 fC at 0.9 V, so the largest magnitude sits between the other two. Lone pulses carry
 // 1.0, 0.6, 0.6, 0.6, 0.2 and 1.6 fC beyond their DC current times the gate width, and a -4 nA
 // and a +6 nA step of 4.99 ns sit in the off windows of paired cycles 2 and 3 (0.3 and 0.9 V).
+// Cycles 12 to 15 (UP ahead, DN ahead, DN ahead, UP ahead by 10 ps at the gates) carry the
+// offset's charge at 40, 80 and 20 uA for vcp 0.3, 0.6 and 0.9 V, and 0, 0.2, 0.4 and 0.6 fC
+// more at 3 ns into each cycle, which the order of the signs cancels. The static phase errors
+// are -0.3783 fC / 40 uA, +1.23 fC / 80 uA and +0.8300 fC / 20 uA, so the worst sits neither
+// at the largest charge nor at the least gain alone.
 // Its closed-loop record swings 20 mV (vcp) and 600 mV (r1) until 250 ns, then carries
 // triangles of 0.4 mV and 3 mV over the last 100 ns.
 
@@ -154,6 +213,15 @@ TEST(bench_figures_from_known_waveforms) {
     CHECK_NEAR(f.at("charge_max_fc"), 1.23, 1e-4);
     CHECK_NEAR(f.at("switch_charge_fc"), 0.8, 1e-4);
     CHECK_NEAR(f.at("reverse_current_ua"), 6e-3 * 4.99 / 7, 1e-7);
+    CHECK_NEAR(f.at("gain_300_ua"), 40.0, 1e-3);
+    CHECK_NEAR(f.at("gain_600_ua"), 80.0, 1e-3);
+    CHECK_NEAR(f.at("gain_900_ua"), 20.0, 1e-3);
+    CHECK_NEAR(f.at("gain_least_ua"), 20.0, 1e-3);
+    CHECK_NEAR(f.at("phase_error_300_ps"), -f.at("charge_300_fc") / 40e-6 * 1e-3, 1e-3);
+    CHECK_NEAR(f.at("phase_error_300_ps"), -9.459, 2e-3);
+    CHECK_NEAR(f.at("phase_error_600_ps"), 15.375, 1e-3);
+    CHECK_NEAR(f.at("phase_error_900_ps"), 41.501, 2e-3);
+    CHECK_NEAR(f.at("phase_error_max_ps"), 41.501, 2e-3);
     CHECK(f.count("up_at_rail_ua") == 0);
     CHECK(f.count("vcp_ripple_mv") == 0);
     auto rails = figures_of(pump_rails_figures("tests/cases/pump_good"));
