@@ -14,22 +14,8 @@ loop_model="$root/build/bin/loop_model"
 # AC DECK at the packet run's vcp, as the model bench's static deck
 vcp=$(awk '$1 == "packet_vcp_v" { print $2 }' "$blocks")
 [ -n "$vcp" ] || { echo "filter_loop: $blocks holds no packet_vcp_v" >&2; exit 1; }
-cat > filter_ac.sp <<DECK
-filter alone from an AC source at vcp = $vcp
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-vac filter_in 0 dc $vcp ac 1
-xlf filter_in 0 loop_filter
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-$(filter_ac_lines)
-.endc
-.end
-DECK
-rm -f filter_ac.txt blocks.txt
-run_spice filter_ac.sp
+rm -f blocks.txt
+filter_alone_ac "$vcp" filter_ac.txt
 
 # LOOP MODEL
 "$measure" blocks-filter "$blocks"

@@ -34,9 +34,10 @@ awk -v a="$before" -v b="$cpu_seconds" -v n="$simulated_ns" 'BEGIN {
     printf "full_deck_cpu_minutes = %.1f\nsimulated_ns = %.1f\ncpu_s_per_ns = %.2f\n", (b - a) / 60, n, (b - a) / n }'
 
 # FIGURES
-"$measure" settle full.dat "$kvco" "$SIGNOFF_VDD" |
+filter_alone_ac "$vcp_lock" sign_filter_ac.txt
+"$measure" settle full.dat "$kvco" "$SIGNOFF_VDD" sign_filter_ac.txt |
     sed 's/^settle_sign_errors/sign_errors/; s/^settle_judged_cycles/judged_cycles/'
-"$measure" hold full.dat nan "$SIGNOFF_VDD" "$SIGNOFF_VDDH" | grep -v '^sign_errors\|^judged_cycles'
+"$measure" hold full.dat nan "$SIGNOFF_VDD" "$SIGNOFF_VDDH" sign_filter_ac.txt | grep -v '^sign_errors\|^judged_cycles'
 edges=$("$measure" edges full.dat fb "$SIGNOFF_VDD" "$resume_settle")
 read -r fb_rise fb_fall <<< "$edges"
 awk -v r="$fb_rise" -v f="$fb_fall" 'BEGIN { printf "fb_rise_ps = %.1f\nfb_fall_ps = %.1f\n", r * 1e12, f * 1e12 }'

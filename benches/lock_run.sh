@@ -35,7 +35,9 @@ read -r fb_rise fb_fall <<< "$fb_edges"
 
 # SETTLING RUN
 # PFD, pump, filter, preset switch and the monitor's load on transistors. The oscillator with its
-# V-to-I and the divider are one phase integrator fitted to the curve above around vcp_lock; its
+# V-to-I and the divider are one phase integrator with the band curve's slope and curvature
+# around vcp_lock, moved so that it makes the target at vcp_hold, as the whole core does in the
+# pre-run: both runs then start at vcp_lock with the same frequency error and the same lead. Its
 # excess phase is kept apart from the carrier so the node stays small. The divided clock replays
 # the rising and falling edge of fb measured above, placed on the divided phase.
 first_ref=2e-9
@@ -93,7 +95,7 @@ $(monitor_idle)
 cwvcp vcp 0 20f
 
 * oscillator and divider: excess phase in divided cycles
-.param fdiv=$fdiv kvco=$kvco curvature=$curvature vlock=$vcp_lock offset=$offset
+.param fdiv=$fdiv kvco=$kvco curvature=$curvature vlock=$vcp_hold offset=$offset
 bosc 0 excess i = ({kvco}*(v(vcp)-{vlock}) + {curvature}*(v(vcp)-{vlock})**2) / 32
 cexcess excess 0 1
 rexcess excess 0 1e12
@@ -149,7 +151,9 @@ run_spice settle.sp
 standin_edges=$("$measure" edges settle.dat fb "$SIGNOFF_VDD" "$(awk -v s="$stop" -v w="$standin_window" 'BEGIN { print s - w }')")
 read -r standin_rise standin_fall <<< "$standin_edges"
 "$measure" edge-match "$fb_rise" "$fb_fall" "$standin_rise" "$standin_fall"
-"$measure" settle settle.dat "$kvco" "$SIGNOFF_VDD" | tee settle.txt
+# the filter's capacitors, with which the sign check adds up each cycle's charge
+filter_alone_ac "$vcp_lock" sign_filter_ac.txt
+"$measure" settle settle.dat "$kvco" "$SIGNOFF_VDD" sign_filter_ac.txt | tee settle.txt
 settled_ps=$(awk '$1 == "settle_offset_ps" { print $3 }' settle.txt)
 [ -n "$settled_ps" ] || { echo "lock: the settling run gave no offset" >&2; exit 1; }
 
@@ -165,5 +169,5 @@ ref_delay=$(awk -v t="$first_edge" -v s="$settled_ps" -v m="$early_edges" -v l="
 hold_stop=$(awk -v d="$ref_delay" -v m="$early_edges" 'BEGIN { printf "%.4e", d + (m + 10.5) * 10e-9 }')
 core_deck hold "vref refs 0 pulse(0 {vdd} $ref_delay 30p 30p 4.97n 10n)" "$hold_stop" "$vcp_hold"
 run_core_spice hold.sp
-"$measure" hold hold.dat "$(awk -v s="$settled_ps" 'BEGIN { print s * 1e-12 }')" "$SIGNOFF_VDD" "$SIGNOFF_VDDH"
+"$measure" hold hold.dat "$(awk -v s="$settled_ps" 'BEGIN { print s * 1e-12 }')" "$SIGNOFF_VDD" "$SIGNOFF_VDDH" sign_filter_ac.txt
 }

@@ -46,11 +46,11 @@ lock)
     wait "$blocks_job" || { echo "lock: the loop's blocks at vcp $vcp_lock V failed" >&2; exit 1; }
 
     # MODEL AGAINST THE SETTLING RUN
-    # The model takes the settling run's own oscillator fit, and the loop's blocks measured at
-    # its lock vcp.
+    # The model takes the settling run's own oscillator fit, which makes the target at vcp_hold,
+    # and the loop's blocks measured at its lock vcp.
     spur=$(awk '$1 == "ref_spur_dbc" { print $3 }' settle.txt)
     [ -n "$spur" ] || { echo "lock: the settling run gave no spur" >&2; exit 1; }
-    "$loop_model" step loop_blocks.txt settle.dat "$target" "$kvco" "$curvature" "$vcp_lock" "$SIGNOFF_VDD" "$spur" step_compare.txt
+    "$loop_model" step loop_blocks.txt settle.dat "$target" "$kvco" "$curvature" "$vcp_hold" "$SIGNOFF_VDD" "$spur" step_compare.txt
     print_cpu_minutes lock_cpu_minutes
     ;;
 *)

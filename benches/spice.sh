@@ -73,13 +73,34 @@ run_core_spice() {
 
 # The loop filter's input admittance from 1 kHz to 100 MHz, for the filter fit (measure blocks-filter).
 filter_ac_lines() {
-    cat <<'LINES'
+    cat <<LINES
 ac dec 10 1k 100meg
 let y = -i(vac)
 let y_real = real(y)
 let y_imag = imag(y)
-wrdata filter_ac.txt y_real y_imag
+wrdata ${1:-filter_ac.txt} y_real y_imag
 LINES
+}
+
+# filter_alone_ac VCP FILE: the loop filter alone from an AC source at vcp, into FILE
+filter_alone_ac() {
+    local vcp=${1:?usage: filter_alone_ac VCP FILE} file=${2:?usage: filter_alone_ac VCP FILE}
+    cat > "${file%.txt}.sp" <<DECK
+filter alone from an AC source at vcp = $vcp
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+vac filter_in 0 dc $vcp ac 1
+xlf filter_in 0 loop_filter
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+$(filter_ac_lines "$file")
+.endc
+.end
+DECK
+    rm -f "$file"
+    run_spice "${file%.txt}.sp"
 }
 
 # header_at TEMP FILE: the corner's header with its .temp line set to TEMP

@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <stdexcept>
 
+#include "blocks.hpp"
 #include "command.hpp"
 
 namespace grain {
@@ -93,6 +94,26 @@ std::vector<EdgePair> locked_window(const std::vector<EdgePair>& pairs, const st
 
 }  // namespace
 
+double balance_offset(const std::vector<double>& offsets, const std::vector<double>& charges, double window_mean,
+                      double span) {
+    if (offsets.size() != charges.size()) throw std::runtime_error("offsets and charges of different lengths");
+    double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (size_t k = 0; k < offsets.size(); ++k) {
+        if (std::fabs(offsets[k]) > span) continue;
+        n += 1;
+        sx += offsets[k];
+        sy += charges[k];
+        sxx += offsets[k] * offsets[k];
+        sxy += offsets[k] * charges[k];
+    }
+    if (n < 4) return window_mean;
+    double spread = sxx - sx * sx / n;
+    if (!(spread > 0)) return window_mean;
+    double slope = (sxy - sx * sy / n) / spread;
+    if (!(slope > 0)) return window_mean;
+    return (sx * slope - sy) / (n * slope);
+}
+
 PhaseFigures measure_phase(const Table& table, const LockSettings& s) {
     const auto& t = table.col("time");
     const auto& vcp = table.col("vcp");
@@ -114,19 +135,27 @@ PhaseFigures measure_phase(const Table& table, const LockSettings& s) {
     out.mean_offset_ps = mean * 1e12;
     out.static_phase_error_ps = std::fabs(mean) * 1e12;
 
-    // net filter charge of each reference cycle against the phase error
-    double settled = std::isnan(s.settled_offset) ? mean : s.settled_offset;
+    // net filter charge of each reference cycle
+    std::vector<double> offsets, charges;
     for (size_t k = 0; k + 1 < pairs.size(); ++k) {
-        double error = pairs[k].offset - settled;
-        if (std::fabs(error) < s.sign_deadband) continue;
         double from = pairs[k].ref - s.ref_period / 4;
         double to = pairs[k + 1].ref - s.ref_period / 4;
         if (from < t.front()) continue;
-        double charge = s.c2 * (interpolate(t, vcp, to) - interpolate(t, vcp, from)) +
-                        s.c1 * (interpolate(t, vc1, to) - interpolate(t, vc1, from));
-        ++out.judged_cycles;
-        if (charge * error <= 0) ++out.sign_errors;
+        offsets.push_back(pairs[k].offset);
+        charges.push_back(s.c2 * (interpolate(t, vcp, to) - interpolate(t, vcp, from)) +
+                          s.c1 * (interpolate(t, vc1, to) - interpolate(t, vc1, from)));
     }
+
+    // each cycle's charge against its error from the balance point
+    double settled = s.settled_offset;
+    if (std::isnan(settled)) settled = balance_offset(offsets, charges, mean);
+    for (size_t k = 0; k < offsets.size(); ++k) {
+        double error = offsets[k] - settled;
+        if (std::fabs(error) < s.sign_deadband) continue;
+        ++out.judged_cycles;
+        if (charges[k] * error <= 0) ++out.sign_errors;
+    }
+    out.balance_offset_ps = settled * 1e12;
 
     double f = 1 / s.ref_period;
     double vm = tone_amplitude(t, vcp, f, window.front().ref, s.window_cycles - 1);
@@ -286,12 +315,20 @@ void write_offsets(const Table& table, const LockSettings& s, const std::string&
     std::fclose(out);
 }
 
-// measure settle FILE KVCO VDD: the settling run
+// the filter's capacitors from an AC run of the filter alone, for the charge of each cycle
+void take_filter(LockSettings& settings, const std::string& filter_ac) {
+    FilterRun run = fit_filter_run(read_table(filter_ac));
+    settings.c1 = run.fit.c1;
+    settings.c2 = run.fit.c2;
+}
+
+// measure settle FILE KVCO VDD FILTER_AC: the settling run
 int settle_command(const std::vector<std::string>& args) {
-    if (args.size() != 3) throw std::runtime_error("usage: measure settle FILE KVCO_HZ_PER_V VDD");
+    if (args.size() != 4) throw std::runtime_error("usage: measure settle FILE KVCO_HZ_PER_V VDD FILTER_AC");
     LockSettings settings;
     settings.kvco = parse_number(args[1]);
     settings.vdd = parse_number(args[2]);
+    take_filter(settings, args[3]);
     if (!(settings.kvco > 0)) throw std::runtime_error("the oscillator gain must be positive");
     Table table = read_table(args[0]);
     auto f = measure_phase(table, settings);
@@ -301,19 +338,21 @@ int settle_command(const std::vector<std::string>& args) {
     print_figure("settle_offset_ps", f.mean_offset_ps);
     print_figure("settle_sign_errors", f.sign_errors);
     print_figure("settle_judged_cycles", f.judged_cycles);
+    print_figure("settle_balance_ps", f.balance_offset_ps);
     print_figure("ripple_mv", f.ripple_mv);
     print_figure("ref_spur_dbc", f.ref_spur_dbc);
     return 0;
 }
 
-// measure hold FILE SETTLED_OFFSET VDD VDDH: ten reference cycles on transistors
+// measure hold FILE SETTLED_OFFSET VDD VDDH FILTER_AC: ten reference cycles on transistors
 int hold_command(const std::vector<std::string>& args) {
-    if (args.size() != 4) throw std::runtime_error("usage: measure hold FILE SETTLED_OFFSET_S VDD VDDH");
+    if (args.size() != 5) throw std::runtime_error("usage: measure hold FILE SETTLED_OFFSET_S VDD VDDH FILTER_AC");
     LockSettings settings;
     settings.kvco = 1;  // the spur is not taken from this run
     settings.settled_offset = parse_number(args[1]);
     settings.vdd = parse_number(args[2]);
     settings.vddh = parse_number(args[3]);
+    take_filter(settings, args[4]);
     Table table = read_table(args[0]);
     auto phase = measure_phase(table, settings);
     auto hold = measure_hold(table, settings);

@@ -19,7 +19,7 @@ struct LockSettings {
     double kvco = 0;                 // Hz/V at the operating point
     int window_cycles = 10;          // reference cycles at the end that count as locked
     double sign_deadband = 5e-12;    // |phase error - settled offset| below this is not judged
-    double settled_offset = NAN;     // offset the loop settles to; the window mean when unknown
+    double settled_offset = NAN;     // offset the loop settles to; fitted from the run when unknown
 };
 
 struct EdgePair {
@@ -33,6 +33,7 @@ struct PhaseFigures {
     double static_phase_error_ps;
     int sign_errors;
     int judged_cycles;
+    double balance_offset_ps;  // the offset the sign check judges each cycle's error from
     double ripple_mv;
     double ref_spur_dbc;
 };
@@ -72,6 +73,16 @@ double tone_amplitude(const std::vector<double>& t, const std::vector<double>& v
 
 // reference spur in dBc for a control ripple of amplitude vm at f, narrow-band FM
 double spur_dbc(double kvco, double vm, double f);
+
+// The offset at which a cycle's net filter charge changes sign, the sign check's reference when
+// the run does not give it: a straight line through the charges of the cycles whose offsets lie
+// within span of zero, where the charge gain is near its value at lock. While a frequency
+// transient still moves the phase, the end window's mean is not that point, and cycles between
+// the two would be judged wrong-signed although the pump corrects them. Fewer than four such
+// cycles, or a line that does not rise, leave the window's mean: a correction of the wrong sign
+// is then counted against it.
+double balance_offset(const std::vector<double>& offsets, const std::vector<double>& charges, double window_mean,
+                      double span = 150e-12);
 
 // columns: time ref fb vcp vc1
 PhaseFigures measure_phase(const Table& table, const LockSettings& settings);

@@ -25,6 +25,7 @@ struct Synthetic {
     std::vector<double> ref, fb;
     double ripple = 1e-3;
     double charge_sign_flip_at = -1;  // a cycle whose filter charge opposes its error
+    bool reversed = false;            // every cycle's charge opposes its error
     bool fixed_ring = false;          // ring at 3.2 GHz whatever the feedback does
 };
 
@@ -47,6 +48,7 @@ Table make_table(const Synthetic& s) {
             if (t < s.ref[k]) break;
             double error = s.fb[k] - s.ref[k] - 3e-12;
             double sign = (s.charge_sign_flip_at >= 0 && static_cast<int>(k) == s.charge_sign_flip_at) ? -1 : 1;
+            if (s.reversed) sign = -sign;
             vc1 += sign * 40e-6 * error / 84e-12;
         }
         table.columns[0].push_back(t);
@@ -170,9 +172,67 @@ TEST(wrong_count_in_the_window) {
 TEST(settled_offset_sets_the_sign_reference) {
     auto s = locked(20e-12);  // ahead by 20 ps, with charge for a 3 ps settled offset
     LockSettings at_settled = settings();
-    at_settled.settled_offset = 3e-12;
-    CHECK(measure_phase(make_table(s), at_settled).judged_cycles >= 10);
-    CHECK(measure_phase(make_table(s), settings()).judged_cycles == 0);
+    at_settled.settled_offset = 30e-12;
+    auto given = measure_phase(make_table(s), at_settled);
+    CHECK(given.judged_cycles >= 10);
+    CHECK(given.sign_errors == given.judged_cycles);  // judged from 30 ps, every charge looks wrong
+    CHECK_NEAR(given.balance_offset_ps, 30.0, 1e-9);
+    auto fitted = measure_phase(make_table(s), settings());
+    CHECK_NEAR(fitted.balance_offset_ps, 3.0, 0.05);
+    CHECK(fitted.judged_cycles >= 10);
+    CHECK(fitted.sign_errors == 0);
+}
+
+namespace {
+
+// a frequency transient: the phase swings below zero and is still rising at the end, so the
+// end window's mean (49.9 ps) lies far from the 3 ps where the charge changes sign
+Synthetic transient() {
+    const double offsets[14] = {250, 180, 100, 40, -20, -40, -10, 20, 45, 70, 90, 105, 115, 124};
+    Synthetic s;
+    for (int k = 0; k < 14; ++k) {
+        s.ref.push_back(5e-9 + k * 10e-9);
+        s.fb.push_back(5e-9 + k * 10e-9 + offsets[k] * 1e-12);
+    }
+    return s;
+}
+
+}  // namespace
+
+TEST(sign_check_passes_a_frequency_transient) {
+    auto f = measure_phase(make_table(transient()), settings());
+    CHECK_NEAR(f.mean_offset_ps, 49.9, 0.05);
+    CHECK_NEAR(f.balance_offset_ps, 3.0, 0.05);
+    CHECK(f.judged_cycles >= 10);
+    CHECK(f.sign_errors == 0);
+    // judged from the window's mean, the cycles at 40 and 20 ps would count
+    LockSettings from_mean = settings();
+    from_mean.settled_offset = f.mean_offset_ps * 1e-12;
+    CHECK(measure_phase(make_table(transient()), from_mean).sign_errors == 2);
+}
+
+TEST(sign_check_counts_a_wrong_signed_correction) {
+    auto s = transient();
+    s.reversed = true;
+    auto f = measure_phase(make_table(s), settings());
+    CHECK_NEAR(f.balance_offset_ps, 49.9, 0.05);  // no rising line: the window's mean stands
+    CHECK(f.judged_cycles >= 10);
+    CHECK(f.sign_errors >= f.judged_cycles - 2);
+    auto one = transient();
+    one.charge_sign_flip_at = 9;  // the cycle at 70 ps
+    CHECK(measure_phase(make_table(one), settings()).sign_errors == 1);
+}
+
+TEST(balance_offset_fits_the_charges_near_zero) {
+    // a line through 4 ps at 40 uA within 150 ps; the cycles beyond do not count
+    std::vector<double> offsets{-60e-12, -20e-12, 10e-12, 40e-12, 120e-12, 400e-12, -900e-12};
+    std::vector<double> charges;
+    for (double o : offsets) charges.push_back(std::fabs(o) > 150e-12 ? 1e-12 : 40e-6 * (o - 4e-12));
+    CHECK_NEAR(balance_offset(offsets, charges, 50e-12) * 1e12, 4.0, 1e-6);
+    std::vector<double> few{-60e-12, 10e-12, 400e-12}, few_charges{-2e-15, 0.2e-15, 16e-15};
+    CHECK_NEAR(balance_offset(few, few_charges, 50e-12) * 1e12, 50.0, 1e-9);
+    std::vector<double> short_charges{1e-15};
+    CHECK_THROWS(balance_offset(offsets, short_charges, 0));
 }
 
 TEST(sign_errors_follow_the_charge) {
