@@ -6,6 +6,14 @@ wake_stop=8e-9    # end of the wake run, s
 resume_settle=1e-9  # edges and periods of a resumed deck are taken after this, s
 side_jobs=2         # ngspice runs side by side within the bench, one thread each
 
+# Both loop runs from the 250 ps lead last until the offset moves less than 1 ps over the last
+# ten reference cycles. At slow the filter's zero leaves a tail of about 0.5 us, which still
+# moved 1.24 ps over them at 2.5 us.
+case "${SIGNOFF_CORNER:-}" in
+    slow) settle_stop=3e-6 ;;
+    *) settle_stop=2.5e-6 ;;
+esac
+
 # The counter supply rises after the operating point, over 3 ns. supplies off leaves the
 # counters unpowered, supplies resumed holds them at vdd.
 supplies() {

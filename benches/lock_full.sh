@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Loop at N = 32 with the whole core on transistors for 2.5 us, from the preset with the
+# Loop at N = 32 with the whole core on transistors for 2.5 us (3 us at slow), from the preset with the
 # reference 250 ps ahead. No row reads it; make lock-full runs it at one corner.
 set -euo pipefail
 
@@ -9,7 +9,7 @@ source benches/lock_decks.sh
 bench_setup lock_full
 
 # LOCK_FULL_STOP shortens the run for a smoke test of the bench; its figures then mean nothing
-stop=${LOCK_FULL_STOP:-2.5u}
+stop=${LOCK_FULL_STOP:-$settle_stop}
 
 band_curve
 core_start

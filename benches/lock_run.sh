@@ -1,6 +1,6 @@
 # Source after benches/spice.sh and benches/lock_decks.sh; call in the run folder.
-# The loop at N = 32 in the two-run form, after band_curve: lock_start, then two_run_lock. A 2.5 us
-# settling run from a 250 ps lead with the oscillator and divider fitted to the band curve, then
+# The loop at N = 32 in the two-run form, after band_curve: lock_start, then two_run_lock. A
+# settling run of 2.5 us (3 us at slow) from a 250 ps lead with the oscillator and divider fitted to the band curve, then
 # ten reference cycles of the whole core on transistors, started in lock. They leave first_ref and
 # settle.dat for the model's comparison. The bodies keep column 0 for the here-documents of
 # their decks.
@@ -22,7 +22,7 @@ echo "hold_vcp_v = $vcp_hold"
 
 # two_run_lock: after lock_start
 two_run_lock() {
-stop=2.5e-6
+stop=$settle_stop
 
 # The divided clock resumed from the wake run, reference held low: its first period of 32 cycles
 # and its edges at the PFD's fb pin.
