@@ -139,7 +139,7 @@ One hand-written subcircuit a file in `circuits/`; `charge_pump`, `divider_chain
 | `pfd` | vdd | ref, fb, hold; up, upb, dn, dnb | two NAND flip-flops on sg13_lv with a NAND reset from both outputs and hold, tapered output stages; reset pulse 161 ps at tt |
 | `vcp_preset` | vdd | preset; vcp | gated rppd divider and transmission gate, holds vcp near vdd/2 while the PFD is held in reset |
 | `cp_bias`, `cp_opamp`, `cp_core` | vdd | (inside `charge_pump`: up, upb, dn, dnb; vcp) | cascode bias set by rppd; loop 1 copies it into the UP replica, loop 2 copies UP into DN; switches in the drain lines, half-width dummies, charge-removal gates into a buffered dump node; a fixed quarter of each source against rail latch-up |
-| `loop_filter` | | vcp | 1.04 kOhm rppd with 509 pF cap_cmim (76 plates), 18.4 pF cap_cmim; sized for the PFD and pump's measured charge gain near lock and the oscillator's control path |
+| `loop_filter` | | vcp | 2.9 kOhm rppd with 200 pF cap_cmim (30 plates), 4.4 pF cap_cmim (0.136 mm2 of cap_cmim in all); sized for the PFD and pump's measured charge gain near lock and the oscillator's control path |
 | `v2i` | vdd | vcp; ictl | complementary-input op-amp forcing vcp across rppd; I = I0 + vcp/Rv with I0 near 0.9 V/Rv |
 | `ring_vco` | vddh | ictl, b[2:0]; ring_p, ring_n | three npn13G2 CML stages, hv PMOS loads held by a replica-bias loop, tail bank of 16 + 6/12/24 units of 2u/0.5u switched at their gates, resistors beside the loads |
 | `cml_buffer` | vddh | ring_p, ring_n; clk_p, clk_n | npn13G2 pair into 200 fF per side |
@@ -152,7 +152,7 @@ The counters have their own 1.2 V pin (`vdd_div` on `pll_core`) so that the divi
 
 ## Logic
 
-The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on the reference with a 10-bit counter of its own on fb, whose Gray code crosses into the reference domain through two flip-flops. After a start, or a write to DIVIDER or BAND while enabled, it drops lock at the write's own edge and shows busy from the next cycle, holds the preset for 2048 reference cycles (5.5 time constants of the preset on the loop filter at tt, 4.1 at slow), searches the band with the preset still held (three binary steps and the neighbouring band, 8 settling and 64 counting cycles each, keeping the count nearest 64), releases the preset 2338 cycles after the start and waits for lock. Band 0 is judged only above 64 and kept up to 72 counts, band 7 only below 64 and kept down to 55 counts, the tuning an end band's curve has beyond the preset. Lock needs the running difference of fb and reference counts within +-1 for 512 cycles and then a monitor reading off both end codes; the difference is never cleared while locked, and reaching 2 drops lock and sets STATUS.lost. A lock time-out of 2,048 cycles starts one more search, and a second time-out sets the fault. While locked the monitor reads back to back, every 279 cycles. Its controls change on the falling reference edge, half a period from the PFD's pulses, so that int_en and dac_en gate whole pulses and whole periods. Yosys (read_slang, generic synthesis) makes 967 cells of it; Verilator lint with every warning is clean (`make rtl-lint`).
+The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on the reference with a 10-bit counter of its own on fb, whose Gray code crosses into the reference domain through two flip-flops. After a start, or a write to DIVIDER or BAND while enabled, it drops lock at the write's own edge and shows busy from the next cycle, holds the preset for 1024 reference cycles (7.1 time constants of the preset on the loop filter at tt, 5.3 at slow), searches the band with the preset still held (three binary steps and the neighbouring band, 8 settling and 64 counting cycles each, keeping the count nearest 64), releases the preset 1314 cycles after the start and waits for lock. Band 0 is judged only above 64 and kept up to 72 counts, band 7 only below 64 and kept down to 55 counts, the tuning an end band's curve has beyond the preset. Lock needs the running difference of fb and reference counts within +-1 for 512 cycles and then a monitor reading off both end codes; the difference is never cleared while locked, and reaching 2 drops lock and sets STATUS.lost. A lock time-out of 2,048 cycles starts one more search, and a second time-out sets the fault. While locked the monitor reads back to back, every 279 cycles. Its controls change on the falling reference edge, half a period from the PFD's pulses, so that int_en and dac_en gate whole pulses and whole periods. Yosys (read_slang, generic synthesis) makes 967 cells of it; Verilator lint with every warning is clean (`make rtl-lint`).
 
 | Port | Direction | Width | Function |
 |---|---|---|---|

@@ -108,6 +108,11 @@ schematic simulation at the corner named.
   (`pfd` bench with `--at temp`): 225.1 ps at slow and -40 C and 111.5 ps at fast and 125 C
   (239.9 and 108.8 on the present circuits).
 
+  The fourth attempt is now in the circuits (commit ddc275d), with the filter sized for its
+  gain (Loop, below). The model bench on it reads charge_gain_ratio 1.38 / 1.41 / 1.36 at tt /
+  slow / fast, with 55.9 uA within 10 ps against 39.8 uA beyond 150 ps at tt (`signoff sim`
+  on the circuits of ad5e218).
+
 ## Oscillator
 
 - **Ring latched.** All three stages were wired non-inverting. Fixed by crossing the inputs of
@@ -669,6 +674,45 @@ schematic simulation at the corner named.
   folders of those corners at vcp_lock, commit b83c75f). With it the model against the same
   settling runs reads 2.8 / 10.5 / 3.0%. The linear model (bandwidth, margin, jitter) does not
   take the memory.
+- **Filter sized for the old gain, 0.7 to 1.1 MHz.** With the PFD of commit ddc275d the charge
+  gain near lock fell to 55.9 / 47.2 / 61.0 uA at tt / slow / fast, against 128 / 202 / 118 uA
+  before. On the filter of 1.04 kOhm, 509 pF and 18.4 pF the model bench then read 0.73 to 0.93,
+  0.72 to 0.86 and 0.83 to 1.13 MHz, with 54.1 / 57.7 / 52.1 degrees (bandwidth_low and
+  phase_margin missed). We sized the new filter in the loop model on those three runs' blocks,
+  over R of 2.0 to 3.2 kOhm, C1 of 60 to 250 pF and C1 / C2 of 15 to 50: the margin rises with
+  C1 and with C1 / C2, and the bandwidth spread over the corners is now 1.6:1. The filter is
+  2.9 kOhm, 200 pF (30 plates) and 4.4 pF, 0.136 mm2 of cap_cmim against 0.35. The model bench
+  on it reads 1.71 to 2.38 MHz and 68.5 degrees at tt, 1.80 to 2.32 MHz and 67.8 at slow, 1.91
+  to 2.89 MHz and 67.6 at fast, more than 10% inside 1 and 4 MHz at every corner (`signoff
+  sim` on the circuits of ad5e218). The preset's time constant on the smaller filter is 1.4 us
+  at tt, so the sequencer now holds the preset for 1024 reference cycles (7.1 time constants at
+  tt, 5.3 at slow) in place of 2048.
+- **Sign check against the end window's mean.** A cycle's charge was judged against the
+  offset's mean over the last ten cycles, which is the balance point only once the run has
+  settled. In the transistors-alone runs of cef753a the phase was still moving at 2.5 us
+  (+124 ps at tt), and the check counted 36, 30 and 54 cycles whose charge had the sign the
+  pump should give, because their offsets lay between the balance point and that mean. The
+  check also added up each cycle's charge with 80 pF and 4 pF, the capacitors of the first
+  filter. Where a run does not give its settled offset, the balance point is now fitted as the
+  zero of a straight line through the charges of the cycles within 150 ps of lock, and a line
+  that does not rise leaves the window's mean, against which a correction of the wrong sign
+  counts. The capacitors come from an AC fit of the filter in the same run folder. Unit tests
+  hold a frequency transient (no error, two with the old reference) and a reversed correction.
+- **Jitter over 8 ps at every bandwidth the rows allow.** Three attempts on the loop's side,
+  each the loop model's estimate on blocks measured on the schematic at tt / slow / fast
+  (model bench runs on the circuits of ad5e218; attempts 2 and 3 scale that run's fitted
+  filter in `loop_model sweep`, R up and both capacitors down by the same factor):
+
+  | Attempt | Bandwidth, MHz | Jitter, ps |
+  |---|---|---|
+  | 1. filter of 2.9 kOhm, 200 pF, 4.4 pF (kept) | 1.71-2.38 / 1.80-2.32 / 1.91-2.89 | 12.6 / 11.7 / 14.1 |
+  | 2. R 1.2 times higher, fast's highest point at 3.57 MHz | 2.06-2.93 / 2.22-2.89 / 2.29-3.57 | 11.3 / 10.5 / 12.6 |
+  | 3. R 1.6 times higher, past bandwidth_high | 2.85-4.18 / 3.15-4.15 / 3.14-5.11 | 9.5 / 8.9 / 10.6 |
+
+  The tail bank and replica loop give about three quarters of the variance at every corner,
+  and the oscillator's own noise has to fall (oscillator_noise, -86 dBc/Hz) before the jitter
+  row can be met. Attempt 2 leaves fast's highest bandwidth 0.8% from the 10% room kept
+  below 4 MHz and gains 1.3 to 1.5 ps, so it was not taken.
 - **Search before the preset settled, with the larger filter.** The preset's 7 kOhm Thevenin
   source on 450 pF has a 3.2 us time constant, so after the 256 reference cycles the logic
   waited, vcp still sat near 0.45 V at tt and the logic testbench's slow N = 32 cold start
