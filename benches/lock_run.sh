@@ -1,9 +1,9 @@
 # Source after benches/spice.sh and benches/lock_decks.sh; call in the run folder.
 # The loop at N = 32 in the two-run form, after band_curve: lock_start, then two_run_lock. A
-# settling run of 2.5 us (3 us at slow) from a 250 ps lead with the oscillator and divider fitted to the band curve, then
-# ten reference cycles of the whole core on transistors, started in lock. They leave first_ref and
-# settle.dat for the model's comparison. The bodies keep column 0 for the here-documents of
-# their decks.
+# settling run of 2.5 us (3 us at slow) from a 250 ps lead with the oscillator and divider
+# fitted to the band curve, then ten reference cycles of the whole core on transistors, started
+# in lock. They leave first_ref and settle.dat for the model's comparison. The bodies keep
+# column 0 for the here-documents of their decks.
 
 # lock_start: the whole core's nodesets and wake state, and vcp_hold from the pre-run
 lock_start() {

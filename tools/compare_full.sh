@@ -13,7 +13,10 @@ vdd=${3:-1.2}
 
 fit=$(cd "$run" && "$OLDPWD/build/bin/measure" lock-preset fine "$(ls "$run"/fine_b*_v600.dat | sed 's/.*fine_b\([0-7]\)_.*/\1/')" 3.2e9)
 read -r vcp_preset kvco curvature <<< "$fit"
-settled=$(awk 'NR > 1 && $1 > 2.4e-6 { sum += $4; n++ } END { if (n) printf "%.6f", sum / n }' "$run/full.dat")
+# vcp over the run's last 100 ns, where the offset moves less than a picosecond
+settled=$(awk 'NR > 1 { t[n] = $1; v[n] = $4; n++ }
+    END { if (n == 0 || t[n - 1] < 2.4e-6) exit; for (k = 0; k < n; k++) if (t[k] > t[n - 1] - 100e-9) { sum += v[k]; m++ }
+          printf "%.6f", sum / m }' "$run/full.dat")
 [ -n "$settled" ] || { echo "compare_full: full.dat ends before 2.4 us" >&2; exit 1; }
 spur=$(awk '$1 == "ref_spur_dbc" { print $3 }' "$run/command.log")
 [ -n "$spur" ] || { echo "compare_full: no ref_spur_dbc in $run/command.log" >&2; exit 1; }
