@@ -49,7 +49,7 @@ xddp vcp gdn vcp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 
 * DN CHARGE REMOVAL
 xrdn vdump gdnb ncs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; steers the sink out of vdump while off
-xrdp vdump gdn ncs vdd sg13_lv_pmos w=4.75u l=0.13u as=1.615p ad=1.615p ps=10.18u pd=10.18u  ; 19/16 of xsdp, holds ncs slightly above its on level
+xrdp vdump gdn ncs vdd sg13_lv_pmos w=4.125u l=0.13u as=1.4025p ad=1.4025p ps=8.93u pd=8.93u  ; 33/32 of xsdp, holds ncs slightly above its on level
 
 * FIRST LOOP: UP REPLICA INTO THE BIAS SINK
 xmac a1 pg vdd vdd sg13_lv_pmos w=144u l=2.1u ng=12 as=31p ad=27.4p ps=169u pd=144u  ; copy of the up source

@@ -18,16 +18,19 @@ xmn1 fp1 inp tn vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8u
 xmn2 fp2 inn tn vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8u  ; matched to xmn1
 
 * FOLDED CASCODE
+* The offset of the dump buffer lands on the filter as charge share of the switch nodes at
+* every locked edge. The pairs stay small, as vcp carries one gate of each, so the mirror and
+* the sinks, whose errors count at twice the pair's current, take the area for matching.
 * The mirror sits on the pmos side: its diode has room for two saturated devices,
 * which a low-threshold nmos diode does not.
-xmp3 fp1 o1 vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16u  ; mirror, long for output resistance
-xmp4 fp2 o1 vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16u  ; matched to xmp3
+xmp3 fp1 o1 vdd vdd sg13_lv_pmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=49.4u pd=32u  ; mirror, long for output resistance; 128 um2, its error counts at twice the pair's current
+xmp4 fp2 o1 vdd vdd sg13_lv_pmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=49.4u pd=32u  ; matched to xmp3
 xmp5 o1 vbpc fp1 vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16u  ; cascode, low vdsat
 xmp6 out vbpc fp2 vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16u  ; matched to xmp5
 xmn5 o1 g5 fn1 vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16u  ; regulated cascode
 xmn6 out g6 fn2 vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16u  ; matched to xmn5
-xmn3 fn1 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8u  ; sink above the p pair's full tail, weak inversion
-xmn4 fn2 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8u  ; matched to xmn3
+xmn3 fn1 vbn vss vss sg13_lv_nmos w=20u l=16u ng=4 as=5.3p ad=3.8p ps=31.4u pd=20u  ; sink about 1 uA above the p pair's full tail at every corner; 320 um2, as for the mirror
+xmn4 fn2 vbn vss vss sg13_lv_nmos w=20u l=16u ng=4 as=5.3p ad=3.8p ps=31.4u pd=20u  ; matched to xmn3
 
 * CASCODE BOOST
 * The lv nmos has an early voltage near 3 V even when long, so a plain nmos cascode

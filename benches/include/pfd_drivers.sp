@@ -1,8 +1,8 @@
 * PFD output drivers for the pump benches: the pump's real source impedance
 
 .subckt drive a y vdd vss
-xmp y a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn y a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp y a vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; as the PFD's xout and xoutb
+xmn y a vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends drive
 
 .subckt drivers upi upbi dni dnbi up upb dn dnb vdd vss
