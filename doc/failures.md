@@ -580,6 +580,32 @@ schematic simulation at the corner named.
   filter of R = 1.94 kOhm, C1 = 249 pF and C2 = 12.5 pF would give 2.4 to 3.3 MHz and 60.5
   degrees in the model. The pump bench reads 0.003, 0.004 and 0.002% of mismatch and 0.46,
   0.67 and 0.58 fC of ``charge_max_fc`` at tt, slow and fast.
+- **Static phase error with mismatch over 25 ps.** With the gain near lock now close to Icp, the
+  pump's net charge per locked cycle shows as static phase error: 1 fC is about 24 ps. The
+  ``pump_charge`` bench now adds four cycles of +-10 ps offset after the locked pairs and the
+  lone pulses, and prints the gain near lock and the static phase error that each vcp's net
+  charge gives at it (row static_phase_error_mismatch, 10 samples). On the circuits of 839cf03
+  the worst sample read 29.4 / 20.9 / 32.8 ps at tt / slow / fast, with nominal charges of up to
+  0.62 fC at 0.9 V and a charge sigma of 0.26 to 0.58 fC. With the dump buffer replaced by an
+  ideal follower the sigma at 0.3 V fell from 0.45 to 0.23 fC (tt). The cause is the dump
+  node: while both switches are off the UP source and the DN sink meet in vdump, and their
+  difference of a few tenths of a microampere flows into the buffer's closed-loop output
+  resistance of 15 to 24 kOhm, so vdump sits about 3 mV (sigma) off vcp, against about 1 mV of
+  input offset. The switch nodes' charge share at each edge carries that error into vcp. Three
+  attempts, each run with 10 samples at the three corners (run folders under /work/runs):
+
+  | Attempt | Worst, ps, tt / slow / fast | Nominal charge at 0.3 / 0.6 / 0.9 V, tt, fC |
+  |---|---|---|
+  | 1. xrup 3.75u, xrdp 4.375u; the op-amp's mirror at 32u/4u and sinks at 20u/16u (input offset sigma 30% lower) | 26.7 / 21.3 / 22.6 | -0.037 / 0.018 / 0.172 |
+  | 2. as 1 with xrdp 4.125u, and the bench's drivers sized as the PFD's output inverters | 21.3 / 25.3 / 18.1 | -0.125 / -0.067 / -0.025 |
+  | 3. as 2 with xrup back at 3.5u (kept) | 19.9 / 23.9 / 16.2 | -0.213 / 0.071 / 0.037 |
+
+  The pump benches' drivers had been 2u/1u inverters, while the PFD's output inverters are
+  8u/4u. At slow the weak edges made the pump alone give 59 to 78 uA per picosecond near lock
+  against 33 uA of current, which understated the static phase error there by up to 2.3
+  times; with drivers as the PFD's the gain reads 36 uA at slow. pump_mismatch stayed at 0.81 /
+  0.68 / 0.92% at most (attempt 1). The third attempt meets the row with 1.1 ps to spare at
+  slow. The dump buffer with a low output resistance, which the cause calls for, is not built.
 
 ## Monitor
 
