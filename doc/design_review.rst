@@ -7,7 +7,8 @@ the design does about it and the test or run that covers it. Findings 17 to 21 c
 second reading of the plan and the specification; they were not simulated when raised.
 Findings 22 to 26 come from a reading of the plan as built on the schematic, 27 from the
 whole loop run on transistors at tt, 28 to 31 and 33 from a reading of the corners, the
-logic and the model, and 36 from a clean-clone CI run of commit 974ad75.
+logic and the model, 32 and 35 from the loop-gain work on the PFD, the pump and the
+transistors-alone runs, and 36 from a clean-clone CI run of commit 974ad75.
 
 Logic findings name the cases of the logic testbench (``logic`` bench, ``model/logic_bench.cpp``),
 which closes the loop through the C++ model around the Verilated logic on band curves from the
@@ -281,6 +282,17 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - The quiet bias of finding 29 and the V-to-I's current gave -81.9 dBc/Hz at tt and were
        not kept; open.
      - ``model`` bench row ``oscillator_noise`` at every corner (unmet, signoff/pending)
+   * - 32
+     - With the charge gain near lock brought to about Icp, the pump's net charge per locked
+       cycle shows as static phase error, 1 fC for about 24 ps. On the circuits of 839cf03 the
+       worst of 10 samples gave 29.4 / 20.9 / 32.8 ps at tt / slow / fast.
+     - serious
+     - The DN removal gate at 33/32 of its switch and the copy and dump op-amps' mirror and
+       sinks four times larger; the pump benches drive the pump as the PFD's output inverters
+       do. The worst sample reads 19.9 / 23.9 / 16.2 ps (circuits of f1179f2). Most of the
+       spread is the dump buffer's output resistance carrying the sources' off-state mismatch,
+       which is unchanged.
+     - ``pump_charge`` bench row ``static_phase_error_mismatch`` at every corner, 10 samples
    * - 33
      - After an accepted DIVIDER write while locked, STATUS reads locked with the new N and
        busy low for one reference cycle.
@@ -303,6 +315,22 @@ which closes the loop through the C++ model around the Verilated logic on band c
        29), and the loop filter is scaled by 0.85 so that slow's crossover stays under 4 MHz:
        phase_margin 63.1 / 56.9 / 60.9 degrees (commit cf2a5c4).
      - ``model`` bench rows ``phase_margin`` and ``control_pole`` at every corner
+   * - 35
+     - Found by the transistors-alone runs of cef753a (``make lock-full``), not by reading. The
+       filter was sized for a charge gain near lock of 3 to 6 times Icp, so the loop that
+       acquires from a large offset, where the gain is Icp, ran near 0.3 MHz: the phase swung
+       to -1.1 to -1.9 ns and still moved at 2.5 us. The settling run started exactly on
+       frequency and did not show it, and the sign check counted 30 to 54 cycles of the
+       frequency transient as wrong-signed.
+     - serious
+     - PFD output stages and gate buffers that settle within a locked pulse (gain near lock
+       1.38 / 1.41 / 1.36 times the gain beyond 150 ps), a filter of 2.9 kOhm, 200 pF and
+       4.4 pF sized for it, a settling run that starts with the whole core's own frequency
+       error, and a sign check that judges each cycle against the offset where the charge
+       changes sign.
+     - ``model`` bench rows ``charge_gain_ratio``, ``bandwidth_low``, ``bandwidth_high`` and
+       ``phase_margin`` at every corner; the ``lock`` bench; the transistors-alone runs in the
+       README
    * - 36
      - CI took 563 CPU minutes and 78 to 92 minutes on 8 cores. The lock bench took 54 to 76
        CPU minutes a corner and started some 15 minutes in, behind the pump's mismatch

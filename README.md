@@ -106,7 +106,7 @@ The charge table is measured one packet at a time after 150 ns of quiet, but a p
 
 Linearised at every band and N that locks, with half a reference period of sampling delay and the divider's delay, it gives the bandwidth and the phase margin. Phase noise is an estimate from simulated sensitivities and device noise, not a noise simulation: the ring's from 34 charge kicks in one transient (its impulse sensitivity) and `.noise` of its nodes held at eight points of the cycle, the V-to-I's and the tail bank's and replica loop's from `.noise` through the measured frequency sensitivity to tail current, and the pump's, the filter resistor's and the divider's from `.noise`. The jitter is integrated from 10 kHz to 50 MHz at the band the search keeps for each N (`model_points.txt` in the run folder lists each source's share). Lock time runs from the preset's release until the offset stays under 50 ps, in cold starts through the logic at every N. The same cold starts give the band room: for the band the logic keeps, the tuning left between the lock point and the band's frequency at vcp = 0.9 V and at 0.3 V, as a share of N x 100 MHz. The figure is the least of both over every N, and a cold start that does not lock counts as -100% on both sides (`model_points.txt` lists each N's band, vcp and both rooms).
 
-The PFD and pump give 3 to 6 times Icp of charge per picosecond within 10 ps of lock (128 uA at tt, 202 uA at slow, 117 uA at fast, against 41 uA beyond 150 ps), because the PFD's output stages widen a small width difference and the pump's switch nodes have not settled when a short pulse ends (doc/failures.md). The first model run therefore gave 9 to 13 MHz and 16 to 32 degrees with the planned filter. The filter was then 1.2 kOhm, 434 pF and 15.6 pF, and with the control path in the open loop it is now 1.04 kOhm, 509 pF and 18.4 pF (about 0.35 mm2 of cap_cmim). The lock bench's comparison confirms the measured gain: on the 250 ps step the model came within 10.8% of the settling run at tt with the measured charge table, and within 32% with an ideal 40 uA pump in its place (same run, circuits of commit 6404cb3).
+The charge per cycle of PFD and pump rises 1.36 to 1.41 times faster within 10 ps of lock than beyond 150 ps (charge_gain_ratio), because the PFD's output stages and the pump's gate buffers bring even a locked pulse to the rails. Until commit ddc275d they did not, and the gain near lock was 3 to 6 times Icp (128 / 202 / 117 uA against about 41 uA), so the filter of that time (1.04 kOhm, 509 pF, 18.4 pF, 0.35 mm2 of cap_cmim) held the locked loop near 2 to 4 MHz while the loop that acquires from a large offset ran near 0.3 MHz (doc/failures.md, PFD and Loop). The filter is now 2.9 kOhm, 200 pF and 4.4 pF (0.136 mm2 of cap_cmim), which puts every band, N and corner between 1.7 and 2.9 MHz, more than 10% inside the bandwidth rows, with 67 degrees or more. The model's memory of a large packet is fitted from two trains of eight equal packets in the packet deck.
 
 | Figure (model) | tt | slow | fast |
 |---|---|---|---|
