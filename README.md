@@ -19,56 +19,57 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit b8c1327 with an empty HOME ran every row at every corner and ended SIGNOFF OPEN, exit 0, in 43 minutes on 8 cores (40.5 for the rows, 1.9 for the three planted faults, all three caught): 31 of 37 rows met, and every row not met is in `signoff/pending`. The figures below are that run's, unless the Run column names another. The oscillator is that of commit bafda29: a multiplier-biased V-to-I with a fourfold copy, a lead of 0.87 pF through 1 kOhm from vcp into ictl, no replica compensation capacitor, and rhigh beside rppd in the ring loads and r0 for temperature drift. The logic bench's band tables were remade on it. The loop runs use the specification's two-run form at every corner (see Loop runs below). Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit a216bf3 with an empty HOME ran every row at every corner and ended SIGNOFF OPEN, exit 0: 33 of 38 rows met, the three planted faults caught, and every row not met is in `signoff/pending`. It took 73 minutes on 8 cores (about 428 CPU minutes) beside three transistors-alone loop runs that held three cores throughout, so it does not show the time of a quiet machine; the clean-clone run of b8c1327, on a quiet machine, took 43 minutes and about 310 CPU minutes, before the `pump_charge` bench took its mismatch samples and the slow loop runs grew to 3 us. The figures below are that run's, unless the Run column names another. The oscillator is that of commit bafda29: a multiplier-biased V-to-I with a fourfold copy, a lead of 0.87 pF through 1 kOhm from vcp into ictl, no replica compensation capacitor, and rhigh beside rppd in the ring loads and r0 for temperature drift. The logic bench's band tables were remade on it. The loop runs use the specification's two-run form at every corner (see Loop runs below). Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.4 GHz | 1.03 | 0.81 | 1.37 | `vco` bench, CI run of b8c1327 | met |
-| band_high | >= 3.2 GHz | 4.93 | 3.83 | 6.73 | `vco` bench, CI run of b8c1327 | met |
-| band_overlap | >= 20 % | 25.6 | 32.5 | 21.6 | `vco` bench, CI run of b8c1327 | met |
+| band_low | <= 2.4 GHz | 1.03 | 0.81 | 1.37 | `vco` bench, CI run of a216bf3 | met |
+| band_high | >= 3.2 GHz | 4.93 | 3.83 | 6.73 | `vco` bench, CI run of a216bf3 | met |
+| band_overlap | >= 20 % | 25.6 | 32.5 | 21.6 | `vco` bench, CI run of a216bf3 | met |
 | divider_ratio | 0 errors | 0 | 0 | 0 | `divider` bench, 11 cases; the ring cases at band 7 and vcp = vdd run 6.40 / 4.03 / 9.69 GHz (CI run of 9336f79) | met; the ring case's start mended after the CI run of 2206fd9 (doc/failures.md) |
-| pump_mismatch | <= 2 % | 0.15 to 0.80 | 0.13 to 0.67 | 0.16 to 0.92 | `pump` bench, 10 samples each, CI run of b8c1327 | met |
-| lock_typical | <= 5 ps | 0.022 | | | settling run, `lock` bench, CI run of b8c1327 | met |
-| lock_every_corner | <= 5 ps | 0.022 | 0.188 | 0.197 | settling run, `lock` bench, CI run of b8c1327 | met |
-| divide_count | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of b8c1327 | met |
-| correction_sign | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of b8c1327 | met |
-| static_phase_error | <= 25 ps | 0.11 | 3.97 | 1.14 | settling run, `lock` bench, CI run of b8c1327 | met |
-| reference_spur | <= -35 dBc | -102.9 | -91.3 | -99.4 | settling run, `lock` bench, CI run of b8c1327 | met |
-| power | <= 40 mW | 27.5 | 24.9 | 31.9 | ten cycles on transistors, `lock` bench, CI run of b8c1327 | met (row at tt) |
-| monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of b8c1327 | met |
-| monitor_minus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of b8c1327 | met |
-| monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each, CI run of b8c1327 | met |
-| model_agreement | <= 20 % | 2.8 | 10.5 | 3.0 | `lock` bench, model with the pump's memory against the settling run, CI run of b8c1327 | met |
-| spur_agreement (stretch) | <= 6 dB | 5.7 | 10.8 | 2.4 | `lock` bench, CI run of b8c1327 | met at tt and fast |
-| bandwidth_low | >= 1 MHz | 1.51 | 3.10 | 1.44 | `model` bench, model, CI run of b8c1327 | met |
-| bandwidth_high | <= 4 MHz | 2.08 | 3.97 | 2.10 | `model` bench, model, CI run of b8c1327 | met |
-| phase_margin | >= 55 deg | 64.1 | 58.3 | 61.6 | `model` bench, model, CI run of b8c1327, with the measured control pole in the open loop | met |
-| jitter | <= 8 ps | 14.4 | 9.5 | 18.0 | `model` bench, model, CI run of b8c1327; estimate from .noise and the ring's impulse sensitivity | unmet, pending |
-| lock_time (stretch) | <= 8 us | 5.53 | 4.95 | 5.90 | model, cold starts through the logic, CI run of b8c1327 | met |
-| logic_bench | 0 failures | 0 of 43 cases, no listed misses (the six temperature-drift cases pass) | | | `logic` bench, testbench around the model, tables remade on the circuits of bafda29, CI run of b8c1327 | met |
-| logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus, CI run of b8c1327 | met |
+| pump_mismatch | <= 2 % | 0.15 to 0.81 | 0.13 to 0.68 | 0.15 to 0.92 | `pump` bench, 10 samples each, CI run of a216bf3 | met |
+| lock_typical | <= 5 ps | 0.24 | | | settling run, `lock` bench, CI run of a216bf3 | met |
+| lock_every_corner | <= 5 ps | 0.24 | 0.48 | 0.032 | settling run, `lock` bench, 3 us at slow, CI run of a216bf3 | met |
+| divide_count | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of a216bf3 | met |
+| correction_sign | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of a216bf3 | met |
+| static_phase_error | <= 25 ps | 2.49 | 0.69 | 0.39 | settling run, `lock` bench, CI run of a216bf3 | met |
+| reference_spur | <= -35 dBc | -89.5 | -83.0 | -99.6 | settling run, `lock` bench, CI run of a216bf3 | met |
+| power | <= 40 mW | 27.5 | | | ten cycles on transistors, `lock` bench, CI run of a216bf3 | met (row at tt) |
+| monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of a216bf3 | met |
+| monitor_minus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of a216bf3 | met |
+| monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each, CI run of a216bf3 | met |
+| model_agreement | <= 20 % | 5.2 | 5.1 | 5.8 | `lock` bench, model with the pump's memory against the settling run, CI run of a216bf3 | met |
+| spur_agreement (stretch) | <= 6 dB | 7.7 | 4.8 | 16.7 | `lock` bench, CI run of a216bf3 | met at slow |
+| bandwidth_low | >= 1 MHz | 1.75 | 1.78 | 1.97 | `model` bench, model, CI run of a216bf3 | met |
+| bandwidth_high | <= 4 MHz | 2.44 | 2.28 | 3.00 | `model` bench, model, CI run of a216bf3 | met |
+| phase_margin | >= 55 deg | 68.6 | 67.9 | 67.8 | `model` bench, model, CI run of a216bf3, with the measured control pole in the open loop | met |
+| jitter | <= 8 ps | 12.5 | 11.8 | 13.8 | `model` bench, model, CI run of a216bf3; estimate from .noise and the ring's impulse sensitivity | unmet, pending |
+| lock_time (stretch) | <= 8 us | 2.29 | 2.92 | 2.33 | model, cold starts through the logic, CI run of a216bf3 | met |
+| logic_bench | 0 failures | 0 of 43 cases, no listed misses (the six temperature-drift cases pass) | | | `logic` bench, testbench around the model, tables remade on the circuits of bafda29, CI run of a216bf3 | met |
+| logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus, CI run of a216bf3 | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | OpenROAD flow | open: not run yet |
 
 Rows of the project's own configuration (`signoff/grainlock.toml`), gated at every corner:
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| pfd_reset | 120 to 200 ps | 161.0 | 191.5 | 131.2 | `pfd` bench, pump and monitor as loads, CI run of b8c1327 |
-| pfd_skew | <= 2 ps | 0.24 | 0.33 | 0.16 | `pfd` bench, CI run of b8c1327 |
-| fb_edge | <= 50 ps | 32.8 | 44.5 | 24.2 | `fb_edge` bench, divider at N = 32 with route and PFD load, CI run of b8c1327 |
-| fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench, CI run of b8c1327 |
-| fb_edge_match | <= 10 % | 0.06 | 0.07 | 0.22 | lock bench, stand-in against transistors over the last ten cycles, CI run of b8c1327 |
-| band_drift | <= 3 % | 1.51 | 2.81 | 2.10 | `vco_drift` bench, CI run of b8c1327 |
-| control_pole | >= 35 MHz | 83.8 | 41.2 | 119.6 | `model` bench, vcp step at bands 0, 4, 7, CI run of b8c1327 |
-| charge_gain_ratio | <= 1.5 | 3.24 | 7.31 | 2.66 | `model` bench, packet table at vcp 0.6 V (128 / 202 / 118 uA within 10 ps against 39 / 28 / 44 uA beyond 150 ps), CI run of b8c1327; unmet, pending |
-| oscillator_noise | <= -86 dBc/Hz | -77.2 | -78.0 | -75.5 | `model` bench, estimate from .noise and the ring's impulse sensitivity, CI run of b8c1327; unmet, pending |
-| band_room | >= 5 % | 10.9 | 9.6 | 7.6 | `model` bench, cold starts through the logic, CI run of b8c1327 |
-| pump_mismatch_nominal | <= 2 % | 0.0027 | 0.0042 | 0.0021 | `pump` bench, nominal devices, CI run of b8c1327 |
-| pump_charge | <= 1 fC | 0.48 | 0.68 | 0.61 | `pump_charge` bench, nominal devices, vcp 0.3/0.6/0.9 V, CI run of b8c1327 (0.25, 0.16 and 0.50 before the stronger gate buffers) |
+| pfd_reset | 120 to 200 ps | 158.9 | 195.2 | 125.5 | `pfd` bench, pump and monitor as loads, CI run of a216bf3 |
+| pfd_skew | <= 2 ps | 0.002 | 0.014 | 0.004 | `pfd` bench, CI run of a216bf3 |
+| fb_edge | <= 50 ps | 32.7 | 44.3 | 24.1 | `fb_edge` bench, divider at N = 32 with route and PFD load, CI run of a216bf3 |
+| fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench, CI run of a216bf3 |
+| fb_edge_match | <= 10 % | 0.51 | 0.27 | 0.13 | lock bench, stand-in against transistors over the last ten cycles, CI run of a216bf3 |
+| band_drift | <= 3 % | 1.51 | 2.81 | 2.10 | `vco_drift` bench, CI run of a216bf3 |
+| control_pole | >= 35 MHz | 83.8 | 41.2 | 119.6 | `model` bench, vcp step at bands 0, 4, 7, CI run of a216bf3 |
+| charge_gain_ratio | <= 1.5 | 1.40 | 1.42 | 1.39 | `model` bench, packet table at vcp 0.6 V, CI run of a216bf3 (3.24 / 7.31 / 2.66 before the PFD of ddc275d) |
+| oscillator_noise | <= -86 dBc/Hz | -77.2 | -78.0 | -75.5 | `model` bench, estimate from .noise and the ring's impulse sensitivity, CI run of a216bf3; unmet, pending |
+| band_room | >= 5 % | 10.9 | 9.6 | 7.6 | `model` bench, cold starts through the logic, CI run of a216bf3 |
+| pump_mismatch_nominal | <= 2 % | 0.0020 | 0.0037 | 0.0014 | `pump` bench, nominal devices, CI run of a216bf3 |
+| pump_charge | <= 1 fC | 0.21 | 0.26 | 0.24 | `pump_charge` bench, nominal devices, vcp 0.3/0.6/0.9 V, CI run of a216bf3 |
+| static_phase_error_mismatch | <= 25 ps | 5.7 to 19.9 | 7.3 to 23.9 | 5.2 to 16.2 | `pump_charge` bench, net charge over the gain near lock from 10 ps offsets, 10 samples each, CI run of a216bf3 |
 
-Before the pump's gate buffers were made stronger, the pump's net charge per locked cycle at tt was -0.18, +0.25 and +0.17 fC at vcp 0.3, 0.6 and 0.9 V; a run at half the step moved it by at most 0.013 fC. With 10 mismatch samples the largest net charge was 1.00 fC at tt, 0.80 at slow and 1.12 at fast (CI run of 9336f79, printed, not gated). Since commit b8c1327 the locked pulses run in the `pump_charge` bench at nominal devices only, so that the mismatch samples run the DC sweeps alone, and the sampled charge is no longer simulated in CI. The 15.5 ps of static phase error of an earlier tt run matched about 0.5 fC; it came mostly from the monitor's load on up and dn, where the PFD of that time left runt pulses (+1.24 fC in the pump bench); gate buffers in the pump and the NAND PFD's output stages cut that load's share to near zero, and the settling run now reads 3.7 ps at tt.
+The pump's net charge per locked cycle is 0.21 / 0.26 / 0.24 fC at most at tt / slow / fast with nominal devices (vcp 0.3, 0.6 and 0.9 V). With the charge gain near lock close to Icp that charge is static phase error, about 24 ps per femtocoulomb, so the `pump_charge` bench also runs four cycles of +-10 ps offset and gives, for each of its 10 mismatch samples, the static phase error that each vcp's net charge makes at the gain near lock measured in the same run (row static_phase_error_mismatch): the worst sample reads 19.9 / 23.9 / 16.2 ps, at 40 / 36 / 46 uA. Most of the spread comes from the dump buffer: the UP source and DN sink meet in vdump while both switches are off, and their mismatch current through the buffer's 15 to 24 kOhm output resistance holds vdump about 3 mV (sigma) off vcp, which the switch nodes carry into vcp at each edge (doc/failures.md, Charge pump). The pump benches drive the pump as the PFD's output inverters do; with the 2u/1u drivers used until commit f1179f2 the pump alone showed 59 to 78 uA per picosecond near lock at slow.
 
-Bench minutes of CPU at tt / slow / fast (one ngspice thread each, CI run of b8c1327, eight benches at once; the lock and model benches run two ngspice decks at a time): vco 5.4 / 10.1 / 6.9, vco_drift 5.9 / 5.3 / 6.4, divider 15.4 / 14.1 / 19.0, model 11.5 / 14.3 / 13.5, lock 33.2 / 34.9 / 30.4. The deck benches' runs took, in wall time under that load, 100 s for all 33 `pump` runs, 163 s for the three `pump_charge` runs, 64 minutes for the 15 `monitor` runs, 5.3 for `pfd` and 5.9 for `fb_edge`. In all that is about 310 CPU minutes. The pump's rail cases (`pump_rails`: UP 17.2 uA and DN 38.4 uA with vcp 50 mV from a rail at tt) and its closed-loop case (`pump_loop`: vcp ripple 0.15 mV, replica swing 1.06 mV at tt) also run as decks of their own; no row reads those two, so CI does not run them, and their figures come from `signoff sim` at tt.
+Bench minutes of CPU at tt / slow / fast (one ngspice thread each, CI run of a216bf3 beside three transistors-alone runs, so some eleven ngspice runs shared eight cores; the lock and model benches run two ngspice decks at a time): vco 5.5 / 10.4 / 7.1, vco_drift 7.0 / 7.8 / 8.2, divider 16.2 / 16.7 / 22.4, model 16.0 / 19.7 / 18.5, lock 40.8 / 46.4 / 38.5, the slow settling run now lasting 3 us. On the quiet machine of the CI run of b8c1327 the same benches took 5.4 / 10.1 / 6.9, 5.9 / 5.3 / 6.4, 15.4 / 14.1 / 19.0, 11.5 / 14.3 / 13.5 and 33.2 / 34.9 / 30.4. A `pump_charge` run with its offset cycles took 63 s of wall time at tt (`signoff sim` on the circuits of 839cf03, beside six other ngspice runs), and CI runs it at nominal devices and for 10 mismatch samples at each corner. In all the run of a216bf3 took about 428 CPU minutes. The pump's rail cases (`pump_rails`: UP 17.2 uA and DN 38.4 uA with vcp 50 mV from a rail at tt) and its closed-loop case (`pump_loop`: vcp ripple 0.15 mV, replica swing 1.06 mV at tt) also run as decks of their own; no row reads those two, so CI does not run them, and their figures come from `signoff sim` at tt.
 
 Every bench that needs it starts from the operating point of a 27 C pre-run at the corner's process and supplies (`start_at_27c` in `benches/spice.sh`), read back as nodesets; at -40 C and at fast the oscillator path has no direct operating point. The planted fault `pump_dn_fixed_length` is caught by pump_mismatch_nominal (5.61 % at fast), three nominal runs.
 
@@ -102,7 +103,7 @@ The two plots below are from the CI run of 9336f79 (schematic), on the same circ
 
 The C++ model in `model/` runs the loop event by event around the Verilated logic: reference edges, divided edges and the PFD's pulse ends. Between events the filter advances by its exact two-state solution and the ring's phase follows the band curve of the band the logic drives. The pump delivers its UP and DN currents for the pulse widths the edges give, and at each pulse's end the difference between the charge measured on transistors for that offset and the charge of those ideal pulses. Every parameter comes from `benches/blocks.sh` and `benches/noise.sh`, run on the transistor netlists at the bench's corner: R, C1 and C2 from an AC fit of `loop_filter`, the pump's UP and DN currents from 0.05 V to vdd - 0.05 V, the charge per cycle of PFD and pump for offsets from -300 to +300 ps, the pump's memory, the preset's Thevenin source, every band at vcp 0.3, 0.6 and 0.9 V, and the divider's delay.
 
-The charge table is measured one packet at a time after 150 ns of quiet, but a packet that comes every cycle carries less: in the settling run a repeated large lead delivered 0.85 to 0.88 of the isolated packet's charge after a few cycles. Two trains of eight equal packets (+200 and -200 ps) in the same deck give the pump's memory: each packet costs the packets after it a share of its own charge, decaying each period (5.2% and 23 ns at tt, 3.3% and 42 ns at slow, 9.1% and 12 ns at fast, model bench at vcp 0.6 V, CI run of b8c1327). The event model takes it at every PFD reset; the linearised loop below does not. With it the model follows the settling run's vcp on the 250 ps step within 2.8 / 10.5 / 3.0% at tt / slow / fast, against 13.3 / 31.0 / 9.9% without it.
+The charge table is measured one packet at a time after 150 ns of quiet, but a packet that comes every cycle carries less: in the settling run a repeated large lead delivered 0.85 to 0.88 of the isolated packet's charge after a few cycles. Two trains of eight equal packets (+200 and -200 ps) in the same deck give the pump's memory: each packet costs the packets after it a share of its own charge, decaying each period (5.4% and 26 ns at tt, 3.8% and 46 ns at slow, 10.7% and 12 ns at fast, model bench at vcp 0.6 V, CI run of a216bf3). The event model takes it at every PFD reset; the linearised loop below does not. With it the model follows the settling run's vcp on the 250 ps step within 5.2 / 5.1 / 5.8% at tt / slow / fast (CI run of a216bf3); on the circuits of b83c75f it read 2.8 / 10.5 / 3.0% with the memory and 13.3 / 31.0 / 9.9% without it.
 
 Linearised at every band and N that locks, with half a reference period of sampling delay and the divider's delay, it gives the bandwidth and the phase margin. Phase noise is an estimate from simulated sensitivities and device noise, not a noise simulation: the ring's from 34 charge kicks in one transient (its impulse sensitivity) and `.noise` of its nodes held at eight points of the cycle, the V-to-I's and the tail bank's and replica loop's from `.noise` through the measured frequency sensitivity to tail current, and the pump's, the filter resistor's and the divider's from `.noise`. The jitter is integrated from 10 kHz to 50 MHz at the band the search keeps for each N (`model_points.txt` in the run folder lists each source's share). Lock time runs from the preset's release until the offset stays under 50 ps, in cold starts through the logic at every N. The same cold starts give the band room: for the band the logic keeps, the tuning left between the lock point and the band's frequency at vcp = 0.9 V and at 0.3 V, as a share of N x 100 MHz. The figure is the least of both over every N, and a cold start that does not lock counts as -100% on both sides (`model_points.txt` lists each N's band, vcp and both rooms).
 
@@ -110,23 +111,23 @@ The charge per cycle of PFD and pump rises 1.36 to 1.41 times faster within 10 p
 
 | Figure (model) | tt | slow | fast |
 |---|---|---|---|
-| bandwidth over every band and N, MHz | 1.51 to 2.08 | 3.10 to 3.97 | 1.44 to 2.10 |
-| least phase margin, degrees | 64.1 | 58.3 | 61.6 |
+| bandwidth over every band and N, MHz | 1.75 to 2.44 | 1.78 to 2.28 | 1.97 to 3.00 |
+| least phase margin, degrees | 68.6 | 67.9 | 67.8 |
 | control path's lowest pole (bands 0, 4, 7), MHz | 83.8 | 41.2 | 119.6 |
-| jitter estimate, worst N, ps rms | 14.4 (N = 26) | 9.5 (N = 25) | 18.0 (N = 30) |
-| of it, ring / V-to-I / tail bank and replica loop | 13.9 / 12.9 / 73.1% | 15.8 / 18.8 / 65.1% | 12.5 / 9.0 / 78.4% |
-| of it, pump, filter and divider together | 0.10% | 0.25% | 0.06% |
+| jitter estimate, worst N, ps rms | 12.5 (N = 26) | 11.8 (N = 25) | 13.8 (N = 30) |
+| of it, ring / V-to-I / tail bank and replica loop | 14.8 / 12.9 / 71.9% | 12.8 / 18.3 / 68.3% | 14.3 / 8.9 / 76.5% |
+| of it, pump, filter and divider together | 0.33% | 0.63% | 0.19% |
 | ring alone at 1 MHz, 3.2 GHz, dBc/Hz | -84.7 | -85.9 | -83.7 |
 | V-to-I alone at 1 MHz, dBc/Hz | -86.2 | -85.6 | -86.1 |
 | tail bank and replica loop at 1 MHz, dBc/Hz | -78.7 | -79.8 | -76.7 |
 | of it, replica loop / input mirror and bias / tails' own | -79.3 / -92.2 / -98.0 | -80.4 / -91.9 / -99.3 | -77.1 / -93.1 / -96.3 |
 | all oscillator sources at 1 MHz (oscillator_noise), dBc/Hz | -77.2 | -78.0 | -75.5 |
-| lock time from the preset's release, worst N, us | 5.53 | 4.95 | 5.90 |
+| lock time from the preset's release, worst N, us | 2.29 | 2.92 | 2.33 |
 | band room, least over every N, % | 10.9 | 9.6 | 7.6 |
-| charge gain near lock over beyond 150 ps (charge_gain_ratio) | 3.24 | 7.31 | 2.66 |
-| CPU minutes of the model bench | 11.5 | 14.3 | 13.5 |
+| charge gain near lock over beyond 150 ps (charge_gain_ratio) | 1.40 (56.0 / 40.0 uA) | 1.42 (47.7 / 33.7 uA) | 1.39 (62.0 / 44.8 uA) |
+| CPU minutes of the model bench, beside the transistors-alone runs | 16.0 | 19.7 | 18.5 |
 
-The figures are estimates of the loop model on blocks measured on the schematic. The rows, the lock time, the charge gain and the CPU minutes are from the model bench in the CI run of b8c1327; the shares and the single sources are from `signoff sim signoff/grainlock.toml model --corner C` on the circuits of commit bafda29, the same circuits, whose jitter and oscillator_noise the CI run repeats to the digits shown. The shares are of the jitter's variance at the worst N, integrated from 10 kHz to 50 MHz. The control path's pole is fitted to the ring's excess phase after a 10 mV vcp step at bands 0, 4 and 7 and enters the open loop as one pole. At slow, band 7 it was 32.2 MHz before a lead of 0.87 pF through 1 kOhm from vcp into ictl was added, which carries the step past the V-to-I's loop. The lead's 0.87 pF on vcp is not in the model's filter fit, which is made on the filter alone; added to the measured filter it moved the margin by at most 0.6 degrees (slow) and the bandwidth by at most 0.01 MHz (loop model on the blocks of the model runs at commit 99d9f41, before the band-drift resistors; doc/failures.md, Oscillator). The tail bank and replica loop give two thirds to four fifths of the jitter at every corner, so the jitter row stays unmet (signoff/pending). doc/failures.md (Oscillator) has the runs.
+The figures are estimates of the loop model on blocks measured on the schematic. The rows, the shares, the lock time, the charge gain and the CPU minutes are from the model bench in the CI run of a216bf3; the single sources are from `signoff sim signoff/grainlock.toml model --corner C` on the oscillator of commit bafda29, the same oscillator, whose oscillator_noise the CI run repeats to the digits shown. The shares are of the jitter's variance at the worst N, integrated from 10 kHz to 50 MHz. The control path's pole is fitted to the ring's excess phase after a 10 mV vcp step at bands 0, 4 and 7 and enters the open loop as one pole. At slow, band 7 it was 32.2 MHz before a lead of 0.87 pF through 1 kOhm from vcp into ictl was added, which carries the step past the V-to-I's loop. The lead's 0.87 pF on vcp is not in the model's filter fit, which is made on the filter alone; added to the measured filter it moved the margin by at most 0.6 degrees (slow) and the bandwidth by at most 0.01 MHz (loop model on the blocks of the model runs at commit 99d9f41, before the band-drift resistors; doc/failures.md, Oscillator). The tail bank and replica loop give two thirds to four fifths of the jitter at every corner, so the jitter row stays unmet (signoff/pending): even with R 1.6 times higher, past bandwidth_high, the model gives 9.5 / 8.9 / 10.6 ps (doc/failures.md, Loop). doc/failures.md (Oscillator) has the runs.
 
 The logic testbench (`model/logic_bench.cpp`, bench `logic`) closes the loop through the model with the loop measured at tt (`tests/cases/loop_blocks_tt.txt`) and the band curves of the `vco` bench (`tests/cases/bands_*.txt`, made by `tools/band_tables.sh`, whose `-j` bounds the vco runs at once). Its 43 cases are cold starts at every N on the tt, slow and fast curves (each must keep the band nearest the target at the preset wherever one band is nearest by 2% in ln f or more; slow N = 26 and 29 and fast N = 30 are not, on the present tables), N = 25 at fast and N = 32 at slow from vcp = 0 V, N = 23 and 33 refused without a restart, DIVIDER written while locked (STATUS must read busy and not locked on the next two reference cycles, then lock again at the new N), a band 3% short (time-out, a second search, the fault), a band 0.1% short that is never called locked, a 1 us reference pause (lost, then locked again without a search), monitor readings of +-10 ps offsets, and the temperature drift of review cases 19 and 24. A drift case locks at every N on one corner's curves at one temperature end (`bands_<corner>_cold.txt` at -40 C, `bands_<corner>_hot.txt` at 125 C), then moves the curves to the other end over 2 ms, and lock must hold with vcp inside 0.3 to 0.9 V and no second search. We run it warming and cooling on the tt, slow and fast curves, and all six pass: a band moves by at most 2.81% between -40 and 125 C at fixed vcp (`vco_drift`), within the tuning each lock point keeps. The tables are remade by `tools/band_tables.sh` whenever the oscillator changes; those in tests/cases are of the circuits of commit bafda29. The Icarus reset test (`tests/rtl/reset_test.sv`) checks every output bit for X and Z before, during and after reset.
 
