@@ -33,14 +33,4 @@ xmn5c pfix vcn f1 vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpf pfix pfix vdd vdd sg13_lv_pmos w=12u l=2.1u as=4.08p ad=4.08p ps=24.7u pd=24.7u  ; 1/4 of the up fixed device
 
 * WIRE LOADS
-cw1 a vss 5f
-cw2 b vss 5f
-cw3 c vss 5f
-cw4 m1 vss 3f
-cw5 o vss 5f
-cw6 vcn vss 10f
-cw7 isink vss 20f
-cw8 pfix vss 20f
-cw9 nfix vss 20f
-cw10 f1 vss 2f
 .ends cp_bias
