@@ -41,16 +41,4 @@ xml1 g5 vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  
 xml2 g6 vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matched to xml1
 
 * WIRE LOADS
-cw1 tp vss 3f
-cw2 tn vss 3f
-cw3 fp1 vss 3f
-cw4 fp2 vss 3f
-cw5 fn1 vss 3f
-cw6 fn2 vss 3f
-cw7 o1 vss 3f
-cw8 g5 vss 2f
-cw9 g6 vss 2f
-cw10 out vss 5f
-cw11 inp vss 3f
-cw12 inn vss 3f
 .ends cp_opamp
