@@ -3,7 +3,6 @@ xm1p mid a vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm1n mid a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm2p y mid vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; switch, dummy and removal gates with 10 fF of route, edges under 50 ps at slow
 xm2n y mid vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cw1 mid vss 2f
 .ends cp_gate_buffer
 
 .subckt cp_core up upb dn dnb vcp pg ng pfix nfix r1 r2 vdump vdd vss
@@ -80,25 +79,4 @@ xrz2 zc2 ng vss rppd w=1u l=38u  ; about 10k nulling resistor
 xcd vdump vss cap_cmim w=36.5u l=36.5u  ; 2 pF, holds vdump while a lone pulse unbalances it
 
 * WIRE LOADS
-cw1 pcs vss 20f
-cw2 ncs vss 20f
-cw3 a1 vss 20f
-cw4 b1 vss 20f
-cw5 b2 vss 20f
-cw6 r1 vss 10f
-cw7 r2 vss 10f
-cw8 pg vss 40f
-cw9 ng vss 40f
-cw16 zc1 vss 10f
-cw17 zc2 vss 10f
-cw10 vdump vss 20f
-cw11 vcp vss 20f
-cw12 up vss 10f
-cw13 upb vss 10f
-cw14 dn vss 10f
-cw15 dnb vss 10f
-cw18 gup vss 10f
-cw19 gupb vss 10f
-cw20 gdn vss 10f
-cw21 gdnb vss 10f
 .ends cp_core
