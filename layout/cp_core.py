@@ -155,6 +155,10 @@ YHP = 10.655
 G1, G2, G3, G4 = 1.0, 1.55, 11.4, 11.95
 RAIL = 12.9
 GAP = 5.4
+SX = (4.0, 7.4, 10.8)
+GX = 15.5
+BX = (GX + 7.0, GX + 11.5)
+BAND_END = 31.0
 
 # GATE BUFFER
 buffer_cell = layout.create_cell("cp_gate_buffer")
@@ -261,10 +265,9 @@ for dummy_x in (MX - 13.68, MX + 26.06):
 copied_tracks = {"vss": CY + 1.2, "ncs": CY + 3.75, "b2": CY + 6.3}
 for k in range(11):
     net = {2: "ncs", 8: "ncs", 4: "b2", 6: "b2"}.get(k, "vss")
-    pen.via(strip(0, k, 12), copied_tracks[net], 1, 2)
-for net, y in copied_tracks.items():
-    if net != "vss":
-        pen.hwire(2, strip(0, 0, 12), strip(0, 10, 12), y, 0.4)
+    pen.via(strip(0, k, 12), copied_tracks[net], 1, 4 if net == "ncs" else 2)
+pen.hwire(2, strip(0, 0, 12), strip(0, 10, 12), copied_tracks["b2"], 0.4)
+pen.hwire(4, GX + 1.2, strip(0, 8, 12), copied_tracks["ncs"])
 for k in range(10):
     long_head(pen, *gate(0, k, 12), CY + 7.5, 1)
 pen.box("m1", gate(0, 1, 12)[0], CY + 7.7, gate(0, 8, 12)[1], CY + 7.96)
@@ -287,7 +290,7 @@ for dummy_x in (MX - 13.68, MX + 26.06):
 pen.via(strip(MX, 1, 12), FY + 1.5, 1, 2)
 pen.via(strip(MX, 0, 12), FY + 5, 1, 3)
 pen.vwire(3, strip(MX, 0, 12), FY + 5, copied_tracks["ncs"])
-pen.via(strip(MX, 0, 12), copied_tracks["ncs"], 2, 3)
+pen.via(strip(MX, 0, 12), copied_tracks["ncs"], 3, 4)
 pen.via(strip(MX, 2, 12), FY + 8, 1, 3)
 pen.vwire(3, strip(MX, 2, 12), FY + 8, copied_tracks["b2"])
 pen.via(strip(MX, 2, 12), copied_tracks["b2"], 2, 3)
@@ -312,10 +315,10 @@ pen.mos("pmos", 0, PY, 600, 2.1, 50)
 ptracks = {"vdd": PY + 1.2, "pcs": PY + 3.75, "a1": PY + 6.5, "b1": PY + 9.5}
 for k in range(51):
     net = DRAIN[ORDER[k // 2 - 1]] if k % 2 == 0 and 0 < k < 50 else "vdd"
-    pen.via(strip(0, k, 2.1), ptracks[net], 1, 2)
-for net, y in ptracks.items():
-    if net != "vdd":
-        pen.hwire(2, strip(0, 0, 2.1), strip(0, 50, 2.1), y, 0.4)
+    pen.via(strip(0, k, 2.1), ptracks[net], 1, 4 if net == "pcs" else 2)
+for net in ("a1", "b1"):
+    pen.hwire(2, strip(0, 0, 2.1), strip(0, 50, 2.1), ptracks[net], 0.4)
+pen.hwire(4, strip(0, 2, 2.1), strip(0, 48, 2.1), ptracks["pcs"])
 for k in range(50):
     fixed = 0 < k < 49 and (k - 1) // 2 in FIXED
     long_head(pen, *gate(0, k, 2.1), PY if fixed else PY + 12, -1 if fixed else 1)
@@ -334,10 +337,6 @@ pen.via(-1.8, ptracks["vdd"], 1, 2)
 pen.via(PRIGHT + 1.8, ptracks["vdd"], 1, 2)
 
 # SWITCH BAND
-SX = (4.0, 7.4, 10.8)
-GX = 15.5
-BX = (GX + 7.0, GX + 11.5)
-BAND_END = 31.0
 tap_rail(pen, 0.5, BAND_END, YAXIS, "p")
 levels = {"up": pen.moved(0, YAXIS), "dn": pen.moved(0, YAXIS, mirror=True)}
 for side, level in levels.items():
@@ -372,9 +371,9 @@ pen.via(2.5, CY + 9.3, 1, 2)
 
 # switch nodes, output and dump node
 pen.vwire(3, GX + 1.2, YAXIS + GAP, ptracks["pcs"])
-pen.via(GX + 1.2, ptracks["pcs"], 2, 3)
+pen.via(GX + 1.2, ptracks["pcs"], 3, 4)
 pen.vwire(3, GX + 1.2, YAXIS - GAP, copied_tracks["ncs"])
-pen.via(GX + 1.2, copied_tracks["ncs"], 2, 3)
+pen.via(GX + 1.2, copied_tracks["ncs"], 3, 4)
 pen.vwire(3, GX + 2.8, YAXIS - GAP, YAXIS + GAP)
 pen.vwire(3, GX - 0.8, YAXIS - GAP, YAXIS + GAP)
 
@@ -386,11 +385,12 @@ for x, y1, y2 in ((SX[0], YAXIS + GAP, ptracks["a1"]), (SX[1], YAXIS + GAP, ptra
 
 # CAPACITORS AND RESISTORS
 CAP_Y = 75.0
+DUMP_X, DUMP_Y = 41.0, 14.0
 RES_Y = 76.0
 ROUTE_Y = 71.0
 pen.pcell("cmim", 1.0, CAP_Y, w="51.6u", l="51.6u")
 pen.pcell("cmim", 58.0, CAP_Y, w="51.6u", l="51.6u")
-pen.pcell("cmim", 115.0, CAP_Y, w="36.5u", l="36.5u")
+pen.pcell("cmim", DUMP_X, DUMP_Y, w="36.5u", l="36.5u")
 pen.pcell("rppd", 55.0, RES_Y, w="1u", l="38u")
 pen.pcell("rppd", 112.0, RES_Y, w="1u", l="38u")
 
@@ -420,14 +420,12 @@ for x, plate_edge in ((55.5, 53.2), (112.5, 110.2)):
     pen.via(x, TOP_HEAD, 1, 5)
     pen.hwire(5, plate_edge - 0.3, x, TOP_HEAD, 0.6)
 
-# dump node to its capacitor, whose bottom plate goes to the vss ring
+# dump node to its capacitor, whose bottom plate lands on the vss ring below it
 pen.via(GX - 0.8, YAXIS, 3, 4)
-pen.hwire(4, GX - 0.8, 148.0, YAXIS)
-pen.vwire(4, 148.0, YAXIS, ROUTE_Y + 2)
-pen.via(148.0, ROUTE_Y + 2, 4, 6)
-pen.box("tm1", 148.0 - 0.82, ROUTE_Y + 2, 148.0 + 0.82, CAP_Y + 0.5)
-pen.vwire(5, 124.0, CY + 9.3, CAP_Y, 1.0)
-pen.via(124.0, CY + 9.3, 1, 5)
+pen.hwire(4, GX - 0.8, DUMP_X - 2.5, YAXIS)
+pen.via(DUMP_X - 2.5, YAXIS, 4, 6)
+pen.box("tm1", DUMP_X - 3.32, YAXIS - 0.82, DUMP_X + 0.5, YAXIS + 0.82)
+pen.via(60.0, CY + 9.3, 1, 5)
 
 # PORT LABELS
 pen.label(3, GX + 2.8, YAXIS, "vcp")
@@ -437,7 +435,7 @@ pen.label(1, 60.0, PY - 0.33, "pfix")
 pen.label(1, MX + 12.38, FY - 0.33, "nfix")
 pen.label(3, r1x, PY - 3, "r1")
 pen.label(3, r2x, PY - 3, "r2")
-pen.label(4, 60.0, YAXIS, "vdump")
+pen.label(4, 30.0, YAXIS, "vdump")
 pen.label(1, 60.0, PY - 1.8, "vdd")
 pen.label(1, 60.0, FY - 1.8, "vss")
 pen.label(3, GX + 1.2, PY - 3, "pcs")
