@@ -21,16 +21,22 @@ RTL_SRC  := $(sort $(wildcard rtl/*.sv))
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# the drawn blocks, one script each; GDS stays in build/
+LAYOUT_CELLS := cp_bias cp_core cp_opamp
+LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+PYTHON_EXE ?= python3
+
 # one target a bench, each at one corner: make pump CORNER=slow, SAMPLES=5 for mismatch
 BENCHES  := pfd preset vco v2i_noise divider fb_edge pump pump_charge pump_rails pump_loop monitor
 CORNER   ?= tt
 SAMPLES  ?= 0
 
-.PHONY: all help measure model unit filter-check check signoff lock lock-full model-bench logic-bench plots clean $(BENCHES)
+.PHONY: all help layout measure model unit filter-check check signoff lock lock-full model-bench logic-bench plots clean $(BENCHES)
 
 all: measure model logic
 
 help:
+	@echo "make layout        the drawn pump blocks, GDS in build/gds"
 	@echo "make measure       build the measurement tools"
 	@echo "make model         the loop model around the Verilated logic, and the logic's testbench"
 	@echo "make logic         the logic's Icarus reset test and its testbench around the model"
@@ -48,6 +54,12 @@ help:
 	@echo "make clean         remove build/"
 
 measure: $(BUILD)/bin/measure
+
+layout: $(LAYOUT_GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) $< $@
 
 $(BUILD)/bin/measure: $(MEAS_OBJ) $(BUILD)/obj/tools/measure_main.o
 	@mkdir -p $(dir $@)
@@ -91,7 +103,7 @@ filter-check: measure model
 	bash tests/filter_check.sh
 
 # sign-off of every configuration, whole
-signoff: measure model logic
+signoff: measure model logic layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -32,5 +32,4 @@ xmn5 f1 a vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 
 xmn5c pfix vcn f1 vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; cascode, same drain voltage as xm1
 xmpf pfix pfix vdd vdd sg13_lv_pmos w=12u l=2.1u as=4.08p ad=4.08p ps=24.7u pd=24.7u  ; 1/4 of the up fixed device
 
-* WIRE LOADS
 .ends cp_bias

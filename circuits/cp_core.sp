@@ -78,5 +78,4 @@ xrz2 zc2 ng vss rppd w=1u l=38u  ; about 10k nulling resistor
 * DUMP NODE
 xcd vdump vss cap_cmim w=36.5u l=36.5u  ; 2 pF, holds vdump while a lone pulse unbalances it
 
-* WIRE LOADS
 .ends cp_core

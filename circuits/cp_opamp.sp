@@ -40,5 +40,4 @@ xma2 g6 fn2 vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  
 xml1 g5 vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; quarter unit load
 xml2 g6 vbp vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matched to xml1
 
-* WIRE LOADS
 .ends cp_opamp

@@ -48,4 +48,10 @@ set grid
 plot "$offsets" using 1:2 every ::1 with linespoints pt 7 ps 0.4 title "PFD edge offset", \
      "$offsets" using 1:3 every ::1 axes x1y2 with lines title "vcp at each reference edge"
 GP
-echo "plots: $out/tuning_curves.png $out/lock_transient.png"
+
+# PUMP LAYOUT
+# each drawn block's own script writes its picture beside its GDS
+for cell in cp_bias cp_core cp_opamp; do
+    "${PYTHON_EXE:-python3}" layout/$cell.py build/gds/$cell.gds --png "$out/${cell}_layout.png"
+done
+echo "plots: $out/tuning_curves.png $out/lock_transient.png and the pump layout"
