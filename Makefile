@@ -57,9 +57,11 @@ measure: $(BUILD)/bin/measure
 
 layout: $(LAYOUT_GDS)
 
+# The kit's PCell library writes preprocessed modules under fixed names in the temporary folder
+# and deletes them, so two scripts at once collide; each gets a folder of its own.
 $(BUILD)/gds/%.gds: layout/%.py
-	@mkdir -p $(dir $@)
-	$(PYTHON_EXE) $< $@
+	@mkdir -p $(dir $@) $(BUILD)/tmp/$*
+	TMPDIR=$(abspath $(BUILD)/tmp/$*) $(PYTHON_EXE) $< $@
 
 $(BUILD)/bin/measure: $(MEAS_OBJ) $(BUILD)/obj/tools/measure_main.o
 	@mkdir -p $(dir $@)
@@ -103,11 +105,20 @@ filter-check: measure model
 	bash tests/filter_check.sh
 
 # sign-off of every configuration, whole
+# The drawn pump's configuration runs beside the loop's on two of the cores, so that the loop's
+# lock bench is not held back behind it.
+PUMP_CORES ?= 3
+LOOP_CORES ?= $(shell echo $$(( $$(nproc) > $(PUMP_CORES) + 2 ? $$(nproc) - $(PUMP_CORES) : 2 )))
+
 signoff: measure model logic layout
-	@for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@test "$(sort $(SIGNOFF_CONFIGS))" = "signoff/charge_pump.toml signoff/grainlock.toml" || \
+	  { echo "signoff: expected the configurations charge_pump and grainlock, found $(SIGNOFF_CONFIGS)"; exit 1; }
+	@signoff run signoff/charge_pump.toml -j $(PUMP_CORES) > $(BUILD)/signoff_charge_pump.log 2>&1 & pump=$$!; \
+	  echo "== signoff run signoff/grainlock.toml"; \
+	  signoff run signoff/grainlock.toml -j $(LOOP_CORES); loop=$$?; \
+	  wait $$pump; pump_status=$$?; \
+	  echo "== signoff run signoff/charge_pump.toml"; cat $(BUILD)/signoff_charge_pump.log; \
+	  test $$loop -eq 0 && test $$pump_status -eq 0
 
 $(BENCHES): measure
 	signoff sim signoff/grainlock.toml $@ --corner $(CORNER) --samples $(SAMPLES) -j 1

@@ -7,6 +7,7 @@ pump_charge bench: charge per locked cycle and charge gain near lock at vcp 0.3,
 
 * the PFD's output drivers, the pump's real source impedance
 .include $ROOT/benches/include/pfd_drivers.sp
+.include $ROOT/circuits/loop_filter.sp
 
 * SUPPLIES
 vdd vdd 0 {vdd}

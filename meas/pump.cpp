@@ -141,6 +141,35 @@ double tail_peak_to_peak(const std::vector<double>& t, const std::vector<double>
     return high - low;
 }
 
+double recovery_time(const std::vector<double>& t, const std::vector<double>& i, double first_edge,
+                     double period, double t_return, double tolerance) {
+    if (t.empty() || t.size() != i.size()) throw std::runtime_error("waveform without samples");
+    if (!(period > 0) || !(tolerance > 0)) throw std::runtime_error("recovery needs a period and a tolerance");
+
+    const double lead = 1e-9;
+    std::vector<double> starts, charges;
+    for (double start = first_edge - lead; start + period <= t.back(); start += period) {
+        if (start < t.front()) continue;
+        starts.push_back(start);
+        charges.push_back(period * average(t, i, start, start + period));
+    }
+
+    const size_t settled_cycles = 20, final_cycles = 10;
+    if (charges.size() < settled_cycles) throw std::runtime_error("record too short for a settled charge");
+    double settled = 0;
+    for (size_t k = charges.size() - final_cycles; k < charges.size(); ++k) settled += charges[k];
+    settled /= final_cycles;
+
+    // the first cycle after the last one outside the band
+    size_t first_inside = 0;
+    for (size_t k = 0; k < charges.size(); ++k)
+        if (starts[k] + period > t_return && std::fabs(charges[k] - settled) > tolerance) first_inside = k + 1;
+    if (first_inside + settled_cycles > charges.size())
+        throw std::runtime_error("net charge per cycle does not settle within the record");
+    if (first_inside == 0) return 0;
+    return std::max(0.0, starts[first_inside] - t_return);
+}
+
 // UP alone and DN alone over vcp, on the same points
 static std::pair<Table, Table> up_and_down(const std::string& dir) {
     Table up = read_table(dir + "/dc_up.dat");
@@ -229,6 +258,20 @@ Figures pump_rails_figures(const std::string& dir) {
     return figures;
 }
 
+// vcp is back at 0.6 V at 520 ns; pulses every 10 ns from 2 ns
+Figures pump_recover_figures(const std::string& dir) {
+    Figures figures;
+    Table recover = read_table(dir + "/recover.dat");
+    const auto& t = recover.col("time");
+    const double first_edge = 2e-9, period = 10e-9, t_return = 520e-9, tolerance = 1e-15;
+    double low = recovery_time(t, recover.col("i(vm_low)"), first_edge, period, t_return, tolerance);
+    double high = recovery_time(t, recover.col("i(vm_high)"), first_edge, period, t_return, tolerance);
+    figures.emplace_back("settle_low_ns", 1e9 * low);
+    figures.emplace_back("settle_high_ns", 1e9 * high);
+    figures.emplace_back("settle_ns", 1e9 * std::max(low, high));
+    return figures;
+}
+
 Figures pump_loop_figures(const std::string& dir) {
     Figures figures;
     Table closed = read_table(dir + "/closed.dat");
@@ -248,6 +291,7 @@ static int print_figures_of(Figures (*figures_of)(const std::string&), const std
 GRAIN_COMMAND("pump", [](const std::vector<std::string>& args) { return print_figures_of(pump_figures, args); });
 GRAIN_COMMAND("pump-charge", [](const std::vector<std::string>& args) { return print_figures_of(pump_charge_figures, args); });
 GRAIN_COMMAND("pump-rails", [](const std::vector<std::string>& args) { return print_figures_of(pump_rails_figures, args); });
+GRAIN_COMMAND("pump-recover", [](const std::vector<std::string>& args) { return print_figures_of(pump_recover_figures, args); });
 GRAIN_COMMAND("pump-loop", [](const std::vector<std::string>& args) { return print_figures_of(pump_loop_figures, args); });
 
 }  // namespace grain

@@ -46,6 +46,13 @@ double last_pulse_current(const std::vector<double>& t, const std::vector<double
 // max minus min of v over the last `window` seconds of the record
 double tail_peak_to_peak(const std::vector<double>& t, const std::vector<double>& v, double window);
 
+// Time after t_return until the net charge per cycle stays within tolerance of its settled
+// value, the mean of the last 10 cycles; 0 when it never left that band after t_return. Cycle k
+// runs from 1 ns before first_edge + k * period for one period. A record that does not hold 20
+// settled cycles at its end is refused.
+double recovery_time(const std::vector<double>& t, const std::vector<double>& i, double first_edge,
+                     double period, double t_return, double tolerance);
+
 using Figures = std::vector<std::pair<std::string, double>>;
 
 // UP/DN match over vcp, the pump bench, from dc_up.dat, dc_dn.dat and dc_both.dat in dir
@@ -57,6 +64,10 @@ Figures pump_charge_figures(const std::string& dir);
 
 // UP and DN current 50 mV from a rail, the pump rails bench, from rails.dat in dir
 Figures pump_rails_figures(const std::string& dir);
+
+// recovery of the net charge per locked cycle after vcp visits each rail, the pump recover
+// bench, from recover.dat in dir
+Figures pump_recover_figures(const std::string& dir);
 
 // vcp ripple and replica swing of the closed-loop pump bench (pump_loop), from closed.dat in dir
 Figures pump_loop_figures(const std::string& dir);

@@ -1,5 +1,7 @@
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
+#include <fstream>
 #include <map>
 #include <string>
 #include <vector>
@@ -29,6 +31,49 @@ void gate_train(std::vector<double>& t, std::vector<double>& gate, std::vector<d
         gate.push_back(g);
         current.push_back(i);
     }
+}
+
+// Net charge per 10 ns cycle from 2 ns, held flat through each cycle: 50 fC until vcp is back
+// at 520 ns, then 8, -4, 2, 1.5 and -1.2 fC above a settled 0.02 fC, then +-0.3 fC in turn.
+// The first cycle inside 1 fC starts at 571 ns, 51 ns after the return.
+std::vector<double> recovery_charges(int cycles, int settles_after) {
+    std::vector<double> q;
+    const std::vector<double> tail{8, -4, 2, 1.5, -1.2};
+    for (int k = 0; k < cycles; ++k) {
+        double extra;
+        if (k < 52) extra = 50;
+        else if (k - 52 < static_cast<int>(tail.size())) extra = tail[k - 52];
+        else extra = (k % 2 ? 0.3 : -0.3);
+        if (k >= 52 + settles_after && k < 52 + settles_after + 5) extra = tail[k - 52 - settles_after];
+        q.push_back(1e-15 * (0.02 + extra));
+    }
+    return q;
+}
+
+// two samples a cycle, 1 ps inside its ends
+void charge_steps(const std::vector<double>& q, std::vector<double>& t, std::vector<double>& i) {
+    for (size_t k = 0; k < q.size(); ++k) {
+        double start = 1e-9 + k * 10e-9;
+        t.push_back(start + 1e-12);
+        i.push_back(q[k] / 10e-9);
+        t.push_back(start + 10e-9 - 1e-12);
+        i.push_back(q[k] / 10e-9);
+    }
+}
+
+std::string scratch_folder() {
+    char name[] = "/tmp/pump_test_XXXXXX";
+    if (!mkdtemp(name)) throw std::runtime_error("no scratch folder");
+    return name;
+}
+
+void write_recover(const std::string& dir, const std::vector<double>& q_low, const std::vector<double>& q_high) {
+    std::vector<double> t, low, t2, high;
+    charge_steps(q_low, t, low);
+    charge_steps(q_high, t2, high);
+    std::ofstream out(dir + "/recover.dat");
+    out << " time i(vm_low) i(vm_high)\n";
+    for (size_t k = 0; k < t.size(); ++k) out << t[k] << " " << low[k] << " " << high[k] << "\n";
 }
 
 }  // namespace
@@ -183,6 +228,56 @@ TEST(tail_swing_refuses_a_short_record) {
     CHECK_THROWS(tail_peak_to_peak(t, v, 5e-9));
     std::vector<double> none;
     CHECK_THROWS(tail_peak_to_peak(none, none, 1e-9));
+}
+
+// RECOVERY AFTER A RAIL
+
+TEST(recovery_is_the_start_of_the_first_cycle_that_stays_inside) {
+    std::vector<double> t, i;
+    charge_steps(recovery_charges(139, 0), t, i);
+    CHECK_NEAR(recovery_time(t, i, 2e-9, 10e-9, 520e-9, 1e-15), 51e-9, 0.1e-9);
+    CHECK_NEAR(recovery_time(t, i, 2e-9, 10e-9, 520e-9, 1.3e-15), 41e-9, 0.1e-9);
+    CHECK_NEAR(recovery_time(t, i, 2e-9, 10e-9, 520e-9, 10e-15), 1e-9, 0.1e-9);
+}
+
+TEST(recovery_sees_a_late_excursion_of_either_sign) {
+    std::vector<double> t, i;
+    charge_steps(recovery_charges(139, 20), t, i);
+    CHECK_NEAR(recovery_time(t, i, 2e-9, 10e-9, 520e-9, 1e-15), 251e-9, 0.1e-9);
+    for (double& x : i) x = -x;
+    CHECK_NEAR(recovery_time(t, i, 2e-9, 10e-9, 520e-9, 1e-15), 251e-9, 0.1e-9);
+}
+
+TEST(recovery_refuses_a_record_that_does_not_settle) {
+    std::vector<double> t, i;
+    charge_steps(recovery_charges(139, 75), t, i);
+    CHECK_THROWS(recovery_time(t, i, 2e-9, 10e-9, 520e-9, 1e-15));
+    std::vector<double> short_t, short_i;
+    charge_steps(recovery_charges(60, 0), short_t, short_i);
+    CHECK_THROWS(recovery_time(short_t, short_i, 2e-9, 10e-9, 520e-9, 1e-15));
+    std::vector<double> none;
+    CHECK_THROWS(recovery_time(none, none, 2e-9, 10e-9, 520e-9, 1e-15));
+}
+
+TEST(recover_bench_takes_the_slower_rail_in_either_order) {
+    std::string dir = scratch_folder();
+    write_recover(dir, recovery_charges(139, 20), recovery_charges(139, 0));
+    auto low_slower = figures_of(pump_recover_figures(dir));
+    CHECK_NEAR(low_slower.at("settle_low_ns"), 251, 0.1);
+    CHECK_NEAR(low_slower.at("settle_high_ns"), 51, 0.1);
+    CHECK_NEAR(low_slower.at("settle_ns"), 251, 0.1);
+    write_recover(dir, recovery_charges(139, 0), recovery_charges(139, 20));
+    auto high_slower = figures_of(pump_recover_figures(dir));
+    CHECK_NEAR(high_slower.at("settle_low_ns"), 51, 0.1);
+    CHECK_NEAR(high_slower.at("settle_ns"), 251, 0.1);
+
+    std::ofstream(dir + "/recover.dat") << " time i(vm_low) i(vm_high)\n0 1e-6 1e-6\n1e-9 garbled 1e-6\n";
+    CHECK_THROWS(pump_recover_figures(dir));
+    std::ofstream(dir + "/recover.dat") << " time i(vm_low)\n0 1e-6\n1e-9 1e-6\n";
+    CHECK_THROWS(pump_recover_figures(dir));
+    std::remove((dir + "/recover.dat").c_str());
+    CHECK_THROWS(pump_recover_figures(dir));
+    std::remove(dir.c_str());
 }
 
 // WHOLE BENCH FROM FILES

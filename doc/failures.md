@@ -607,6 +607,34 @@ schematic simulation at the corner named.
   0.68 / 0.92% at most (attempt 1). The third attempt meets the row with 1.1 ps to spare at
   slow. The dump buffer with a low output resistance, which the cause calls for, is not built.
 
+## Drawn pump
+
+- **Guard rings joined only through the substrate.** cp_bias had two ptap rings and two ntap
+  rings that met only through the substrate or the well, and LVS refused the devices inside one
+  of each ("reaches the rest of its net only through the well or substrate"). Each pair is now
+  joined with Metal1.
+- **Implant and metal spacing.** The first DRC runs found pSD.b between two ptap rings and
+  between resistor heads and pair dummies, M1.b notches at guard-ring corners and at the switch
+  gate heads in cp_core (36 hits), and one Metal2 pad too small for its via (M2.d) in cp_opamp.
+  The gaps were filled or widened. The kit's MIM PCell is named cmim, not cap_cmim; the
+  extracted device is still cap_cmim.
+- **Switch node above its allowance.** The first cp_core had 29.0 fF of wiring on pcs and
+  18.2 fF on ncs, against the 20 fF the schematic allowed. Gathering both on short Metal4 tracks
+  brought them to 25.2 and 16.7 fF; 10.7 fF of pcs is coupling to pg and pfix from the drain
+  strips of the interdigitated row, which routing cannot remove. The pump's net charge per
+  locked cycle with mismatch then read at most 0.56 fC at slow and 0.71 fC at fast (extracted
+  layout, `signoff sim` with 10 samples), inside 1 fC, so the removal devices were not retuned.
+- **Circuit fault not caught.** The first patch of `pump_dn_replica_drain` wired drain strip 6
+  of the DN row to ncs. Its via stack met the Metal3 riser that brings b2 up from the fixed
+  row at the same x, so b2 and ncs were shorted, the replica followed the source and
+  pump_mismatch_nominal read 0.21% at fast, inside 2%. The patch now moves strip 4, under the
+  ncs riser, and the row reads 81.9% at fast (`signoff sim` on a patched copy).
+- **Extracted pump three times slower.** The extraction gives one device a finger, with every
+  dummy, so a pump has 335 MOS in place of 141. A `pump_charge` run takes about 4 CPU minutes
+  at tt beside seven other runs, where the schematic took 63 s of wall time. A longer maximum
+  step between pulses (250 ps for 50 ps) saved only 20% and moved the gain near lock by 0.4%,
+  so it was not kept.
+
 ## Monitor
 
 - **Pulse charge far below 20 uA x width.** Slow input edges and PMOS-only select switches:
