@@ -19,7 +19,7 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit a216bf3 with an empty HOME ran every row at every corner and ended SIGNOFF OPEN, exit 0: 33 of 38 rows met, the three planted faults caught, and every row not met is in `signoff/pending`. It took 73 minutes on 8 cores (about 428 CPU minutes) beside three transistors-alone loop runs that held three cores throughout, so it does not show the time of a quiet machine; the clean-clone run of b8c1327, on a quiet machine, took 43 minutes and about 310 CPU minutes, before the `pump_charge` bench took its mismatch samples and the slow loop runs grew to 3 us. The figures below are that run's, unless the Run column names another. The oscillator is that of commit bafda29: a multiplier-biased V-to-I with a fourfold copy, a lead of 0.87 pF through 1 kOhm from vcp into ictl, no replica compensation capacitor, and rhigh beside rppd in the ring loads and r0 for temperature drift. The logic bench's band tables were remade on it. The loop runs use the specification's two-run form at every corner (see Loop runs below). Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit a216bf3 with an empty HOME ran every row at every corner and ended SIGNOFF OPEN, exit 0: 33 of 38 rows met, the three planted faults caught, and every row not met is in `signoff/pending`. It took 73 minutes on 8 cores (about 428 CPU minutes) beside three transistors-alone loop runs that held three cores throughout. The clean-clone run of 2b980e9, on the same circuits, took 49 minutes on 8 cores and ended the same way (33 of 38 rows, three faults caught), with three transistors-alone runs beside it at the lowest priority and the pump's layout scripts being written and checked; its figures repeat those below within 0.05 ps (static_phase_error 2.44 ps at tt, fb_edge_match 0.52% at tt), and its CPU minutes were not counted. The figures below are that run's, unless the Run column names another. The oscillator is that of commit bafda29: a multiplier-biased V-to-I with a fourfold copy, a lead of 0.87 pF through 1 kOhm from vcp into ictl, no replica compensation capacitor, and rhigh beside rppd in the ring loads and r0 for temperature drift. The logic bench's band tables were remade on it. The loop runs use the specification's two-run form at every corner (see Loop runs below). Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
