@@ -10,6 +10,7 @@ run=${1:?lock_full run folder}
 blocks=${2:?loop_blocks.txt of a lock bench run}
 vdd=${3:-1.2}
 [ -f "$run/full.dat" ] || { echo "compare_full: no full.dat in $run" >&2; exit 1; }
+run=$(cd "$run" && pwd)
 
 fit=$(cd "$run" && "$OLDPWD/build/bin/measure" lock-preset fine "$(ls "$run"/fine_b*_v600.dat | sed 's/.*fine_b\([0-7]\)_.*/\1/')" 3.2e9)
 read -r vcp_preset kvco curvature <<< "$fit"

@@ -82,7 +82,7 @@ make lock     # build the measurement tools and run the loop at N = 32 at the ty
 make check    # unit tests, then signoff run on every configuration, then the open items
 ```
 
-The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make, Verilator 5, Icarus Verilog, Yosys with read_slang and `signoff`; `.ci/run` installs what is missing from Debian's packages, builds the measurement tools, the model and the logic from source and runs `make check`. `make lock-full` runs the 2.5 us loop on transistors alone (about 100 minutes of CPU at tt, outside CI; see Loop runs for its state), and `make plots` remakes the plots in `doc/plots/` from the last full run with gnuplot.
+The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make, Verilator 5, Icarus Verilog, Yosys with read_slang and `signoff`; `.ci/run` installs what is missing from Debian's packages, builds the measurement tools, the model and the logic from source and runs `make check`. `make lock-full CORNER=...` runs the 2.5 us loop (3 us at slow) on transistors alone, outside CI, in about two CPU hours a corner (see Loop runs), and `make plots` remakes the plots in `doc/plots/` from the last full run with gnuplot.
 
 ## Loop runs
 
@@ -92,18 +92,21 @@ A whole-core transistor run takes 2.6 s of CPU per simulated nanosecond at tt (m
 2. **Settling run, 2.5 us (3 us at slow).** PFD, pump, loop filter, preset switch and the monitor's load on transistors; the oscillator with its V-to-I and the divider are one phase integrator with the band curve's slope and curvature, moved to make 3.2 GHz at the vcp where the whole core's ring does in a pre-run. It starts at the band curve's vcp, so with the whole core's own frequency error (0.4 to 0.6% fast), and with the reference 250 ps ahead, as `make lock-full` does. It gives `drift_ps`, `static_phase_error_ps` and `ref_spur_dbc` (from the control ripple at 100 MHz and the measured Kvco), and the sign check over the whole step (`settle_sign_errors`), which judges each cycle's charge against the offset where the charge changes sign, fitted from the cycles within 150 ps of lock. At slow the filter's zero leaves a tail of about 0.5 us, so that run lasts 3 us: at 2.5 us its offset still moved 1.24 ps over the last ten cycles.
 3. **Ten reference cycles on transistors.** The whole `pll_core` starts in lock: vcp from the curve, corrected once from the ring frequency seen in a pre-run, and the reference 20 ps further ahead than the settled offset so that the first cycles show a correction. It gives `count_errors`, `sign_errors` and `power_mw`.
 
-The lock bench took 40.8, 46.4 and 38.5 minutes of CPU at tt, slow and fast in the CI run of a216bf3, beside three transistors-alone runs, with the slow settling run at 3 us; on a quiet machine it took 33.2, 34.9 and 30.4 in the CI run of b8c1327 (2.5 us at every corner), and 67.2, 59.4 and 54.4 in the CI run of 9336f79. Its settling run steps 4 ps around the rising reference edges throughout and around the falling ones only over the last ten cycles, where the stand-in's edges are measured, and at most 100 ps elsewhere, and the 27 C operating points try node shunts and a plain point side by side (doc/failures.md, Loop). The CI run of b8c1327 started the lock bench 7 minutes in, once the mismatch samples of the pump, which now run its DC sweeps alone, were through, and it ended 34 minutes in. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around the reference edges and a charge tolerance of 0.1 fC. Until commit 8da5564 those steps were printed with five digits and fell to about 10 ps past 1 us, so the lock rows of earlier runs were measured on 10 ps steps (doc/failures.md, Loop). The lock bench runs two ngspice decks at a time, the model bench likewise, and the planted filter fault is caught in seconds by `make filter-check`, the loop filter at tt in the loop model on the model bench's committed tt blocks (tests/cases/model_blocks_tt.txt, to be remade whenever the pump, PFD, oscillator or divider changes). The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` runs the whole `pll_core` on transistors alone for 2.5 us (3 us at slow), outside CI, from the band curve's vcp with the reference 250 ps ahead, exactly as the settling run starts. The table sets it beside the settling run of the lock bench on the same circuits: commit 839cf03 at tt and fast (lock bench run of 839cf03) and commit 1b4cacf at slow, which differs from it only in the 3 us runs. These are the circuits of this README before commit f1179f2 changed the DN removal gate and the op-amps' mirror and sinks, whose settling run the table above gives. The transistors-alone runs were not made again on f1179f2, so their figures may not hold for the present pump.
+The lock bench took 40.8, 46.4 and 38.5 minutes of CPU at tt, slow and fast in the CI run of a216bf3, beside three transistors-alone runs, with the slow settling run at 3 us; on a quiet machine it took 33.2, 34.9 and 30.4 in the CI run of b8c1327 (2.5 us at every corner), and 67.2, 59.4 and 54.4 in the CI run of 9336f79. Its settling run steps 4 ps around the rising reference edges throughout and around the falling ones only over the last ten cycles, where the stand-in's edges are measured, and at most 100 ps elsewhere, and the 27 C operating points try node shunts and a plain point side by side (doc/failures.md, Loop). The CI run of b8c1327 started the lock bench 7 minutes in, once the mismatch samples of the pump, which now run its DC sweeps alone, were through, and it ended 34 minutes in. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around the reference edges and a charge tolerance of 0.1 fC. Until commit 8da5564 those steps were printed with five digits and fell to about 10 ps past 1 us, so the lock rows of earlier runs were measured on 10 ps steps (doc/failures.md, Loop). The lock bench runs two ngspice decks at a time, the model bench likewise, and the planted filter fault is caught in seconds by `make filter-check`, the loop filter at tt in the loop model on the model bench's committed tt blocks (tests/cases/model_blocks_tt.txt, to be remade whenever the pump, PFD, oscillator or divider changes). The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` runs the whole `pll_core` on transistors alone for 2.5 us (3 us at slow), outside CI, from the band curve's vcp with the reference 250 ps ahead, exactly as the settling run starts. The table sets it beside the settling run of the lock bench on the same circuits: the transistors-alone runs are `make lock-full` on commit 2b980e9, and the settling runs are the lock bench of the clean-clone CI run of the same commit, whose circuits are those of the table above.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| static phase error, transistors alone / settling run, ps | 3.30 / 3.24 | 4.64 / 5.01 | 7.32 / 6.09 |
-| drift over the last ten cycles, transistors alone / settling run, ps | 0.20 / 0.18 | 0.46 / 0.41 | 0.039 / 0.028 |
-| reference spur, transistors alone / settling run, dBc | -92.1 / -91.9 | -84.1 / -84.1 | -94.4 / -97.5 |
-| deepest offset on the step, transistors alone / settling run, ps | -681 / -717 | -603 / -620 | -698 / -685 |
-| sign errors over judged cycles, transistors alone | 0 of 201 | 0 of 299 | 0 of 153 |
+| static phase error, transistors alone / settling run, ps | 1.96 / 2.44 | 1.11 / 0.69 | 1.42 / 0.39 |
+| drift over the last ten cycles, transistors alone / settling run, ps | 0.33 / 0.25 | 0.54 / 0.48 | 0.046 / 0.032 |
+| reference spur, transistors alone / settling run, dBc | -87.4 / -89.3 | -83.4 / -83.0 | -95.1 / -99.6 |
+| deepest offset on the step, transistors alone / settling run, ps | -672 / -673 | -593 / -623 | -692 / -694 |
+| sign errors over judged cycles, transistors alone | 0 of 220 | 0 of 298 | 0 of 158 |
 | divided periods not of 32 cycles, last nine, transistors alone | 0 | 0 | 0 |
-| model against the transistors-alone run (`tools/compare_full.sh`), step error | 4.9% | 6.0% | 4.8% |
-| CPU minutes of `make lock-full`, beside CI and other runs | 139.1 | 161.4 | 169.8 |
+| power, transistors alone, mW | 27.5 | 24.9 | 32.0 |
+| model against the transistors-alone run (`tools/compare_full.sh`), step error | 4.9% | 6.0% | 4.7% |
+| CPU minutes of `make lock-full`, beside CI and other runs | 113.9 | 131.4 | 132.3 |
+
+The same runs on the circuits of 839cf03 (tt, fast) and 1b4cacf (slow), before the DN removal gate and the op-amps' mirror and sinks changed, gave 3.30, 4.64 and 7.32 ps of static phase error against 3.24, 5.01 and 6.09 ps in their settling runs.
 
 The transistors-alone runs start 0.4 to 0.6% fast at the band curve's vcp, as the settling runs now do, so both swing to -0.6 to -0.7 ns before the loop takes out the frequency error; with the filter and PFD of commit cef753a the same runs swung to -1.1 to -1.9 ns and still moved at 2.5 us. `tools/compare_full.sh` holds the model, started at each run's own vcp with its frequency error, against each transistors-alone run on the same step.
 
