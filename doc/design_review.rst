@@ -8,7 +8,8 @@ second reading of the plan and the specification; they were not simulated when r
 Findings 22 to 26 come from a reading of the plan as built on the schematic, 27 from the
 whole loop run on transistors at tt, 28 to 31 and 33 from a reading of the corners, the
 logic and the model, 32 and 35 from the loop-gain work on the PFD, the pump and the
-transistors-alone runs, and 36 from a clean-clone CI run of commit 974ad75.
+transistors-alone runs, 36 from a clean-clone CI run of commit 974ad75, and 37 to 40 from a
+reading of the drawn pump's plan against the configurations.
 
 Logic findings name the cases of the logic testbench (``logic`` bench, ``model/logic_bench.cpp``),
 which closes the loop through the C++ model around the Verilated logic on band curves from the
@@ -292,7 +293,8 @@ which closes the loop through the C++ model around the Verilated logic on band c
        do. The worst sample reads 19.9 / 23.9 / 16.2 ps (circuits of f1179f2). Most of the
        spread is the dump buffer's output resistance carrying the sources' off-state mismatch,
        which is unchanged.
-     - ``pump_charge`` bench row ``static_phase_error_mismatch`` at every corner, 10 samples
+     - ``pump_charge`` bench row ``static_phase_error_mismatch`` at every corner, 10 samples,
+       now on the extracted pump (``signoff/charge_pump.toml``)
    * - 33
      - After an accepted DIVIDER write while locked, STATUS reads locked with the new N and
        busy low for one reference cycle.
@@ -342,3 +344,37 @@ which closes the loop through the C++ model around the Verilated logic on band c
        The CI run of b8c1327 took 43 minutes and about 310 CPU minutes, the lock bench 30 to
        35 CPU minutes a corner from 7 minutes in.
      - the clean-clone ``.ci/run`` and each bench's CPU minutes in the README
+   * - 37
+     - The row on the drawn pump's mismatch, with 10 samples and no corners, would run at the
+       typical corner alone, so the drawn sources and op-amp inputs would never be judged at
+       slow, where they have least headroom.
+     - serious
+     - The row runs its 10 samples at tt, slow and fast.
+     - ``signoff/charge_pump.toml`` row ``pump_mismatch_extracted``
+   * - 38
+     - Once cp_core is drawn, every pump bench simulates its extraction, which a patch of the
+       schematic alone does not reach, so the circuit fault on the pump would be lost.
+     - serious
+     - The slip is made in the schematic and the layout script alike (a drain strip of the DN
+       replica wired to the DN source), with ``make layout`` as its build, so LVS still
+       matches and the extracted pump carries it.
+     - fault ``pump_dn_replica_drain``, caught by ``pump_mismatch_nominal``
+   * - 39
+     - The drawn pump adds a device for every finger to each loop bench, and DRC, LVS,
+       extraction and its own samples besides; run after the loop's configuration on every
+       core, it would hold the lock bench back.
+     - serious
+     - Both configurations run side by side, the pump's on three cores and the loop's on the
+       rest (``make signoff``).
+     - the clean-clone ``.ci/run`` in the README
+   * - 40
+     - The DC rows repeat the schematic's sizes, while a drawing changes the charge of the
+       switch nodes, on which the removal devices were tuned, and the dump buffer's offset
+       times their capacitance.
+     - serious
+     - Rows on the extracted pump at tt, slow and fast: the net charge per locked cycle
+       (nominal, and the worst of 10 samples) within 1 fC, the static phase error it gives
+       with mismatch, and the recovery of the copy loops and dump buffer after vcp visits a
+       rail. The charge stayed within 1 fC, so the removal devices were not retuned.
+     - ``signoff/charge_pump.toml`` rows ``pump_charge``, ``pump_charge_extracted_mismatch``,
+       ``static_phase_error_mismatch`` and ``pump_recover``

@@ -19,59 +19,57 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads; no layout is drawn yet) or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit a216bf3 with an empty HOME ran every row at every corner and ended SIGNOFF OPEN, exit 0: 33 of 38 rows met, the three planted faults caught, and every row not met is in `signoff/pending`. It took 73 minutes on 8 cores (about 428 CPU minutes) beside three transistors-alone loop runs that held three cores throughout. The clean-clone run of 2b980e9, on the same circuits, took 49 minutes on 8 cores and ended the same way (33 of 38 rows, three faults caught), with three transistors-alone runs beside it at the lowest priority and the pump's layout scripts being written and checked; its figures repeat those below within 0.05 ps (static_phase_error 2.44 ps at tt, fb_edge_match 0.52% at tt), and its CPU minutes were not counted. The figures below are that run's, unless the Run column names another. The oscillator is that of commit bafda29: a multiplier-biased V-to-I with a fourfold copy, a lead of 0.87 pF through 1 kOhm from vcp into ictl, no replica compensation capacitor, and rhigh beside rppd in the ring loads and r0 for temperature drift. The logic bench's band tables were remade on it. The loop runs use the specification's two-run form at every corner (see Loop runs below). Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads) with the pump's three blocks extracted from their layout, or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit 47043ea with an empty HOME ran both configurations side by side, the drawn pump's on three cores and the loop's on five, and ended SIGNOFF OPEN for the loop (31 of 36 rows met, three planted faults caught, every row not met in `signoff/pending`) and SIGNOFF PASS for the drawn pump (see Drawn pump), exit 0, in 72 minutes on 8 cores; the last transistors-alone run shared one core with it for its first 15 minutes. Its CPU minutes were not counted. The pump's configuration took 56 minutes of its rows on its three cores, 33 `pump_charge` runs of about 4 CPU minutes each on the extracted pump among them. Before the pump was drawn, the clean-clone runs of a216bf3 and 2b980e9 (the same circuits) took 73 minutes (about 428 CPU minutes, beside three transistors-alone runs) and 49 minutes (beside three transistors-alone runs at the lowest priority). The figures below are those of the run of 47043ea, unless the Run column names another. The oscillator is that of commit bafda29: a multiplier-biased V-to-I with a fourfold copy, a lead of 0.87 pF through 1 kOhm from vcp into ictl, no replica compensation capacitor, and rhigh beside rppd in the ring loads and r0 for temperature drift. The logic bench's band tables were remade on it. The loop runs use the specification's two-run form at every corner (see Loop runs below). Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.4 GHz | 1.03 | 0.81 | 1.37 | `vco` bench, CI run of a216bf3 | met |
-| band_high | >= 3.2 GHz | 4.93 | 3.83 | 6.73 | `vco` bench, CI run of a216bf3 | met |
-| band_overlap | >= 20 % | 25.6 | 32.5 | 21.6 | `vco` bench, CI run of a216bf3 | met |
+| band_low | <= 2.4 GHz | 1.03 | 0.806 | 1.37 | `vco` bench, CI run of 47043ea | met |
+| band_high | >= 3.2 GHz | 4.93 | 3.83 | 6.73 | `vco` bench, CI run of 47043ea | met |
+| band_overlap | >= 20 % | 25.6 | 32.5 | 21.6 | `vco` bench, CI run of 47043ea | met |
 | divider_ratio | 0 errors | 0 | 0 | 0 | `divider` bench, 11 cases; the ring cases at band 7 and vcp = vdd run 6.40 / 4.03 / 9.69 GHz (CI run of 9336f79) | met; the ring case's start mended after the CI run of 2206fd9 (doc/failures.md) |
-| pump_mismatch | <= 2 % | 0.15 to 0.81 | 0.13 to 0.68 | 0.15 to 0.92 | `pump` bench, 10 samples each, CI run of a216bf3 | met |
-| lock_typical | <= 5 ps | 0.24 | | | settling run, `lock` bench, CI run of a216bf3 | met |
-| lock_every_corner | <= 5 ps | 0.24 | 0.48 | 0.032 | settling run, `lock` bench, 3 us at slow, CI run of a216bf3 | met |
-| divide_count | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of a216bf3 | met |
-| correction_sign | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of a216bf3 | met |
-| static_phase_error | <= 25 ps | 2.49 | 0.69 | 0.39 | settling run, `lock` bench, CI run of a216bf3 | met |
-| reference_spur | <= -35 dBc | -89.5 | -83.0 | -99.6 | settling run, `lock` bench, CI run of a216bf3 | met |
-| power | <= 40 mW | 27.5 | | | ten cycles on transistors, `lock` bench, CI run of a216bf3 | met (row at tt) |
-| monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of a216bf3 | met |
-| monitor_minus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of a216bf3 | met |
-| monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each, CI run of a216bf3 | met |
-| model_agreement | <= 20 % | 5.2 | 5.1 | 5.8 | `lock` bench, model with the pump's memory against the settling run, CI run of a216bf3 | met |
-| spur_agreement (stretch) | <= 6 dB | 7.7 | 4.8 | 16.7 | `lock` bench, CI run of a216bf3 | met at slow |
-| bandwidth_low | >= 1 MHz | 1.75 | 1.78 | 1.97 | `model` bench, model, CI run of a216bf3 | met |
-| bandwidth_high | <= 4 MHz | 2.44 | 2.28 | 3.00 | `model` bench, model, CI run of a216bf3 | met |
-| phase_margin | >= 55 deg | 68.6 | 67.9 | 67.8 | `model` bench, model, CI run of a216bf3, with the measured control pole in the open loop | met |
-| jitter | <= 8 ps | 12.5 | 11.8 | 13.8 | `model` bench, model, CI run of a216bf3; estimate from .noise and the ring's impulse sensitivity | unmet, pending |
-| lock_time (stretch) | <= 8 us | 2.29 | 2.92 | 2.33 | model, cold starts through the logic, CI run of a216bf3 | met |
-| logic_bench | 0 failures | 0 of 43 cases, no listed misses (the six temperature-drift cases pass) | | | `logic` bench, testbench around the model, tables remade on the circuits of bafda29, CI run of a216bf3 | met |
-| logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus, CI run of a216bf3 | met |
+| pump_mismatch | <= 2 % | 0.0612 to 0.608 | 0.0475 to 0.487 | 0.0521 to 0.713 | `pump` bench, 10 samples each, CI run of 47043ea | met |
+| lock_typical | <= 5 ps | 0.14 | | | settling run, `lock` bench, CI run of 47043ea | met |
+| lock_every_corner | <= 5 ps | 0.14 | 0.468 | 0.0532 | settling run, `lock` bench, 3 us at slow, CI run of 47043ea | met |
+| divide_count | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of 47043ea | met |
+| correction_sign | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of 47043ea | met |
+| static_phase_error | <= 25 ps | 5.12 | 2.59 | 10.9 | settling run, `lock` bench, CI run of 47043ea | met |
+| reference_spur | <= -35 dBc | -90.5 | -83.2 | -98.4 | settling run, `lock` bench, CI run of 47043ea | met |
+| power | <= 40 mW | 27.5 | | | ten cycles on transistors, `lock` bench, CI run of 47043ea | met (row at tt) |
+| monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of 47043ea | met |
+| monitor_minus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of 47043ea | met |
+| monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each, CI run of 47043ea | met |
+| model_agreement | <= 20 % | 5.26 | 5.18 | 6.12 | `lock` bench, model with the pump's memory against the settling run, CI run of 47043ea | met |
+| spur_agreement (stretch) | <= 6 dB | 14.6 | 2.06 | 33.5 | `lock` bench, CI run of 47043ea | met at slow |
+| bandwidth_low | >= 1 MHz | 1.64 | 1.7 | 1.81 | `model` bench, model, CI run of 47043ea | met |
+| bandwidth_high | <= 4 MHz | 2.27 | 2.18 | 2.72 | `model` bench, model, CI run of 47043ea | met |
+| phase_margin | >= 55 deg | 68.3 | 68.1 | 67.3 | `model` bench, model, CI run of 47043ea, with the measured control pole in the open loop | met |
+| jitter | <= 8 ps | 13 | 12.1 | 14.6 | `model` bench, model, CI run of 47043ea; estimate from .noise and the ring's impulse sensitivity | unmet, pending |
+| lock_time (stretch) | <= 8 us | 2.29 | 2.96 | 2.43 | model, cold starts through the logic, CI run of 47043ea | met |
+| logic_bench | 0 failures | 0 of 43 cases, no listed misses (the six temperature-drift cases pass) | | | `logic` bench, testbench around the model, tables remade on the circuits of bafda29, CI run of 47043ea | met |
+| logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus, CI run of 47043ea | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | OpenROAD flow | open: not run yet |
 
 Rows of the project's own configuration (`signoff/grainlock.toml`), gated at every corner:
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| pfd_reset | 120 to 200 ps | 158.9 | 195.2 | 125.5 | `pfd` bench, pump and monitor as loads, CI run of a216bf3 |
-| pfd_skew | <= 2 ps | 0.002 | 0.014 | 0.004 | `pfd` bench, CI run of a216bf3 |
-| fb_edge | <= 50 ps | 32.7 | 44.3 | 24.1 | `fb_edge` bench, divider at N = 32 with route and PFD load, CI run of a216bf3 |
-| fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench, CI run of a216bf3 |
-| fb_edge_match | <= 10 % | 0.51 | 0.27 | 0.13 | lock bench, stand-in against transistors over the last ten cycles, CI run of a216bf3 |
-| band_drift | <= 3 % | 1.51 | 2.81 | 2.10 | `vco_drift` bench, CI run of a216bf3 |
-| control_pole | >= 35 MHz | 83.8 | 41.2 | 119.6 | `model` bench, vcp step at bands 0, 4, 7, CI run of a216bf3 |
-| charge_gain_ratio | <= 1.5 | 1.40 | 1.42 | 1.39 | `model` bench, packet table at vcp 0.6 V, CI run of a216bf3 (3.24 / 7.31 / 2.66 before the PFD of ddc275d) |
-| oscillator_noise | <= -86 dBc/Hz | -77.2 | -78.0 | -75.5 | `model` bench, estimate from .noise and the ring's impulse sensitivity, CI run of a216bf3; unmet, pending |
-| band_room | >= 5 % | 10.9 | 9.6 | 7.6 | `model` bench, cold starts through the logic, CI run of a216bf3 |
-| pump_mismatch_nominal | <= 2 % | 0.0020 | 0.0037 | 0.0014 | `pump` bench, nominal devices, CI run of a216bf3 |
-| pump_charge | <= 1 fC | 0.21 | 0.26 | 0.24 | `pump_charge` bench, nominal devices, vcp 0.3/0.6/0.9 V, CI run of a216bf3 |
-| static_phase_error_mismatch | <= 25 ps | 5.7 to 19.9 | 7.3 to 23.9 | 5.2 to 16.2 | `pump_charge` bench, net charge over the gain near lock from 10 ps offsets, 10 samples each, CI run of a216bf3 |
+| pfd_reset | 120 to 200 ps | 159.7 | 196.8 | 125.9 | `pfd` bench, pump and monitor as loads, CI run of 47043ea |
+| pfd_skew | <= 2 ps | 0.0006 | 0.0159 | 0.0051 | `pfd` bench, CI run of 47043ea |
+| fb_edge | <= 50 ps | 32.7 | 44.3 | 24.1 | `fb_edge` bench, divider at N = 32 with route and PFD load, CI run of 47043ea |
+| fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench, CI run of 47043ea |
+| fb_edge_match | <= 10 % | 0.303 | 0.377 | 0.737 | lock bench, stand-in against transistors over the last ten cycles, CI run of 47043ea |
+| band_drift | <= 3 % | 1.51 | 2.81 | 2.1 | `vco_drift` bench, CI run of 47043ea |
+| control_pole | >= 35 MHz | 83.8 | 41.2 | 119.6 | `model` bench, vcp step at bands 0, 4, 7, CI run of 47043ea |
+| charge_gain_ratio | <= 1.5 | 1.33 | 1.33 | 1.33 | `model` bench, packet table at vcp 0.6 V, CI run of 47043ea (3.24 / 7.31 / 2.66 before the PFD of ddc275d) |
+| oscillator_noise | <= -86 dBc/Hz | -77.2 | -78 | -75.5 | `model` bench, estimate from .noise and the ring's impulse sensitivity, CI run of 47043ea; unmet, pending |
+| band_room | >= 5 % | 10.9 | 9.63 | 7.62 | `model` bench, cold starts through the logic, CI run of 47043ea |
+| pump_mismatch_nominal | <= 2 % | 0.002 | 0.00379 | 0.00136 | `pump` bench, nominal devices, CI run of 47043ea |
 
-The pump's net charge per locked cycle is 0.21 / 0.26 / 0.24 fC at most at tt / slow / fast with nominal devices (vcp 0.3, 0.6 and 0.9 V). With the charge gain near lock close to Icp that charge is static phase error, about 24 ps per femtocoulomb, so the `pump_charge` bench also runs four cycles of +-10 ps offset and gives, for each of its 10 mismatch samples, the static phase error that each vcp's net charge makes at the gain near lock measured in the same run (row static_phase_error_mismatch): the worst sample reads 19.9 / 23.9 / 16.2 ps, at 40 / 36 / 46 uA. Most of the spread comes from the dump buffer: the UP source and DN sink meet in vdump while both switches are off, and their mismatch current through the buffer's 15 to 24 kOhm output resistance holds vdump about 3 mV (sigma) off vcp, which the switch nodes carry into vcp at each edge (doc/failures.md, Charge pump). The pump benches drive the pump as the PFD's output inverters do; with the 2u/1u drivers used until commit f1179f2 the pump alone showed 59 to 78 uA per picosecond near lock at slow.
+The rows on the pump's net charge per locked cycle and the static phase error it gives with mismatch moved to the drawn pump's configuration (see Drawn pump). On the schematic pump (CI run of 2b980e9) that charge was 0.21 / 0.26 / 0.24 fC at most at tt / slow / fast with nominal devices (vcp 0.3, 0.6 and 0.9 V). With the charge gain near lock close to Icp that charge is static phase error, about 24 ps per femtocoulomb, so the `pump_charge` bench also runs four cycles of +-10 ps offset and gives, for each of its 10 mismatch samples, the static phase error that each vcp's net charge makes at the gain near lock measured in the same run (row static_phase_error_mismatch): the worst sample read 19.9 / 23.9 / 16.2 ps on the schematic, at 40 / 36 / 46 uA, and reads 18.5 / 16.7 / 15.6 ps on the extracted pump. Most of the spread comes from the dump buffer: the UP source and DN sink meet in vdump while both switches are off, and their mismatch current through the buffer's 15 to 24 kOhm output resistance holds vdump about 3 mV (sigma) off vcp, which the switch nodes carry into vcp at each edge (doc/failures.md, Charge pump). The pump benches drive the pump as the PFD's output inverters do; with the 2u/1u drivers used until commit f1179f2 the pump alone showed 59 to 78 uA per picosecond near lock at slow.
 
 Bench minutes of CPU at tt / slow / fast (one ngspice thread each, CI run of a216bf3 beside three transistors-alone runs, so some eleven ngspice runs shared eight cores; the lock and model benches run two ngspice decks at a time): vco 5.5 / 10.4 / 7.1, vco_drift 7.0 / 7.8 / 8.2, divider 16.2 / 16.7 / 22.4, model 16.0 / 19.7 / 18.5, lock 40.8 / 46.4 / 38.5, the slow settling run now lasting 3 us. On the quiet machine of the CI run of b8c1327 the same benches took 5.4 / 10.1 / 6.9, 5.9 / 5.3 / 6.4, 15.4 / 14.1 / 19.0, 11.5 / 14.3 / 13.5 and 33.2 / 34.9 / 30.4. A `pump_charge` run with its offset cycles took 63 s of wall time at tt (`signoff sim` on the circuits of 839cf03, beside six other ngspice runs), and CI runs it at nominal devices and for 10 mismatch samples at each corner. In all the run of a216bf3 took about 428 CPU minutes. The pump's rail cases (`pump_rails`: UP 17.2 uA and DN 38.4 uA with vcp 50 mV from a rail at tt) and its closed-loop case (`pump_loop`: vcp ripple 0.15 mV, replica swing 1.06 mV at tt) also run as decks of their own; no row reads those two, so CI does not run them, and their figures come from `signoff sim` at tt.
 
-Every bench that needs it starts from the operating point of a 27 C pre-run at the corner's process and supplies (`start_at_27c` in `benches/spice.sh`), read back as nodesets; at -40 C and at fast the oscillator path has no direct operating point. The planted fault `pump_dn_fixed_length` is caught by pump_mismatch_nominal (5.61 % at fast), three nominal runs.
+Every bench that needs it starts from the operating point of a 27 C pre-run at the corner's process and supplies (`start_at_27c` in `benches/spice.sh`), read back as nodesets; at -40 C and at fast the oscillator path has no direct operating point. The planted fault `pump_dn_replica_drain` (schematic and layout script, see Drawn pump) is caught by pump_mismatch_nominal on the extracted pump, three nominal runs.
 
 `signoff` is the sign-off command this project needs (installed on the design machines and in CI; `signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While rows and parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
@@ -149,7 +147,7 @@ The logic testbench (`model/logic_bench.cpp`, bench `logic`) closes the loop thr
 
 ## Blocks
 
-One hand-written subcircuit a file in `circuits/`; `charge_pump`, `divider_chain`, `spe_monitor` and `pll_core` are parents that only wire leaves.
+One hand-written subcircuit a file in `circuits/`; `charge_pump`, `divider_chain`, `spe_monitor` and `pll_core` are parents that only wire leaves. The pump's three blocks are also drawn (see Drawn pump).
 
 | Block | Supply | Ports | Design |
 |---|---|---|---|
@@ -166,6 +164,49 @@ One hand-written subcircuit a file in `circuits/`; `charge_pump`, `divider_chain
 | `spe_integrator`, `spe_dac`, `spe_comparator` | vdd | (inside `spe_monitor`) | 20 uA sources steered by UP and DN into 3 pF with a dump node, drive chopped by NAND pin gates and 50 to 80 ps pulse stretch, swapped at cycle 128; 1/8 DAC gated for whole periods; preamplifier and latch |
 
 The counters have their own 1.2 V pin (`vdd_div` on `pll_core`) so that the divided clock starts from a known state once the ring runs; benches raise it after the operating point.
+
+## Drawn pump
+
+The pump's three blocks are drawn, one short script a block, from the kit's parametric cells (`layout/cp_bias.py`, `layout/cp_core.py`, `layout/cp_opamp.py`; `make layout` writes the GDS to `build/gds/`). Every device is placed by hand and every wire is drawn by hand. `signoff/charge_pump.toml` (kind analog) checks DRC in the kit's deck, LVS and extraction, and simulates the extracted netlists; `signoff/grainlock.toml` gives the same three cells their layout, so every loop bench that loads the pump (pump, pump_charge, lock, model, monitor) simulates the extracted pump. The schematics no longer carry estimated wire loads.
+
+| Block | Size | DRC | LVS | Wiring | Matched devices as drawn |
+|---|---|---|---|---|---|
+| `cp_bias` | 82.3 x 42.6 um, 3506 um2 | 0 errors | 17 devices, 5 ports | 111 fF | reference and sink units common-centroid in one row (xmo x4, xm1 x2, xmo x4) with dummies, PMOS mirror common-centroid, guard rings |
+| `cp_core` | 129.1 x 127.3 um, 16434 um2 | 0 errors | 49 devices, 14 ports | 546 fF | UP source and its two replicas as 48 fingers in ABCCBA order four times, fixed parts in the middle; DN source and replica ABBA; UP and DN switch groups mirror images about one tap rail; four equal gate buffers |
+| `cp_opamp` | 48.6 x 86.2 um, 4191 um2 | 0 errors | 25 devices, 5 ports | 282 fF | both input pairs ABBA about their tail, mirror and sinks interdigitated with dummies, the two halves mirror images |
+
+The switch nodes carry 25.2 fF (pcs) and 16.7 fF (ncs) of wiring against the 20 fF that the schematic allowed; 10.7 fF of pcs is coupling to the gate lines from the drain strips of the interdigitated row. Density and antenna rules are not run (the analog configuration has no density tile and signoff runs no antenna check on drawn cells).
+
+The drawn pump's configuration, `signoff/charge_pump.toml`, ended SIGNOFF PASS in the clean-clone CI run of 47043ea: zero DRC errors, an LVS match for each block, the layout fault caught, and every row met on the extracted layout at every corner.
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| pump_mismatch_extracted | <= 2 % | 0.061 to 0.61 | 0.048 to 0.49 | 0.052 to 0.71 | `pump` bench, 10 samples each, CI run of 47043ea |
+| pump_charge | <= 1 fC | 0.157 | 0.201 | 0.163 | `pump_charge` bench, nominal devices, vcp 0.3/0.6/0.9 V, CI run of 47043ea |
+| pump_charge_extracted_mismatch | <= 1 fC | 0.155 to 0.767 | 0.202 to 0.560 | 0.068 to 0.712 | `pump_charge` bench, 10 samples each, CI run of 47043ea |
+| static_phase_error_mismatch | <= 25 ps | 3.7 to 18.5 | 5.5 to 16.7 | 1.5 to 15.6 | `pump_charge` bench, net charge over the gain near lock from 10 ps offsets, 10 samples each, CI run of 47043ea |
+| pump_recover | <= 500 ns | 281 | 361 | 241 | `pump_recover` bench, vcp 200 ns at 50 mV from each rail and back at 2.75 V/us, CI run of 47043ea |
+
+`pump_recover` holds vcp 50 mV from a rail for 200 ns and brings it back to 0.6 V at 2.75 V/us, ten times as fast as the filter lets it move, while equal 150 ps pulses run every 10 ns. The figure is the time from vcp's return until the net charge per cycle stays within 1 fC of its settled value. The dump buffer, which must slew its 2 pF back from the rail, sets most of it.
+
+The planted layout fault `layout_replica_finger` ties one drain strip of the second UP replica to vdd in `layout/cp_core.py` alone, so the drawing loses two of the replica's fingers; LVS reports 24 PMOS in the layout against 23 in the schematic. The circuit fault `pump_dn_replica_drain` wires a drain strip of the DN replica to the DN source in both the schematic and the layout script, so LVS still matches and the extracted pump carries it into pump_mismatch_nominal (81.9% at fast, `signoff sim` on a patched copy).
+
+Schematic against extracted pump, each at tt / slow / fast. The schematic figures are from the clean-clone CI run of 2b980e9 (estimated wire loads, 20 fF on each switch node); the extracted ones from the CI run of 47043ea.
+
+| Figure, schematic / extracted pump | tt | slow | fast |
+|---|---|---|---|
+| pump mismatch, worst of 10 samples, % | 0.811 / 0.608 | 0.678 / 0.487 | 0.918 / 0.713 |
+| net charge per locked cycle, nominal, fC | 0.213 / 0.157 | 0.256 / 0.201 | 0.244 / 0.163 |
+| net charge per locked cycle, worst of 10 samples, fC | 0.845 / 0.767 | 0.864 / 0.56 | 0.756 / 0.712 |
+| static phase error from that charge, worst of 10 samples, ps | 19.9 / 18.5 | 23.9 / 16.7 | 16.2 / 15.6 |
+| charge gain near lock (model bench, PFD and pump), uA | 56 / 52.5 | 47.7 / 44.3 | 62 / 59.4 |
+| static phase error, settling run, ps | 2.44 / 5.12 | 0.692 / 2.59 | 0.393 / 10.9 |
+| bandwidth, least to greatest, MHz | 1.75 to 2.44 / 1.64 to 2.27 | 1.78 to 2.28 / 1.7 to 2.18 | 1.97 to 3 / 1.81 to 2.72 |
+| phase margin, least, deg | 68.6 / 68.3 | 67.9 / 68.1 | 67.8 / 67.3 |
+
+The drawn pump gives less net charge per locked cycle than the schematic's estimated loads did, and a gain near lock 4 to 7% lower, which lowers the bandwidth by up to 10% and raises the jitter estimate by 0.5 to 0.8 ps. The settling run's static phase error rose from 2.44 / 0.69 / 0.39 ps to 5.12 / 2.59 / 10.9 ps, still inside 25 ps; the pump's own charge does not account for it, and its cause in the extracted pump is not yet found. The transistors-alone runs (Loop runs) were made on the schematic pump and were not repeated on the drawn one.
+
+![cp_core](doc/plots/cp_core_layout.png)
 
 ## Logic
 

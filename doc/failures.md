@@ -634,6 +634,18 @@ schematic simulation at the corner named.
   at tt beside seven other runs, where the schematic took 63 s of wall time. A longer maximum
   step between pulses (250 ps for 50 ps) saved only 20% and moved the gain near lock by 0.4%,
   so it was not kept.
+- **Recovery bench at 12.5 minutes a run.** The first `pump_recover` deck ran 1.4 us with 50 ps
+  at most between steps and took 766 s at tt in the first CI run of the configuration. At 1.3 us
+  and 200 ps it reads the same
+  281 ns at tt (`signoff sim`) in under four minutes.
+- **Loop filter missing from the pump's configuration.** `pump_charge` placed the loop filter
+  by name, and the analog configuration lists only the three pump blocks, so all 33 of its runs
+  stopped on "unknown subckt" in the first CI run of that configuration. The deck now includes
+  the filter's file; where the filter is a listed cell, signoff puts its own copy in place.
+- **Layout scripts colliding under make -j.** The kit's PCell library writes its preprocessed
+  modules under fixed names in the temporary folder and deletes them after loading, so three
+  scripts at once failed with "No such file or directory: /tmp/pnpMPA_code_pre.py". Each script
+  now runs with a temporary folder of its own.
 
 ## Monitor
 
