@@ -636,8 +636,7 @@ schematic simulation at the corner named.
   so it was not kept.
 - **Recovery bench at 12.5 minutes a run.** The first `pump_recover` deck ran 1.4 us with 50 ps
   at most between steps and took 766 s at tt in the first CI run of the configuration. At 1.3 us
-  and 200 ps it reads the same
-  281 ns at tt (`signoff sim`) in under four minutes.
+  and 200 ps it reads the same 281 ns at tt (`signoff sim`) in under four minutes.
 - **Loop filter missing from the pump's configuration.** `pump_charge` placed the loop filter
   by name, and the analog configuration lists only the three pump blocks, so all 33 of its runs
   stopped on "unknown subckt" in the first CI run of that configuration. The deck now includes
