@@ -167,7 +167,7 @@ The counters have their own 1.2 V pin (`vdd_div` on `pll_core`) so that the divi
 
 ## Drawn pump
 
-The pump's three blocks are drawn, one short script a block, from the kit's parametric cells (`layout/cp_bias.py`, `layout/cp_core.py`, `layout/cp_opamp.py`; `make layout` writes the GDS to `build/gds/`). Every device is placed by hand and every wire is drawn by hand. `signoff/charge_pump.toml` (kind analog) checks DRC in the kit's deck, LVS and extraction, and simulates the extracted netlists; `signoff/grainlock.toml` gives the same three cells their layout, so every loop bench that loads the pump (pump, pump_charge, lock, model, monitor) simulates the extracted pump. The schematics no longer carry estimated wire loads.
+The pump's three blocks are drawn, one short script a block, from the kit's parametric cells (`layout/cp_bias.py`, `layout/cp_core.py`, `layout/cp_opamp.py`; `make layout` writes the GDS to `build/gds/`). Every device is placed by hand and every wire is drawn by hand. `signoff/charge_pump.toml` (kind analog) checks DRC in the kit's deck, LVS and extraction, and simulates the extracted netlists; `signoff/grainlock.toml` gives the same three cells their layout, so every loop bench that loads the pump (pfd, preset, pump, lock and model among them) simulates the extracted pump. The schematics no longer carry estimated wire loads.
 
 | Block | Size | DRC | LVS | Wiring | Matched devices as drawn |
 |---|---|---|---|---|---|
