@@ -105,7 +105,7 @@ filter-check: measure model
 	bash tests/filter_check.sh
 
 # sign-off of every configuration, whole
-# The drawn pump's configuration runs beside the loop's on two of the cores, so that the loop's
+# The drawn pump's configuration runs beside the loop's on PUMP_CORES of the cores, so that the loop's
 # lock bench is not held back behind it.
 PUMP_CORES ?= 3
 LOOP_CORES ?= $(shell echo $$(( $$(nproc) > $(PUMP_CORES) + 2 ? $$(nproc) - $(PUMP_CORES) : 2 )))

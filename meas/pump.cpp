@@ -146,12 +146,11 @@ double recovery_time(const std::vector<double>& t, const std::vector<double>& i,
     if (t.empty() || t.size() != i.size()) throw std::runtime_error("waveform without samples");
     if (!(period > 0) || !(tolerance > 0)) throw std::runtime_error("recovery needs a period and a tolerance");
 
-    const double lead = 1e-9;
     std::vector<double> starts, charges;
-    for (double start = first_edge - lead; start + period <= t.back(); start += period) {
+    for (double start = first_edge - window_lead; start + period <= t.back(); start += period) {
         if (start < t.front()) continue;
         starts.push_back(start);
-        charges.push_back(period * average(t, i, start, start + period));
+        charges.push_back(charge(t, i, start, start + period));
     }
 
     const size_t settled_cycles = 20, final_cycles = 10;

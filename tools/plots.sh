@@ -51,7 +51,8 @@ GP
 
 # PUMP LAYOUT
 # each drawn block's own script writes its picture beside its GDS
-for cell in cp_bias cp_core cp_opamp; do
-    "${PYTHON_EXE:-python3}" layout/$cell.py build/gds/$cell.gds --png "$out/${cell}_layout.png"
+for script in layout/*.py; do
+    cell=$(basename "$script" .py)
+    "${PYTHON_EXE:-python3}" "$script" build/gds/$cell.gds --png "$out/${cell}_layout.png"
 done
 echo "plots: $out/tuning_curves.png $out/lock_transient.png and the pump layout"
