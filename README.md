@@ -90,7 +90,7 @@ A whole-core transistor run takes 2.6 s of CPU per simulated nanosecond at tt (m
 2. **Settling run, 2.5 us (3 us at slow).** PFD, pump, loop filter, preset switch and the monitor's load on transistors; the oscillator with its V-to-I and the divider are one phase integrator with the band curve's slope and curvature, moved to make 3.2 GHz at the vcp where the whole core's ring does in a pre-run. It starts at the band curve's vcp, so with the whole core's own frequency error (0.4 to 0.6% fast), and with the reference 250 ps ahead, as `make lock-full` does. It gives `drift_ps`, `static_phase_error_ps` and `ref_spur_dbc` (from the control ripple at 100 MHz and the measured Kvco), and the sign check over the whole step (`settle_sign_errors`), which judges each cycle's charge against the offset where the charge changes sign, fitted from the cycles within 150 ps of lock. At slow the filter's zero leaves a tail of about 0.5 us, so that run lasts 3 us: at 2.5 us its offset still moved 1.24 ps over the last ten cycles.
 3. **Ten reference cycles on transistors.** The whole `pll_core` starts in lock: vcp from the curve, corrected once from the ring frequency seen in a pre-run, and the reference 20 ps further ahead than the settled offset so that the first cycles show a correction. It gives `count_errors`, `sign_errors` and `power_mw`.
 
-The lock bench took 40.8, 46.4 and 38.5 minutes of CPU at tt, slow and fast in the CI run of a216bf3, beside three transistors-alone runs, with the slow settling run at 3 us; on a quiet machine it took 33.2, 34.9 and 30.4 in the CI run of b8c1327 (2.5 us at every corner), and 67.2, 59.4 and 54.4 in the CI run of 9336f79. Its settling run steps 4 ps around the rising reference edges throughout and around the falling ones only over the last ten cycles, where the stand-in's edges are measured, and at most 100 ps elsewhere, and the 27 C operating points try node shunts and a plain point side by side (doc/failures.md, Loop). The CI run of b8c1327 started the lock bench 7 minutes in, once the mismatch samples of the pump, which now run its DC sweeps alone, were through, and it ended 34 minutes in. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around the reference edges and a charge tolerance of 0.1 fC. Until commit 8da5564 those steps were printed with five digits and fell to about 10 ps past 1 us, so the lock rows of earlier runs were measured on 10 ps steps (doc/failures.md, Loop). The lock bench runs two ngspice decks at a time, the model bench likewise, and the planted filter fault is caught in seconds by `make filter-check`, the loop filter at tt in the loop model on the model bench's committed tt blocks (tests/cases/model_blocks_tt.txt, to be remade whenever the pump, PFD, oscillator or divider changes). The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` runs the whole `pll_core` on transistors alone for 2.5 us (3 us at slow), outside CI, from the band curve's vcp with the reference 250 ps ahead, exactly as the settling run starts. The table sets it beside the settling run of the lock bench on the same circuits: the transistors-alone runs are `make lock-full` on commit 2b980e9, and the settling runs are the lock bench of the clean-clone CI run of the same commit, whose circuits are those of the table above.
+The lock bench took 40.8, 46.4 and 38.5 minutes of CPU at tt, slow and fast in the CI run of a216bf3, beside three transistors-alone runs, with the slow settling run at 3 us; on a quiet machine it took 33.2, 34.9 and 30.4 in the CI run of b8c1327 (2.5 us at every corner), and 67.2, 59.4 and 54.4 in the CI run of 9336f79. Its settling run steps 4 ps around the rising reference edges throughout and around the falling ones only over the last ten cycles, where the stand-in's edges are measured, and at most 100 ps elsewhere, and the 27 C operating points try node shunts and a plain point side by side (doc/failures.md, Loop). The CI run of b8c1327 started the lock bench 7 minutes in, once the mismatch samples of the pump, which now run its DC sweeps alone, were through, and it ended 34 minutes in. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around the reference edges and a charge tolerance of 0.1 fC. Until commit 8da5564 those steps were printed with five digits and fell to about 10 ps past 1 us, so the lock rows of earlier runs were measured on 10 ps steps (doc/failures.md, Loop). The lock bench runs two ngspice decks at a time, the model bench likewise, and the planted filter fault is caught in seconds by `make filter-check`, the loop filter at tt in the loop model on the model bench's committed tt blocks (tests/cases/model_blocks_tt.txt, to be remade whenever the pump, PFD, oscillator or divider changes). The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` runs the whole `pll_core` on transistors alone for 2.5 us (3 us at slow), outside CI, from the band curve's vcp with the reference 250 ps ahead, exactly as the settling run starts. The table sets it beside the settling run of the lock bench on the same circuits: the transistors-alone runs are `make lock-full` on commit 2b980e9, and the settling runs are the lock bench of the clean-clone CI run of the same commit. Both are on the schematic pump with its estimated wire loads; they were not made again on the drawn pump, whose settling runs (CI run of 47043ea, table above) read a higher static phase error, so these figures may not hold for it.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
