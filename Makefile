@@ -100,17 +100,24 @@ unit: $(BUILD)/bin/unit_tests
 	python3 tests/tools/bench_cpu_test.py
 
 # sign-off of every configuration, whole
-# The drawn pump's configuration runs beside the loop's on PUMP_CORES of the cores, so that the loop's
-# lock bench is not held back behind it.
-PUMP_CORES ?= 3
-LOOP_CORES ?= $(shell echo $$(( $$(nproc) > $(PUMP_CORES) + 2 ? $$(nproc) - $(PUMP_CORES) : 2 )))
+# Both configurations run side by side with a job slot for every core. The loop's lock bench holds
+# the longest chain of the sign-off (its settling run), so the pump's configuration runs at
+# PUMP_NICE: its runs take whatever cores the loop leaves idle, and every core once the loop's
+# configuration ends. Each configuration's minutes from the start are printed.
+JOBS ?= $(shell nproc)
+PUMP_NICE ?= 10
 
 signoff: measure model logic layout
 	@test "$(sort $(SIGNOFF_CONFIGS))" = "signoff/charge_pump.toml signoff/grainlock.toml" || \
 	  { echo "signoff: expected the configurations charge_pump and grainlock, found $(SIGNOFF_CONFIGS)"; exit 1; }
-	@signoff run signoff/charge_pump.toml -j $(PUMP_CORES) > $(BUILD)/signoff_charge_pump.log 2>&1 & pump=$$!; \
+	@start=$$(date +%s); \
+	  minutes() { awk -v s="$$start" -v e="$$(date +%s)" 'BEGIN { printf "%.1f", (e - s) / 60 }'; }; \
+	  ( nice -n $(PUMP_NICE) signoff run signoff/charge_pump.toml -j $(JOBS); status=$$?; \
+	    echo "signoff/charge_pump.toml ended $$(minutes) minutes in, exit $$status"; exit $$status ) \
+	    > $(BUILD)/signoff_charge_pump.log 2>&1 & pump=$$!; \
 	  echo "== signoff run signoff/grainlock.toml"; \
-	  signoff run signoff/grainlock.toml -j $(LOOP_CORES); loop=$$?; \
+	  signoff run signoff/grainlock.toml -j $(JOBS); loop=$$?; \
+	  echo "signoff/grainlock.toml ended $$(minutes) minutes in, exit $$loop"; \
 	  wait $$pump; pump_status=$$?; \
 	  echo "== signoff run signoff/charge_pump.toml"; cat $(BUILD)/signoff_charge_pump.log; \
 	  test $$loop -eq 0 && test $$pump_status -eq 0
