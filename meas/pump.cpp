@@ -35,10 +35,6 @@ std::vector<double> widths(const std::vector<double>& t, const std::vector<doubl
     return found;
 }
 
-double interpolate_at(const Table& sweep, const std::string& column, double x) {
-    return interpolate(sweep.col("v-sweep"), sweep.col(column), x);
-}
-
 }  // namespace
 
 double worst_mismatch_pct(const std::vector<double>& up, const std::vector<double>& dn,
@@ -57,43 +53,23 @@ double worst_mismatch_pct(const std::vector<double>& up, const std::vector<doubl
 
 PulseFigures pulse_figures(const std::vector<double>& t, const std::vector<double>& i,
                            const std::vector<double>& up, const std::vector<double>& dn,
-                           double level, const PulseTrain& train, double i_up, double i_dn) {
+                           double level, const PulseTrain& train) {
     if (train.cycles < 2) throw std::runtime_error("too few cycles");
-    double net_sum = 0;
-    int paired = 0;
-    double switch_worst = 0;
-    int lone = 0;
-    double reverse_worst = 0;
-
+    double net_sum = 0, width_sum = 0, reverse_worst = 0;
     for (int k = 0; k < train.cycles; ++k) {
         double edge = train.first_edge + k * train.period;
         double from = edge - window_lead;
         double to = from + train.period;
         auto up_widths = widths(t, up, level, from, to);
         auto dn_widths = widths(t, dn, level, from, to);
-        if (up_widths.size() > 1 || dn_widths.size() > 1) throw std::runtime_error("two pulses in one cycle");
-        double q = charge(t, i, from, to);
-
-        // pairs
-        if (!up_widths.empty() && !dn_widths.empty()) {
-            if (k == 0) continue;  // the first pair still carries the start-up step
-            net_sum += q;
-            ++paired;
-            reverse_worst = std::max(reverse_worst, std::fabs(average(t, i, edge + off_start, edge + off_end)));
-            continue;
-        }
-
-        // lone pulses, half the excess to each edge
-        double excess = 0;
-        if (!up_widths.empty()) excess = q - i_up * up_widths[0];
-        else if (!dn_widths.empty()) excess = -q - i_dn * dn_widths[0];
-        else continue;
-        switch_worst = std::max(switch_worst, std::fabs(excess) / 2);
-        ++lone;
+        if (up_widths.size() != 1 || dn_widths.size() != 1) throw std::runtime_error("locked cycle without one UP and one DN pulse");
+        if (k == 0) continue;
+        net_sum += charge(t, i, from, to);
+        width_sum += 0.5 * (up_widths[0] + dn_widths[0]);
+        reverse_worst = std::max(reverse_worst, std::fabs(average(t, i, edge + off_start, edge + off_end)));
     }
-
-    if (paired == 0 || lone == 0) throw std::runtime_error("pulse train lacks pairs or lone pulses");
-    return {net_sum / paired, switch_worst, reverse_worst};
+    int counted = train.cycles - 1;
+    return {net_sum / counted, reverse_worst, width_sum / counted};
 }
 
 double offset_gain(const std::vector<double>& t, const std::vector<double>& i,
@@ -197,29 +173,27 @@ Figures pump_figures(const std::string& dir) {
 
 Figures pump_charge_figures(const std::string& dir) {
     Figures figures;
-    auto [up, dn] = up_and_down(dir);
     Table pulses = read_table(dir + "/pulses.dat");
 
     const auto& t = pulses.col("time");
     const auto& up_gate = pulses.col("v(up_300)");
+    if (up_gate.empty()) throw std::runtime_error("pulses.dat holds no samples");
     double level = 0.5 * *std::max_element(up_gate.begin(), up_gate.end());
-    PulseTrain train{2e-9, 10e-9, 10};
-    // cycles 12 to 15: UP ahead, DN ahead, DN ahead, UP ahead
-    const double offsets_first_edge = 122e-9;
+    PulseTrain train{2e-9, 10e-9, 4};
+    // cycles 4 to 7: UP ahead, DN ahead, DN ahead, UP ahead
+    const double offsets_first_edge = 42e-9;
     const std::vector<int> offset_signs{1, -1, -1, 1};
-    double charge_max = 0, switch_worst = 0, reverse_worst = 0;
+    double charge_max = 0, reverse_worst = 0;
     double gain_least = std::numeric_limits<double>::infinity(), error_worst = 0;
     for (std::string name : {"300", "600", "900"}) {
-        double vcp = 1e-3 * std::stod(name);
-        double i_up_dc = interpolate_at(up, sweep_current, vcp);
-        double i_dn_dc = -interpolate_at(dn, sweep_current, vcp);
-        PulseFigures f = pulse_figures(t, pulses.col("i(vm_" + name + ")"), pulses.col("v(up_" + name + ")"),
-                                       pulses.col("v(dn_" + name + ")"), level, train, i_up_dc, i_dn_dc);
+        const auto& i = pulses.col("i(vm_" + name + ")");
+        const auto& up = pulses.col("v(up_" + name + ")");
+        const auto& dn = pulses.col("v(dn_" + name + ")");
+        PulseFigures f = pulse_figures(t, i, up, dn, level, train);
         figures.emplace_back("charge_" + name + "_fc", 1e15 * f.net_charge);
+        figures.emplace_back("pulse_" + name + "_ps", 1e12 * f.pulse_width);
         charge_max = std::max(charge_max, std::fabs(f.net_charge));
-        double gain = offset_gain(t, pulses.col("i(vm_" + name + ")"), pulses.col("v(up_" + name + ")"),
-                                  pulses.col("v(dn_" + name + ")"), level, offsets_first_edge, train.period,
-                                  offset_signs);
+        double gain = offset_gain(t, i, up, dn, level, offsets_first_edge, train.period, offset_signs);
         if (!(gain > 0)) throw std::runtime_error("charge gain near lock not positive at vcp " + name + " mV");
         // In lock the offset's charge cancels the pairs' net charge q: the reference leads
         // fb (UP ahead) by -q / gain, so a positive q leaves fb ahead.
@@ -228,11 +202,9 @@ Figures pump_charge_figures(const std::string& dir) {
         figures.emplace_back("phase_error_" + name + "_ps", 1e12 * error);
         gain_least = std::min(gain_least, gain);
         error_worst = std::max(error_worst, std::fabs(error));
-        switch_worst = std::max(switch_worst, f.switch_charge);
         reverse_worst = std::max(reverse_worst, f.reverse_current);
     }
     figures.emplace_back("charge_max_fc", 1e15 * charge_max);
-    figures.emplace_back("switch_charge_fc", 1e15 * switch_worst);
     figures.emplace_back("reverse_current_ua", 1e6 * reverse_worst);
     figures.emplace_back("gain_least_ua", 1e6 * gain_least);
     figures.emplace_back("phase_error_max_ps", 1e12 * error_worst);

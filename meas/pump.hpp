@@ -12,23 +12,23 @@ double worst_mismatch_pct(const std::vector<double>& up, const std::vector<doubl
                           const std::vector<double>& net);
 
 struct PulseTrain {
-    double first_edge;  // s, rising edge of the first pulse
+    double first_edge;  // s, reference edge of the first cycle
     double period;      // s
     int cycles;
 };
 
 struct PulseFigures {
-    double net_charge;      // C per cycle, mean over the paired cycles after the first
-    double switch_charge;   // C per edge, worst over the lone pulses
-    double reverse_current; // A, worst mean current in the off windows of those pairs
+    double net_charge;      // C per cycle, mean over the cycles after the first
+    double reverse_current; // A, worst mean current in the off windows of those cycles
+    double pulse_width;     // s, mean of the UP and DN widths over those cycles
 };
 
 // i is the current into vcp; up and dn are the switch gate signals, judged at level.
-// Each cycle runs from 1 ns before its edge; cycles with both pulses give the net
-// charge, lone pulses give the charge beyond i_up or i_dn times the gate width.
+// Each cycle runs from 1 ns before its edge and must hold one UP and one DN pulse; the
+// first cycle still carries the start-up step and is left out.
 PulseFigures pulse_figures(const std::vector<double>& t, const std::vector<double>& i,
                            const std::vector<double>& up, const std::vector<double>& dn,
-                           double level, const PulseTrain& train, double i_up, double i_dn);
+                           double level, const PulseTrain& train);
 
 // Charge gain near lock, A: cycle k opens window_lead before first_edge + k * period and
 // carries UP ahead (signs[k] = +1) or DN ahead (-1). The gain is sum(s_k Q_k) over
@@ -57,9 +57,9 @@ using Figures = std::vector<std::pair<std::string, double>>;
 
 // UP/DN match over vcp, the pump bench, from dc_up.dat, dc_dn.dat and dc_both.dat in dir
 Figures pump_figures(const std::string& dir);
-// charge per locked cycle, switch charge, reverse current, charge gain near lock and the
+// charge per locked cycle, reverse current, locked pulse width, charge gain near lock and the
 // static phase error that the net charge gives at that gain, the pump_charge bench, from
-// dc_up.dat, dc_dn.dat and pulses.dat in dir
+// pulses.dat in dir
 Figures pump_charge_figures(const std::string& dir);
 
 // UP and DN current 50 mV from a rail, the pump rails bench, from rails.dat in dir

@@ -123,29 +123,44 @@ TEST(rail_current_refuses_a_pulse_shorter_than_the_settling) {
 
 // PULSES
 
-TEST(pulse_train_without_lone_pulses_is_refused) {
+TEST(pulse_train_with_a_lone_or_missing_pulse_is_refused) {
+    // three pairs, then UP alone in the fourth cycle
     std::vector<double> t, up, current;
-    gate_train(t, up, current, {2e-9, 12e-9, 22e-9}, 150e-12, {40e-6, 40e-6, 40e-6});
-    PulseTrain train{2e-9, 10e-9, 3};
-    CHECK_THROWS(pulse_figures(t, current, up, up, 0.5, train, 40e-6, 40e-6));
+    gate_train(t, up, current, {2e-9, 12e-9, 22e-9, 32e-9}, 150e-12, {0.0, 0.0, 0.0, 40e-6});
+    std::vector<double> dn(up);
+    for (size_t k = 0; k < t.size(); ++k)
+        if (t[k] >= 31e-9) dn[k] = 0;
+    CHECK_THROWS(pulse_figures(t, current, up, dn, 0.5, PulseTrain{2e-9, 10e-9, 4}));
+    CHECK_THROWS(pulse_figures(t, current, dn, up, 0.5, PulseTrain{2e-9, 10e-9, 4}));
+    CHECK_THROWS(pulse_figures(t, current, up, dn, 0.5, PulseTrain{2e-9, 10e-9, 1}));
+    std::vector<double> none(t.size(), 0.0);
+    CHECK_THROWS(pulse_figures(t, current, none, none, 0.5, PulseTrain{2e-9, 10e-9, 3}));
 }
 
-TEST(pair_charge_is_the_mean_of_the_paired_cycles_after_the_first) {
-    // three pairs, then one lone UP pulse of 40 uA; each pair carries its own extra charge
-    // as a 1 uA, 100 ps step at 500 ps after its edge
+TEST(pair_charge_is_the_mean_of_the_cycles_after_the_first) {
+    // four pairs; each carries its own extra charge as a 1 uA, 100 ps step at 500 ps after its
+    // edge, and the first, left out, a large one
     std::vector<double> t, gate, current;
-    gate_train(t, gate, current, {2e-9, 10e-9, 18e-9, 26e-9}, 150e-12, {0.0, 0.0, 0.0, 40e-6});
+    gate_train(t, gate, current, {2e-9, 10e-9, 18e-9, 26e-9}, 150e-12, {0.0, 0.0, 0.0, 0.0});
     for (size_t k = 0; k < t.size(); ++k) {
         if (t[k] >= 2.5e-9 && t[k] < 2.6e-9) current[k] = 5e-6;
         if (t[k] >= 10.5e-9 && t[k] < 10.6e-9) current[k] = -1e-6;
         if (t[k] >= 18.5e-9 && t[k] < 18.6e-9) current[k] = -3e-6;
+        if (t[k] >= 26.5e-9 && t[k] < 26.6e-9) current[k] = 1e-6;
     }
-    std::vector<double> dn(gate);
+    PulseFigures f = pulse_figures(t, current, gate, gate, 0.5, PulseTrain{2e-9, 8e-9, 4});
+    CHECK_NEAR(1e15 * f.net_charge, -0.1, 2e-3);
+}
+
+TEST(pulse_width_is_the_mean_of_up_and_dn_after_the_first_cycle) {
+    // UP 150 ps and DN 130 ps in each pair; the first pair, left out, is 400 ps wide
+    std::vector<double> t, up, dn, current, unused;
+    gate_train(t, up, current, {2e-9, 12e-9, 22e-9}, 150e-12, {0.0, 0.0, 0.0});
+    gate_train(unused, dn, unused, {2e-9, 12e-9, 22e-9}, 130e-12, {0.0, 0.0, 0.0});
     for (size_t k = 0; k < t.size(); ++k)
-        if (t[k] >= 25e-9) dn[k] = 0;
-    PulseTrain train{2e-9, 8e-9, 4};
-    PulseFigures f = pulse_figures(t, current, gate, dn, 0.5, train, 40e-6, 40e-6);
-    CHECK_NEAR(1e15 * f.net_charge, -0.2, 2e-3);
+        if (t[k] >= 2e-9 && t[k] < 2.4e-9) up[k] = dn[k] = 1;
+    PulseFigures f = pulse_figures(t, current, up, dn, 0.5, PulseTrain{2e-9, 10e-9, 3});
+    CHECK_NEAR(1e12 * f.pulse_width, 140, 1.5);
 }
 
 // CHARGE GAIN NEAR LOCK
@@ -282,11 +297,11 @@ TEST(recover_bench_takes_the_slower_rail_in_either_order) {
 
 // WHOLE BENCH FROM FILES
 // tests/cases/pump_good holds piecewise-linear waveforms whose figures were worked out by hand.
-// After a first cycle of +5 fC, the paired cycles carry +0.385 fC at vcp 0.3 V, -1.23 fC at 0.6 V
-// and -0.84 fC at 0.9 V, so the largest magnitude sits between the other two. Lone pulses carry
-// 1.0, 0.6, 0.6, 0.6, 0.2 and 1.6 fC beyond their DC current times the gate width, and a -4 nA
-// and a +6 nA step of 4.99 ns sit in the off windows of paired cycles 2 and 3 (0.3 and 0.9 V).
-// Cycles 12 to 15 (UP ahead, DN ahead, DN ahead, UP ahead by 10 ps at the gates) carry the
+// After a first cycle of +5 fC, the locked cycles 1 to 3 carry +0.385 fC at vcp 0.3 V, -1.23 fC
+// at 0.6 V and -0.84 fC at 0.9 V, so the largest magnitude sits between the other two, and a
+// -4 nA and a +6 nA step of 4.99 ns sit in the off windows of cycles 2 and 3 (0.3 and 0.9 V).
+// Every locked UP and DN pulse is 150 ps wide at the half level.
+// Cycles 4 to 7 (UP ahead, DN ahead, DN ahead, UP ahead by 10 ps at the gates) carry the
 // offset's charge at 40, 80 and 20 uA for vcp 0.3, 0.6 and 0.9 V, and 0, 0.2, 0.4 and 0.6 fC
 // more at 3 ns into each cycle, which the order of the signs cancels. The static phase errors
 // are -0.3783 fC / 40 uA, +1.23 fC / 80 uA and +0.8300 fC / 20 uA, so the worst sits neither
@@ -306,7 +321,9 @@ TEST(bench_figures_from_known_waveforms) {
     CHECK_NEAR(f.at("charge_600_fc"), -1.23, 1e-4);
     CHECK_NEAR(f.at("charge_900_fc"), -0.84 + 6e-9 * 4.99e-9 / 3 * 1e15, 1e-4);
     CHECK_NEAR(f.at("charge_max_fc"), 1.23, 1e-4);
-    CHECK_NEAR(f.at("switch_charge_fc"), 0.8, 1e-4);
+    CHECK(f.count("switch_charge_fc") == 0);
+    CHECK_NEAR(f.at("pulse_300_ps"), 150, 0.01);
+    CHECK_NEAR(f.at("pulse_900_ps"), 150, 0.01);
     CHECK_NEAR(f.at("reverse_current_ua"), 6e-3 * 4.99 / 7, 1e-7);
     CHECK_NEAR(f.at("gain_300_ua"), 40.0, 1e-3);
     CHECK_NEAR(f.at("gain_600_ua"), 80.0, 1e-3);
