@@ -1,4 +1,4 @@
-.subckt cp_gate_buffer a y vdd vss
+.subckt cp_gate_buffer a mid y vdd vss
 xm1p mid a vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; fanout 2 into the output stage, so mid settles within a locked pulse at slow
 xm1n mid a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm2p y mid vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; switch, dummy and removal gates with 10 fF of route, edges under 50 ps at slow
@@ -13,10 +13,23 @@ xm2n y mid vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * The buffers must bring a 150 ps pulse to both rails: a gate that stops short passes a short
 * pulse as shorter still, and the charge per cycle then grows several times faster than Icp
 * near zero offset.
-xbup up gup vdd vss cp_gate_buffer
-xbupb upb gupb vdd vss cp_gate_buffer
-xbdn dn gdn vdd vss cp_gate_buffer
-xbdnb dnb gdnb vdd vss cp_gate_buffer
+xbup up midup gup vdd vss cp_gate_buffer
+xbupb upb midupb gupb vdd vss cp_gate_buffer
+xbdn dn middn gdn vdd vss cp_gate_buffer
+xbdnb dnb middnb gdnb vdd vss cp_gate_buffer
+
+* GATE ALIGNMENT
+* The monitor loads up and dn but not their complements, so the complements arrive 20 to 40 ps
+* early, and in that time each switch node is held by the pmos or the nmos halves alone. A
+* cross-coupled pair between the buffers' middle nodes makes each complement pair cross together.
+xaupp midupb midup vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as the buffers' input stage, which it overrides while their inputs part
+xaupn midupb midup vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xaupbp midup midupb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xaupbn midup midupb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xadnp middnb middn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xadnn middnb middn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xadnbp middn middnb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xadnbn middn middnb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * UP SOURCE
 xmuc pcs pg vdd vdd sg13_lv_pmos w=144u l=2.1u ng=12 as=31p ad=27.4p ps=169u pd=144u  ; copied part, 30 uA; 300 um2 for a 0.5% pair sigma
@@ -30,15 +43,20 @@ xdun vcp gupb vcp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 xdup vcp gup vcp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half-width dummy
 
 * UP CHARGE REMOVAL
-* The pmos halves of the two removal gates are off the switch size on purpose. Each off
-* state then leaves its switch node a few mV from its on-state level, and the node's charge
-* share cancels most of the edge charge of a locked cycle.
+* Each removal gate copies its switch, so the switch node stays at its on-state level while
+* the source runs into vdump and shares no charge at the edges, whatever its capacitance.
 xrun vdump gupb pcs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; steers the source into vdump while off, same drop as the switch
-xrup vdump gup pcs vdd sg13_lv_pmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u  ; 7/8 of xsup, holds pcs slightly above its on level
+xrup vdump gup pcs vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xsup
 
 * DN SOURCE
 xmdc ncs ng vss vss sg13_lv_nmos w=30u l=12u ng=4 as=7.95p ad=5.7p ps=46.4u pd=30u  ; copied part, 30 uA; 360 um2, narrow for a gate line the op-amp can reach
 xmdf ncs nfix vss vss sg13_lv_nmos w=10u l=12u as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; fixed part, 10 uA whatever the loops do
+
+* DN SWITCH NODE
+* The drawn pcs carries about 50 fF more than ncs, most of it the drain junctions of the wide
+* pmos row. The sizes of the removal gates can cancel that difference only at one pulse width,
+* so ncs gets the missing capacitance instead.
+xcn vss ncs cap_cmim w=6.8u l=6.8u  ; about 70 fF
 
 * DN SWITCH
 xsdn vcp gdn ncs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as the up switch
@@ -48,7 +66,7 @@ xddp vcp gdn vcp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 
 * DN CHARGE REMOVAL
 xrdn vdump gdnb ncs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; steers the sink out of vdump while off
-xrdp vdump gdn ncs vdd sg13_lv_pmos w=4.125u l=0.13u as=1.4025p ad=1.4025p ps=8.93u pd=8.93u  ; 33/32 of xsdp, holds ncs slightly above its on level
+xrdp vdump gdn ncs vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xsdp
 
 * FIRST LOOP: UP REPLICA INTO THE BIAS SINK
 xmac a1 pg vdd vdd sg13_lv_pmos w=144u l=2.1u ng=12 as=31p ad=27.4p ps=169u pd=144u  ; copy of the up source

@@ -162,7 +162,8 @@ GAP_Y = 5.4
 REPLICA_X = (4.0, 7.4, 10.8)
 GROUP_X = 15.5
 BUFFER_X = (GROUP_X + 7.0, GROUP_X + 11.5)
-BAND_END = 31.0
+ALIGN_X = GROUP_X + 16.5
+BAND_END = 37.0
 
 # GATE BUFFER
 # Input inverter left, output inverter right; gates bridge the gap between the rows.
@@ -189,6 +190,26 @@ pen.box("m1", 2.18, NMOS_Y, 2.34, PMOS_Y + 4)
 for x in (0.07, 1.67, 2.69):
     pen.box("m1", x, 0, x + 0.16, NMOS_Y + 2)
     pen.box("m1", x, PMOS_Y, x + 0.16, NTAP_Y)
+
+
+# GATE ALIGNER
+# Two inverters as the buffers' input stage, each driving the other's input: A's output
+# reaches B's gate on Metal1 in the gap, B's output returns to A's input strip on Metal2.
+def aligner(pen, x):
+    for left in (x, x + 2.4):
+        pen.mos("nmos", left, NMOS_Y, 2, 0.13)
+        pen.mos("pmos", left, PMOS_Y, 4, 0.13)
+        pen.box("poly", left + 0.34, NMOS_Y + 2.18, left + 0.47, PMOS_Y - 0.18)
+        pen.box("poly", left - 0.82, GAP_Y - 0.15, left + 0.47, GAP_Y + 0.15)
+        contact(pen, left - 0.67, GAP_Y)
+        pen.box("m1", left + 0.58, NMOS_Y, left + 0.74, PMOS_Y + 4)
+        pen.box("m1", left + 0.07, 0, left + 0.23, NMOS_Y + 2)
+        pen.box("m1", left + 0.07, PMOS_Y, left + 0.23, NTAP_Y)
+    pen.box("m1", x + 0.58, GAP_Y - 0.13, x + 1.86, GAP_Y + 0.13)
+    pen.box("m1", x - 0.8, 3.4, x - 0.54, GAP_Y + 0.13)
+    pen.via(x - 0.67, 3.9, 1, 2)
+    pen.via(x + 3.06, 3.9, 1, 2)
+    pen.hwire(2, x - 0.67, x + 3.06, 3.9)
 
 
 # REPLICA SWITCH
@@ -220,10 +241,10 @@ def replica(pen, x):
 # SWITCH GROUP
 # Removal, switch and dummy columns, each an nmos under a pmos whose strips line up,
 # so that one Metal1 strap per strip makes the transmission gates.
-def switch_group(pen, x, removal_width, nets):
+def switch_group(pen, x, nets):
     gate_net, gate_bar = nets
     lines = {gate_net: (LOW_LINES[0], HIGH_LINES[0]), gate_bar: (LOW_LINES[1], HIGH_LINES[1])}
-    columns = [(x, 2, removal_width, gate_bar, gate_net),
+    columns = [(x, 2, 4, gate_bar, gate_net),
                (x + 1.6, 2, 4, gate_net, gate_bar),
                (x + 3.2, 1, 2, gate_bar, gate_net)]
     for left, nwidth, pwidth, ngate, pgate in columns:
@@ -368,13 +389,21 @@ for side, level in levels.items():
     tap_rail(level, 0.5, BAND_END, NTAP_Y, "n")
     level.box("nwell", 0.2, PMOS_Y - 0.31, BAND_END + 0.3, NTAP_Y + 0.6)
     gates = ("gup", "gupb") if side == "up" else ("gdn", "gdnb")
-    switch_group(level, GROUP_X, 3.5 if side == "up" else 4.125, gates)
+    switch_group(level, GROUP_X, gates)
     for buffer_x, y, riser in zip(BUFFER_X, (GAP_Y, 6.6), (4.8, 5.4)):
         level.place(buffer_cell, buffer_x, 0)
         level.via(buffer_x + 2.26, y, 1, 2)
         level.hwire(2, GROUP_X + riser, buffer_x + 2.26, y)
         level.via(GROUP_X + riser, y, 2, 3)
         level.via(buffer_x - 0.67, 3.6, 1, 2)
+    # true middle node to A's input and B's output on Metal3, complement to A's output on Metal2
+    aligner(level, ALIGN_X)
+    level.via(BUFFER_X[0] + 0.66, 9.5, 1, 3)
+    level.hwire(3, BUFFER_X[0] + 0.66, ALIGN_X + 3.06, 9.5)
+    level.via(ALIGN_X + 3.06, 9.5, 1, 3)
+    level.via(BUFFER_X[1] + 0.66, 8.6, 1, 2)
+    level.hwire(2, BUFFER_X[1] + 0.66, ALIGN_X + 0.66, 8.6)
+    level.via(ALIGN_X + 0.66, 8.6, 1, 2)
     inputs = ("up", "upb") if side == "up" else ("dn", "dnb")
     for buffer_x, name in zip(BUFFER_X, inputs):
         level.label(2, buffer_x - 0.67, 3.6, name)
@@ -453,6 +482,15 @@ pen.hwire(4, GROUP_X - 0.8, DUMP_X - 2.5, AXIS_Y)
 pen.via(DUMP_X - 2.5, AXIS_Y, 4, 6)
 pen.box("tm1", DUMP_X - 3.32, AXIS_Y - 0.82, DUMP_X + 0.5, AXIS_Y + 0.82)
 pen.via(60.0, COPIED_Y + 9.3, 1, 5)
+
+# NCS CAPACITOR
+# Over the right end of the nmos copied row; bottom plate on the ncs track below it, top
+# plate out to the vss track on TopMetal1.
+NCS_CAP_X, NCS_CAP_Y = 86.0, 14.3
+pen.pcell("cmim", NCS_CAP_X, NCS_CAP_Y, w="6.8u", l="6.8u")
+pen.via(NCS_CAP_X + 3.4, copied_tracks["ncs"], 4, 5)
+pen.via(95.5, copied_tracks["vss"], 2, 6)
+pen.box("tm1", NCS_CAP_X + 5.0, copied_tracks["vss"] - 0.9, 96.4, copied_tracks["vss"] + 0.9)
 
 # PORT LABELS
 pen.label(3, GROUP_X + 2.8, AXIS_Y, "vcp")
