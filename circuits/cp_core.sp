@@ -56,7 +56,7 @@ xmdf ncs nfix vss vss sg13_lv_nmos w=10u l=12u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 * The drawn pcs carries about 50 fF more than ncs, most of it the drain junctions of the wide
 * pmos row. The sizes of the removal gates can cancel that difference only at one pulse width,
 * so ncs gets the missing capacitance instead.
-xcn vss ncs cap_cmim w=6.8u l=6.8u  ; about 70 fF
+xcn vss ncs cap_cmim w=9u l=9u  ; about 120 fF
 
 * DN SWITCH
 xsdn vcp gdn ncs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as the up switch

@@ -487,10 +487,10 @@ pen.via(60.0, COPIED_Y + 9.3, 1, 5)
 # Over the right end of the nmos copied row; bottom plate on the ncs track below it, top
 # plate out to the vss track on TopMetal1.
 NCS_CAP_X, NCS_CAP_Y = 86.0, 14.3
-pen.pcell("cmim", NCS_CAP_X, NCS_CAP_Y, w="6.8u", l="6.8u")
-pen.via(NCS_CAP_X + 3.4, copied_tracks["ncs"], 4, 5)
-pen.via(95.5, copied_tracks["vss"], 2, 6)
-pen.box("tm1", NCS_CAP_X + 5.0, copied_tracks["vss"] - 0.9, 96.4, copied_tracks["vss"] + 0.9)
+pen.pcell("cmim", NCS_CAP_X, NCS_CAP_Y, w="9u", l="9u")
+pen.via(NCS_CAP_X + 4.5, copied_tracks["ncs"], 4, 5)
+pen.via(98.0, copied_tracks["vss"], 2, 6)
+pen.box("tm1", NCS_CAP_X + 7.0, copied_tracks["vss"] - 0.9, 98.9, copied_tracks["vss"] + 0.9)
 
 # PORT LABELS
 pen.label(3, GROUP_X + 2.8, AXIS_Y, "vcp")
