@@ -607,6 +607,69 @@ schematic simulation at the corner named.
   0.68 / 0.92% at most (attempt 1). The third attempt meets the row with 1.1 ps to spare at
   slow. The dump buffer with a low output resistance, which the cause calls for, is not built.
 
+- **Balance judged at pulses the loop does not make.** `pump_charge` drove the pump with
+  ideal 150 ps pulses through copies of the PFD's output inverters and read 0.157 / 0.201 /
+  0.163 fC at most at tt / slow / fast, while the settling run of the lock bench read 5.12 /
+  2.59 / 10.95 ps of static phase error. The bench now drives each of its three pumps with a
+  PFD of its own (circuits/pfd.sp) loaded by a monitor and the 10 fF routes of pll_core, from
+  reference and feedback edges: four aligned cycles, then four cycles with fb 10 ps late,
+  early, early and late for the gain near lock. The lone-pulse cycles and the DC sweeps are
+  gone, since no figure that a row reads came from them, and the bench prints the locked pulse
+  width at the pins. On the circuits of 5000c13 it reads, extracted, nominal devices
+  (`signoff sim` of the bench of 770ff1d; the 81 ns record cut the last offset window short
+  of the measure's, so the figures were worked from pulses.dat by the same formulas):
+
+  | Corner | Pulse, ps | Charge at 0.3 / 0.6 / 0.9 V, fC | Static phase error, ps | Gain near lock, uA |
+  |---|---|---|---|---|
+  | tt | 156.8 | 1.550 / 0.251 / 1.116 | -38.7 / -6.2 / -29.4 | 40.1 / 40.3 / 38.0 |
+  | slow | 192.7 | 1.076 / -0.155 / 0.851 | -30.2 / +4.5 / -26.4 | 35.7 / 34.6 / 32.3 |
+  | fast | 123.9 | 1.977 / 0.646 / 1.259 | -44.8 / -13.9 / -28.4 | 44.1 / 46.4 / 44.3 |
+
+  At 0.6 V this agrees with the packet table of the lock bench (-6.5 / +2.95 / -15.6 ps) and
+  with the settling run's 0.27 / 0.12 / 0.65 fC, and pump_charge fails its 1 fC limit at every
+  corner. What differs from the old bench, at vcp 0.6 V in cycle 2:
+  - UP against DN: none. up and dn cross vdd/2 within 0.1 ps of each other at both edges,
+    and so do the switch gates.
+  - True against complement: the monitor and its 10 fF route load up and dn but not upb and
+    dnb, so the complements cross 36 ps (rise) and 26 ps (fall) before the true outputs at
+    slow and 18 and 14 ps at fast. At the switch gates gupb leads gup by 40 and 38 ps at slow
+    and 20 and 19 ps at fast. The ideal drivers of the old bench had no such skew. For that
+    time each switch node is held by its pmos or its nmos halves alone, which pass pcs near
+    vcp + 0.1 V and ncs near vcp - 0.1 V unequally, and the nodes swing by 20 to 46 mV.
+  - Extracted routes in cp_core: up 0.9, upb 0.8, dn 0.9, dnb 0.8 fF, and 8.3 / 8.6 fF on
+    each pair of gate lines, UP and DN alike. They are not the cause.
+  - Charge shares: pcs carries 25.2 fF of wiring and the drain junctions of the whole pmos
+    row (40.6 um2, 225 um of edge); ncs 16.7 fF and 13.2 um2, 79 um. A charge disturbance at
+    an edge leaves the small ncs faster than the large pcs, so part of the pcs share returns
+    after the switch has opened, and how much depends on the pulse width. The removal gates'
+    tuned 7/8 and 33/32 pmos halves cancelled that at 150 ps and 20 fF a node only.
+
+  Attempts, each `signoff sim` of pump_charge on the extracted pump with nominal devices
+  (figures at vcp 0.3 / 0.6 / 0.9 V):
+
+  | Attempt | Commit | tt, fC | slow, fC | fast, fC | Static phase error at 0.6 V, ps, tt / slow / fast |
+  |---|---|---|---|---|---|
+  | 0. 5000c13 | 770ff1d bench | 1.550 / 0.251 / 1.116 | 1.076 / -0.155 / 0.851 | 1.977 / 0.646 / 1.259 | -6.2 / +4.5 / -13.9 |
+  | 1. removal gates equal to their switches (xrup and xrdp 4u) | working tree of 32a9774 | not run | 1.163 / -0.593 / 0.623 | 2.097 / 0.457 / 1.050 | - / +17.7 / -10.0 |
+  | 2. as 1, with a cross-coupled pair (4u/2u inverters) between the buffers' middle nodes of each complement pair | working tree of 32a9774 | 0.241 / -0.543 / -0.005 | 0.386 / -0.578 / -0.252 | 0.347 / -0.359 / 0.079 | +13.4 / +16.7 / +7.8 |
+  | 3. as 2, with 70 fF of MIM from ncs to vss | 32a9774 | 0.285 / -0.239 / 0.130 | 0.433 / -0.199 / -0.158 | 0.260 / -0.126 / 0.148 | +5.9 / +5.9 / +2.7 |
+  | 4. as 2, with 120 fF (kept) | 5b739ea | 0.333 / -0.136 / 0.208 | 0.466 / -0.084 / -0.087 | 0.282 / -0.027 / 0.208 | +3.4 / +2.5 / +0.6 |
+
+  Two bench-only trials settled the cause. With attempt 1's pump and a second monitor with
+  its routes on upb and dnb, so that the PFD's outputs carry equal loads, the charge fell to
+  0.616 / -0.459 / 0.104 fC at tt, 0.565 / -0.637 / -0.088 at slow and 0.834 / -0.203 /
+  0.209 at fast, and the gates were still 15 to 19 ps apart at slow, the PFD's own skew. On
+  the schematic pump (`--schematic`) at slow, a cross-coupled pair of 2u/1u left 16 and 15 ps
+  of skew and 0.701 / -0.519 / 0.331 fC, and one of 4u/2u left 5 ps and 0.406 / -0.463 /
+  -0.120 fC. With the drawn pair (attempt 2) the gates cross within 3.5 ps (rise) and 8.6 ps
+  (fall) at slow and 1.8 and 4.3 ps at fast, and the pair adds about 32 ps of delay at slow, equal
+  for UP and DN. The pulse width of 124 to 193 ps over the corners moves the charge at 0.6 V of
+  attempt 4 by 0.11 fC only. The residue at 0.3 V, 0.28 to 0.47 fC, is what the pmos halves
+  still pass unequally near the low end; it stays inside the 1 fC row.
+  The capacitor makes the two switch nodes alike, and the removal gates now copy the switches
+  exactly. It is larger than the difference in wiring and junction area alone suggests, so we
+  sized it by the measured balance at 0.6 V, where the loop settles, at all three corners.
+
 ## Drawn pump
 
 - **Guard rings joined only through the substrate.** cp_bias had two ptap rings and two ntap
