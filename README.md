@@ -65,7 +65,7 @@ Rows of the project's own configuration (`signoff/grainlock.toml`), gated at eve
 | band_room | >= 5 % | 10.9 | 9.63 | 7.62 | `model` bench, cold starts through the logic, CI run of 47043ea |
 | pump_mismatch_nominal | <= 2 % | 0.002 | 0.00379 | 0.00136 | `pump` bench, nominal devices, CI run of 47043ea |
 
-The rows on the pump's net charge per locked cycle and the static phase error it gives with mismatch moved to the drawn pump's configuration (see Drawn pump). On the schematic pump (CI run of 2b980e9) that charge was 0.21 / 0.26 / 0.24 fC at most at tt / slow / fast with nominal devices (vcp 0.3, 0.6 and 0.9 V). With the charge gain near lock close to Icp that charge is static phase error, about 24 ps per femtocoulomb, so the `pump_charge` bench also runs four cycles of +-10 ps offset and gives, for each of its 10 mismatch samples, the static phase error that each vcp's net charge makes at the gain near lock measured in the same run (row static_phase_error_mismatch): the worst sample read 19.9 / 23.9 / 16.2 ps on the schematic, at 40 / 36 / 46 uA, and reads 18.5 / 16.7 / 15.6 ps on the extracted pump. Most of the spread comes from the dump buffer: the UP source and DN sink meet in vdump while both switches are off, and their mismatch current through the buffer's 15 to 24 kOhm output resistance holds vdump about 3 mV (sigma) off vcp, which the switch nodes carry into vcp at each edge (doc/failures.md, Charge pump). The pump benches drive the pump as the PFD's output inverters do; with the 2u/1u drivers used until commit f1179f2 the pump alone showed 59 to 78 uA per picosecond near lock at slow.
+The rows on the pump's net charge per locked cycle and the static phase error it gives with mismatch moved to the drawn pump's configuration (see Drawn pump). On the schematic pump (CI run of 2b980e9) that charge was 0.21 / 0.26 / 0.24 fC at most at tt / slow / fast with nominal devices (vcp 0.3, 0.6 and 0.9 V). With the charge gain near lock close to Icp that charge is static phase error, about 24 ps per femtocoulomb, so the `pump_charge` bench also runs four cycles of +-10 ps offset and gives, for each of its 10 mismatch samples, the static phase error that each vcp's net charge makes at the gain near lock measured in the same run (row static_phase_error_mismatch): the worst sample read 19.9 / 23.9 / 16.2 ps on the schematic, at 40 / 36 / 46 uA, and reads 18.5 / 16.7 / 15.6 ps on the extracted pump. Most of the spread comes from the dump buffer: the UP source and DN sink meet in vdump while both switches are off, and their mismatch current through the buffer's 15 to 24 kOhm output resistance holds vdump about 3 mV (sigma) off vcp, which the switch nodes carry into vcp at each edge (doc/failures.md, Charge pump). `pump_charge` drives each of its pumps with a PFD of its own, loaded by a monitor, from reference and feedback edges; the other pump benches drive the pump as the PFD's output inverters do. With the 2u/1u drivers used until commit f1179f2 the pump alone showed 59 to 78 uA per picosecond near lock at slow.
 
 Bench minutes of CPU at tt / slow / fast (one ngspice thread each, CI run of a216bf3 beside three transistors-alone runs, so some eleven ngspice runs shared eight cores; the lock and model benches run two ngspice decks at a time): vco 5.5 / 10.4 / 7.1, vco_drift 7.0 / 7.8 / 8.2, divider 16.2 / 16.7 / 22.4, model 16.0 / 19.7 / 18.5, lock 40.8 / 46.4 / 38.5, the slow settling run now lasting 3 us. On the quiet machine of the CI run of b8c1327 the same benches took 5.4 / 10.1 / 6.9, 5.9 / 5.3 / 6.4, 15.4 / 14.1 / 19.0, 11.5 / 14.3 / 13.5 and 33.2 / 34.9 / 30.4. A `pump_charge` run with its offset cycles took 63 s of wall time at tt (`signoff sim` on the circuits of 839cf03, beside six other ngspice runs), and CI runs it at nominal devices and for 10 mismatch samples at each corner. In all the run of a216bf3 took about 428 CPU minutes. The pump's rail cases (`pump_rails`: UP 17.2 uA and DN 38.4 uA with vcp 50 mV from a rail at tt) and its closed-loop case (`pump_loop`: vcp ripple 0.15 mV, replica swing 1.06 mV at tt) also run as decks of their own; no row reads those two, so CI does not run them, and their figures come from `signoff sim` at tt.
 
@@ -175,7 +175,7 @@ The pump's three blocks are drawn, one short script a block, from the kit's para
 | `cp_core` | 129.1 x 127.3 um, 16434 um2 | 0 errors | 49 devices, 14 ports | 546 fF | UP source and its two replicas as 48 fingers in ABCCBA order four times, fixed parts in the middle; DN source and replica ABBA; UP and DN switch groups mirror images about one tap rail; four equal gate buffers |
 | `cp_opamp` | 48.6 x 86.2 um, 4191 um2 | 0 errors | 25 devices, 5 ports | 282 fF | both input pairs ABBA about their tail, mirror and sinks interdigitated with dummies, the two halves mirror images |
 
-The switch nodes carry 25.2 fF (pcs) and 16.7 fF (ncs) of wiring against the 20 fF that the schematic allowed; 10.7 fF of pcs is coupling to the gate lines from the drain strips of the interdigitated row. Density and antenna rules are not run (the analog configuration has no density tile and signoff runs no antenna check on drawn cells).
+The switch nodes carry 25.2 fF (pcs) and 16.7 fF (ncs) of wiring against the 20 fF that the schematic allowed; 10.7 fF of pcs is coupling to the gate lines from the drain strips of the interdigitated row. With the drain junctions of the wide pmos row, pcs carries far more than ncs, so ncs has a 120 fF MIM capacitor to vss over the nmos row, and a cross-coupled pair aligns each complement pair of switch gates, which the monitor's load on up and dn alone would leave 20 to 40 ps apart (doc/failures.md, Charge pump). Density and antenna rules are not run (the analog configuration has no density tile and signoff runs no antenna check on drawn cells).
 
 The drawn pump's configuration, `signoff/charge_pump.toml`, ended SIGNOFF PASS in the clean-clone CI run of 47043ea: zero DRC errors, an LVS match for each block, the layout fault caught, and every row met on the extracted layout at every corner.
 

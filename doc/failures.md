@@ -669,6 +669,10 @@ schematic simulation at the corner named.
   The capacitor makes the two switch nodes alike, and the removal gates now copy the switches
   exactly. It is larger than the difference in wiring and junction area alone suggests, so we
   sized it by the measured balance at 0.6 V, where the loop settles, at all three corners.
+  `pump_recover` keeps its drivers and ideal 150 ps pulses. Its figure is the time the dump
+  buffer and the copy loops take to recover from a rail, which the PFD's edges do not set, and
+  a PFD and a monitor for each of its two pumps over its 1.3 us record would add to CI's
+  longest pump run.
 
 ## Drawn pump
 
