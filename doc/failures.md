@@ -669,6 +669,36 @@ schematic simulation at the corner named.
   The capacitor makes the two switch nodes alike, and the removal gates now copy the switches
   exactly. It is larger than the difference in wiring and junction area alone suggests, so we
   sized it by the measured balance at 0.6 V, where the loop settles, at all three corners.
+  On attempt 4 (5b739ea, extracted, `signoff sim`):
+
+  | Figure | tt | slow | fast |
+  |---|---|---|---|
+  | pump_charge, fC, nominal, 0.3 / 0.6 / 0.9 V | 0.333 / -0.136 / 0.208 | 0.466 / -0.084 / -0.087 | 0.282 / -0.027 / 0.208 |
+  | static phase error at the gain near lock, ps | -8.4 / +3.4 / -5.2 | -14.0 / +2.5 / +2.6 | -6.3 / +0.6 / -4.6 |
+  | pump_charge_extracted_mismatch, 10 samples, fC | not run | SLOW_MC_CHARGE | 0.177 to 1.006 (sample 3 at 0.9 V) |
+  | static_phase_error_mismatch, 10 samples, ps | not run | SLOW_MC_PHASE | 4.0 to 22.0 |
+  | pump_mismatch_extracted, 10 samples, % | 0.060 to 0.920 | 0.071 to 0.806 | 0.043 to 1.025 |
+  | pump_recover, ns | 291 | 361 | 251 |
+  | CPU of one nominal pump_charge run, s | 182 | 178 | 182 |
+
+  The settling run of the lock bench at fast (`signoff sim signoff/grainlock.toml lock` on
+  5b739ea, the extracted pump) reads 0.64 ps of static phase error against 10.95 ps before,
+  with vcp held near 0.49 V; its packet table puts the balance at -0.36 ps. The pump bench
+  gives +0.6 ps at 0.6 V and -6.3 ps at 0.3 V at fast. The lock bench at tt and slow was not
+  run.
+  The mismatch row misses at fast by 0.006 fC in one sample of ten. Its samples now carry the
+  PFD's and the monitor's mismatch as well, which leaves the UP and DN widths up to 7 ps apart
+  at the pins, and the 120 fF raise the pump's share too: while both switches are off each
+  switch node sits at vdump, so an offset of vdump from vcp puts (C_pcs + C_ncs) (vdump - vcp)
+  into vcp at every cycle. The nominal charge at 0.3 and 0.9 V grew with the capacitor for the
+  same reason (attempts 2 to 4). A dump buffer that holds vdump on vcp, which the failure on
+  the static phase error with mismatch above already calls for, would remove both.
+  A nominal pump_charge run costs about 3 CPU minutes on the extracted pump, against 4.3 for
+  the old bench: eight cycles of 82 ns and 125 fine steps a cycle, against sixteen cycles of
+  162 ns and 95, and no DC sweeps, pay for the three PFDs and monitors.
+  The planted fault pump_dn_replica_drain, regenerated for the new cp_core, still applies and
+  reads 81.9% on pump_mismatch_nominal at fast (`signoff sim` of the pump bench on a patched
+  clone of 055a1a2); unpatched, that row reads 0.0020 / 0.0038 / 0.0014%.
   `pump_recover` keeps its drivers and ideal 150 ps pulses. Its figure is the time the dump
   buffer and the copy loops take to recover from a rail, which the PFD's edges do not set, and
   a PFD and a monitor for each of its two pumps over its 1.3 us record would add to CI's
