@@ -7,23 +7,21 @@ xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={
 
 * rstn = not(a b + hold)
 .subckt pfd_reset a b hold rstn vdd vss
-xmpa rstn a p1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.085p ad=0.17p ps=0.84u pd=1.68u  ; release, not timed
-xmpb rstn b p1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.085p ad=0.17p ps=0.84u pd=1.68u
-xmph p1 hold vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.17p ps=2.68u pd=1.34u
-xmna rstn a n1 vss sg13_lv_nmos w=5u l=0.13u as=0.85p ad=1.7p ps=5.34u pd=10.68u  ; rstn drives both wide qb stacks, so its fall stays a small part of the pulse
+xmpa rstn a p1 vdd sg13_lv_pmos w=1u l=0.13u as=0.17p ad=0.34p ps=1.34u pd=2.68u  ; release, not timed; lifts all of rstn's gate load within 0.6 ns
+xmpb rstn b p1 vdd sg13_lv_pmos w=1u l=0.13u as=0.17p ad=0.34p ps=1.34u pd=2.68u
+xmph p1 hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.34p ps=4.68u pd=2.34u
+xmna rstn a n1 vss sg13_lv_nmos w=5u l=0.13u as=0.85p ad=1.7p ps=5.34u pd=10.68u  ; its gate is most of the capacitance of the reset RC
 xmnb n1 b vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=0.85p ps=10.68u pd=5.34u
 xmnh rstn hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static
 cwp1 p1 vss 1f
 .ends pfd_reset
 
 * NAND FLIP-FLOP
-* qb falls on the falling edge of inb and rises once rstb has fallen. edge holds the event
+* qb falls on the falling edge of inb and rises once rstn has fallen. edge holds the event
 * until qb has fallen, and arm stays low after a reset until inb returns high, so an input
 * still low at the end of a reset is not taken for a second edge.
-* rstn cuts the pull-downs of qb and armb at once, and the pull-ups follow on rstb, which
-* lags rstn through the reset resistor. qb is already low when rstn falls, so it holds
-* there for that time instead of fighting the slow rstb edge.
-.subckt pfd_flop inb rstn rstb edge arm qb vdd vss
+* rstn cuts the pull-downs of qb and armb and turns on their pull-ups in the same edge.
+.subckt pfd_flop inb rstn edge arm qb vdd vss
 * edge = nand(inb, qb)
 xepi edge inb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; drives the wide qb stack
 xepq edge qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; only holds edge while qb is low
@@ -34,13 +32,13 @@ xape arm edge vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 xapa arm armb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xane arm edge a1 vss sg13_lv_nmos w=1u l=0.13u as=0.17p ad=0.34p ps=1.34u pd=2.68u
 xana a1 armb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.17p ps=2.68u pd=1.34u
-* armb = nand(rstb, arm), with its pull-down cut by rstn
-xbpr armb rstb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* armb = nand(rstn, arm)
+xbpr armb rstn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbpa armb arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xbnr armb rstn b1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.085p ad=0.17p ps=0.84u pd=1.68u
 xbna b1 arm vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.085p ps=1.68u pd=0.84u
-* qb = nand(edge, arm, rstb), with its pull-down cut by rstn
-xqpr qb rstb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; its rise on the slow rstb edge ends the pulse; twice its old width, for the heavier qb
+* qb = nand(edge, arm, rstn)
+xqpr qb rstn vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; its rise ends the pulse, on the heavy qb
 xqpa qb arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xqpe qb edge vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xqne qb edge q1 vss sg13_lv_nmos w=8u l=0.13u as=1.36p ad=2.72p ps=8.34u pd=16.68u  ; set edge, later input on top; wide so qb settles low before rstn cuts it
@@ -77,19 +75,22 @@ cwsb sb vss 1f
 xinref ref refb vdd vss pfd_inv wn=1.5u wp=3u
 xinfb fb fbb vdd vss pfd_inv wn=1.5u wp=3u
 
-xup refb rstn rstb edgeup armup qbup vdd vss pfd_flop
-xdn fbb rstn rstb edgedn armdn qbdn vdd vss pfd_flop
+xup refb rstn edgeup armup qbup vdd vss pfd_flop
+xdn fbb rstn edgedn armdn qbdn vdd vss pfd_flop
 
 * RESET
 * Reset starts only once both qb have crossed, so a late input still gives a full pulse.
-* The rhigh delay into the qb pull-ups is only about 30 ps of the pulse, and the rest is
-* gate delay, which spreads 1.7 times from fast to slow at qb. xbuf in the outputs trims
-* that to about 1.55 times at the pins, which leaves 5 ps of margin at each end of the
-* window. hold forces reset, so the pump stays off while the preset drives vcp.
-xsup qbup setup vdd vss pfd_inv wn=1u wp=2u
-xsdn qbdn setdn vdd vss pfd_inv wn=1u wp=2u
-xrst setup setdn hold rstn vdd vss pfd_reset
-xrdel rstn rstb vss rhigh w=1.05u l=0.96u  ; about 1.5 kOhm into the gate load of rstb, which delays the qb pull-ups
+* Each setup node reaches the reset gate through an rppd, whose RC with that gate's input
+* capacitance delays the reset. The capacitance is gate oxide, not cap_cmim: thin oxide
+* (fast) raises it while the rppd corner lowers the resistance, and its low threshold
+* (fast) keeps it in inversion longer, so the RC moves against the gate delay. A cap_cmim
+* there spread the pulse more (1.67 against 1.55 from ff, 1.26 V, 125 C to ss, 1.14 V,
+* -40 C). hold forces reset, so the pump stays off while the preset drives vcp.
+xsup qbup setup vdd vss pfd_inv wn=0.5u wp=3u  ; high threshold meets qb early in its fall, which saves more at slow than at fast
+xsdn qbdn setdn vdd vss pfd_inv wn=0.5u wp=3u
+xrup setup delayup vss rppd w=0.5u l=6u  ; about 3.2 kOhm, centres the pulse between the slow and fast corners
+xrdn setdn delaydn vss rppd w=0.5u l=6u
+xrst delayup delaydn hold rstn vdd vss pfd_reset
 
 xoup qbup up upb vdd vss pfd_outputs
 xodn qbdn dn dnb vdd vss pfd_outputs
@@ -99,8 +100,9 @@ cwrefb refb vss 2f
 cwfbb fbb vss 2f
 cwsetup setup vss 1f
 cwsetdn setdn vss 1f
-cwrstn rstn vss 1f
-cwrstb rstb vss 3f
+cwdelayup delayup vss 1f
+cwdelaydn delaydn vss 1f
+cwrstn rstn vss 4f
 cwup up vss 10f
 cwupb upb vss 10f
 cwdn dn vss 10f
