@@ -7,7 +7,7 @@ xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={
 
 * rstn = not(a b + hold)
 .subckt pfd_reset a b hold rstn vdd vss
-xmpa rstn a p1 vdd sg13_lv_pmos w=1u l=0.13u as=0.17p ad=0.34p ps=1.34u pd=2.68u  ; release, not timed; lifts all of rstn's gate load within 0.6 ns
+xmpa rstn a p1 vdd sg13_lv_pmos w=1u l=0.13u as=0.17p ad=0.34p ps=1.34u pd=2.68u  ; release, not timed; lifts all of rstn's gate load within 0.75 ns of the pulse's end
 xmpb rstn b p1 vdd sg13_lv_pmos w=1u l=0.13u as=0.17p ad=0.34p ps=1.34u pd=2.68u
 xmph p1 hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.34p ps=4.68u pd=2.34u
 xmna rstn a n1 vss sg13_lv_nmos w=5u l=0.13u as=0.85p ad=1.7p ps=5.34u pd=10.68u  ; its gate is most of the capacitance of the reset RC
@@ -80,12 +80,13 @@ xdn fbb rstn edgedn armdn qbdn vdd vss pfd_flop
 
 * RESET
 * Reset starts only once both qb have crossed, so a late input still gives a full pulse.
-* Each setup node reaches the reset gate through an rppd, whose RC with that gate's input
-* capacitance delays the reset. The capacitance is gate oxide, not cap_cmim: thin oxide
-* (fast) raises it while the rppd corner lowers the resistance, and its low threshold
-* (fast) keeps it in inversion longer, so the RC moves against the gate delay. A cap_cmim
-* there spread the pulse more (1.67 against 1.55 from ff, 1.26 V, 125 C to ss, 1.14 V,
-* -40 C). hold forces reset, so the pump stays off while the preset drives vcp.
+* Each setup node reaches the reset gate through an rppd, which with that gate's input
+* capacitance delays the reset by about 50 ps at tt. The capacitance is gate oxide rather
+* than cap_cmim: it grows at fast (thinner oxide, lower threshold) while the rppd corner
+* shrinks, so the RC moves against the gate delay. A cap_cmim there spread the pulse 1.67
+* times from ff, 1.26 V, 125 C to ss, 1.14 V, -40 C, against 1.54 with the gate alone. The
+* rest of the pulse is gate delay. hold forces reset, so the pump stays off while the
+* preset drives vcp.
 xsup qbup setup vdd vss pfd_inv wn=0.5u wp=3u  ; high threshold meets qb early in its fall, which saves more at slow than at fast
 xsdn qbdn setdn vdd vss pfd_inv wn=0.5u wp=3u
 xrup setup delayup vss rppd w=0.5u l=6u  ; about 3.2 kOhm, centres the pulse between the slow and fast corners

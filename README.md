@@ -151,7 +151,7 @@ One hand-written subcircuit a file in `circuits/`; `charge_pump`, `divider_chain
 
 | Block | Supply | Ports | Design |
 |---|---|---|---|
-| `pfd` | vdd | ref, fb, hold; up, upb, dn, dnb | two NAND flip-flops on sg13_lv with a NAND reset from both outputs and hold, tapered output stages; reset pulse 161 ps at tt |
+| `pfd` | vdd | ref, fb, hold; up, upb, dn, dnb | two NAND flip-flops on sg13_lv with a NAND reset from both outputs and hold, each output reaching the reset through an rppd into the reset gate's input, tapered output stages; reset pulse 153 ps at tt and 123 to 195 ps over the corners and crossings |
 | `vcp_preset` | vdd | preset; vcp | gated rppd divider and transmission gate, holds vcp near vdd/2 while the PFD is held in reset |
 | `cp_bias`, `cp_opamp`, `cp_core` | vdd | (inside `charge_pump`: up, upb, dn, dnb; vcp) | cascode bias set by rppd; loop 1 copies it into the UP replica, loop 2 copies UP into DN; switches in the drain lines, half-width dummies, charge-removal gates into a buffered dump node; a fixed quarter of each source against rail latch-up |
 | `loop_filter` | | vcp | 2.9 kOhm rppd with 200 pF cap_cmim (30 plates), 4.4 pF cap_cmim (0.136 mm2 of cap_cmim in all); sized for the PFD and pump's measured charge gain near lock and the oscillator's control path |

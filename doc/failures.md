@@ -113,6 +113,120 @@ schematic simulation at the corner named.
   slow / fast, with 55.9 uA within 10 ps against 39.8 uA beyond 150 ps at tt (`signoff sim`
   on the circuits of ad5e218).
 
+- **Reset pulse left its window at the temperature crossings.** The pulse of ddc275d read
+  225.1 ps at ss, 1.14 V, -40 C and 111.5 ps at ff, 1.26 V, 125 C (`pfd` bench with
+  `--at temp`), a 2.02 to 1 spread against the window's 1.67. Two parts of it moved with
+  the gates. The rhigh between rstn and rstb has a negative temperature coefficient and a
+  25% corner, so at ss, 1.14 V, -40 C with wcs passives it is 1.45 times its typical value,
+  and at ff, 1.26 V, 125 C with bcs passives 0.6 times. Its slow edge then drove the qb
+  pull-ups directly, and their turn-on followed the PMOS threshold. We tried three ways to
+  set the delay by an RC, each in a scratch deck that holds the `pfd` bench's netlist and
+  loads (the extracted pump of the tt run on 5000c13) for the aligned cycle alone, with the
+  kit's corner libraries set by hand. Figures are reset_ps at tt, at ss, 1.14 V, -40 C with
+  wcs passives, and at ff, 1.26 V, 125 C with bcs passives (schematic PFD, extracted pump).
+
+  | Attempt | reset_ps tt / ss cold / ff hot | spread |
+  |---|---|---|
+  | 1. rppd of 3.2 kOhm from rstn into a 1u/0.3u nmos gate, then two inverters to rstb | 185.9 / 241.0 / 147.2 | 1.64 |
+  | 1a. the same with 5.1 kOhm, a 1u/0.5u nmos and a low-threshold first inverter | 258.8 / 337.6 / 205.1 | 1.65 |
+  | 2. rppd of 1.6 kOhm from each setup node into a 2.6 um cap_cmim at the reset gate's input, rstb tied to rstn | 178.6 / 234.6 / 140.3 | 1.67 |
+  | 3. rppd of 3.2 kOhm from each setup node into the reset gate's own input capacitance, rstb tied to rstn | 151.3 / 191.0 / 123.7 | 1.54 |
+
+  In the first attempt the RC itself held still (15.4 / 15.7 / 15.6 ps from rstn to the
+  capacitor's half swing), but the two inverters that squared its slow edge took 80 ps at
+  tt and spread 1.8 times, so the pulse grew by more than the RC. In the second the
+  cap_cmim follows the passives' corner with the rppd, so the RC spread with the gates (27.2
+  / 30.5 / 25.5 ps from setup to the capacitor's half swing). The third uses gate oxide as
+  the capacitor: its RC read 18.4 / 19.2 / 20.2 ps (at l = 7u), against the gates, since the
+  thinner oxide and lower threshold at fast raise the capacitance while the rppd corner
+  lowers the resistance. Taking rstb from rstn also drops the slow edge into the qb
+  pull-ups. The third was kept and sized in the same scratch deck:
+
+  | Change from attempt 3 | reset_ps tt / ss cold / ff hot |
+  |---|---|
+  | rppd l = 7u | 158.7 / 200.1 / 129.8 |
+  | reset gate pull-down 8u | 157.2 / 198.3 / 126.3 |
+  | reset gate pull-down 8u, pull-ups 2u and 4u | 177.8 / 224.5 / 143.9 |
+  | qb pull-up 12u | 142.3 / 180.3 / 116.5 |
+  | rppd l = 3u and a 1u/0.5u nmos gate on each delayed node | 133.5 / 169.7 / 108.7 |
+  | reset gate pull-ups 1u and 2u, rppd l = 5u | 151.9 / 192.1 / 124.2 |
+  | the same with rppd l = 0.5u (about 330 Ohm) | 115.3 / 147.7 / 93.5 |
+  | the same with rppd l = 5u and setup inverters 0.5u/3u | 138.4 / 174.0 / 113.0 |
+
+  With the reset gate's pull-ups at 1u and 2u, so that rstn returns within 0.6 ns, and rppd
+  at l = 5u, the `pfd` bench read 158.1 / 205.7 / 124.5 ps at tt / slow / fast (`signoff sim`
+  on 5000c13 with that change, not committed). Without the
+  rhigh's temperature coefficient the extremes had moved to the locked slow and fast corners,
+  where the passives follow the gates. A wide-pmos setup inverter, which meets qb early in
+  its fall and so saves more at slow than at fast, brought that to 195.4 / 122.7 ps with rppd
+  at l = 6u (scratch deck). A weaker first output inverter (10u/5u) shortened slow further
+  (170.6 / 110.6 ps) but moves the output stages that set the charge gain near lock, so it
+  was not taken.
+
+  The PFD of 9bdc9a2 is attempt 3 with rppd at l = 6u (about 3.2 kOhm), reset gate pull-ups
+  1u and 2u, and setup inverters 0.5u/3u. The RC carries 52.3 / 59.5 / 45.3 ps of its pulse
+  at tt / slow / fast (the scratch deck with the rppd cut to l = 0.5u reads 100.8 / 135.9 /
+  77.4 ps), about a third, and spreads 1.31 times where the gates spread 1.76. The resistor
+  does not carry most of the pulse: the loop's gates alone (qb to setup, the reset gate into
+  all 31 um of rstn's load, the qb pull-up and the output stages) take 77 ps at fast, so a
+  larger RC share would need a shorter gate loop. rstn is back above 90% of the supply 0.52
+  ns after the pulse at tt and 0.70 ns at slow. `pfd` bench on 9bdc9a2 (schematic PFD,
+  extracted pump), at the nine points:
+
+  | Point | Process, supply, temperature, passives | reset_ps | skew_ps | up / dn complement, ps | ref / fb lead for 20 ps, ps |
+  |---|---|---|---|---|---|
+  | tt | tt, 1.2 V, 27 C, typical passives | 153.1 | 0.12 | 5.8 / 5.8 | 21.8 / 21.8 |
+  | slow | ss, 1.14 V, 125 C, wcs passives | 195.4 | 0.14 | 5.3 / 5.3 | 22.6 / 22.6 |
+  | fast | ff, 1.26 V, -40 C, bcs passives | 122.7 | 0.09 | 2.9 / 2.9 | 21.3 / 21.3 |
+  | fast at 125 C | ff, 1.26 V, 125 C, bcs passives | 125.1 | 0.08 | 1.2 / 1.2 | 21.9 / 21.9 |
+  | slow at -40 C, also the first crossing | ss, 1.14 V, -40 C, wcs passives | 192.5 | 0.15 | 9.0 / 9.0 | 22.3 / 22.2 |
+  | second crossing | ff, 1.14 V, 125 C, bcs passives | 141.3 | 0.09 | 1.2 / 1.2 | 22.0 / 22.1 |
+  | third crossing | ss, 1.14 V, 125 C, bcs passives | 184.8 | 0.14 | 5.2 / 5.2 | 23.1 / 23.2 |
+  | fourth crossing | ff, 1.26 V, -40 C, wcs passives | 132.5 | 0.09 | 2.9 / 2.9 | 21.1 / 21.1 |
+
+  The slow corner at -40 C and the first crossing are one point, so the nine points are
+  eight runs. The locked corners ran with `signoff sim ... pfd --corner X`, the temperature
+  and supply crossings with `--at temp=` and `--at vdd=`, and the two crossings whose
+  passives the locked corners do not hold from a scratch clone whose limits copy had two
+  more corners (ss with bcs passives, ff with wcs passives); that copy was not committed.
+  The pulse spreads 1.59 times from its shortest (fast) to its longest (slow), inside the
+  window's 1.67, with 2.7 ps to spare at fast and 4.6 ps at slow. Held, UP and DN stay
+  below 0.05 mV at every point, and a 20 ps lead reads 21.1 to 23.2 ps of width difference
+  (24.1 and 24.4 ps at tt before).
+
+  The longest pulse is at slow (195.4 ps) and the shortest at fast (122.7 ps); among the
+  crossings the longest is ss, 1.14 V, -40 C (192.5 ps) and the shortest ff, 1.26 V, 125 C
+  (125.1 ps). We ran the `monitor` bench there with every one of its UP and DN widths moved
+  by the same amount, so that their mean is the PFD's pulse and their differences stay, in
+  the scratch clone (the bench file there was edited and restored, nominal devices):
+
+  | Point | Widths moved by | vint_max_v | codes +20 / -20 / +40 / -40 | error_plus / minus, ps | full_scale_ps |
+  |---|---|---|---|---|---|
+  | slow | +35.4 ps | 0.347 | 3 / -5 / 7 / -8 | 2.91 / 1.97 | 36.6 |
+  | ss, 1.14 V, -40 C, wcs passives | +35.4 ps | 0.362 | 3 / -5 / 7 / -8 | 2.91 / 1.97 | 36.6 |
+  | fast | -37.3 ps | 0.430 | 3 / -5 / 7 / -8 | 2.91 / 1.97 | 36.6 |
+
+  With the longest pulse and the merge gates' stretch the integrator peaks at 0.36 V, well
+  inside its 0.75 V of headroom, and the codes are those of the unchanged bench.
+
+  The `model` bench on 9bdc9a2 (packet table at vcp 0.6 V with the PFD driving the extracted
+  pump, and the loop model over every band and N):
+
+  | Figure | tt | slow | fast | before (CI run of 47043ea) |
+  |---|---|---|---|---|
+  | charge gain within 10 ps, uA | 47.1 | 40.2 | 52.0 | 56 / 47.7 / 62 |
+  | charge gain beyond 150 ps, uA | 39.7 | 33.1 | 44.6 | |
+  | charge_gain_ratio (at most 1.5) | 1.19 | 1.21 | 1.16 | 1.33 at each |
+  | bandwidth_low, MHz (at least 1) | 1.48 | 1.55 | 1.65 | 1.64 / 1.70 / 1.81 |
+  | bandwidth_high, MHz (at most 4) | 2.02 | 1.97 | 2.45 | 2.27 / 2.18 / 2.72 |
+  | phase_margin, deg (at least 55) | 67.8 | 68.4 | 66.7 | 68.3 / 68.1 / 67.3 |
+  | jitter, ps (at most 8, pending) | 13.9 | 12.8 | 15.6 | 13 / 12.1 / 14.6 |
+
+  The gain near lock fell by 15 to 16%, because a locked pulse now ends later after the
+  output stages have settled, so both bandwidths stay more than 10% inside 1 and 4 MHz and
+  the filter was left as it is. The jitter estimate, already over its row, rose by 0.7 to
+  1 ps with the lower bandwidth.
+
 ## Oscillator
 
 - **Ring latched.** All three stages were wired non-inverting. Fixed by crossing the inputs of
