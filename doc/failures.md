@@ -222,10 +222,9 @@ schematic simulation at the corner named.
   | phase_margin, deg (at least 55) | 67.8 | 68.4 | 66.7 | 68.3 / 68.1 / 67.3 |
   | jitter, ps (at most 8, pending) | 13.9 | 12.8 | 15.6 | 13 / 12.1 / 14.6 |
 
-  The gain near lock fell by 15 to 16%, because a locked pulse now ends later after the
-  output stages have settled, so both bandwidths stay more than 10% inside 1 and 4 MHz and
-  the filter was left as it is. The jitter estimate, already over its row, rose by 0.7 to
-  1 ps with the lower bandwidth.
+  The gain near lock fell by 15 to 16% and the ratio with it; we did not trace why. Both
+  bandwidths stay more than 10% inside 1 and 4 MHz, so the filter was left as it is. The
+  jitter estimate, already over its row, rose by 0.7 to 1 ps with the lower bandwidth.
 
 ## Oscillator
 
