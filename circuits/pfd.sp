@@ -38,7 +38,7 @@ xbpa armb arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 xbnr armb rstn b1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.085p ad=0.17p ps=0.84u pd=1.68u
 xbna b1 arm vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.085p ps=1.68u pd=0.84u
 * qb = nand(edge, arm, rstn)
-xqpr qb rstn vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; its rise ends the pulse, on the heavy qb
+xqpr qb rstn vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; its rise ends the pulse; wide for the heavy qb
 xqpa qb arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xqpe qb edge vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xqne qb edge q1 vss sg13_lv_nmos w=8u l=0.13u as=1.36p ad=2.72p ps=8.34u pd=16.68u  ; set edge, later input on top; wide so qb settles low before rstn cuts it
@@ -82,11 +82,11 @@ xdn fbb rstn edgedn armdn qbdn vdd vss pfd_flop
 * Reset starts only once both qb have crossed, so a late input still gives a full pulse.
 * Each setup node reaches the reset gate through an rppd, which with that gate's input
 * capacitance delays the reset by about 50 ps at tt. The capacitance is gate oxide rather
-* than cap_cmim: it grows at fast (thinner oxide, lower threshold) while the rppd corner
-* shrinks, so the RC moves against the gate delay. A cap_cmim there spread the pulse 1.67
-* times from ff, 1.26 V, 125 C to ss, 1.14 V, -40 C, against 1.54 with the gate alone. The
-* rest of the pulse is gate delay. hold forces reset, so the pump stays off while the
-* preset drives vcp.
+* than cap_cmim: it grows at fast (thinner oxide, lower threshold), where the rppd is at its
+* lowest, so the RC's part spreads 1.31 times from fast to slow against the gates' 1.76. A
+* cap_cmim there spread the pulse 1.67 times from ff, 1.26 V, 125 C to ss, 1.14 V, -40 C,
+* against 1.54 with the gate's own capacitance. The rest of the pulse is gate delay. hold
+* forces reset, so the pump stays off while the preset drives vcp.
 xsup qbup setup vdd vss pfd_inv wn=0.5u wp=3u  ; high threshold meets qb early in its fall, which saves more at slow than at fast
 xsdn qbdn setdn vdd vss pfd_inv wn=0.5u wp=3u
 xrup setup delayup vss rppd w=0.5u l=6u  ; about 3.2 kOhm, centres the pulse between the slow and fast corners
