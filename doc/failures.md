@@ -222,6 +222,12 @@ schematic simulation at the corner named.
   | phase_margin, deg (at least 55) | 67.8 | 68.4 | 66.7 | 68.3 / 68.1 / 67.3 |
   | jitter, ps (at most 8, pending) | 13.9 | 12.8 | 15.6 | 13 / 12.1 / 14.6 |
 
+  At the shortest crossing, ff, 1.26 V, 125 C with bcs passives (`model` bench with `--at
+  temp=125`, pulse 125.0 ps in its packet deck), the gain reads 36.8 uA within 10 ps and
+  30.3 uA beyond 150 ps (charge_gain_ratio 1.21), bandwidth 1.18 to 1.61 MHz and phase
+  margin 62.0 degrees. The lower bandwidth there follows the pump's lower current when hot,
+  and keeps 7% above the 10% margin.
+
   The gain near lock fell by 15 to 16% and the ratio with it; we did not trace why. Both
   bandwidths stay more than 10% inside 1 and 4 MHz, so the filter was left as it is. The
   jitter estimate, already over its row, rose by 0.7 to 1 ps with the lower bandwidth.
