@@ -226,7 +226,7 @@ schematic simulation at the corner named.
   temp=125`, pulse 125.0 ps in its packet deck), the gain reads 36.8 uA within 10 ps and
   30.3 uA beyond 150 ps (charge_gain_ratio 1.21), bandwidth 1.18 to 1.61 MHz and phase
   margin 62.0 degrees. The lower bandwidth there follows the pump's lower current when hot,
-  and keeps 7% above the 10% margin.
+  and stays 18% above 1 MHz.
 
   The gain near lock fell by 15 to 16% and the ratio with it; we did not trace why. Both
   bandwidths stay more than 10% inside 1 and 4 MHz, so the filter was left as it is. The
