@@ -196,9 +196,10 @@ schematic simulation at the corner named.
 
   The longest pulse is at slow (195.4 ps) and the shortest at fast (122.7 ps); among the
   crossings the longest is ss, 1.14 V, -40 C (192.5 ps) and the shortest ff, 1.26 V, 125 C
-  (125.1 ps). We ran the `monitor` bench there with every one of its UP and DN widths moved
-  by the same amount, so that their mean is the PFD's pulse and their differences stay, in
-  the scratch clone (the bench file there was edited and restored, nominal devices):
+  (125.1 ps). We ran the `monitor` bench at slow, at the longest crossing and at fast with
+  every one of its UP and DN widths moved by the same amount, so that their mean is the
+  PFD's pulse there and their differences stay, in the scratch clone (the bench file there
+  was edited and restored, nominal devices):
 
   | Point | Widths moved by | vint_max_v | codes +20 / -20 / +40 / -40 | error_plus / minus, ps | full_scale_ps |
   |---|---|---|---|---|---|
@@ -222,15 +223,19 @@ schematic simulation at the corner named.
   | phase_margin, deg (at least 55) | 67.8 | 68.4 | 66.7 | 68.3 / 68.1 / 67.3 |
   | jitter, ps (at most 8, pending) | 13.9 | 12.8 | 15.6 | 13 / 12.1 / 14.6 |
 
+  The gain near lock fell by 15 to 16% and the ratio with it; we did not trace why. Both
+  bandwidths stay more than 10% inside 1 and 4 MHz, so the filter was left as it is. The
+  jitter estimate, already over its row, rose by 0.7 to 1 ps with the lower bandwidth.
+
   At the shortest crossing, ff, 1.26 V, 125 C with bcs passives (`model` bench with `--at
   temp=125`, pulse 125.0 ps in its packet deck), the gain reads 36.8 uA within 10 ps and
   30.3 uA beyond 150 ps (charge_gain_ratio 1.21), bandwidth 1.18 to 1.61 MHz and phase
   margin 62.0 degrees. The lower bandwidth there follows the pump's lower current when hot,
   and stays 18% above 1 MHz.
 
-  The gain near lock fell by 15 to 16% and the ratio with it; we did not trace why. Both
-  bandwidths stay more than 10% inside 1 and 4 MHz, so the filter was left as it is. The
-  jitter estimate, already over its row, rose by 0.7 to 1 ps with the lower bandwidth.
+  The `preset` bench at tt reads the same held vcp (0.548 V) and UP and DN below 0.014 mV
+  while held, but release_step_mv of -71.1 mV against -40.9 mV on 5000c13 (vcp 300 ns after
+  release, with fb 7% fast). No row reads it, and we did not trace it.
 
 ## Oscillator
 
