@@ -7,9 +7,12 @@ the design does about it and the test or run that covers it. Findings 17 to 21 c
 second reading of the plan and the specification; they were not simulated when raised.
 Findings 22 to 26 come from a reading of the plan as built on the schematic, 27 from the
 whole loop run on transistors at tt, 28 to 31 and 33 from a reading of the corners, the
-logic and the model, 32 and 35 from the loop-gain work on the PFD, the pump and the
-transistors-alone runs, 36 from a clean-clone CI run of commit 974ad75, and 37 to 40 from a
-reading of the drawn pump's plan against the configurations.
+logic and the model, and 32 and 34a from the loop-gain work on the PFD, the pump and the
+transistors-alone runs. From 35 on, the numbers are those of the plan's fourth and fifth
+reviews: 35 to 37 come from a clean-clone CI run of commit 974ad75 and its noise breakdown,
+38 to 42 from a reading of the drawn pump's plan against the configurations, 43 to 47 from
+a reading of the project as built at commit 5000c13, 48 from its lock bench and 49 from its
+first command on a fresh clone.
 
 Logic findings name the cases of the logic testbench (``logic`` bench, ``model/logic_bench.cpp``),
 which closes the loop through the C++ model around the Verilated logic on band curves from the
@@ -317,7 +320,7 @@ which closes the loop through the C++ model around the Verilated logic on band c
        29), and the loop filter is scaled by 0.85 so that slow's crossover stays under 4 MHz:
        phase_margin 63.1 / 56.9 / 60.9 degrees (commit cf2a5c4).
      - ``model`` bench rows ``phase_margin`` and ``control_pole`` at every corner
-   * - 35
+   * - 34a
      - Found by the transistors-alone runs of cef753a (``make lock-full``), not by reading. The
        filter was sized for a charge gain near lock of 3 to 6 times Icp, so the loop that
        acquires from a large offset, where the gain is Icp, ran near 0.3 MHz: the phase swung
@@ -333,6 +336,19 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - ``model`` bench rows ``charge_gain_ratio``, ``bandwidth_low``, ``bandwidth_high`` and
        ``phase_margin`` at every corner; the ``lock`` bench; the transistors-alone runs in the
        README
+   * - 35
+     - A script of our own read the limits file with awk and judged the filter's margin and
+       bandwidth rows, and the planted filter fault was caught by that script. A change in the
+       limits, or in how signoff reads a row, would not be seen, and the catch proved the
+       script rather than the sign-off.
+     - serious
+     - The ``filter_loop`` bench's figures are rows of our configuration at tt
+       (``filter_margin``, ``filter_bandwidth_low`` and ``filter_bandwidth_high``, the
+       bandwidths 10% inside the specification's), and the fault ``filter_resistor_wide``
+       names ``spec:filter_margin``. The script and its make target are gone. The fault also
+       moves ``phase_margin`` of the model bench, since both read the same filter.
+     - ``signoff/grainlock.toml`` rows ``filter_margin``, ``filter_bandwidth_low``,
+       ``filter_bandwidth_high``; fault ``filter_resistor_wide``
    * - 36
      - CI took 563 CPU minutes and 78 to 92 minutes on 8 cores. The lock bench took 54 to 76
        CPU minutes a corner and started some 15 minutes in, behind the pump's mismatch
@@ -345,13 +361,22 @@ which closes the loop through the C++ model around the Verilated logic on band c
        35 CPU minutes a corner from 7 minutes in.
      - the clean-clone ``.ci/run`` and each bench's CPU minutes in the README
    * - 37
+     - The bands span 4.8:1 where the corners and the band room need about 2.6:1, so each
+       band tunes about +-15% with a Kvco of 1.4 to 1.9 GHz/V. The V-to-I's noise enters
+       through Kvco and the replica loop's through the loads' authority on vgp, so the surplus
+       range is paid twice in phase noise.
+     - serious
+     - A larger fixed share of the bank, narrowing the range toward 2.6:1. Not built yet: it
+       belongs to the oscillator's noise work.
+     - open: ``oscillator_noise`` and ``jitter`` in ``signoff/pending``
+   * - 38
      - The row on the drawn pump's mismatch, with 10 samples and no corners, would run at the
        typical corner alone, so the drawn sources and op-amp inputs would never be judged at
        slow, where they have least headroom.
      - serious
      - The row runs its 10 samples at tt, slow and fast.
      - ``signoff/charge_pump.toml`` row ``pump_mismatch_extracted``
-   * - 38
+   * - 39
      - Once cp_core is drawn, every pump bench simulates its extraction, which a patch of the
        schematic alone does not reach, so the circuit fault on the pump would be lost.
      - serious
@@ -359,15 +384,22 @@ which closes the loop through the C++ model around the Verilated logic on band c
        replica wired to the DN source), with ``make layout`` as its build, so LVS still
        matches and the extracted pump carries it.
      - fault ``pump_dn_replica_drain``, caught by ``pump_mismatch_nominal``
-   * - 39
+   * - 40
+     - bandwidth_high read 3.97 MHz at slow against 4, with the filter sized for a gain near
+       lock that the drawn switch nodes and gate lines move.
+     - serious
+     - The filter keeps at least 10% from both bandwidth limits and 55 degrees at every
+       corner, measured on the extracted pump.
+     - ``model`` bench rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at every
+       corner; ``filter_bandwidth_low`` and ``filter_bandwidth_high`` at tt
+   * - 41
      - The drawn pump adds a device for every finger to each loop bench, and DRC, LVS,
        extraction and its own samples besides; run after the loop's configuration on every
        core, it would hold the lock bench back.
      - serious
-     - Both configurations run side by side, the pump's on three cores and the loop's on the
-       rest (``make signoff``).
-     - the clean-clone ``.ci/run`` in the README
-   * - 40
+     - Both configurations run side by side within a budget of 500 CPU minutes (finding 43).
+     - the clean-clone ``.ci/run`` in the README, with its CPU minutes
+   * - 42
      - The DC rows repeat the schematic's sizes, while a drawing changes the charge of the
        switch nodes, on which the removal devices were tuned, and the dump buffer's offset
        times their capacitance.
@@ -375,6 +407,82 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - Rows on the extracted pump at tt, slow and fast: the net charge per locked cycle
        (nominal, and the worst of 10 samples) within 1 fC, the static phase error it gives
        with mismatch, and the recovery of the copy loops and dump buffer after vcp visits a
-       rail. The charge stayed within 1 fC, so the removal devices were not retuned.
+       rail.
      - ``signoff/charge_pump.toml`` rows ``pump_charge``, ``pump_charge_extracted_mismatch``,
        ``static_phase_error_mismatch`` and ``pump_recover``
+   * - 43
+     - The two configurations ran side by side on a fixed split of three and five cores. The
+       pump's ended about minute 57 and the loop's at 69, so three cores stood idle for 12
+       minutes, and CI took 71.7 minutes and 497 CPU minutes before the flow joins it.
+     - serious
+     - Both configurations take a job slot for every core, the pump's at nice 10, so its
+       runs fill whatever cores the loop leaves idle and take every core once the loop's
+       ends, while the lock bench, the longest chain, keeps its own. The pump's locked-pulse
+       bench costs about 3 CPU minutes a run instead of 4.3. CI counts every run folder's CPU
+       minutes (``tools/bench_cpu.py``) and prints when each configuration ended.
+       @CI43@
+     - the clean-clone ``.ci/run`` in the README, with each bench's CPU minutes
+   * - 44
+     - The plan timed fb at 400 MHz from a 9.2 GHz ceiling, but the divider bench runs the
+       ring at band 7 with vcp at vdd at 9.685 GHz at fast, so fb reaches 403.6 MHz at N = 24,
+       and the oscillator's redesign moves the ceiling again.
+     - serious
+     - fb is timed at the divider bench's measured ceiling over 24 plus 5%, at least 425 MHz
+       today. Not built yet: the flow comes after the oscillator's noise work.
+     - open: the flow's clock period against the divider bench's ceiling (``flow`` in
+       ``signoff/pending``)
+   * - 45
+     - The reset pulse read 225.1 ps at ss, 1.14 V, -40 C and 111.5 ps at ff, 1.26 V, 125 C,
+       a 2.02:1 spread against the 1.67:1 of its 120 to 200 ps window. The rhigh carried only
+       about 30 ps, so no scaling of the gate-delay pulse fitted both ends.
+     - serious
+     - The reset gate's inputs are delayed by an rppd into the reset gate's own input
+       capacitance, and rstb is taken from rstn. The RC carries about a third of the pulse
+       (52 / 60 / 45 ps at tt / slow / fast) and gate delay the rest, so the delay is not
+       set mostly by the RC, but the pulse reads 122.7 to 195.4 ps at the nine points, a
+       1.59:1 spread inside the window's 1.67. The monitor's integrator peaks at 0.36 V with
+       the longest pulse and a 35 ps stretch, and at the shortest point (fast at 125 C) the
+       gain near lock is 36.8 uA with a ratio of 1.21 and a bandwidth of 1.18 to 1.61 MHz.
+     - ``pfd`` bench at tt, slow, fast, both corners at the other end of temperature and the
+       four crossings (doc/failures.md, PFD); the ``monitor`` and ``model`` benches at the two
+       ends
+   * - 46
+     - The oscillator's noise work came after the datasheet and the transistors-alone runs,
+       yet it changes the ring's current, the tuning curves, Kvco, the replica loop and the
+       filter, so those would describe a ring that no longer exists.
+     - serious
+     - The order of the remaining work is these repairs, then the oscillator's noise, then
+       the flow, the crossings, the transistors-alone runs and the datasheet, on the final
+       circuits.
+     - open: the datasheet's runs name the final commit (``datasheet`` in ``signoff/pending``)
+   * - 47
+     - The oscillator's noise budget (replica -95, ring -90, V-to-I -92, bias -98 dBc/Hz)
+       sums to -86.8 dBc/Hz, not -87.5, which leaves 0.8 dB against -86. More current buys
+       the ring only 10 log of its power ratio.
+     - serious
+     - A budget that sums to -87.5 or less, for example replica -98, ring -89, V-to-I -96 and
+       bias -100, with the ring's share cut where its own noise sources put it. Not built yet:
+       it belongs to the oscillator's noise work.
+     - open: the ``model`` bench's noise by source at every corner (``oscillator_noise`` in
+       ``signoff/pending``)
+   * - 48
+     - The settling run on the extracted pump read 5.12 / 2.59 / 10.9 ps of static phase
+       error, while ``pump_charge`` drove the pump with ideal 150 ps pulses and read 0.16 to
+       0.20 fC. The PFD's outputs skew each complement pair by 14 to 36 ps, because the
+       monitor loads up and dn alone, and the drawn switch nodes are unequal, so the bench
+       judged pulses the loop never makes.
+     - serious
+     - ``pump_charge`` drives each pump with a PFD of its own, loaded by a monitor. In the
+       pump, a cross-coupled pair aligns each complement pair of switch gates, the removal
+       gates copy their switches, and 120 fF on ncs balances the switch nodes. @PUMP48@
+     - ``pump_charge`` at the PFD's pulses at every corner against the settling run of the
+       ``lock`` bench; ``static_phase_error_mismatch`` and ``pump_charge_extracted_mismatch``
+       on that drive
+   * - 49
+     - ``make lock``, the README's first command, stopped on a fresh clone because no target
+       that runs a bench built the drawn pump's GDS. CI built the layout itself and never saw
+       it.
+     - serious
+     - Every target that runs a bench builds the layouts, and CI checks from a clean tree
+       that ``make lock`` and ``make lock-full`` plan every layout script.
+     - the dry run in ``.ci/run``; @LOCK49@
