@@ -84,11 +84,12 @@ double offset_gain(const std::vector<double>& t, const std::vector<double>& i,
         auto up_widths = widths(t, up, level, from, to);
         auto dn_widths = widths(t, dn, level, from, to);
         if (up_widths.size() != 1 || dn_widths.size() != 1) throw std::runtime_error("offset cycle without one UP and one DN pulse");
-        double difference = up_widths[0] - dn_widths[0];
-        if (!(signs[k] * difference > 1e-12)) throw std::runtime_error("offset cycle whose earlier pulse is not the one planned");
         charge_sum += signs[k] * charge(t, i, from, to);
-        width_sum += signs[k] * difference;
+        width_sum += signs[k] * (up_widths[0] - dn_widths[0]);
     }
+    // The PFD's own mismatch can shift every cycle's width difference by more than the offset,
+    // so the lead is judged on the signed sum: at least 1 ps a cycle the planned way.
+    if (!(width_sum > 1e-12 * signs.size())) throw std::runtime_error("offset cycles whose earlier pulses are not the ones planned");
     return charge_sum / width_sum;
 }
 

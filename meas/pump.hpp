@@ -33,8 +33,8 @@ PulseFigures pulse_figures(const std::vector<double>& t, const std::vector<doubl
 // Charge gain near lock, A: cycle k opens window_lead before first_edge + k * period and
 // carries UP ahead (signs[k] = +1) or DN ahead (-1). The gain is sum(s_k Q_k) over
 // sum(s_k (w_up - w_dn)_k), with the widths measured on the gates, so a charge drifting
-// linearly over the cycles cancels where the signs' moments cancel (+ - - +). A cycle
-// whose width difference lacks its sign, or a missing pulse, is refused.
+// linearly over the cycles cancels where the signs' moments cancel (+ - - +). Cycles whose
+// signed width differences do not add up to the planned lead, or a missing pulse, are refused.
 double offset_gain(const std::vector<double>& t, const std::vector<double>& i,
                    const std::vector<double>& up, const std::vector<double>& dn, double level,
                    double first_edge, double period, const std::vector<int>& signs);

@@ -206,6 +206,19 @@ TEST(offset_gain_cancels_a_linear_drift) {
     CHECK_NEAR(offset_gain(t, current, up, dn, 0.5, 2e-9, 10e-9, {1, -1, -1, 1}), 30e-6, 0.2e-6);
 }
 
+TEST(offset_gain_holds_under_a_width_skew_larger_than_the_offset) {
+    // DN 15 ps shorter in every cycle, so each DN-ahead cycle still has the wider UP pulse
+    std::vector<double> t, up, dn, current;
+    offset_cycles(t, up, dn, current, {1, -1, -1, 1}, 10e-12, 40e-6, 0);
+    for (size_t k = 1; k < t.size(); ++k)
+        if (dn[k] > 0.5 && dn[k - 1] < 0.5) {
+            for (size_t j = k; j < k + 15 && j < t.size(); ++j) dn[j] = 0;
+            k += 15;
+        }
+    for (size_t k = 0; k < t.size(); ++k) current[k] = 40e-6 * (up[k] - dn[k]);
+    CHECK_NEAR(offset_gain(t, current, up, dn, 0.5, 2e-9, 10e-9, {1, -1, -1, 1}), 40e-6, 0.2e-6);
+}
+
 TEST(offset_gain_refuses_a_swapped_lead_and_a_missing_pulse) {
     std::vector<double> t, up, dn, current;
     offset_cycles(t, up, dn, current, {1, -1, -1, 1}, 10e-12, 40e-6, 0);
