@@ -675,8 +675,8 @@ schematic simulation at the corner named.
   |---|---|---|---|
   | pump_charge, fC, nominal, 0.3 / 0.6 / 0.9 V | 0.333 / -0.136 / 0.208 | 0.466 / -0.084 / -0.087 | 0.282 / -0.027 / 0.208 |
   | static phase error at the gain near lock, ps | -8.4 / +3.4 / -5.2 | -14.0 / +2.5 / +2.6 | -6.3 / +0.6 / -4.6 |
-  | pump_charge_extracted_mismatch, 10 samples, fC | 0.180 to 1.217 (sample 3 at 0.9 V) | 0.188 to 0.847 (9 samples) | 0.177 to 1.006 (sample 3 at 0.9 V) |
-  | static_phase_error_mismatch, 10 samples, ps | 4.5 to 29.2 (sample 3) | 5.4 to 25.07 (sample 3, 9 samples) | 4.0 to 22.0 |
+  | pump_charge_extracted_mismatch, 10 samples, fC | 0.180 to 1.217 (sample 3 at 0.9 V) | 0.188 to 0.847 | 0.177 to 1.006 (sample 3 at 0.9 V) |
+  | static_phase_error_mismatch, 10 samples, ps | 4.5 to 29.2 (sample 3) | 5.4 to 25.07 (sample 3) | 4.0 to 22.0 |
   | pump_mismatch_extracted, 10 samples, % | 0.060 to 0.920 | 0.071 to 0.806 | 0.043 to 1.025 |
   | pump_recover, ns | 291 | 361 | 251 |
   | CPU of one nominal pump_charge run, s | 182 | 178 | 182 |
@@ -687,12 +687,14 @@ schematic simulation at the corner named.
   gives +0.6 ps at 0.6 V and -6.3 ps at 0.3 V at fast. The lock bench at tt and slow was not
   run.
   Both mismatch rows miss, in sample 3 at each corner: 1.217 fC and 29.2 ps at tt, 25.07 ps
-  at slow and 1.006 fC at fast, all from the pump at 0.9 V. Sample 9 at slow had not ended by
-  the time of this note. At slow, sample 6 first stopped the measure: the PFD's mismatch made
-  the DN pulse longer than the UP pulse by more than the 10 ps offset, so a DN-ahead cycle
-  still had the wider UP pulse. The measure now asks that the signed width differences of the
+  at slow and 1.006 fC at fast, all from the pump at 0.9 V.
+  At slow, sample 6 first stopped the measure: the PFD's mismatch made the UP pulse longer
+  than the DN pulse by more than the 10 ps offset, so a DN-ahead cycle still had the wider UP
+  pulse. The measure now asks that the signed width differences of the
   four cycles add up to the planned lead, at least 1 ps a cycle, which the gain's formula
-  needs; a swapped lead is still refused. Its samples now carry the
+  needs; a swapped lead is still refused. The slow figures above include sample 6 as the
+  revised measure reads it from that run's own record (0.490 fC, 13.7 ps). Its samples now
+  carry the
   PFD's and the monitor's mismatch as well, which leaves the UP and DN widths up to 7 ps apart
   at the pins, and the 120 fF raise the pump's share too: while both switches are off each
   switch node sits at vdump, so an offset of vdump from vcp puts (C_pcs + C_ncs) (vdump - vcp)
