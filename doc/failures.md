@@ -835,6 +835,23 @@ schematic simulation at the corner named.
   buffer and the copy loops take to recover from a rail, which the PFD's edges do not set, and
   a PFD and a monitor for each of its two pumps over its 1.3 us record would add to CI's
   longest pump run.
+  A fifth attempt put four cp_opamp followers in parallel on vdump, to quarter the output
+  resistance that the UP and DN mismatch current meets there and to average the followers'
+  offsets (`signoff sim` of pump_charge on the PFD of 9bdc9a2, extracted, a working branch
+  not kept). The pump bench's dump offset fell to -0.61 to 2.19 mV over its 30 samples, and
+  nominal pump_charge read 0.363 / 0.491 / 0.330 fC at tt / slow / fast, but the mismatch
+  rows still missed: 1.061 fC and 27.9 ps at tt, 0.956 fC and 30.5 ps at slow (sample 5,
+  at 0.6 V; fast was stopped after three samples, 0.502 fC and 11.4 ps). In that sample the
+  UP and DN widths at the pins agree within 0.8 ps and vdump sits 0.3 mV from vcp, so neither
+  the PFD nor the dump buffer explains it. What moves is the level at which ncs rests while
+  both switches are off: 93.3 mV below vdump in sample 5 at tt against 87.2 mV nominal, set
+  by the drop across the DN removal gate, which should equal the switch's. A mismatch
+  between these minimum-length transmission gates times about 150 fF on ncs gives about
+  0.9 fC, and over the ten samples at tt the charge at 0.6 V follows the ncs swing at about
+  0.37 fC per mV. The three extra followers put 170 to 210 fF on vcp and 80 uA more on the
+  supply, and fix nothing that the rows see, so they were not kept. The next step is in the
+  switch nodes: longer or wider switches and removal gates, alike in every copy, so that
+  their drops match, or less capacitance on ncs with the balance held another way.
 
 ## Drawn pump
 
