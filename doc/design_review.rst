@@ -420,7 +420,10 @@ which closes the loop through the C++ model around the Verilated logic on band c
        ends, while the lock bench, the longest chain, keeps its own. The pump's locked-pulse
        bench costs about 3 CPU minutes a run instead of 4.3. CI counts every run folder's CPU
        minutes (``tools/bench_cpu.py``) and prints when each configuration ended.
-       @CI43@
+       The clean-clone run of c71497a took 62 minutes and about 465 CPU minutes, the two
+       configurations ending 57.0 and 61.6 minutes in, but failed: at nice 10 eight of the
+       pump's runs waited past the 30-minute limit for one run, so the pump's benches now
+       allow 120 minutes a run. No whole run was made after that change.
      - the clean-clone ``.ci/run`` in the README, with each bench's CPU minutes
    * - 44
      - The plan timed fb at 400 MHz from a 9.2 GHz ceiling, but the divider bench runs the
@@ -474,7 +477,11 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - serious
      - ``pump_charge`` drives each pump with a PFD of its own, loaded by a monitor. In the
        pump, a cross-coupled pair aligns each complement pair of switch gates, the removal
-       gates copy their switches, and 120 fF on ncs balances the switch nodes. @PUMP48@
+       gates copy their switches, and 120 fF on ncs balances the switch nodes. The settling run
+       reads +2.04 / -2.45 / -0.50 ps and the pump bench, taken to the same vcp, +1.10 /
+       -2.07 / -2.20 ps (CI run of c71497a). The two rows on the charge with mismatch are
+       missed at tt and slow on this drive (1.08 fC, 32.2 ps) and stay in
+       ``signoff/pending``.
      - ``pump_charge`` at the PFD's pulses at every corner against the settling run of the
        ``lock`` bench; ``static_phase_error_mismatch`` and ``pump_charge_extracted_mismatch``
        on that drive
@@ -485,4 +492,5 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - serious
      - Every target that runs a bench builds the layouts, and CI checks from a clean tree
        that ``make lock`` and ``make lock-full`` plan every layout script.
-     - the dry run in ``.ci/run``; @LOCK49@
+     - the dry run in ``.ci/run``; ``make lock`` from a fresh clone of b7fefe7 with an empty
+       HOME, exit 0 after 41.5 minutes (README, Use)

@@ -19,55 +19,73 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads) with the pump's three blocks extracted from their layout, or from the loop model, as the Run column says. The CI run of `.ci/run` on a clean clone of commit 47043ea with an empty HOME ran both configurations side by side, the drawn pump's on three cores and the loop's on five, and ended SIGNOFF OPEN for the loop (31 of 36 rows met, three planted faults caught, every row not met in `signoff/pending`) and SIGNOFF PASS for the drawn pump (see Drawn pump), exit 0, in 72 minutes on 8 cores; the last transistors-alone run shared one core with it for its first 15 minutes. Its CPU minutes were not counted. The pump's configuration took 56 minutes of its rows on its three cores, 33 `pump_charge` runs of about 4 CPU minutes each on the extracted pump among them. Before the pump was drawn, the clean-clone runs of a216bf3 and 2b980e9 (the same circuits) took 73 minutes (about 428 CPU minutes, beside three transistors-alone runs) and 49 minutes (beside three transistors-alone runs at the lowest priority). The figures below are those of the run of 47043ea, unless the Run column names another. The oscillator is that of commit bafda29: a multiplier-biased V-to-I with a fourfold copy, a lead of 0.87 pF through 1 kOhm from vcp into ictl, no replica compensation capacitor, and rhigh beside rppd in the ring loads and r0 for temperature drift. The logic bench's band tables were remade on it. The loop runs use the specification's two-run form at every corner (see Loop runs below). Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads) with the pump's three blocks extracted from their layout, or from the loop model, as the Run column says. The run of `.ci/run` on a clean clone of commit c71497a with an empty HOME ran both configurations side by side, each with a job slot for every core and the pump's at nice 10, in 62 minutes on 8 cores and about 465 CPU minutes (see CI time). It ended SIGNOFF OPEN for the loop (34 of 39 rows met, three planted faults caught, every row not met in `signoff/pending`) but SIGNOFF FAIL for the drawn pump, because eight of its `pump_charge` runs passed the 30-minute limit for one run, so that run failed; the pump's rows were run again on the same tree (see Drawn pump), and its benches now allow 120 minutes a run. The figures below are those of that run, unless the Run column names another. It runs the PFD whose reset passes through an rppd (commit 9bdc9a2) and the pump whose switch gates are aligned and whose removal gates copy the switches (5b739ea). The oscillator is that of commit bafda29: a multiplier-biased V-to-I with a fourfold copy, a lead of 0.87 pF through 1 kOhm from vcp into ictl, no replica compensation capacitor, and rhigh beside rppd in the ring loads and r0 for temperature drift. The logic bench's band tables were remade on it. The loop runs use the specification's two-run form at every corner (see Loop runs below). Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.4 GHz | 1.03 | 0.806 | 1.37 | `vco` bench, CI run of 47043ea | met |
-| band_high | >= 3.2 GHz | 4.93 | 3.83 | 6.73 | `vco` bench, CI run of 47043ea | met |
-| band_overlap | >= 20 % | 25.6 | 32.5 | 21.6 | `vco` bench, CI run of 47043ea | met |
+| band_low | <= 2.4 GHz | 1.03 | 0.806 | 1.37 | `vco` bench, CI run of c71497a | met |
+| band_high | >= 3.2 GHz | 4.93 | 3.83 | 6.73 | `vco` bench, CI run of c71497a | met |
+| band_overlap | >= 20 % | 25.6 | 32.5 | 21.6 | `vco` bench, CI run of c71497a | met |
 | divider_ratio | 0 errors | 0 | 0 | 0 | `divider` bench, 11 cases; the ring cases at band 7 and vcp = vdd run 6.40 / 4.03 / 9.69 GHz (CI run of 9336f79) | met; the ring case's start mended after the CI run of 2206fd9 (doc/failures.md) |
-| pump_mismatch | <= 2 % | 0.0612 to 0.608 | 0.0475 to 0.487 | 0.0521 to 0.713 | `pump` bench, 10 samples each, CI run of 47043ea | met |
-| lock_typical | <= 5 ps | 0.14 | | | settling run, `lock` bench, CI run of 47043ea | met |
-| lock_every_corner | <= 5 ps | 0.14 | 0.468 | 0.0532 | settling run, `lock` bench, 3 us at slow, CI run of 47043ea | met |
-| divide_count | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of 47043ea | met |
-| correction_sign | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of 47043ea | met |
-| static_phase_error | <= 25 ps | 5.12 | 2.59 | 10.9 | settling run, `lock` bench, CI run of 47043ea | met |
-| reference_spur | <= -35 dBc | -90.5 | -83.2 | -98.4 | settling run, `lock` bench, CI run of 47043ea | met |
-| power | <= 40 mW | 27.5 | | | ten cycles on transistors, `lock` bench, CI run of 47043ea | met (row at tt) |
-| monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of 47043ea | met |
-| monitor_minus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of 47043ea | met |
-| monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each, CI run of 47043ea | met |
-| model_agreement | <= 20 % | 5.26 | 5.18 | 6.12 | `lock` bench, model with the pump's memory against the settling run, CI run of 47043ea | met |
-| spur_agreement (stretch) | <= 6 dB | 14.6 | 2.06 | 33.5 | `lock` bench, CI run of 47043ea | met at slow |
-| bandwidth_low | >= 1 MHz | 1.64 | 1.7 | 1.81 | `model` bench, model, CI run of 47043ea | met |
-| bandwidth_high | <= 4 MHz | 2.27 | 2.18 | 2.72 | `model` bench, model, CI run of 47043ea | met |
-| phase_margin | >= 55 deg | 68.3 | 68.1 | 67.3 | `model` bench, model, CI run of 47043ea, with the measured control pole in the open loop | met |
-| jitter | <= 8 ps | 13 | 12.1 | 14.6 | `model` bench, model, CI run of 47043ea; estimate from .noise and the ring's impulse sensitivity | unmet, pending |
-| lock_time (stretch) | <= 8 us | 2.29 | 2.96 | 2.43 | model, cold starts through the logic, CI run of 47043ea | met |
+| pump_mismatch | <= 2 % | 0.0604 to 0.92 | 0.0712 to 0.806 | 0.0429 to 1.03 | `pump` bench, 10 samples each, CI run of c71497a | met |
+| lock_typical | <= 5 ps | 0.0104 | | | settling run, `lock` bench, CI run of c71497a | met |
+| lock_every_corner | <= 5 ps | 0.0104 | 0.344 | 0.128 | settling run, `lock` bench, 3 us at slow, CI run of c71497a | met |
+| divide_count | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of c71497a | met |
+| correction_sign | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of c71497a | met |
+| static_phase_error | <= 25 ps | 2.04 | 2.45 | 0.499 | settling run, `lock` bench, CI run of c71497a | met |
+| reference_spur | <= -35 dBc | -85.5 | -84.1 | -88 | settling run, `lock` bench, CI run of c71497a | met |
+| power | <= 40 mW | 27.5 | | | ten cycles on transistors, `lock` bench, CI run of c71497a | met (row at tt) |
+| monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of c71497a | met |
+| monitor_minus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of c71497a | met |
+| monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each, CI run of c71497a | met |
+| model_agreement | <= 20 % | 6.36 | 6.32 | 5.53 | `lock` bench, model with the pump's memory against the settling run, CI run of c71497a | met |
+| spur_agreement (stretch) | <= 6 dB | 4.84 | 0.238 | 13 | `lock` bench, CI run of c71497a | met at tt and slow |
+| bandwidth_low | >= 1 MHz | 1.48 | 1.53 | 1.68 | `model` bench, model, CI run of c71497a | met |
+| bandwidth_high | <= 4 MHz | 2.03 | 1.94 | 2.5 | `model` bench, model, CI run of c71497a | met |
+| phase_margin | >= 55 deg | 67.8 | 68.5 | 66.8 | `model` bench, model, CI run of c71497a, with the measured control pole in the open loop | met |
+| jitter | <= 8 ps | 13.9 | 12.9 | 15.4 | `model` bench, model, CI run of c71497a; estimate from .noise and the ring's impulse sensitivity | unmet, pending |
+| lock_time (stretch) | <= 8 us | 2.33 | 3.01 | 2.36 | model, cold starts through the logic, CI run of c71497a | met |
 | logic_bench | 0 failures | 0 of 43 cases, no listed misses (the six temperature-drift cases pass) | | | `logic` bench, testbench around the model, tables remade on the circuits of bafda29, CI run of 47043ea | met |
-| logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus, CI run of 47043ea | met |
+| logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus, CI run of c71497a | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | OpenROAD flow | open: not run yet |
 
 Rows of the project's own configuration (`signoff/grainlock.toml`), gated at every corner:
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| pfd_reset | 120 to 200 ps | 159.7 | 196.8 | 125.9 | `pfd` bench, pump and monitor as loads, CI run of 47043ea |
-| pfd_skew | <= 2 ps | 0.0006 | 0.0159 | 0.0051 | `pfd` bench, CI run of 47043ea |
-| fb_edge | <= 50 ps | 32.7 | 44.3 | 24.1 | `fb_edge` bench, divider at N = 32 with route and PFD load, CI run of 47043ea |
-| fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench, CI run of 47043ea |
-| fb_edge_match | <= 10 % | 0.303 | 0.377 | 0.737 | lock bench, stand-in against transistors over the last ten cycles, CI run of 47043ea |
-| band_drift | <= 3 % | 1.51 | 2.81 | 2.1 | `vco_drift` bench, CI run of 47043ea |
-| control_pole | >= 35 MHz | 83.8 | 41.2 | 119.6 | `model` bench, vcp step at bands 0, 4, 7, CI run of 47043ea |
-| charge_gain_ratio | <= 1.5 | 1.33 | 1.33 | 1.33 | `model` bench, packet table at vcp 0.6 V, CI run of 47043ea (3.24 / 7.31 / 2.66 before the PFD of ddc275d) |
-| oscillator_noise | <= -86 dBc/Hz | -77.2 | -78 | -75.5 | `model` bench, estimate from .noise and the ring's impulse sensitivity, CI run of 47043ea; unmet, pending |
-| band_room | >= 5 % | 10.9 | 9.63 | 7.62 | `model` bench, cold starts through the logic, CI run of 47043ea |
-| pump_mismatch_nominal | <= 2 % | 0.002 | 0.00379 | 0.00136 | `pump` bench, nominal devices, CI run of 47043ea |
+| pfd_reset | 120 to 200 ps | 153.0 | 195.3 | 122.7 | `pfd` bench, pump and monitor as loads, CI run of c71497a |
+| pfd_skew | <= 2 ps | 0.118 | 0.144 | 0.0886 | `pfd` bench, CI run of c71497a |
+| fb_edge | <= 50 ps | 32.7 | 44.3 | 24.1 | `fb_edge` bench, divider at N = 32 with route and PFD load, CI run of c71497a |
+| fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench, CI run of c71497a |
+| fb_edge_match | <= 10 % | 0.433 | 0.429 | 0.0449 | lock bench, stand-in against transistors over the last ten cycles, CI run of c71497a |
+| band_drift | <= 3 % | 1.51 | 2.81 | 2.1 | `vco_drift` bench, CI run of c71497a |
+| control_pole | >= 35 MHz | 83.8 | 41.2 | 119.6 | `model` bench, vcp step at bands 0, 4, 7, CI run of c71497a |
+| charge_gain_ratio | <= 1.5 | 1.17 | 1.2 | 1.16 | `model` bench, packet table at vcp 0.6 V, CI run of c71497a (3.24 / 7.31 / 2.66 before the PFD of ddc275d) |
+| oscillator_noise | <= -86 dBc/Hz | -77.2 | -78 | -75.5 | `model` bench, estimate from .noise and the ring's impulse sensitivity, CI run of c71497a; unmet, pending |
+| band_room | >= 5 % | 10.9 | 9.63 | 7.62 | `model` bench, cold starts through the logic, CI run of c71497a |
+| pump_mismatch_nominal | <= 2 % | 0.002 | 0.00377 | 0.00136 | `pump` bench, nominal devices, CI run of c71497a |
+| filter_margin (tt only) | >= 55 deg | 67.8 | | | `filter_loop` bench, the filter on the kit's devices with the committed tt blocks, model, CI run of c71497a |
+| filter_bandwidth_low (tt only) | >= 1.1 MHz | 1.48 | | | `filter_loop` bench, as filter_margin |
+| filter_bandwidth_high (tt only) | <= 3.6 MHz | 2.03 | | | `filter_loop` bench, as filter_margin |
 
-The rows on the pump's net charge per locked cycle and the static phase error it gives with mismatch moved to the drawn pump's configuration (see Drawn pump). On the schematic pump (CI run of 2b980e9) that charge was 0.21 / 0.26 / 0.24 fC at most at tt / slow / fast with nominal devices (vcp 0.3, 0.6 and 0.9 V). With the charge gain near lock close to Icp that charge is static phase error, about 24 ps per femtocoulomb, so the `pump_charge` bench also runs four cycles of +-10 ps offset and gives, for each of its 10 mismatch samples, the static phase error that each vcp's net charge makes at the gain near lock measured in the same run (row static_phase_error_mismatch): the worst sample read 19.9 / 23.9 / 16.2 ps on the schematic, at 40 / 36 / 46 uA, and reads 18.5 / 16.7 / 15.6 ps on the extracted pump. Most of the spread comes from the dump buffer: the UP source and DN sink meet in vdump while both switches are off, and their mismatch current through the buffer's 15 to 24 kOhm output resistance holds vdump about 3 mV (sigma) off vcp, which the switch nodes carry into vcp at each edge (doc/failures.md, Charge pump). `pump_charge` drives each of its pumps with a PFD of its own, loaded by a monitor, from reference and feedback edges; the other pump benches drive the pump as the PFD's output inverters do. With the 2u/1u drivers used until commit f1179f2 the pump alone showed 59 to 78 uA per picosecond near lock at slow.
+The PFD's reset pulse sets the charge gain near lock, the monitor's headroom and the pump's dead zone, so it must stay within its 120 to 200 ps window over process, supply, temperature and the passives' corners. Each flip-flop's output reaches the reset gate through an rppd of about 3.2 kOhm, and the RC with that gate's own input capacitance gives about a third of the pulse (52 / 60 / 45 ps at tt / slow / fast); gate delay gives the rest. Gate oxide is the capacitor because it grows at fast while the rppd shrinks, so the RC moves against the gates; a cap_cmim there spread the pulse more (doc/failures.md, PFD). `pfd` bench on the PFD of commit 9bdc9a2 (schematic PFD with the extracted pump and the monitor as loads), with `--at` for the temperature and supply crossings and a scratch copy of the limits, not committed, for the two crossings whose passives the locked corners do not hold:
 
-Bench minutes of CPU at tt / slow / fast (one ngspice thread each, CI run of a216bf3 beside three transistors-alone runs, so some eleven ngspice runs shared eight cores; the lock and model benches run two ngspice decks at a time): vco 5.5 / 10.4 / 7.1, vco_drift 7.0 / 7.8 / 8.2, divider 16.2 / 16.7 / 22.4, model 16.0 / 19.7 / 18.5, lock 40.8 / 46.4 / 38.5, the slow settling run now lasting 3 us. On the quiet machine of the CI run of b8c1327 the same benches took 5.4 / 10.1 / 6.9, 5.9 / 5.3 / 6.4, 15.4 / 14.1 / 19.0, 11.5 / 14.3 / 13.5 and 33.2 / 34.9 / 30.4. A `pump_charge` run with its offset cycles took 63 s of wall time at tt (`signoff sim` on the circuits of 839cf03, beside six other ngspice runs), and CI runs it at nominal devices and for 10 mismatch samples at each corner. In all the run of a216bf3 took about 428 CPU minutes. The pump's rail cases (`pump_rails`: UP 17.2 uA and DN 38.4 uA with vcp 50 mV from a rail at tt) and its closed-loop case (`pump_loop`: vcp ripple 0.15 mV, replica swing 1.06 mV at tt) also run as decks of their own; no row reads those two, so CI does not run them, and their figures come from `signoff sim` at tt.
+| Point | Process, supply, temperature, passives | reset_ps | skew_ps |
+|---|---|---|---|
+| tt | tt, 1.2 V, 27 C, typical | 153.1 | 0.12 |
+| slow | ss, 1.14 V, 125 C, wcs | 195.4 | 0.14 |
+| fast | ff, 1.26 V, -40 C, bcs | 122.7 | 0.09 |
+| fast at 125 C | ff, 1.26 V, 125 C, bcs | 125.1 | 0.08 |
+| slow at -40 C, also the first crossing | ss, 1.14 V, -40 C, wcs | 192.5 | 0.15 |
+| second crossing | ff, 1.14 V, 125 C, bcs | 141.3 | 0.09 |
+| third crossing | ss, 1.14 V, 125 C, bcs | 184.8 | 0.14 |
+| fourth crossing | ff, 1.26 V, -40 C, wcs | 132.5 | 0.09 |
+
+vddh was not set at the crossings: the `pfd` deck does not use it, and signoff refuses `--at vddh` there. With the longest pulse (slow at -40 C) and a 35.4 ps stretch the monitor's integrator peaks at 0.362 V, far inside its 0.75 V headroom, and its codes and errors are unchanged; at the shortest (fast at 125 C) the model bench gives a gain near lock of 36.8 uA, charge_gain_ratio 1.21, bandwidth 1.18 to 1.61 MHz and 62.0 degrees of margin. The gain near lock fell by 15 to 16% at every corner against the PFD of ddc275d, because a locked pulse now ends after the output stages have settled; both bandwidths stay more than 10% inside 1 and 4 MHz, so the filter was not resized.
+
+The rows on the pump's net charge per locked cycle and the static phase error it gives with mismatch moved to the drawn pump's configuration (see Drawn pump). On the schematic pump (CI run of 2b980e9) that charge was 0.21 / 0.26 / 0.24 fC at most at tt / slow / fast with nominal devices (vcp 0.3, 0.6 and 0.9 V). With the charge gain near lock close to Icp that charge is static phase error, about 24 ps per femtocoulomb, so the `pump_charge` bench also runs four cycles of +-10 ps offset and gives, for each of its 10 mismatch samples, the static phase error that each vcp's net charge makes at the gain near lock measured in the same run (row static_phase_error_mismatch): the worst sample read 19.9 / 23.9 / 16.2 ps on the schematic, at 40 / 36 / 46 uA, and 18.5 / 16.7 / 15.6 ps on the extracted pump of 47043ea, both with ideal drivers. Driven by the PFD itself, the pump of 5b739ea reads 27.8 / 32.2 / 22.1 ps, over the limit at tt and slow (see Drawn pump). On the old bench most of the spread came from the dump buffer, whose offset from vcp the switch nodes carry into vcp at each edge; on the new one the worst samples follow the drop across the DN removal gate, which sets where ncs rests while both switches are off (doc/failures.md, Charge pump). `pump_charge` drives each of its pumps with a PFD of its own, loaded by a monitor, from reference and feedback edges; the other pump benches drive the pump as the PFD's output inverters do. With the 2u/1u drivers used until commit f1179f2 the pump alone showed 59 to 78 uA per picosecond near lock at slow.
+
+Each bench's CPU minutes are in CI time, below. The pump's rail cases (`pump_rails`: UP 17.2 uA and DN 38.4 uA with vcp 50 mV from a rail at tt) and its closed-loop case (`pump_loop`: vcp ripple 0.15 mV, replica swing 1.06 mV at tt) also run as decks of their own; no row reads those two, so CI does not run them, and their figures come from `signoff sim` at tt.
 
 Every bench that needs it starts from the operating point of a 27 C pre-run at the corner's process and supplies (`start_at_27c` in `benches/spice.sh`), read back as nodesets; at -40 C and at fast the oscillator path has no direct operating point. The planted fault `pump_dn_replica_drain` (schematic and layout script, see Drawn pump) is caught by pump_mismatch_nominal on the extracted pump, three nominal runs.
 
@@ -80,6 +98,8 @@ make lock     # build the measurement tools and run the loop at N = 32 at the ty
 make check    # unit tests, then signoff run on every configuration, then the open items
 ```
 
+`make lock` builds the measurement tools, the model and the drawn pump's GDS, which every loop bench loads, then runs the lock bench at tt. From a fresh clone of commit b7fefe7 with an empty HOME it ended with exit 0 after 41.5 minutes, beside seven to nine other ngspice runs on the 8-core machine; CI checks from a clean tree that `make lock` and `make lock-full` plan the build of every layout script.
+
 The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, g++, make, Verilator 5, Icarus Verilog, Yosys with read_slang and `signoff`; `.ci/run` installs what is missing from Debian's packages, builds the measurement tools, the model and the logic from source and runs `make check`. `make lock-full CORNER=...` runs the 2.5 us loop (3 us at slow) on transistors alone, outside CI, in about two CPU hours a corner (see Loop runs), and `make plots` remakes the plots in `doc/plots/` from the last full run with gnuplot.
 
 ## Loop runs
@@ -90,7 +110,7 @@ A whole-core transistor run takes 2.6 s of CPU per simulated nanosecond at tt (m
 2. **Settling run, 2.5 us (3 us at slow).** PFD, pump, loop filter, preset switch and the monitor's load on transistors; the oscillator with its V-to-I and the divider are one phase integrator with the band curve's slope and curvature, moved to make 3.2 GHz at the vcp where the whole core's ring does in a pre-run. It starts at the band curve's vcp, so with the whole core's own frequency error (0.4 to 0.6% fast), and with the reference 250 ps ahead, as `make lock-full` does. It gives `drift_ps`, `static_phase_error_ps` and `ref_spur_dbc` (from the control ripple at 100 MHz and the measured Kvco), and the sign check over the whole step (`settle_sign_errors`), which judges each cycle's charge against the offset where the charge changes sign, fitted from the cycles within 150 ps of lock. At slow the filter's zero leaves a tail of about 0.5 us, so that run lasts 3 us: at 2.5 us its offset still moved 1.24 ps over the last ten cycles.
 3. **Ten reference cycles on transistors.** The whole `pll_core` starts in lock: vcp from the curve, corrected once from the ring frequency seen in a pre-run, and the reference 20 ps further ahead than the settled offset so that the first cycles show a correction. It gives `count_errors`, `sign_errors` and `power_mw`.
 
-The lock bench took 40.8, 46.4 and 38.5 minutes of CPU at tt, slow and fast in the CI run of a216bf3, beside three transistors-alone runs, with the slow settling run at 3 us; on a quiet machine it took 33.2, 34.9 and 30.4 in the CI run of b8c1327 (2.5 us at every corner), and 67.2, 59.4 and 54.4 in the CI run of 9336f79. Its settling run steps 4 ps around the rising reference edges throughout and around the falling ones only over the last ten cycles, where the stand-in's edges are measured, and at most 100 ps elsewhere, and the 27 C operating points try node shunts and a plain point side by side (doc/failures.md, Loop). The CI run of b8c1327 started the lock bench 7 minutes in, once the mismatch samples of the pump, which now run its DC sweeps alone, were through, and it ended 34 minutes in. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around the reference edges and a charge tolerance of 0.1 fC. Until commit 8da5564 those steps were printed with five digits and fell to about 10 ps past 1 us, so the lock rows of earlier runs were measured on 10 ps steps (doc/failures.md, Loop). The lock bench runs two ngspice decks at a time, the model bench likewise, and the planted filter fault is caught in seconds by `make filter-check`, the loop filter at tt in the loop model on the model bench's committed tt blocks (tests/cases/model_blocks_tt.txt, to be remade whenever the pump, PFD, oscillator or divider changes). The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` runs the whole `pll_core` on transistors alone for 2.5 us (3 us at slow), outside CI, from the band curve's vcp with the reference 250 ps ahead, exactly as the settling run starts. The table sets it beside the settling run of the lock bench on the same circuits: the transistors-alone runs are `make lock-full` on commit 2b980e9, and the settling runs are the lock bench of the clean-clone CI run of the same commit. Both are on the schematic pump with its estimated wire loads; they were not made again on the drawn pump, whose settling runs (CI run of 47043ea, table above) read a higher static phase error, so these figures may not hold for it.
+The lock bench took 47.5, 54.0 and 45.2 minutes of CPU at tt, slow and fast in the CI run of c71497a, on the extracted pump, and 40.8, 46.4 and 38.5 in the CI run of a216bf3, on the schematic pump, beside three transistors-alone runs, with the slow settling run at 3 us; on a quiet machine it took 33.2, 34.9 and 30.4 in the CI run of b8c1327 (2.5 us at every corner), and 67.2, 59.4 and 54.4 in the CI run of 9336f79. Its settling run steps 4 ps around the rising reference edges throughout and around the falling ones only over the last ten cycles, where the stand-in's edges are measured, and at most 100 ps elsewhere, and the 27 C operating points try node shunts and a plain point side by side (doc/failures.md, Loop). The CI run of b8c1327 started the lock bench 7 minutes in, once the mismatch samples of the pump, which now run its DC sweeps alone, were through, and it ended 34 minutes in. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around the reference edges and a charge tolerance of 0.1 fC. Until commit 8da5564 those steps were printed with five digits and fell to about 10 ps past 1 us, so the lock rows of earlier runs were measured on 10 ps steps (doc/failures.md, Loop). The lock bench runs two ngspice decks at a time, the model bench likewise, and the planted filter fault is caught in seconds by the row filter_margin of the `filter_loop` bench, the loop filter at tt in the loop model on the model bench's committed tt blocks (tests/cases/model_blocks_tt.txt, to be remade whenever the pump, PFD, oscillator or divider changes). The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` runs the whole `pll_core` on transistors alone for 2.5 us (3 us at slow), outside CI, from the band curve's vcp with the reference 250 ps ahead, exactly as the settling run starts. The table sets it beside the settling run of the lock bench on the same circuits: the transistors-alone runs are `make lock-full` on commit 2b980e9, and the settling runs are the lock bench of the clean-clone CI run of the same commit. Both are on the schematic pump with its estimated wire loads; they were not made again on the drawn pump, whose settling runs (CI run of 47043ea, table above) read a higher static phase error, so these figures may not hold for it.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -177,21 +197,37 @@ The pump's three blocks are drawn, one short script a block, from the kit's para
 
 The switch nodes carry 25.2 fF (pcs) and 16.7 fF (ncs) of wiring against the 20 fF that the schematic allowed; 10.7 fF of pcs is coupling to the gate lines from the drain strips of the interdigitated row. With the drain junctions of the wide pmos row, pcs carries far more than ncs, so ncs has a 120 fF MIM capacitor to vss over the nmos row, and a cross-coupled pair aligns each complement pair of switch gates, which the monitor's load on up and dn alone would leave 20 to 40 ps apart (doc/failures.md, Charge pump). Density and antenna rules are not run (the analog configuration has no density tile and signoff runs no antenna check on drawn cells).
 
-The drawn pump's configuration, `signoff/charge_pump.toml`, ended SIGNOFF PASS in the clean-clone CI run of 47043ea: zero DRC errors, an LVS match for each block, the layout fault caught, and every row met on the extracted layout at every corner.
+The drawn pump's configuration, `signoff/charge_pump.toml`, checks DRC in the kit's deck, LVS and extraction, and simulates the extracted netlists. In the clean-clone CI run of c71497a its DRC, LVS and extraction passed and the layout fault was caught, but eight `pump_charge` runs passed the 30-minute limit for one run (see CI time). The configuration was run again alone on the same tree (`signoff run signoff/charge_pump.toml -j 8` in that run's clone, extracted layout), which gave the figures below. That run ended SIGNOFF OPEN: DRC, LVS and extraction pass, the layout fault is caught, and the two rows on the net charge with mismatch are missed at tt and slow and listed in `signoff/pending`. The pump was SIGNOFF PASS on the bench of ideal drivers until commit 5000c13.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| pump_mismatch_extracted | <= 2 % | 0.061 to 0.61 | 0.048 to 0.49 | 0.052 to 0.71 | `pump` bench, 10 samples each, CI run of 47043ea |
-| pump_charge | <= 1 fC | 0.157 | 0.201 | 0.163 | `pump_charge` bench, nominal devices, vcp 0.3/0.6/0.9 V, CI run of 47043ea |
-| pump_charge_extracted_mismatch | <= 1 fC | 0.155 to 0.767 | 0.202 to 0.560 | 0.068 to 0.712 | `pump_charge` bench, 10 samples each, CI run of 47043ea |
-| static_phase_error_mismatch | <= 25 ps | 3.7 to 18.5 | 5.5 to 16.7 | 1.5 to 15.6 | `pump_charge` bench, net charge over the gain near lock from 10 ps offsets, 10 samples each, CI run of 47043ea |
-| pump_recover | <= 500 ns | 281 | 361 | 241 | `pump_recover` bench, vcp 200 ns at 50 mV from each rail and back at 2.75 V/us, CI run of 47043ea |
+| pump_mismatch_extracted | <= 2 % | 0.060 to 0.920 | 0.071 to 0.807 | 0.043 to 1.03 | `pump` bench, 10 samples each, CI run of c71497a |
+| pump_charge | <= 1 fC | 0.336 | 0.470 | 0.299 | `pump_charge` bench, PFD-driven, nominal devices, vcp 0.3/0.6/0.9 V, run again on c71497a |
+| pump_charge_extracted_mismatch | <= 1 fC | 0.230 to 1.08 | 0.276 to 1.08 | 0.119 to 0.963 | `pump_charge` bench, 10 samples each, run again on c71497a; missed at tt and slow, pending |
+| static_phase_error_mismatch | <= 25 ps | 5.67 to 27.8 | 8.27 to 32.2 | 2.58 to 22.1 | `pump_charge` bench, net charge over the gain near lock from 10 ps offsets, 10 samples each, run again on c71497a; missed at tt and slow, pending |
+| pump_recover | <= 500 ns | 291 | 361 | 251 | `pump_recover` bench, vcp 200 ns at 50 mV from each rail and back at 2.75 V/us, CI run of c71497a |
+
+### The pump at the PFD's own pulses
+
+Until commit 770ff1d `pump_charge` drove the pump with ideal 150 ps pulses through copies of the PFD's output inverters and read 0.16 to 0.20 fC a locked cycle, while the settling run of the loop on the same extracted pump read 5.12 / 2.59 / 10.9 ps of static phase error (0.27 / 0.12 / 0.65 fC at the gain near lock). The bench now drives each of its three pumps (vcp 0.3, 0.6 and 0.9 V) with a PFD of its own, loaded by a monitor and the routes of `pll_core`, from reference and feedback edges: four aligned cycles, then four with fb 10 ps late, early, early and late for the gain near lock. On the pump of 5000c13 it read 1.55 / 0.25 / 1.12 fC at tt and -6.2 / +4.5 / -13.9 ps at 0.6 V over the corners, which is what the loop saw. The monitor loads up and dn but not upb and dnb, so each complement output crossed 14 to 36 ps before its true output, and for that time each switch node was held by its pmos or its nmos halves alone. The removal gates' pmos halves had been sized off their switches (7/8 and 33/32) to cancel the edge charge at 150 ps and 20 fF a node, which no longer held for the drawn nodes (pcs 25.2 fF of wiring and the drain junctions of the wide pmos row, ncs 16.7 fF).
+
+The pump of 5b739ea mends it. A cross-coupled pair between the gate buffers' middle nodes makes each complement pair of switch gates cross within 9 ps at slow and 4 ps at fast, the removal gates copy their switches exactly, and a 120 fF cap_cmim on ncs brings the two switch nodes alike (doc/failures.md, Charge pump, with five recorded attempts). The capacitor is sized by the measured balance at 0.6 V at the three corners, so part of the balance still rests on a tuned value; the pulse width of 123 to 195 ps over the corners moves the charge at 0.6 V by 0.11 fC only.
+
+| Figure, tt / slow / fast | Value | Run |
+|---|---|---|
+| static phase error, settling run (signed), ps | +2.04 / -2.45 / -0.50 | `lock` bench, CI run of c71497a, extracted pump |
+| vcp where the settling run holds, V | 0.543 / 0.520 / 0.493 | the same |
+| static phase error from the pump bench's nominal charge at 0.3 and 0.6 V, ps | -8.53 and +3.33 / -13.75 and +2.18 / -6.89 and +0.39 | `pump_charge`, nominal, run again on c71497a |
+| the same, taken linearly to the settling run's vcp, ps | +1.10 / -2.07 / -2.20, within 0.94 / 0.38 / 1.70 ps of the settling run | the same |
+| balance of the lock bench's packet table (model_offset_ps), ps | +3.76 / +3.31 / -0.25 | `lock` bench, CI run of c71497a |
+
+The mismatch rows do not hold on the new drive. Their worst samples now carry the PFD's and the monitor's mismatch as well, and the 120 fF raise the share of every offset at the switch nodes; the worst sample at tt was traced to the level at which ncs rests while both switches are off, set by the drop across the DN removal gate, which should equal the switch's (about 0.37 fC per mV). Four dump followers in parallel held vdump within 0.3 mV of vcp and did not help, and were not kept. Both rows are listed in `signoff/pending`; the next step is switches and removal gates that match better, alike in every copy, or less capacitance on ncs with the balance held another way.
 
 `pump_recover` holds vcp 50 mV from a rail for 200 ns and brings it back to 0.6 V at 2.75 V/us, ten times as fast as the filter lets it move, while equal 150 ps pulses run every 10 ns. The figure is the time from vcp's return until the net charge per cycle stays within 1 fC of its settled value. The dump buffer, which must slew its 2 pF back from the rail, sets most of it.
 
 The planted layout fault `layout_replica_finger` ties one drain strip of the second UP replica to vdd in `layout/cp_core.py` alone, so the drawing loses two of the replica's fingers; LVS reports 24 PMOS in the layout against 23 in the schematic. The circuit fault `pump_dn_replica_drain` wires a drain strip of the DN replica to the DN source in both the schematic and the layout script, so LVS still matches and the extracted pump carries it into pump_mismatch_nominal (81.9% at fast, `signoff sim` on a patched copy).
 
-Schematic against extracted pump, each at tt / slow / fast. The schematic figures are from the clean-clone CI run of 2b980e9 (estimated wire loads, 20 fF on each switch node); the extracted ones from the CI run of 47043ea.
+Schematic against extracted pump on the bench of ideal drivers and the pump before 5b739ea, each at tt / slow / fast. The schematic figures are from the clean-clone CI run of 2b980e9 (estimated wire loads, 20 fF on each switch node); the extracted ones from the CI run of 47043ea.
 
 | Figure, schematic / extracted pump | tt | slow | fast |
 |---|---|---|---|
@@ -204,7 +240,7 @@ Schematic against extracted pump, each at tt / slow / fast. The schematic figure
 | bandwidth, least to greatest, MHz | 1.75 to 2.44 / 1.64 to 2.27 | 1.78 to 2.28 / 1.7 to 2.18 | 1.97 to 3 / 1.81 to 2.72 |
 | phase margin, least, deg | 68.6 / 68.3 | 67.9 / 68.1 | 67.8 / 67.3 |
 
-The drawn pump gives less net charge per locked cycle than the schematic's estimated loads did, and a gain near lock 4 to 7% lower, which lowers the bandwidth by up to 10% and raises the jitter estimate by 0.5 to 0.8 ps. The settling run's static phase error rose from 2.44 / 0.69 / 0.39 ps to 5.12 / 2.59 / 10.9 ps, still inside 25 ps; the pump's own charge does not account for it, and its cause in the extracted pump is not yet found. The transistors-alone runs (Loop runs) were made on the schematic pump and were not repeated on the drawn one.
+The drawn pump gave less net charge per locked cycle than the schematic's estimated loads did on the old bench, and a gain near lock 4 to 7% lower, which lowered the bandwidth by up to 10% and raised the jitter estimate by 0.5 to 0.8 ps. The table above is of the old bench and the pump of 47043ea; the settling run's rise to 5.12 / 2.59 / 10.9 ps that it shows is explained and mended in The pump at the PFD's own pulses. The transistors-alone runs (Loop runs) were made on the schematic pump of 2b980e9 and were not repeated on the drawn one or on the PFD and pump of this README, so their figures may not hold for them.
 
 ![cp_core](doc/plots/cp_core_layout.png)
 
@@ -240,4 +276,30 @@ The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on t
 - `doc/failures.md`: design failures met, with cause and fix.
 - `doc/plots/`: band curves and the settling run, made by `tools/plots.sh` (gnuplot) from a signoff run.
 
-A whole CI run (every bench at three corners, the mismatch samples, the model and logic benches and the three planted faults) took 98 minutes on 8 cores for commit af0e3d9, against the aim of 60 and the specification's aim of 30: 54 minutes for the rows, in which the lock bench takes about 45 minutes a corner under load, and 42 minutes for the faults, of which the filter fault reruns the model bench at three corners.
+## CI time
+
+`.ci/run` runs `make check` under `tools/bench_cpu.py`, which samples every process of the sign-off's run folders once a second and adds up its own CPU time by configuration, bench and corner. The clean-clone run of commit c71497a with an empty HOME, on the 8-core machine with nothing else running, took 62 minutes (3723 s). Both configurations ran side by side, each with a job slot for every core and the pump's at nice 10: the loop's ended 57.0 minutes in and the pump's 61.6. That run failed. At nice 10 the first `pump_charge` runs got almost no CPU while the loop's runs held every core, and three nominal runs and five mismatch samples at tt passed signoff's default limit of 30 minutes for one run, so the pump's configuration ended SIGNOFF FAIL. The pump's three benches now allow 120 minutes a run (`minutes` in `signoff/charge_pump.toml`); a starved run needs at most the loop's first 45 minutes or so. No whole CI run was made after that change. The rows of the pump's configuration that the time-outs left without a value were run again on the same tree with the pump's configuration alone on eight job slots (see Drawn pump). The run misses the aim of 60 minutes by 2, and the two configurations ended 4.6 minutes apart.
+
+CPU minutes by bench in the run of c71497a (own CPU of every process in the bench's run folders, sampled once a second):
+
+| Configuration | Bench | tt | slow | fast | other | Runs | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| grainlock | lock | 47.5 | 54.0 | 45.2 |  | 3 | 146.7 |
+| charge_pump | pump_charge | 30.9 | 33.3 | 33.7 |  | 33 | 97.9 |
+| grainlock | monitor | 19.0 | 17.4 | 20.6 |  | 15 | 57.0 |
+| grainlock | model | 14.6 | 17.4 | 17.0 |  | 3 | 49.0 |
+| grainlock | divider | 12.4 | 11.4 | 15.7 |  | 3 | 39.5 |
+| grainlock | vco_drift | 6.0 | 5.4 | 6.3 |  | 3 | 17.7 |
+| grainlock | vco | 4.2 | 7.7 | 5.4 |  | 3 | 17.3 |
+| charge_pump | pump_recover | 4.6 | 4.4 | 4.8 |  | 3 | 13.8 |
+| grainlock | pfd | 2.9 | 2.8 | 2.8 |  | 3 | 8.5 |
+| grainlock | fb_edge | 2.0 | 1.8 | 2.2 |  | 3 | 6.0 |
+| charge_pump | pump | 1.2 | 1.2 | 1.4 |  | 30 | 3.8 |
+| grainlock | pump | 1.2 | 1.1 | 1.3 |  | 33 | 3.6 |
+| grainlock | fault preset_wait_short |  |  |  | 1.8 | 1 | 1.8 |
+| grainlock | logic | 1.8 |  |  |  | 1 | 1.8 |
+| grainlock | fault pump_dn_replica_drain |  |  |  | 0.3 | 1 | 0.3 |
+| charge_pump | total | | | | | | 115.6 |
+| grainlock | total | | | | | | 349.2 |
+
+The extractions and the layout fault's LVS each took under a minute, and the DRC runs and the `filter_loop` bench are not in the table, since they ran outside the folders that the sampler reads (DRC took 63 s of wall time). The `pump_charge` line holds the runs that timed out too, with the CPU they had used when they were stopped. In all, about 465 CPU minutes: 349 for the loop's configuration with its three faults and 116 for the pump's. The lock bench at slow, 54 CPU minutes with its 3 us settling run, is the longest chain: it started 2.3 minutes in and ended about 55 minutes in, before the loop's three faults.
