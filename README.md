@@ -161,7 +161,7 @@ The charge per cycle of PFD and pump rises 1.36 to 1.41 times faster within 10 p
 | charge gain near lock over beyond 150 ps (charge_gain_ratio) | 1.40 (56.0 / 40.0 uA) | 1.42 (47.7 / 33.7 uA) | 1.39 (62.0 / 44.8 uA) |
 | CPU minutes of the model bench, beside the transistors-alone runs | 16.0 | 19.7 | 18.5 |
 
-The figures are estimates of the loop model on blocks measured on the schematic. The rows, the shares, the lock time, the charge gain and the CPU minutes are from the model bench in the CI run of a216bf3; the single sources are from `signoff sim signoff/grainlock.toml model --corner C` on the oscillator of commit bafda29, the same oscillator, whose oscillator_noise the CI run repeats to the digits shown. The shares are of the jitter's variance at the worst N, integrated from 10 kHz to 50 MHz. The control path's pole is fitted to the ring's excess phase after a 10 mV vcp step at bands 0, 4 and 7 and enters the open loop as one pole. At slow, band 7 it was 32.2 MHz before a lead of 0.87 pF through 1 kOhm from vcp into ictl was added, which carries the step past the V-to-I's loop. The lead's 0.87 pF on vcp is not in the model's filter fit, which is made on the filter alone; added to the measured filter it moved the margin by at most 0.6 degrees (slow) and the bandwidth by at most 0.01 MHz (loop model on the blocks of the model runs at commit 99d9f41, before the band-drift resistors; doc/failures.md, Oscillator). The tail bank and replica loop give two thirds to four fifths of the jitter at every corner, so the jitter row stays unmet (signoff/pending): even with R 1.6 times higher, past bandwidth_high, the model gives 9.5 / 8.9 / 10.6 ps (doc/failures.md, Loop). doc/failures.md (Oscillator) has the runs.
+The figures are estimates of the loop model on blocks measured on the schematic, on the PFD and pump before commits 9bdc9a2 and 5b739ea; they were not made again, so they may not hold for the present circuits, whose bandwidth, margin, jitter, charge gain ratio and oscillator noise are in Results (CI run of c71497a). The rows, the shares, the lock time, the charge gain and the CPU minutes are from the model bench in the CI run of a216bf3; the single sources are from `signoff sim signoff/grainlock.toml model --corner C` on the oscillator of commit bafda29, the same oscillator, whose oscillator_noise the CI run repeats to the digits shown. The shares are of the jitter's variance at the worst N, integrated from 10 kHz to 50 MHz. The control path's pole is fitted to the ring's excess phase after a 10 mV vcp step at bands 0, 4 and 7 and enters the open loop as one pole. At slow, band 7 it was 32.2 MHz before a lead of 0.87 pF through 1 kOhm from vcp into ictl was added, which carries the step past the V-to-I's loop. The lead's 0.87 pF on vcp is not in the model's filter fit, which is made on the filter alone; added to the measured filter it moved the margin by at most 0.6 degrees (slow) and the bandwidth by at most 0.01 MHz (loop model on the blocks of the model runs at commit 99d9f41, before the band-drift resistors; doc/failures.md, Oscillator). The tail bank and replica loop give two thirds to four fifths of the jitter at every corner, so the jitter row stays unmet (signoff/pending): even with R 1.6 times higher, past bandwidth_high, the model gives 9.5 / 8.9 / 10.6 ps (doc/failures.md, Loop). doc/failures.md (Oscillator) has the runs.
 
 The logic testbench (`model/logic_bench.cpp`, bench `logic`) closes the loop through the model with the loop measured at tt (`tests/cases/loop_blocks_tt.txt`) and the band curves of the `vco` bench (`tests/cases/bands_*.txt`, made by `tools/band_tables.sh`, whose `-j` bounds the vco runs at once). Its 43 cases are cold starts at every N on the tt, slow and fast curves (each must keep the band nearest the target at the preset wherever one band is nearest by 2% in ln f or more; slow N = 26 and 29 and fast N = 30 are not, on the present tables), N = 25 at fast and N = 32 at slow from vcp = 0 V, N = 23 and 33 refused without a restart, DIVIDER written while locked (STATUS must read busy and not locked on the next two reference cycles, then lock again at the new N), a band 3% short (time-out, a second search, the fault), a band 0.1% short that is never called locked, a 1 us reference pause (lost, then locked again without a search), monitor readings of +-10 ps offsets, and the temperature drift of review cases 19 and 24. A drift case locks at every N on one corner's curves at one temperature end (`bands_<corner>_cold.txt` at -40 C, `bands_<corner>_hot.txt` at 125 C), then moves the curves to the other end over 2 ms, and lock must hold with vcp inside 0.3 to 0.9 V and no second search. We run it warming and cooling on the tt, slow and fast curves, and all six pass: a band moves by at most 2.81% between -40 and 125 C at fixed vcp (`vco_drift`), within the tuning each lock point keeps. The tables are remade by `tools/band_tables.sh` whenever the oscillator changes; those in tests/cases are of the circuits of commit bafda29. The Icarus reset test (`tests/rtl/reset_test.sv`) checks every output bit for X and Z before, during and after reset.
 

@@ -1167,3 +1167,12 @@ schematic simulation at the corner named.
     devices for the pump_charge row, and a sample takes about 3 s. The CI run of b8c1327 then
     started the lock bench 7 minutes in and ended in 43 minutes, 40.5 for the rows and 1.9 for
     the faults, about 310 CPU minutes in all.
+
+- **Pump runs starved at nice 10 in CI.** `make signoff` ran the pump's configuration at nice 10
+  beside the loop's, each with a job slot for every core, so that the lock bench, the longest
+  chain, kept its cores. In the clean-clone run of c71497a the loop's configuration ended 57.0
+  minutes in and the pump's 61.6, but the first `pump_charge` runs, about 3 CPU minutes each,
+  got so little CPU while the loop held every core that three nominal runs and five samples
+  at tt passed signoff's default limit of 30 minutes for one run, and the pump's configuration
+  failed. The pump's benches now allow 120 minutes a run. No whole CI run was made after the
+  change.
