@@ -270,12 +270,6 @@ The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on t
 | 3 | STATUS | [0] locked, [1] lost (sticky, write 1 to clear), [2] busy, [3] fault, [5:4] cause: 1 divider refused, 2 band search, 3 lock time-out |
 | 4 | MONITOR | [3:0] code, two's complement, read as (code + 1/2) x 4.88 ps; [4] valid; [5] code at an end |
 
-## Documents
-
-- `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
-- `doc/failures.md`: design failures met, with cause and fix.
-- `doc/plots/`: band curves and the settling run, made by `tools/plots.sh` (gnuplot) from a signoff run.
-
 ## CI time
 
 `.ci/run` runs `make check` under `tools/bench_cpu.py`, which samples every process of the sign-off's run folders once a second and adds up its own CPU time by configuration, bench and corner. The clean-clone run of commit c71497a with an empty HOME, on the 8-core machine with nothing else running, took 62 minutes (3723 s). Both configurations ran side by side, each with a job slot for every core and the pump's at nice 10: the loop's ended 57.0 minutes in and the pump's 61.6. That run failed. At nice 10 the first `pump_charge` runs got almost no CPU while the loop's runs held every core, and three nominal runs and five mismatch samples at tt passed signoff's default limit of 30 minutes for one run, so the pump's configuration ended SIGNOFF FAIL. The pump's three benches now allow 120 minutes a run (`minutes` in `signoff/charge_pump.toml`); a starved run needs at most the loop's first 45 minutes or so. No whole CI run was made after that change. The rows of the pump's configuration that the time-outs left without a value were run again on the same tree with the pump's configuration alone on eight job slots (see Drawn pump). The run misses the aim of 60 minutes by 2, and the two configurations ended 4.6 minutes apart.
@@ -303,3 +297,9 @@ CPU minutes by bench in the run of c71497a (own CPU of every process in the benc
 | grainlock | total | | | | | | 349.2 |
 
 The extractions and the layout fault's LVS each took under a minute, and the DRC runs and the `filter_loop` bench are not in the table, since they ran outside the folders that the sampler reads (DRC took 63 s of wall time). The `pump_charge` line holds the runs that timed out too, with the CPU they had used when they were stopped. In all, about 465 CPU minutes: 349 for the loop's configuration with its three faults and 116 for the pump's. The lock bench at slow, 54 CPU minutes with its 3 us settling run, is the longest chain: it started 2.3 minutes in and ended about 55 minutes in, before the loop's three faults.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
+- `doc/failures.md`: design failures met, with cause and fix.
+- `doc/plots/`: band curves and the settling run, made by `tools/plots.sh` (gnuplot) from a signoff run.
