@@ -108,6 +108,5 @@ end
 alter @vstep[pwl] = [ $corners ]
 tran 50p 82n
 wrdata pulses.dat i(vm_300) i(vm_600) i(vm_900) v(up_300) v(dn_300) v(up_600) v(dn_600) v(up_900) v(dn_900)
-wrdata gates.dat v(xpump_600.xcore.gup) v(xpump_600.xcore.gupb) v(xpump_600.xcore.gdn) v(xpump_600.xcore.gdnb) v(xpump_600.xcore.pcs) v(xpump_600.xcore.ncs) v(xpump_600.vdump) v(upb_600) v(dnb_600)
 .endc
 .end
