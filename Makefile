@@ -100,11 +100,13 @@ unit: $(BUILD)/bin/unit_tests
 	python3 tests/tools/bench_cpu_test.py
 
 # sign-off of every configuration, whole
-# Both configurations run side by side with a job slot for every core. The loop's lock bench holds
-# the longest chain of the sign-off (its settling run), so the pump's configuration runs at
-# PUMP_NICE: its runs take whatever cores the loop leaves idle, and every core once the loop's
-# configuration ends. Each configuration's minutes from the start are printed.
+# Both configurations run side by side. The loop's takes about three quarters of the CPU minutes
+# (README, CI time), so it gets three job slots in four cores. The pump's gets a slot for every
+# core at PUMP_NICE: it runs on the quarter left and on whatever the loop leaves idle, and never
+# slows the lock bench, which holds the longest chain (its settling run). Each configuration's
+# minutes from the start are printed.
 JOBS ?= $(shell nproc)
+LOOP_JOBS ?= $(shell echo $$(( ($(JOBS) * 3 + 3) / 4 )))
 PUMP_NICE ?= 10
 
 signoff: measure model logic layout
@@ -116,7 +118,7 @@ signoff: measure model logic layout
 	    echo "signoff/charge_pump.toml ended $$(minutes) minutes in, exit $$status"; exit $$status ) \
 	    > $(BUILD)/signoff_charge_pump.log 2>&1 & pump=$$!; \
 	  echo "== signoff run signoff/grainlock.toml"; \
-	  signoff run signoff/grainlock.toml -j $(JOBS); loop=$$?; \
+	  signoff run signoff/grainlock.toml -j $(LOOP_JOBS); loop=$$?; \
 	  echo "signoff/grainlock.toml ended $$(minutes) minutes in, exit $$loop"; \
 	  wait $$pump; pump_status=$$?; \
 	  echo "== signoff run signoff/charge_pump.toml"; cat $(BUILD)/signoff_charge_pump.log; \

@@ -199,7 +199,10 @@ set wr_singlescale
 * gear, as in the pump bench: trap rings on the current of a source that holds a node
 option method=gear
 save v(ref) v(fb) v(up) v(dn) v(vdd) i(vforce)
-tran 50p $stop 0 200p
+* Steps of up to 1 ns in the 150 ns gaps, where only the copy loops and the filter move, took a
+* fifth fewer points at slow than 200 ps, moved the packets by at most 0.3% and the pump's
+* memory time by 3.7%.
+tran 50p $stop 0 1n
 wrdata packets.txt v(ref) v(fb) v(up) v(dn) v(vdd) i(vforce)
 .endc
 .end

@@ -46,15 +46,17 @@ first_ref=2e-9
 excess_start=$(awk -v t="$target" -v r="$first_ref" 'BEGIN { printf "%.6f", -(t / 32) * (r + 15e-12 + 250e-12) }')
 fdiv=$(awk -v t="$target" 'BEGIN { print t / 32 }')
 
-# Steps of 4 ps from 100 ps before to 350 ps after each rising reference edge, where the divided
-# edges and the pump pulses fall: corners of an unconnected source are breakpoints. The stand-in's
-# 20 to 40 ps edges are a function of the phase, which sets no breakpoint of its own, and 20 ps
-# steps replayed them up to 30% off from one cycle to the next. The falling edges act on no
-# pump pulse, so they get the same steps only over the last ten reference cycles, where the
-# stand-in's rise and fall are measured against the transistors'; elsewhere the steps are at most
-# 100 ps. Over the first 200 ns at tt (circuits of 974ad75) this took 55 s of CPU against 98 with
-# the falling edges stepped throughout and 20 ps at most, and moved the divided edges by at most
-# 0.015 ps and vcp by at most 1 uV.
+# A breakpoint every 8 ps from 100 ps before to 350 ps after each rising reference edge, where the
+# divided edges and the pump pulses fall: corners of an unconnected source are breakpoints. After
+# each one ngspice starts again at a tenth of the gap and at most doubles, so the steps there are
+# 0.8 to 3.2 ps. The stand-in's 20 to 40 ps edges are a function of the phase, which sets no
+# breakpoint of its own, and 20 ps steps replayed them up to 30% off from one cycle to the next.
+# The falling edges act on no pump pulse, so they get the same steps only over the last ten
+# reference cycles, where the stand-in's rise and fall are measured against the transistors';
+# elsewhere the steps are at most 100 ps. Over the first 200 ns at tt (circuits of 974ad75) this
+# took 55 s of CPU against 98 with the falling edges stepped throughout and 20 ps at most, and
+# moved the divided edges by at most 0.015 ps and vcp by at most 1 uV. A breakpoint every 4 ps
+# took half as many points again and moved the static phase error at fast by 0.02 ps.
 standin_window=100e-9
 edge_steps() {
     awk -v first="$first_ref" -v stop="$1" -v window="$standin_window" 'BEGIN {
@@ -63,7 +65,7 @@ edge_steps() {
         for (edge = first; edge < stop; edge += 5e-9) {
             if (int((edge - first) / 5e-9 + 0.5) % 2 == 1 && edge < stop - window - 5e-9)
                 continue
-            for (t = edge - 100e-12; t <= edge + 350e-12 + 1e-15; t += 4e-12) {
+            for (t = edge - 100e-12; t <= edge + 350e-12 + 1e-15; t += 8e-12) {
                 level = 1 - level
                 printf "\n+ %.7e %d", t, level
             }
