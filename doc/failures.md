@@ -1176,3 +1176,26 @@ schematic simulation at the corner named.
   at tt passed signoff's default limit of 30 minutes for one run, and the pump's configuration
   failed. The pump's benches now allow 120 minutes a run. No whole CI run was made after the
   change.
+
+- **CI still at 62 minutes.** With the pump's runs allowed 120 minutes, the clean-clone CI of
+  aab031f passed in 62.4 minutes, over the hour that leaves room for the flow. Its 465 CPU
+  minutes alone need 58 minutes on 8 cores. Most of the settling run's points were not where its
+  comment put them: ngspice starts each step after a breakpoint at a tenth of the gap to the next
+  one and at most doubles it, so a breakpoint every 4 ps made steps of 0.4 to 1.6 ps and 70% of
+  the run's points lay within 0.5 ns after the reference edges. Three changes, each checked
+  against the runs of the CI of c71497a (its decks rerun beside six other ngspice runs):
+  - The settling run's breakpoints every 8 ps give steps of 0.8 to 3.2 ps. The settling decks of
+    that CI at slow and fast, rerun with only this change, took 137,438 and 112,871 points
+    against 214,004 and 174,272, and read a static phase error of 2.473 and 0.519 ps against
+    2.453 and 0.499, drift 0.380 and 0.156 ps against 0.344 and 0.128, and the spur -83.9 and
+    -88.0 dBc against -84.1 and -88.0. The stand-in's edges moved by 0.7% at most; the bench
+    scales them afresh on the same steps.
+  - The packet deck's step may reach 1 ns in its 150 ns gaps, where it was held to 200 ps. At
+    slow it took 42,050 points against 52,760, moved no packet by more than 0.3%, the pump's
+    memory fraction from 0.0449 to 0.0442 and its time from 48.3 to 50.1 ns.
+  - `pump_charge`'s step may reach 200 ps between the pulses, where the print step held it to
+    50 ps. At tt, nominal, it took 3,742 points against 4,745 and 12% fewer iterations, and the
+    charges moved by 0.001 fC at most.
+  The loop's configuration now gets three job slots in four cores, about its share of the CPU
+  minutes, and the pump's keeps a slot for every core at nice 10, so that it runs on the last
+  quarter throughout rather than mostly after the loop's ends.
