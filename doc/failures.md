@@ -1181,8 +1181,8 @@ schematic simulation at the corner named.
   aab031f passed in 62.4 minutes, over the hour that leaves room for the flow. Its 465 CPU
   minutes alone need 58 minutes on 8 cores. Most of the settling run's points were not where its
   comment put them: ngspice starts each step after a breakpoint at a tenth of the gap to the next
-  one and at most doubles it, so a breakpoint every 4 ps made steps of 0.4 to 1.6 ps and 70% of
-  the run's points lay within 0.5 ns after the reference edges. Three changes, each checked
+  one and at most doubles it, so a breakpoint every 4 ps made steps of 0.4 to 1.6 ps, and three
+  quarters of the points at slow lay in the 450 ps windows around the rising reference edges. Three changes, each checked
   against the runs of the CI of c71497a (its decks rerun beside six other ngspice runs):
   - The settling run's breakpoints every 8 ps give steps of 0.8 to 3.2 ps. The settling decks of
     that CI at slow and fast, rerun with only this change, took 137,438 and 112,871 points
