@@ -83,7 +83,7 @@ The PFD's reset pulse sets the charge gain near lock, the monitor's headroom and
 
 vddh was not set at the crossings: the `pfd` deck does not use it, and signoff refuses `--at vddh` there. With the longest pulse (slow at -40 C) and a 35.4 ps stretch the monitor's integrator peaks at 0.362 V, far inside its 0.75 V headroom, and its codes and errors are unchanged; at the shortest (fast at 125 C) the model bench gives a gain near lock of 36.8 uA, charge_gain_ratio 1.21, bandwidth 1.18 to 1.61 MHz and 62.0 degrees of margin. The gain near lock fell by 15 to 16% at every corner against the PFD of ddc275d, because a locked pulse now ends after the output stages have settled; both bandwidths stay more than 10% inside 1 and 4 MHz, so the filter was not resized.
 
-The rows on the pump's net charge per locked cycle and the static phase error it gives with mismatch moved to the drawn pump's configuration (see Drawn pump). On the schematic pump (CI run of 2b980e9) that charge was 0.21 / 0.26 / 0.24 fC at most at tt / slow / fast with nominal devices (vcp 0.3, 0.6 and 0.9 V). With the charge gain near lock close to Icp that charge is static phase error, about 24 ps per femtocoulomb, so the `pump_charge` bench also runs four cycles of +-10 ps offset and gives, for each of its 10 mismatch samples, the static phase error that each vcp's net charge makes at the gain near lock measured in the same run (row static_phase_error_mismatch): the worst sample read 19.9 / 23.9 / 16.2 ps on the schematic, at 40 / 36 / 46 uA, and 18.5 / 16.7 / 15.6 ps on the extracted pump of 47043ea, both with ideal drivers. Driven by the PFD itself, the pump of 5b739ea reads 27.8 / 32.2 / 22.1 ps, over the limit at tt and slow (see Drawn pump). On the old bench most of the spread came from the dump buffer, whose offset from vcp the switch nodes carry into vcp at each edge; on the new one the worst samples follow the drop across the DN removal gate, which sets where ncs rests while both switches are off (doc/failures.md, Charge pump). `pump_charge` drives each of its pumps with a PFD of its own, loaded by a monitor, from reference and feedback edges; the other pump benches drive the pump as the PFD's output inverters do. With the 2u/1u drivers used until commit f1179f2 the pump alone showed 59 to 78 uA per picosecond near lock at slow.
+The rows on the pump's net charge per locked cycle and the static phase error it gives with mismatch moved to the drawn pump's configuration (see Drawn pump). On the schematic pump (CI run of 2b980e9) that charge was 0.21 / 0.26 / 0.24 fC at most at tt / slow / fast with nominal devices (vcp 0.3, 0.6 and 0.9 V). With the charge gain near lock close to Icp that charge is static phase error, about 24 ps per femtocoulomb, so the `pump_charge` bench also runs four cycles of +-10 ps offset and gives, for each of its 10 mismatch samples, the static phase error that each vcp's net charge makes at the gain near lock measured in the same run (row static_phase_error_mismatch): the worst sample read 19.9 / 23.9 / 16.2 ps on the schematic, at 40 / 36 / 46 uA, and 18.5 / 16.7 / 15.6 ps on the extracted pump of 47043ea, both with ideal drivers. Driven by the PFD itself, the pump of 5b739ea reads 27.8 / 32.2 / 22.1 ps, over the limit at tt and slow (see Drawn pump). On the old bench most of the spread came from the dump buffer, whose offset from vcp the switch nodes carry into vcp at each edge; on the new one the worst sample at tt is at vcp 0.9 V and follows the same dump offset (3.1 mV, times the 250 fF of both switch nodes), and other samples at 0.6 V follow the drop across the DN removal gate, which sets where ncs rests while both switches are off (doc/failures.md, Charge pump). `pump_charge` drives each of its pumps with a PFD of its own, loaded by a monitor, from reference and feedback edges; the other pump benches drive the pump as the PFD's output inverters do. With the 2u/1u drivers used until commit f1179f2 the pump alone showed 59 to 78 uA per picosecond near lock at slow.
 
 Each bench's CPU minutes are in CI time, below. The pump's rail cases (`pump_rails`: UP 17.2 uA and DN 38.4 uA with vcp 50 mV from a rail at tt) and its closed-loop case (`pump_loop`: vcp ripple 0.15 mV, replica swing 1.06 mV at tt) also run as decks of their own; no row reads those two, so CI does not run them, and their figures come from `signoff sim` at tt.
 

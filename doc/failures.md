@@ -853,6 +853,60 @@ schematic simulation at the corner named.
   switch nodes: longer or wider switches and removal gates, alike in every copy, so that
   their drops match, or less capacitance on ncs with the balance held another way.
 
+- **Mismatch rows on the PFD's drive, attempts six to twelve.** None of them meets both rows with
+  the nominal balance kept, so cp_core is unchanged. Every run below is `signoff sim` of
+  pump_charge at tt with 10 samples on a working tree of e6df8a4, stopped early where the
+  trend was clear. Figures are at vcp 0.3 / 0.6 / 0.9 V; "spe" is the nominal static phase
+  error at 0.6 V.
+
+  | Attempt | Netlist | Nominal, fC | spe, ps | Worst sample |
+  |---|---|---|---|---|
+  | 0. e6df8a4 as it stands | extracted | 0.336 / -0.133 / 0.213 | +3.3 | 1.080 fC, 27.8 ps (sample 5 at 0.9 V) |
+  | 0. e6df8a4 as it stands | schematic | 0.337 / -0.066 / 0.201 | +1.6 | 1.289 fC, 29.6 ps (sample 6 at 0.9 V) |
+  | 6. switches, removal gates and replica copies twice as wide (nmos 4u, pmos 8u, two fingers), dummies 2u/4u | schematic | 0.645 / 0.122 / 0.352 | -2.9 | 1.772 fC, 45.0 ps (sample 3 at 0.3 V), 4 samples |
+  | 6a. as 6, the buffers' output stages doubled | schematic | 0.888 / 0.095 / 0.389 | -1.8 | 1.994 fC (sample 3 at 0.3 V), 3 samples |
+  | 6b. as 6, both buffer stages and the aligner doubled | schematic | 0.725 / 0.083 / 0.280 | -2.1 | 1.981 fC (sample 6 at 0.9 V), 49.4 ps |
+  | 6c. as 6, drawn (DRC and LVS clean) | extracted | 0.727 / 0.122 / 0.379 | -3.0 | 1.244 fC (sample 1 at 0.9 V), 1 sample |
+  | 7. buffers' output stages 1.5 times as wide (12u/6u) | schematic | 0.368 / -0.120 / 0.220 | +2.8 | 1.291 fC, 29.7 ps, 7 samples |
+  | 8. no xcn | schematic | 0.261 / -0.411 / 0.058 | +10.2 | 0.797 fC, 19.1 ps (sample 3 at 0.6 V) |
+  | 8a. no xcn | extracted | 0.238 / -0.535 / -0.008 | +13.5 | 0.978 fC, 24.2 ps (sample 7 at 0.6 V), 9 samples |
+  | 9. xcn 90 fF (7.8 um square) | extracted | 0.309 / -0.183 / 0.172 | +4.6 | 1.012 fC, 26.0 ps (sample 5 at 0.9 V), 5 samples |
+  | 10. xcn 60 fF (6.3 um square) | extracted | 0.279 / -0.259 / 0.117 | +6.5 | 0.555 fC, 14.0 ps, 3 samples |
+  | 11. as 6, no xcn | schematic | 0.881 / -0.183 / 0.566 | +4.3 | 0.898 fC, 1 sample |
+  | 12. as 6, xcn 60 fF | schematic | 0.692 / -0.008 / 0.360 | +0.2 | 1.713 fC, 42.2 ps, 8 samples |
+
+  Two trials drove the removal and switch gates apart, with xcn gone: output-stage nmos 2u
+  (rising edges 12 ps ahead of falling ones), nominal 0.658 / -0.480 / -0.179 fC and 1.146 fC
+  in 7 samples; and with the input-stage pmos 2u as well, 0.864 / -0.868 / -0.426 fC and
+  2.270 fC in 5 samples.
+
+  What the runs show:
+  - The worst sample of e6df8a4 at tt is sample 5 at 0.9 V, not 0.6 V. There vdump sits
+    3.1 mV above vcp against -0.4 mV nominal, and the charge moves from the nominal 0.213 to
+    1.080 fC, about 250 fF times the offset, which is the capacitance of pcs and ncs together.
+    The dump offset still sets the worst sample whenever xcn is in place.
+  - Wider switches lower the drop mismatch but move the nominal charge at 0.3 and 0.9 V by
+    +0.3 to +0.6 fC, where one half of each gate carries a large channel charge. Their spread
+    at the ends grows too, so every wide variant is worse than e6df8a4.
+  - Without xcn the spread at the ends collapses (schematic, 0.3 V: 0.075 to 0.72 fC against
+    -0.26 to 1.23), but the pump gives 0.4 to 0.55 fC more DN charge at 0.6 V. At vcp 0.6 V
+    neither half of a switch or removal gate conducts while the gates are between about 0.24
+    and 0.96 V, so at each switching edge the source displaces its node by about 1.2 fC. ncs
+    (about 40 fF) recovers from vcp within the pulse; pcs (about 75 fF) does not. xcn evens
+    the two recoveries, which is why its value is set by the balance.
+  - Rising edges ahead of the falling ones replace the dead band by an overlap in which both
+    nmos halves conduct; ncs then rises by 35 mV instead of falling by 40 mV and the slow
+    falling edges add charge of their own, so the balance gets worse.
+  - Switching off the mismatch of one group of devices (mm_ok=0) in sample 5 moves its 0.9 V
+    charge from 1.080 fC to -0.467 (switches, dummies and removal gates), 0.385 (buffers and
+    aligner), 0.516 (op-amps) and 0.019 fC (cp_bias). The shifts are not additive, so no
+    single group owns the spread.
+
+  The next step is a dump buffer with a lower closed-loop output resistance, so that the UP
+  and DN difference current no longer moves vdump, together with a balance between pcs and
+  ncs that does not rest on xcn, for example removal and switch gates driven from separate
+  edges so that no dead band is left at mid-rail.
+
 ## Drawn pump
 
 - **Guard rings joined only through the substrate.** cp_bias had two ptap rings and two ntap
