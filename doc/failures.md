@@ -875,32 +875,39 @@ schematic simulation at the corner named.
   | 11. as 6, no xcn | schematic | 0.881 / -0.183 / 0.566 | +4.3 | 0.898 fC, 1 sample |
   | 12. as 6, xcn 60 fF | schematic | 0.692 / -0.008 / 0.360 | +0.2 | 1.713 fC, 42.2 ps, 8 samples |
 
+  Attempt 8a at the other corners (extracted, 10 samples each): nominal 0.397 / -0.561 / -0.239 fC
+  and +15.8 ps at slow, 0.354 / -0.353 / 0.060 fC and +7.9 ps at fast; worst 1.123 fC and
+  31.8 ps at slow (sample 2 at 0.6 V, five samples over 25 ps), 0.709 fC and 15.9 ps at fast.
+  So without xcn the DN excess at 0.6 V fails both rows at slow as well as the balance.
+
   Two trials drove the removal and switch gates apart, with xcn gone: output-stage nmos 2u
   (rising edges 12 ps ahead of falling ones), nominal 0.658 / -0.480 / -0.179 fC and 1.146 fC
   in 7 samples; and with the input-stage pmos 2u as well, 0.864 / -0.868 / -0.426 fC and
   2.270 fC in 5 samples.
 
   What the runs show:
-  - The worst sample of e6df8a4 at tt is sample 5 at 0.9 V, not 0.6 V. There vdump sits
-    3.1 mV above vcp against -0.4 mV nominal, and the charge moves from the nominal 0.213 to
-    1.080 fC, about 250 fF times the offset, which is the capacitance of pcs and ncs together.
-    The dump offset still sets the worst sample whenever xcn is in place.
-  - Wider switches lower the drop mismatch but move the nominal charge at 0.3 and 0.9 V by
-    +0.3 to +0.6 fC, where one half of each gate carries a large channel charge. Their spread
-    at the ends grows too, so every wide variant is worse than e6df8a4.
+  - The worst sample of e6df8a4 at tt is sample 5 at 0.9 V, not 0.6 V. A copy of its deck that
+    writes the nodes shows vdump 3.1 mV above vcp against -0.4 mV nominal, and the charge moves
+    from the nominal 0.213 to 1.080 fC, about 250 fF times the offset, which is the capacitance
+    of pcs and ncs together. The dump offset still sets the worst sample whenever xcn is in
+    place.
+  - Wider switches lower the drop mismatch but move the nominal charge at 0.3 and 0.9 V by +0.3
+    to +0.6 fC, where one half of each gate carries a large channel charge. Their spread at the
+    ends grows too, so every wide variant is worse than e6df8a4.
   - Without xcn the spread at the ends collapses (schematic, 0.3 V: 0.075 to 0.72 fC against
     -0.26 to 1.23), but the pump gives 0.4 to 0.55 fC more DN charge at 0.6 V. At vcp 0.6 V
-    neither half of a switch or removal gate conducts while the gates are between about 0.24
-    and 0.96 V, so at each switching edge the source displaces its node by about 1.2 fC. ncs
-    (about 40 fF) recovers from vcp within the pulse; pcs (about 75 fF) does not. xcn evens
-    the two recoveries, which is why its value is set by the balance.
-  - Rising edges ahead of the falling ones replace the dead band by an overlap in which both
-    nmos halves conduct; ncs then rises by 35 mV instead of falling by 40 mV and the slow
-    falling edges add charge of their own, so the balance gets worse.
-  - Switching off the mismatch of one group of devices (mm_ok=0) in sample 5 moves its 0.9 V
-    charge from 1.080 fC to -0.467 (switches, dummies and removal gates), 0.385 (buffers and
-    aligner), 0.516 (op-amps) and 0.019 fC (cp_bias). The shifts are not additive, so no
-    single group owns the spread.
+    neither half of a switch or removal gate conducts while the gates are between about 0.24 and
+    0.96 V, so at each switching edge the source displaces its node by about 1.2 fC (ncs falls
+    40 mV on the schematic without xcn). ncs (about 40 fF drawn) recovers from vcp within the pulse;
+    pcs (about 75 fF) does not. xcn evens the two recoveries, which is why its value is set by
+    the balance.
+  - Rising edges ahead of the falling ones replace the dead band by an overlap in which both nmos
+    halves conduct; ncs then rises by 35 mV (schematic) instead of falling, and the slow falling
+    edges add charge of their own, so the balance gets worse.
+  - Switching off the mismatch of one group of devices (mm_ok=0) in copies of sample 5's deck
+    moves its 0.9 V charge from 1.080 fC to -0.467 (switches, dummies and removal gates), 0.385
+    (buffers and aligner), 0.516 (op-amps) and 0.019 fC (cp_bias). The shifts are not additive,
+    so no single group owns the spread.
 
   The next step is a dump buffer with a lower closed-loop output resistance, so that the UP
   and DN difference current no longer moves vdump, together with a balance between pcs and
