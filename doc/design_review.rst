@@ -415,15 +415,16 @@ which closes the loop through the C++ model around the Verilated logic on band c
        pump's ended about minute 57 and the loop's at 69, so three cores stood idle for 12
        minutes, and CI took 71.7 minutes and 497 CPU minutes before the flow joins it.
      - serious
-     - Both configurations take a job slot for every core, the pump's at nice 10, so its
-       runs fill whatever cores the loop leaves idle and take every core once the loop's
-       ends, while the lock bench, the longest chain, keeps its own. The pump's locked-pulse
-       bench costs about 3 CPU minutes a run instead of 4.3. CI counts every run folder's CPU
-       minutes (``tools/bench_cpu.py``) and prints when each configuration ended.
-       The clean-clone run of c71497a took 62 minutes and about 465 CPU minutes, the two
-       configurations ending 57.0 and 61.6 minutes in, but failed: at nice 10 eight of the
-       pump's runs waited past the 30-minute limit for one run, so the pump's benches now
-       allow 120 minutes a run. No whole run was made after that change.
+     - Both configurations run side by side. The loop's takes three job slots in four cores,
+       about its share of the CPU minutes, and the pump's a slot for every core at nice 10, so
+       its runs fill whatever cores the loop leaves while the lock bench, the longest chain,
+       keeps its own; the pump's benches allow 120 minutes a run. The settling run's
+       breakpoints lie 8 ps apart, the packet deck and ``pump_charge`` take long steps where
+       nothing switches, and the pump's locked-pulse bench costs about 3 CPU minutes a run
+       instead of 4.3. CI counts every run folder's CPU minutes (``tools/bench_cpu.py``) and
+       prints when each configuration ended. The clean-clone run of 736cbf9 passed in 56.7
+       minutes and about 424 CPU minutes, the two configurations ending 52.9 and 56.2 minutes
+       after the sign-off started.
      - the clean-clone ``.ci/run`` in the README, with each bench's CPU minutes
    * - 44
      - The plan timed fb at 400 MHz from a 9.2 GHz ceiling, but the divider bench runs the
@@ -478,10 +479,10 @@ which closes the loop through the C++ model around the Verilated logic on band c
      - ``pump_charge`` drives each pump with a PFD of its own, loaded by a monitor. In the
        pump, a cross-coupled pair aligns each complement pair of switch gates, the removal
        gates copy their switches, and 120 fF on ncs balances the switch nodes. The settling run
-       reads +2.04 / -2.45 / -0.50 ps and the pump bench, taken to the same vcp, +1.10 /
-       -2.07 / -2.20 ps (CI run of c71497a). The two rows on the charge with mismatch are
-       missed at tt and slow on this drive (1.08 fC, 32.2 ps) and stay in
-       ``signoff/pending``.
+       reads +2.12 / -2.52 / -0.60 ps and the pump bench, taken to the same vcp, +1.12 /
+       -2.09 / -2.19 ps (CI run of 736cbf9). The two rows on the charge with mismatch are
+       missed at tt and slow on this drive (1.08 fC, 32.1 ps) after twelve recorded attempts
+       and stay in ``signoff/pending``.
      - ``pump_charge`` at the PFD's pulses at every corner against the settling run of the
        ``lock`` bench; ``static_phase_error_mismatch`` and ``pump_charge_extracted_mismatch``
        on that drive

@@ -19,52 +19,52 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads) with the pump's three blocks extracted from their layout, or from the loop model, as the Run column says. The run of `.ci/run` on a clean clone of commit c71497a with an empty HOME ran both configurations side by side, each with a job slot for every core and the pump's at nice 10, in 62 minutes on 8 cores and about 465 CPU minutes (see CI time). It ended SIGNOFF OPEN for the loop (34 of 39 rows met, three planted faults caught, every row not met in `signoff/pending`) but SIGNOFF FAIL for the drawn pump, because eight of its `pump_charge` runs passed the 30-minute limit for one run, so that run failed; the pump's rows were run again on the same tree (see Drawn pump), and its benches now allow 120 minutes a run. The figures below are those of that run, unless the Run column names another. It runs the PFD whose reset passes through an rppd (commit 9bdc9a2) and the pump whose switch gates are aligned and whose removal gates copy the switches (5b739ea). The oscillator is that of commit bafda29: a multiplier-biased V-to-I with a fourfold copy, a lead of 0.87 pF through 1 kOhm from vcp into ictl, no replica compensation capacitor, and rhigh beside rppd in the ring loads and r0 for temperature drift. The logic bench's band tables were remade on it. The loop runs use the specification's two-run form at every corner (see Loop runs below). Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads) with the pump's three blocks extracted from their layout, or from the loop model, as the Run column says. The run of `.ci/run` on a clean clone of commit 736cbf9 with an empty HOME ran both configurations side by side, the loop's on six job slots and the pump's on eight at nice 10, and passed in 56.7 minutes on 8 cores and about 424 CPU minutes (see CI time). It ended SIGNOFF OPEN for the loop (34 of 39 rows met, three planted faults caught) and for the drawn pump (4 of its 6 rows met, its planted faults caught), with every row not met in `signoff/pending`. The figures below are those of that run, unless the Run column names another. It runs the PFD whose reset passes through an rppd (commit 9bdc9a2) and the pump whose switch gates are aligned and whose removal gates copy the switches (5b739ea). The oscillator is that of commit bafda29: a multiplier-biased V-to-I with a fourfold copy, a lead of 0.87 pF through 1 kOhm from vcp into ictl, no replica compensation capacitor, and rhigh beside rppd in the ring loads and r0 for temperature drift. The logic bench's band tables were remade on it. The loop runs use the specification's two-run form at every corner (see Loop runs below). Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| band_low | <= 2.4 GHz | 1.03 | 0.806 | 1.37 | `vco` bench, CI run of c71497a | met |
-| band_high | >= 3.2 GHz | 4.93 | 3.83 | 6.73 | `vco` bench, CI run of c71497a | met |
-| band_overlap | >= 20 % | 25.6 | 32.5 | 21.6 | `vco` bench, CI run of c71497a | met |
+| band_low | <= 2.4 GHz | 1.03 | 0.806 | 1.37 | `vco` bench, CI run of 736cbf9 | met |
+| band_high | >= 3.2 GHz | 4.93 | 3.83 | 6.73 | `vco` bench, CI run of 736cbf9 | met |
+| band_overlap | >= 20 % | 25.6 | 32.5 | 21.6 | `vco` bench, CI run of 736cbf9 | met |
 | divider_ratio | 0 errors | 0 | 0 | 0 | `divider` bench, 11 cases; the ring cases at band 7 and vcp = vdd run 6.40 / 4.03 / 9.69 GHz (CI run of 9336f79) | met; the ring case's start mended after the CI run of 2206fd9 (doc/failures.md) |
-| pump_mismatch | <= 2 % | 0.0604 to 0.92 | 0.0712 to 0.806 | 0.0429 to 1.03 | `pump` bench, 10 samples each, CI run of c71497a | met |
-| lock_typical | <= 5 ps | 0.0104 | | | settling run, `lock` bench, CI run of c71497a | met |
-| lock_every_corner | <= 5 ps | 0.0104 | 0.344 | 0.128 | settling run, `lock` bench, 3 us at slow, CI run of c71497a | met |
-| divide_count | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of c71497a | met |
-| correction_sign | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of c71497a | met |
-| static_phase_error | <= 25 ps | 2.04 | 2.45 | 0.499 | settling run, `lock` bench, CI run of c71497a | met |
-| reference_spur | <= -35 dBc | -85.5 | -84.1 | -88 | settling run, `lock` bench, CI run of c71497a | met |
-| power | <= 40 mW | 27.5 | | | ten cycles on transistors, `lock` bench, CI run of c71497a | met (row at tt) |
-| monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of c71497a | met |
-| monitor_minus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of c71497a | met |
-| monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each, CI run of c71497a | met |
-| model_agreement | <= 20 % | 6.36 | 6.32 | 5.53 | `lock` bench, model with the pump's memory against the settling run, CI run of c71497a | met |
-| spur_agreement (stretch) | <= 6 dB | 4.84 | 0.238 | 13 | `lock` bench, CI run of c71497a | met at tt and slow |
-| bandwidth_low | >= 1 MHz | 1.48 | 1.53 | 1.68 | `model` bench, model, CI run of c71497a | met |
-| bandwidth_high | <= 4 MHz | 2.03 | 1.94 | 2.5 | `model` bench, model, CI run of c71497a | met |
-| phase_margin | >= 55 deg | 67.8 | 68.5 | 66.8 | `model` bench, model, CI run of c71497a, with the measured control pole in the open loop | met |
-| jitter | <= 8 ps | 13.9 | 12.9 | 15.4 | `model` bench, model, CI run of c71497a; estimate from .noise and the ring's impulse sensitivity | unmet, pending |
-| lock_time (stretch) | <= 8 us | 2.33 | 3.01 | 2.36 | model, cold starts through the logic, CI run of c71497a | met |
+| pump_mismatch | <= 2 % | 0.0604 to 0.92 | 0.0712 to 0.806 | 0.0429 to 1.03 | `pump` bench, 10 samples each, CI run of 736cbf9 | met |
+| lock_typical | <= 5 ps | 0.0928 | | | settling run, `lock` bench, CI run of 736cbf9 | met |
+| lock_every_corner | <= 5 ps | 0.0928 | 0.319 | 0.134 | settling run, `lock` bench, 3 us at slow, CI run of 736cbf9 | met |
+| divide_count | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of 736cbf9 | met |
+| correction_sign | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of 736cbf9 | met |
+| static_phase_error | <= 25 ps | 2.12 | 2.52 | 0.598 | settling run, `lock` bench, CI run of 736cbf9 | met |
+| reference_spur | <= -35 dBc | -85.4 | -84.0 | -88.1 | settling run, `lock` bench, CI run of 736cbf9 | met |
+| power | <= 40 mW | 27.5 | | | ten cycles on transistors, `lock` bench, CI run of 736cbf9 | met (row at tt) |
+| monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of 736cbf9 | met |
+| monitor_minus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of 736cbf9 | met |
+| monitor_range | >= 30 ps | 31.7 to 36.6 | 36.6 | 31.7 to 36.6 | `monitor` bench, 5 samples each, CI run of 736cbf9 | met |
+| model_agreement | <= 20 % | 6.60 | 6.21 | 6.17 | `lock` bench, model with the pump's memory against the settling run, CI run of 736cbf9 | met |
+| spur_agreement (stretch) | <= 6 dB | 4.67 | 0.098 | 14.0 | `lock` bench, CI run of 736cbf9 | met at tt and slow |
+| bandwidth_low | >= 1 MHz | 1.48 | 1.53 | 1.68 | `model` bench, model, CI run of 736cbf9 | met |
+| bandwidth_high | <= 4 MHz | 2.03 | 1.94 | 2.5 | `model` bench, model, CI run of 736cbf9 | met |
+| phase_margin | >= 55 deg | 67.8 | 68.5 | 66.8 | `model` bench, model, CI run of 736cbf9, with the measured control pole in the open loop | met |
+| jitter | <= 8 ps | 13.9 | 12.9 | 15.4 | `model` bench, model, CI run of 736cbf9; estimate from .noise and the ring's impulse sensitivity | unmet, pending |
+| lock_time (stretch) | <= 8 us | 2.33 | 3.01 | 2.36 | model, cold starts through the logic, CI run of 736cbf9 | met |
 | logic_bench | 0 failures | 0 of 43 cases, no listed misses (the six temperature-drift cases pass) | | | `logic` bench, testbench around the model, tables remade on the circuits of bafda29, CI run of 47043ea | met |
-| logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus, CI run of c71497a | met |
+| logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus, CI run of 736cbf9 | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | OpenROAD flow | open: not run yet |
 
 Rows of the project's own configuration (`signoff/grainlock.toml`), gated at every corner:
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| pfd_reset | 120 to 200 ps | 153.0 | 195.3 | 122.7 | `pfd` bench, pump and monitor as loads, CI run of c71497a |
-| pfd_skew | <= 2 ps | 0.118 | 0.144 | 0.0886 | `pfd` bench, CI run of c71497a |
-| fb_edge | <= 50 ps | 32.7 | 44.3 | 24.1 | `fb_edge` bench, divider at N = 32 with route and PFD load, CI run of c71497a |
-| fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench, CI run of c71497a |
-| fb_edge_match | <= 10 % | 0.433 | 0.429 | 0.0449 | lock bench, stand-in against transistors over the last ten cycles, CI run of c71497a |
-| band_drift | <= 3 % | 1.51 | 2.81 | 2.1 | `vco_drift` bench, CI run of c71497a |
-| control_pole | >= 35 MHz | 83.8 | 41.2 | 119.6 | `model` bench, vcp step at bands 0, 4, 7, CI run of c71497a |
-| charge_gain_ratio | <= 1.5 | 1.17 | 1.2 | 1.16 | `model` bench, packet table at vcp 0.6 V, CI run of c71497a (3.24 / 7.31 / 2.66 before the PFD of ddc275d) |
-| oscillator_noise | <= -86 dBc/Hz | -77.2 | -78 | -75.5 | `model` bench, estimate from .noise and the ring's impulse sensitivity, CI run of c71497a; unmet, pending |
-| band_room | >= 5 % | 10.9 | 9.63 | 7.62 | `model` bench, cold starts through the logic, CI run of c71497a |
-| pump_mismatch_nominal | <= 2 % | 0.002 | 0.00377 | 0.00136 | `pump` bench, nominal devices, CI run of c71497a |
-| filter_margin (tt only) | >= 55 deg | 67.8 | | | `filter_loop` bench, the filter on the kit's devices with the committed tt blocks, model, CI run of c71497a |
+| pfd_reset | 120 to 200 ps | 153.0 | 195.3 | 122.7 | `pfd` bench, pump and monitor as loads, CI run of 736cbf9 |
+| pfd_skew | <= 2 ps | 0.118 | 0.144 | 0.0886 | `pfd` bench, CI run of 736cbf9 |
+| fb_edge | <= 50 ps | 32.7 | 44.3 | 24.1 | `fb_edge` bench, divider at N = 32 with route and PFD load, CI run of 736cbf9 |
+| fb_edge_count | 0 | 0 | 0 | 0 | `fb_edge` bench, CI run of 736cbf9 |
+| fb_edge_match | <= 10 % | 0.204 | 0.323 | 0.709 | lock bench, stand-in against transistors over the last ten cycles, CI run of 736cbf9 |
+| band_drift | <= 3 % | 1.51 | 2.81 | 2.1 | `vco_drift` bench, CI run of 736cbf9 |
+| control_pole | >= 35 MHz | 83.8 | 41.2 | 119.6 | `model` bench, vcp step at bands 0, 4, 7, CI run of 736cbf9 |
+| charge_gain_ratio | <= 1.5 | 1.17 | 1.2 | 1.16 | `model` bench, packet table at vcp 0.6 V, CI run of 736cbf9 (3.24 / 7.31 / 2.66 before the PFD of ddc275d) |
+| oscillator_noise | <= -86 dBc/Hz | -77.2 | -78 | -75.5 | `model` bench, estimate from .noise and the ring's impulse sensitivity, CI run of 736cbf9; unmet, pending |
+| band_room | >= 5 % | 10.9 | 9.63 | 7.62 | `model` bench, cold starts through the logic, CI run of 736cbf9 |
+| pump_mismatch_nominal | <= 2 % | 0.002 | 0.00377 | 0.00136 | `pump` bench, nominal devices, CI run of 736cbf9 |
+| filter_margin (tt only) | >= 55 deg | 67.8 | | | `filter_loop` bench, the filter on the kit's devices with the committed tt blocks, model, CI run of 736cbf9 |
 | filter_bandwidth_low (tt only) | >= 1.1 MHz | 1.48 | | | `filter_loop` bench, as filter_margin |
 | filter_bandwidth_high (tt only) | <= 3.6 MHz | 2.03 | | | `filter_loop` bench, as filter_margin |
 
@@ -110,7 +110,7 @@ A whole-core transistor run takes 2.6 s of CPU per simulated nanosecond at tt (m
 2. **Settling run, 2.5 us (3 us at slow).** PFD, pump, loop filter, preset switch and the monitor's load on transistors; the oscillator with its V-to-I and the divider are one phase integrator with the band curve's slope and curvature, moved to make 3.2 GHz at the vcp where the whole core's ring does in a pre-run. It starts at the band curve's vcp, so with the whole core's own frequency error (0.4 to 0.6% fast), and with the reference 250 ps ahead, as `make lock-full` does. It gives `drift_ps`, `static_phase_error_ps` and `ref_spur_dbc` (from the control ripple at 100 MHz and the measured Kvco), and the sign check over the whole step (`settle_sign_errors`), which judges each cycle's charge against the offset where the charge changes sign, fitted from the cycles within 150 ps of lock. At slow the filter's zero leaves a tail of about 0.5 us, so that run lasts 3 us: at 2.5 us its offset still moved 1.24 ps over the last ten cycles.
 3. **Ten reference cycles on transistors.** The whole `pll_core` starts in lock: vcp from the curve, corrected once from the ring frequency seen in a pre-run, and the reference 20 ps further ahead than the settled offset so that the first cycles show a correction. It gives `count_errors`, `sign_errors` and `power_mw`.
 
-The lock bench took 47.5, 54.0 and 45.2 minutes of CPU at tt, slow and fast in the CI run of c71497a, on the extracted pump, and 40.8, 46.4 and 38.5 in the CI run of a216bf3, on the schematic pump, beside three transistors-alone runs, with the slow settling run at 3 us; on a quiet machine it took 33.2, 34.9 and 30.4 in the CI run of b8c1327 (2.5 us at every corner), and 67.2, 59.4 and 54.4 in the CI run of 9336f79. Its settling run steps 4 ps around the rising reference edges throughout and around the falling ones only over the last ten cycles, where the stand-in's edges are measured, and at most 100 ps elsewhere, and the 27 C operating points try node shunts and a plain point side by side (doc/failures.md, Loop). The CI run of b8c1327 started the lock bench 7 minutes in, once the mismatch samples of the pump, which now run its DC sweeps alone, were through, and it ended 34 minutes in. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with 4 ps steps around the reference edges and a charge tolerance of 0.1 fC. Until commit 8da5564 those steps were printed with five digits and fell to about 10 ps past 1 us, so the lock rows of earlier runs were measured on 10 ps steps (doc/failures.md, Loop). The lock bench runs two ngspice decks at a time, the model bench likewise, and the planted filter fault is caught in seconds by the row filter_margin of the `filter_loop` bench, the loop filter at tt in the loop model on the model bench's committed tt blocks (tests/cases/model_blocks_tt.txt, to be remade whenever the pump, PFD, oscillator or divider changes). The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` runs the whole `pll_core` on transistors alone for 2.5 us (3 us at slow), outside CI, from the band curve's vcp with the reference 250 ps ahead, exactly as the settling run starts. The table sets it beside the settling run of the lock bench on the same circuits: the transistors-alone runs are `make lock-full` on commit 2b980e9, and the settling runs are the lock bench of the clean-clone CI run of the same commit. Both are on the schematic pump with its estimated wire loads; they were not made again on the drawn pump, whose settling runs (CI run of 47043ea, table above) read a higher static phase error, so these figures may not hold for it.
+The lock bench took 38.2, 43.8 and 35.8 minutes of CPU at tt, slow and fast in the CI run of 736cbf9, on the extracted pump, 47.5, 54.0 and 45.2 in the CI run of c71497a, before the settling run's breakpoints were spaced 8 ps apart, and 40.8, 46.4 and 38.5 in the CI run of a216bf3, on the schematic pump, beside three transistors-alone runs, with the slow settling run at 3 us; on a quiet machine it took 33.2, 34.9 and 30.4 in the CI run of b8c1327 (2.5 us at every corner), and 67.2, 59.4 and 54.4 in the CI run of 9336f79. Its settling run sets a breakpoint every 8 ps around the rising reference edges throughout and around the falling ones only over the last ten cycles, where the stand-in's edges are measured, which gives steps of 0.8 to 3.2 ps there (ngspice starts each step after a breakpoint at a tenth of the gap and at most doubles it), and at most 100 ps elsewhere, and the 27 C operating points try node shunts and a plain point side by side (doc/failures.md, Loop). The CI run of b8c1327 started the lock bench 7 minutes in, once the mismatch samples of the pump, which now run its DC sweeps alone, were through, and it ended 34 minutes in. The decks of the ten cycles resume from an 8 ns wake run that holds the preset while the counters wake, keeping the PFD's, the divider's and the ring's state. The settling run's divided clock replays fb's edges measured on transistors: its source edge is scaled by a quadrature fit over short trials until the edge at the PFD pin matches (fb_edge_match), with steps of at most 3.2 ps around the reference edges and a charge tolerance of 0.1 fC. Until commit 8da5564 those steps were printed with five digits and fell to about 10 ps past 1 us, so the lock rows of earlier runs were measured on 10 ps steps (doc/failures.md, Loop). The lock bench runs two ngspice decks at a time, the model bench likewise, and the planted filter fault is caught in seconds by the row filter_margin of the `filter_loop` bench, the loop filter at tt in the loop model on the model bench's committed tt blocks (tests/cases/model_blocks_tt.txt, to be remade whenever the pump, PFD, oscillator or divider changes). The ten cycles start from vcp corrected by the ring frequency of a pre-run with the reference 20 ps beyond the settled offset; the offset moves by 13 to 24 ps over the ten cycles while the loop takes out the rest of the frequency error, so those cycles are not used for drift. `make lock-full` runs the whole `pll_core` on transistors alone for 2.5 us (3 us at slow), outside CI, from the band curve's vcp with the reference 250 ps ahead, exactly as the settling run starts. The table sets it beside the settling run of the lock bench on the same circuits: the transistors-alone runs are `make lock-full` on commit 2b980e9, and the settling runs are the lock bench of the clean-clone CI run of the same commit. Both are on the schematic pump with its estimated wire loads; they were not made again on the drawn pump, whose settling runs (CI run of 47043ea, table above) read a higher static phase error, so these figures may not hold for it.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -161,7 +161,7 @@ The charge per cycle of PFD and pump rises 1.36 to 1.41 times faster within 10 p
 | charge gain near lock over beyond 150 ps (charge_gain_ratio) | 1.40 (56.0 / 40.0 uA) | 1.42 (47.7 / 33.7 uA) | 1.39 (62.0 / 44.8 uA) |
 | CPU minutes of the model bench, beside the transistors-alone runs | 16.0 | 19.7 | 18.5 |
 
-The figures are estimates of the loop model on blocks measured on the schematic, on the PFD and pump before commits 9bdc9a2 and 5b739ea; they were not made again, so they may not hold for the present circuits, whose bandwidth, margin, jitter, charge gain ratio and oscillator noise are in Results (CI run of c71497a). The rows, the shares, the lock time, the charge gain and the CPU minutes are from the model bench in the CI run of a216bf3; the single sources are from `signoff sim signoff/grainlock.toml model --corner C` on the oscillator of commit bafda29, the same oscillator, whose oscillator_noise the CI run repeats to the digits shown. The shares are of the jitter's variance at the worst N, integrated from 10 kHz to 50 MHz. The control path's pole is fitted to the ring's excess phase after a 10 mV vcp step at bands 0, 4 and 7 and enters the open loop as one pole. At slow, band 7 it was 32.2 MHz before a lead of 0.87 pF through 1 kOhm from vcp into ictl was added, which carries the step past the V-to-I's loop. The lead's 0.87 pF on vcp is not in the model's filter fit, which is made on the filter alone; added to the measured filter it moved the margin by at most 0.6 degrees (slow) and the bandwidth by at most 0.01 MHz (loop model on the blocks of the model runs at commit 99d9f41, before the band-drift resistors; doc/failures.md, Oscillator). The tail bank and replica loop give two thirds to four fifths of the jitter at every corner, so the jitter row stays unmet (signoff/pending): even with R 1.6 times higher, past bandwidth_high, the model gives 9.5 / 8.9 / 10.6 ps (doc/failures.md, Loop). doc/failures.md (Oscillator) has the runs.
+The figures are estimates of the loop model on blocks measured on the schematic, on the PFD and pump before commits 9bdc9a2 and 5b739ea; they were not made again, so they may not hold for the present circuits, whose bandwidth, margin, jitter, charge gain ratio and oscillator noise are in Results (CI run of 736cbf9). The rows, the shares, the lock time, the charge gain and the CPU minutes are from the model bench in the CI run of a216bf3; the single sources are from `signoff sim signoff/grainlock.toml model --corner C` on the oscillator of commit bafda29, the same oscillator, whose oscillator_noise the CI run repeats to the digits shown. The shares are of the jitter's variance at the worst N, integrated from 10 kHz to 50 MHz. The control path's pole is fitted to the ring's excess phase after a 10 mV vcp step at bands 0, 4 and 7 and enters the open loop as one pole. At slow, band 7 it was 32.2 MHz before a lead of 0.87 pF through 1 kOhm from vcp into ictl was added, which carries the step past the V-to-I's loop. The lead's 0.87 pF on vcp is not in the model's filter fit, which is made on the filter alone; added to the measured filter it moved the margin by at most 0.6 degrees (slow) and the bandwidth by at most 0.01 MHz (loop model on the blocks of the model runs at commit 99d9f41, before the band-drift resistors; doc/failures.md, Oscillator). The tail bank and replica loop give two thirds to four fifths of the jitter at every corner, so the jitter row stays unmet (signoff/pending): even with R 1.6 times higher, past bandwidth_high, the model gives 9.5 / 8.9 / 10.6 ps (doc/failures.md, Loop). doc/failures.md (Oscillator) has the runs.
 
 The logic testbench (`model/logic_bench.cpp`, bench `logic`) closes the loop through the model with the loop measured at tt (`tests/cases/loop_blocks_tt.txt`) and the band curves of the `vco` bench (`tests/cases/bands_*.txt`, made by `tools/band_tables.sh`, whose `-j` bounds the vco runs at once). Its 43 cases are cold starts at every N on the tt, slow and fast curves (each must keep the band nearest the target at the preset wherever one band is nearest by 2% in ln f or more; slow N = 26 and 29 and fast N = 30 are not, on the present tables), N = 25 at fast and N = 32 at slow from vcp = 0 V, N = 23 and 33 refused without a restart, DIVIDER written while locked (STATUS must read busy and not locked on the next two reference cycles, then lock again at the new N), a band 3% short (time-out, a second search, the fault), a band 0.1% short that is never called locked, a 1 us reference pause (lost, then locked again without a search), monitor readings of +-10 ps offsets, and the temperature drift of review cases 19 and 24. A drift case locks at every N on one corner's curves at one temperature end (`bands_<corner>_cold.txt` at -40 C, `bands_<corner>_hot.txt` at 125 C), then moves the curves to the other end over 2 ms, and lock must hold with vcp inside 0.3 to 0.9 V and no second search. We run it warming and cooling on the tt, slow and fast curves, and all six pass: a band moves by at most 2.81% between -40 and 125 C at fixed vcp (`vco_drift`), within the tuning each lock point keeps. The tables are remade by `tools/band_tables.sh` whenever the oscillator changes; those in tests/cases are of the circuits of commit bafda29. The Icarus reset test (`tests/rtl/reset_test.sv`) checks every output bit for X and Z before, during and after reset.
 
@@ -197,15 +197,15 @@ The pump's three blocks are drawn, one short script a block, from the kit's para
 
 The switch nodes carry 25.2 fF (pcs) and 16.7 fF (ncs) of wiring against the 20 fF that the schematic allowed; 10.7 fF of pcs is coupling to the gate lines from the drain strips of the interdigitated row. With the drain junctions of the wide pmos row, pcs carries far more than ncs, so ncs has a 120 fF MIM capacitor to vss over the nmos row, and a cross-coupled pair aligns each complement pair of switch gates, which the monitor's load on up and dn alone would leave 20 to 40 ps apart (doc/failures.md, Charge pump). Density and antenna rules are not run (the analog configuration has no density tile and signoff runs no antenna check on drawn cells).
 
-The drawn pump's configuration, `signoff/charge_pump.toml`, checks DRC in the kit's deck, LVS and extraction, and simulates the extracted netlists. In the clean-clone CI run of c71497a its DRC, LVS and extraction passed and the layout fault was caught, but eight `pump_charge` runs passed the 30-minute limit for one run (see CI time). The configuration was run again alone on the same tree (`signoff run signoff/charge_pump.toml -j 8` in that run's clone, extracted layout), which gave the figures below. That run ended SIGNOFF OPEN: DRC, LVS and extraction pass, the layout fault is caught, and the two rows on the net charge with mismatch are missed at tt and slow and listed in `signoff/pending`. The pump was SIGNOFF PASS on the bench of ideal drivers until commit 5000c13.
+The drawn pump's configuration, `signoff/charge_pump.toml`, checks DRC in the kit's deck, LVS and extraction, and simulates the extracted netlists. In the clean-clone CI run of 736cbf9 its DRC, LVS and extraction passed, the layout fault was caught, and the configuration ended SIGNOFF OPEN: the two rows on the net charge with mismatch are missed at tt and slow and listed in `signoff/pending`. The pump was SIGNOFF PASS on the bench of ideal drivers until commit 5000c13; on the present bench, which drives it with the PFD, those two rows have not been met.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| pump_mismatch_extracted | <= 2 % | 0.060 to 0.920 | 0.071 to 0.807 | 0.043 to 1.03 | `pump` bench, 10 samples each, CI run of c71497a |
-| pump_charge | <= 1 fC | 0.336 | 0.470 | 0.299 | `pump_charge` bench, PFD-driven, nominal devices, vcp 0.3/0.6/0.9 V, run again on c71497a |
-| pump_charge_extracted_mismatch | <= 1 fC | 0.230 to 1.08 | 0.276 to 1.08 | 0.119 to 0.963 | `pump_charge` bench, 10 samples each, run again on c71497a; missed at tt and slow, pending |
-| static_phase_error_mismatch | <= 25 ps | 5.67 to 27.8 | 8.27 to 32.2 | 2.58 to 22.1 | `pump_charge` bench, net charge over the gain near lock from 10 ps offsets, 10 samples each, run again on c71497a; missed at tt and slow, pending |
-| pump_recover | <= 500 ns | 291 | 361 | 251 | `pump_recover` bench, vcp 200 ns at 50 mV from each rail and back at 2.75 V/us, CI run of c71497a |
+| pump_mismatch_extracted | <= 2 % | 0.060 to 0.920 | 0.071 to 0.807 | 0.043 to 1.03 | `pump` bench, 10 samples each, CI run of 736cbf9 |
+| pump_charge | <= 1 fC | 0.335 | 0.470 | 0.299 | `pump_charge` bench, PFD-driven, nominal devices, vcp 0.3/0.6/0.9 V, CI run of 736cbf9 |
+| pump_charge_extracted_mismatch | <= 1 fC | 0.230 to 1.08 | 0.276 to 1.08 | 0.119 to 0.963 | `pump_charge` bench, 10 samples each, CI run of 736cbf9; missed at tt and slow, pending |
+| static_phase_error_mismatch | <= 25 ps | 5.63 to 27.9 | 8.27 to 32.1 | 2.57 to 22.1 | `pump_charge` bench, net charge over the gain near lock from 10 ps offsets, 10 samples each, CI run of 736cbf9; missed at tt and slow, pending |
+| pump_recover | <= 500 ns | 291 | 361 | 251 | `pump_recover` bench, vcp 200 ns at 50 mV from each rail and back at 2.75 V/us, CI run of 736cbf9 |
 
 ### The pump at the PFD's own pulses
 
@@ -215,13 +215,13 @@ The pump of 5b739ea mends it. A cross-coupled pair between the gate buffers' mid
 
 | Figure, tt / slow / fast | Value | Run |
 |---|---|---|
-| static phase error, settling run (signed), ps | +2.04 / -2.45 / -0.50 | `lock` bench, CI run of c71497a, extracted pump |
+| static phase error, settling run (signed), ps | +2.12 / -2.52 / -0.60 | `lock` bench, CI run of 736cbf9, extracted pump |
 | vcp where the settling run holds, V | 0.543 / 0.520 / 0.493 | the same |
-| static phase error from the pump bench's nominal charge at 0.3 and 0.6 V, ps | -8.53 and +3.33 / -13.75 and +2.18 / -6.89 and +0.39 | `pump_charge`, nominal, run again on c71497a |
-| the same, taken linearly to the settling run's vcp, ps | +1.10 / -2.07 / -2.20, within 0.94 / 0.38 / 1.70 ps of the settling run | the same |
-| balance of the lock bench's packet table (model_offset_ps), ps | +3.76 / +3.31 / -0.25 | `lock` bench, CI run of c71497a |
+| static phase error from the pump bench's nominal charge at 0.3 and 0.6 V, ps | -8.52 and +3.36 / -13.81 and +2.18 / -6.86 and +0.38 | `pump_charge`, nominal, CI run of 736cbf9 |
+| the same, taken linearly to the settling run's vcp, ps | +1.12 / -2.09 / -2.19, within 1.00 / 0.44 / 1.59 ps of the settling run | the same |
+| balance of the lock bench's packet table (model_offset_ps), ps | +3.74 / +3.37 / -0.22 | `lock` bench, CI run of 736cbf9 |
 
-The mismatch rows do not hold on the new drive. Their worst samples now carry the PFD's and the monitor's mismatch as well, and the 120 fF raise the share of every offset at the switch nodes; the worst sample at tt was traced to the level at which ncs rests while both switches are off, set by the drop across the DN removal gate, which should equal the switch's (about 0.37 fC per mV). Four dump followers in parallel held vdump within 0.3 mV of vcp and did not help, and were not kept. Both rows are listed in `signoff/pending`; the next step is switches and removal gates that match better, alike in every copy, or less capacitance on ncs with the balance held another way.
+The mismatch rows do not hold on the new drive. Their worst samples now carry the PFD's and the monitor's mismatch as well, and the 120 fF raise the share of every offset at the switch nodes. The worst sample at tt is sample 5 at vcp 0.9 V, where the dump buffer holds vdump 3.1 mV above vcp (-0.4 mV nominal); that offset times the 250 fF of pcs and ncs together moves the net charge from 0.21 to 1.08 fC. In other samples, at 0.6 V, the level at which ncs rests while both switches are off, set by the drop across the DN removal gate, gives about 0.37 fC per mV. Twelve attempts are recorded in doc/failures.md (Charge pump), each run with 10 samples at tt at least: four dump followers in parallel, switches and removal gates twice as wide, faster or skewed gate buffers, and xcn at 0, 60 and 90 fF. None meets both rows with the nominal balance kept: without xcn the worst sample reads 0.98 fC at tt but 1.12 fC and 31.8 ps at slow, and the nominal static phase error at 0.6 V rises to +13.5 / +15.8 / +7.9 ps, because at mid-rail neither half of a switch or removal gate conducts while the gates cross, and pcs and ncs recover unequally from the charge the sources then leave on them. Both rows are listed in `signoff/pending`. The next step is a dump buffer of lower output resistance, and a balance between pcs and ncs that does not rest on xcn.
 
 `pump_recover` holds vcp 50 mV from a rail for 200 ns and brings it back to 0.6 V at 2.75 V/us, ten times as fast as the filter lets it move, while equal 150 ps pulses run every 10 ns. The figure is the time from vcp's return until the net charge per cycle stays within 1 fC of its settled value. The dump buffer, which must slew its 2 pF back from the rail, sets most of it.
 
@@ -272,31 +272,31 @@ The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on t
 
 ## CI time
 
-`.ci/run` runs `make check` under `tools/bench_cpu.py`, which samples every process of the sign-off's run folders once a second and adds up its own CPU time by configuration, bench and corner. The clean-clone run of commit c71497a with an empty HOME, on the 8-core machine with nothing else running, took 62 minutes (3723 s). Both configurations ran side by side, each with a job slot for every core and the pump's at nice 10: the loop's ended 57.0 minutes in and the pump's 61.6. That run failed. At nice 10 the first `pump_charge` runs got almost no CPU while the loop's runs held every core, and three nominal runs and five mismatch samples at tt passed signoff's default limit of 30 minutes for one run, so the pump's configuration ended SIGNOFF FAIL. The pump's three benches now allow 120 minutes a run (`minutes` in `signoff/charge_pump.toml`); a starved run needs at most the loop's first 45 minutes or so. No whole CI run was made after that change. The rows of the pump's configuration that the time-outs left without a value were run again on the same tree with the pump's configuration alone on eight job slots (see Drawn pump). The run misses the aim of 60 minutes by 2, and the two configurations ended 4.6 minutes apart.
+`.ci/run` runs `make check` under `tools/bench_cpu.py`, which samples every process of the sign-off's run folders once a second and adds up its own CPU time by configuration, bench and corner. The clean-clone run of commit 736cbf9 with an empty HOME, on the 8-core machine with nothing else running, passed in 56.7 minutes (3402 s). Both configurations ran side by side: the loop's on six job slots, about its share of the CPU minutes, and the pump's on eight at nice 10, so that it runs on the cores the loop leaves and never slows the lock bench. The loop's ended 52.9 minutes after the sign-off started and the pump's 56.2, 3.3 minutes apart.
 
-CPU minutes by bench in the run of c71497a (own CPU of every process in the bench's run folders, sampled once a second):
+CPU minutes by bench in the run of 736cbf9 (own CPU of every process in the bench's run folders, sampled once a second):
 
 | Configuration | Bench | tt | slow | fast | other | Runs | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| grainlock | lock | 47.5 | 54.0 | 45.2 |  | 3 | 146.7 |
-| charge_pump | pump_charge | 30.9 | 33.3 | 33.7 |  | 33 | 97.9 |
-| grainlock | monitor | 19.0 | 17.4 | 20.6 |  | 15 | 57.0 |
-| grainlock | model | 14.6 | 17.4 | 17.0 |  | 3 | 49.0 |
-| grainlock | divider | 12.4 | 11.4 | 15.7 |  | 3 | 39.5 |
-| grainlock | vco_drift | 6.0 | 5.4 | 6.3 |  | 3 | 17.7 |
-| grainlock | vco | 4.2 | 7.7 | 5.4 |  | 3 | 17.3 |
-| charge_pump | pump_recover | 4.6 | 4.4 | 4.8 |  | 3 | 13.8 |
-| grainlock | pfd | 2.9 | 2.8 | 2.8 |  | 3 | 8.5 |
-| grainlock | fb_edge | 2.0 | 1.8 | 2.2 |  | 3 | 6.0 |
+| grainlock | lock | 38.2 | 43.8 | 35.8 |  | 3 | 117.8 |
+| charge_pump | pump_charge | 32.3 | 31.9 | 30.7 |  | 33 | 94.9 |
+| grainlock | monitor | 18.6 | 16.9 | 19.7 |  | 15 | 55.2 |
+| grainlock | model | 13.1 | 16.0 | 15.5 |  | 3 | 44.6 |
+| grainlock | divider | 12.3 | 11.4 | 15.5 |  | 3 | 39.2 |
+| grainlock | vco | 4.1 | 7.6 | 5.2 |  | 3 | 16.9 |
+| grainlock | vco_drift | 5.6 | 5.0 | 6.0 |  | 3 | 16.6 |
+| charge_pump | pump_recover | 4.5 | 4.3 | 4.6 |  | 3 | 13.4 |
+| grainlock | pfd | 2.8 | 2.8 | 2.8 |  | 3 | 8.4 |
+| grainlock | fb_edge | 1.9 | 1.7 | 2.1 |  | 3 | 5.7 |
 | charge_pump | pump | 1.2 | 1.2 | 1.4 |  | 30 | 3.8 |
 | grainlock | pump | 1.2 | 1.1 | 1.3 |  | 33 | 3.6 |
 | grainlock | fault preset_wait_short |  |  |  | 1.8 | 1 | 1.8 |
 | grainlock | logic | 1.8 |  |  |  | 1 | 1.8 |
 | grainlock | fault pump_dn_replica_drain |  |  |  | 0.3 | 1 | 0.3 |
-| charge_pump | total | | | | | | 115.6 |
-| grainlock | total | | | | | | 349.2 |
+| charge_pump | total | | | | | | 112.0 |
+| grainlock | total | | | | | | 311.8 |
 
-The extractions and the layout fault's LVS each took under a minute, and the DRC runs and the `filter_loop` bench are not in the table, since they ran outside the folders that the sampler reads (DRC took 63 s of wall time). The `pump_charge` line holds the runs that timed out too, with the CPU they had used when they were stopped. In all, about 465 CPU minutes: 349 for the loop's configuration with its three faults and 116 for the pump's. The lock bench at slow, 54 CPU minutes with its 3 us settling run, is the longest chain: it started 2.3 minutes in and ended about 55 minutes in, before the loop's three faults.
+The extractions and the layout fault's LVS each took under a minute, and the DRC runs and the `filter_loop` bench are not in the table, since they ran outside the folders that the sampler reads. In all, about 424 CPU minutes: 312 for the loop's configuration with its three faults and 112 for the pump's, against 465 in the run of c71497a, which took 62 minutes. Three changes of step made the difference (doc/failures.md, Loop): the settling run's breakpoints every 8 ps instead of 4, since ngspice starts each step after a breakpoint at a tenth of the gap, so the steps there are 0.8 to 3.2 ps; steps of up to 1 ns in the packet deck's quiet gaps; and steps of up to 200 ps between `pump_charge`'s pulses. The lock bench at slow, 44 CPU minutes with its 3 us settling run, is the longest chain: it started 7 minutes after CI did and ended 44 minutes after, well before either configuration.
 
 ## Documents
 

@@ -1260,3 +1260,9 @@ schematic simulation at the corner named.
   The loop's configuration now gets three job slots in four cores, about its share of the CPU
   minutes, and the pump's keeps a slot for every core at nice 10, so that it runs on the last
   quarter throughout rather than mostly after the loop's ends.
+  The clean-clone CI run of 736cbf9, with all three and the split, passed in 56.7 minutes and
+  about 424 CPU minutes (312 for the loop's configuration, 112 for the pump's); the loop's
+  ended 52.9 minutes after the sign-off started and the pump's 56.2. The lock bench took 38.2 /
+  43.8 / 35.8 CPU minutes against 47.5 / 54.0 / 45.2, and its rows read a static phase error
+  of 2.12 / 2.52 / 0.60 ps (2.04 / 2.45 / 0.50 before) and fb_edge_match 0.20 / 0.32 / 0.71%
+  (0.43 / 0.43 / 0.04). `pump_charge` saved only 3% of its CPU minutes under that load.
