@@ -19,7 +19,7 @@ grain-lock is a 2.4 to 3.2 GHz integer-N PLL for IHP SG13G2. A 100 MHz reference
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and estimated wire loads) with the pump's three blocks extracted from their layout, or from the loop model, as the Run column says. The run of `.ci/run` on a clean clone of commit 736cbf9 with an empty HOME ran both configurations side by side, the loop's on six job slots and the pump's on eight at nice 10, and passed in 56.7 minutes on 8 cores and about 424 CPU minutes (see CI time). It ended SIGNOFF OPEN for the loop (34 of 39 rows met, three planted faults caught) and for the drawn pump (4 of its 6 rows met, its planted faults caught), with every row not met in `signoff/pending`. The figures below are those of that run, unless the Run column names another. It runs the PFD whose reset passes through an rppd (commit 9bdc9a2) and the pump whose switch gates are aligned and whose removal gates copy the switches (5b739ea). The oscillator is that of commit bafda29: a multiplier-biased V-to-I with a fourfold copy, a lead of 0.87 pF through 1 kOhm from vcp into ictl, no replica compensation capacitor, and rhigh beside rppd in the ring loads and r0 for temperature drift. The logic bench's band tables were remade on it. The loop runs use the specification's two-run form at every corner (see Loop runs below). Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
+Every figure is from the schematic (kit devices with junction areas and estimated wire loads) with the pump's three blocks extracted from their layout, or from the loop model, as the Run column says. The run of `.ci/run` on a clean clone of commit 736cbf9 with an empty HOME ran both configurations side by side, the loop's on six job slots and the pump's on eight at nice 10, and passed in 56.7 minutes on 8 cores and about 424 CPU minutes (see CI time). It ended SIGNOFF OPEN for the loop (34 of 39 rows met, three planted faults caught) and for the drawn pump (4 of its 6 rows met, its planted layout fault caught), with every row not met in `signoff/pending`. The figures below are those of that run, unless the Run column names another. It runs the PFD whose reset passes through an rppd (commit 9bdc9a2) and the pump whose switch gates are aligned and whose removal gates copy the switches (5b739ea). The oscillator is that of commit bafda29: a multiplier-biased V-to-I with a fourfold copy, a lead of 0.87 pF through 1 kOhm from vcp into ictl, no replica compensation capacitor, and rhigh beside rppd in the ring loads and r0 for temperature drift. The logic bench's band tables were remade on it. The loop runs use the specification's two-run form at every corner (see Loop runs below). Rows that are not met, and parts not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
