@@ -145,8 +145,8 @@ pulse_source() {
     END { print name " " node " 0 pwl(0 0" corners ")" }' packet_plan.txt | card
 }
 
-# Corners of an unconnected source are breakpoints: 5 ps steps from 100 ps ahead of the earlier
-# edge of each cycle to 600 ps after the later one, past the end of both pulses.
+# Corners of an unconnected source are breakpoints: one every 5 ps, so steps of at most 2 ps, from
+# 100 ps ahead of the earlier edge of each cycle to 600 ps after the later one, past both pulses.
 packet_steps() {
     awk 'NR > 1 && $3 != 3 {
         early = $1 + ($2 < 0 ? $2 : 0) - 100e-12

@@ -90,8 +90,8 @@ set wr_singlescale
 * gear, because trap rings on the ammeter current into the filter capacitor
 option method=gear
 
-* 5 ps steps from 20 ps before each reference edge to 600 ps after it, past the end of the
-* longest locked pulse and the settling of the switch nodes
+* a breakpoint every 5 ps, so steps of at most 2 ps, from 20 ps before each reference edge to
+* 600 ps after it, past the end of the longest locked pulse and the settling of the switch nodes
 let fine = 5p
 set corners = ( 0 0 )
 let cycle = 0
