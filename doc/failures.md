@@ -1266,3 +1266,6 @@ schematic simulation at the corner named.
   43.8 / 35.8 CPU minutes against 47.5 / 54.0 / 45.2, and its rows read a static phase error
   of 2.12 / 2.52 / 0.60 ps (2.04 / 2.45 / 0.50 before) and fb_edge_match 0.20 / 0.32 / 0.71%
   (0.43 / 0.43 / 0.04). `pump_charge` saved only 3% of its CPU minutes under that load.
+  A second clean-clone run, of e8fe594 (documents changed only), took 58.4 minutes and 437 CPU
+  minutes, the configurations ending 54.5 and 58.0 minutes in, so the run-to-run spread is
+  about 3% and less than two minutes remain under the hour.
