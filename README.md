@@ -272,7 +272,7 @@ The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on t
 
 ## CI time
 
-`.ci/run` runs `make check` under `tools/bench_cpu.py`, which samples every process of the sign-off's run folders once a second and adds up its own CPU time by configuration, bench and corner. The clean-clone run of commit 736cbf9 with an empty HOME, on the 8-core machine with nothing else running, passed in 56.7 minutes (3402 s). Both configurations ran side by side: the loop's on six job slots, about its share of the CPU minutes, and the pump's on eight at nice 10, so that it runs on the cores the loop leaves and never slows the lock bench. The loop's ended 52.9 minutes after the sign-off started and the pump's 56.2, 3.3 minutes apart. A second clean-clone run, of e8fe594, whose changes after 736cbf9 touch only documents, took 58.4 minutes and 437 CPU minutes, the configurations ending 54.5 and 58.0 minutes in: from one run to the next the CPU minutes move by about 3%, and CI has less than two minutes in hand under the hour before the flow joins it.
+`.ci/run` runs `make check` under `tools/bench_cpu.py`, which samples every process of the sign-off's run folders once a second and adds up its own CPU time by configuration, bench and corner. The clean-clone run of commit 736cbf9 with an empty HOME, on the 8-core machine with nothing else running, passed in 56.7 minutes (3402 s). Both configurations ran side by side: the loop's on six job slots, about its share of the CPU minutes, and the pump's on eight at nice 10, so that it runs on the cores the loop leaves and never slows the lock bench. The loop's ended 52.9 minutes after the sign-off started and the pump's 56.2, 3.3 minutes apart. A second clean-clone run, of e8fe594, whose changes after 736cbf9 touch only documents, took 58.4 minutes and 437 CPU minutes, the configurations ending 54.5 and 58.0 minutes in: from one run to the next the CPU minutes move by about 3%, and CI has less than two minutes in hand under the hour before the flow joins it. In that run `pump_recover`'s three runs of about 4.5 minutes came last and ran alone on three cores for 5 minutes, so its row now comes first among the pump's own rows: the clean-clone run of a4935c6 then took 57.0 minutes and 441 CPU minutes, the configurations ending 54.9 and 56.5 minutes in.
 
 CPU minutes by bench in the run of 736cbf9 (own CPU of every process in the bench's run folders, sampled once a second):
 

@@ -1269,3 +1269,6 @@ schematic simulation at the corner named.
   A second clean-clone run, of e8fe594 (documents changed only), took 58.4 minutes and 437 CPU
   minutes, the configurations ending 54.5 and 58.0 minutes in, so the run-to-run spread is
   about 3% and less than two minutes remain under the hour.
+  In that run `pump_recover`'s three runs came last and ran alone on three cores for 5
+  minutes; with its row first among the pump's own, the clean-clone run of a4935c6 took 57.0
+  minutes and 441 CPU minutes, the configurations ending 54.9 and 56.5 minutes in.
