@@ -425,7 +425,8 @@ which closes the loop through the C++ model around the Verilated logic on band c
        prints when each configuration ended. The clean-clone run of 736cbf9 passed in 56.7
        minutes and about 424 CPU minutes, the two configurations ending 52.9 and 56.2 minutes
        after the sign-off started; that of e8fe594 in 58.4 minutes and 437 CPU minutes (54.5
-       and 58.0).
+       and 58.0); and that of a4935c6, with pump_recover's runs started first, in 57.0 minutes
+       and 441 CPU minutes (54.9 and 56.5).
      - the clean-clone ``.ci/run`` in the README, with each bench's CPU minutes
    * - 44
      - The plan timed fb at 400 MHz from a 9.2 GHz ceiling, but the divider bench runs the
