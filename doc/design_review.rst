@@ -497,3 +497,9 @@ which closes the loop through the C++ model around the Verilated logic on band c
        that ``make lock`` and ``make lock-full`` plan every layout script.
      - the dry run in ``.ci/run``; ``make lock`` from a fresh clone of b7fefe7 with an empty
        HOME, exit 0 after 41.5 minutes (README, Use)
+   * - 50
+     - The README named neither the reference edge the static phase error needs nor the
+       MONITOR code's sign.
+     - minor
+     - Stated: the benches' 30 ps edge behind 200 Ohm; a positive code means fb late.
+     - README, Results and Logic

@@ -32,7 +32,7 @@ Every figure is from the schematic (kit devices with junction areas and estimate
 | lock_every_corner | <= 5 ps | 0.0928 | 0.319 | 0.134 | settling run, `lock` bench, 3 us at slow, CI run of 736cbf9 | met |
 | divide_count | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of 736cbf9 | met |
 | correction_sign | 0 | 0 | 0 | 0 | ten cycles on transistors, `lock` bench, CI run of 736cbf9 | met |
-| static_phase_error | <= 25 ps | 2.12 | 2.52 | 0.598 | settling run, `lock` bench, CI run of 736cbf9 | met |
+| static_phase_error | <= 25 ps | 2.12 | 2.52 | 0.598 | settling run, `lock` bench, CI run of 736cbf9; reference edge as below the table | met |
 | reference_spur | <= -35 dBc | -85.4 | -84.0 | -88.1 | settling run, `lock` bench, CI run of 736cbf9 | met |
 | power | <= 40 mW | 27.5 | | | ten cycles on transistors, `lock` bench, CI run of 736cbf9 | met (row at tt) |
 | monitor_plus | <= 8 ps | 1.97 to 2.91 | 1.97 to 2.91 | 1.97 to 2.91 | `monitor` bench, 5 samples each, CI run of 736cbf9 | met |
@@ -48,6 +48,8 @@ Every figure is from the schematic (kit devices with junction areas and estimate
 | logic_bench | 0 failures | 0 of 43 cases, no listed misses (the six temperature-drift cases pass) | | | `logic` bench, testbench around the model, tables remade on the circuits of bafda29, CI run of 47043ea | met |
 | logic_reset | 0 unknown bits | 0 | | | `logic` bench, Icarus, CI run of 736cbf9 | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | OpenROAD flow | open: not run yet |
+
+The static phase error figures hold for the reference as every bench drives the `ref` pin of `pll_core`: a source with a 30 ps edge behind 200 Ohm, which gives 24 ps from 10 to 90% at the pin at ss, 1.14 V, -40 C. A slower edge at the pin moves the static phase error and can fail its 25 ps limit. At ss, 1.14 V, -40 C, with nominal devices and vcp held at 0.6 V, the schematic PFD driving the extracted pump with the schematic monitor as load gives no net charge with fb +19.0 ps behind ref (at half supply at the PFD's pins) on that drive, and +31.0 ps when ref comes from three inverters (nmos/pmos widths 1u/2u, 3u/6u and 8u/16u at 0.13 um) into 40 fF, an edge of 54 ps at the pin; fb has the benches' drive in both. These figures come from one nominal run of a deck outside the configurations (`signoff sim` of the pump's configuration, slow corner at -40 C, on commit f2a1337; 4.6 CPU minutes), which is not in the repository; no run here covers other reference drives, nor these two at other corners.
 
 Rows of the project's own configuration (`signoff/grainlock.toml`), gated at every corner:
 
@@ -268,7 +270,7 @@ The SystemVerilog in `rtl/` (top `grainlock_logic`, one module a file) runs on t
 | 1 | DIVIDER | [5:0] N (32); a byte outside 24 to 32 is refused and sets the fault with cause 1 |
 | 2 | BAND | [2:0] preset_band (4), [6:4] band in use (read only) |
 | 3 | STATUS | [0] locked, [1] lost (sticky, write 1 to clear), [2] busy, [3] fault, [5:4] cause: 1 divider refused, 2 band search, 3 lock time-out |
-| 4 | MONITOR | [3:0] code, two's complement, read as (code + 1/2) x 4.88 ps; [4] valid; [5] code at an end |
+| 4 | MONITOR | [3:0] code, two's complement, read as (code + 1/2) x 4.88 ps, positive when fb is late (UP wider than DN); [4] valid; [5] code at an end |
 
 ## CI time
 
