@@ -913,6 +913,21 @@ schematic simulation at the corner named.
   and DN difference current no longer moves vdump, together with a balance between pcs and
   ncs that does not rest on xcn, for example removal and switch gates driven from separate
   edges so that no dead band is left at mid-rail.
+- **Offset cycles of `pump_charge` without their breakpoints (not mended).** The deck builds
+  its breakpoint list with `set corners = ( $corners ... )` over 8 cycles of 125 points, but an
+  ngspice word list holds at most 998 words (a standalone ngspice test), so 502 of the 1000
+  `set` lines fail with "set: too many args", which the bench does not treat as an error.
+  Only the four aligned cycles get the 5 ps breakpoints (all but the last two points of the
+  fourth); the four +-10 ps cycles that give the
+  charge gain near lock, and so `static_phase_error_mismatch`, run on the simulator's own step
+  control (at most 200 ps). Fix, not made yet: write the breakpoint source into the netlist, as
+  `benches/blocks.sh` and `benches/lock_run.sh` do, and run the pump's rows again.
+- **No operating point at ss, 1.14 V, -40 C.** `pump_charge` (`signoff sim --corner slow --at
+  temp=-40`, commit f2a1337) fails its transient operating point there, where its `.ic` holds
+  the PFD's flip-flops reset. A scratch deck of the same blocks (two PFDs, each driving an
+  extracted pump with a monitor as load) failed the same way with `.ic`, converged in a plain
+  `op`, and ran at that point once the PFD was held through its `hold` input instead. Fix,
+  not made yet: the same change in `pump_charge`, before the pump's crossings are run.
 
 ## Drawn pump
 
